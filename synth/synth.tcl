@@ -1,0 +1,94 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc synth/synth.tcl
+# with ESCML_CELL=NAME, and ESCML_DECK=FILE to read the rule values from a copy of the kit's deck
+
+set here [file dirname [file normalize [info script]]]
+foreach part {rules template netlist geometry place route views} {
+    source [file join $here $part.tcl]
+}
+
+namespace eval synth {}
+proc synth::outputs {root cell} {
+    return [list [file join $root build gds $cell.gds] [file join $root build lef $cell.lef]]
+}
+
+proc synth::run {root cell} {
+    set options {}
+    if {[info exists ::env(ESCML_DECK)] && $::env(ESCML_DECK) ne ""} {
+        lappend options -deck $::env(ESCML_DECK)
+    }
+    rules::load {*}$options
+    template::check
+    geometry::reset
+
+    set netlist [netlist::read [file join $root cells $cell.spice] $cell]
+
+    # device variants from the kit's PCells
+    set devices_dir [file join $root build devices]
+    file mkdir $devices_dir
+    set requests {}
+    set variants {}
+    dict for {name device} [dict get $netlist devices] {
+        lassign [place::variant $device] variant request
+        lappend variants $variant
+        lappend requests $request
+    }
+    set requests [lsort -unique $requests]
+    set klayout [auto_execok klayout]
+    if {$klayout eq ""} {
+        error "klayout is not on PATH"
+    }
+    set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+    exec {*}$klayout -zz -r [file join $root synth devices.py] -rd out=$devices_dir -rd devices=[join $requests " "] 2>@1
+
+    set pins_of {}
+    dict for {name device} [dict get $netlist devices] {
+        set variant [lindex [place::variant $device] 0]
+        dict set pins_of $name [place::read_pins [file join $devices_dir $variant.pins]]
+    }
+
+    # currents, then resistor widths and head contacts
+    set currents [place::currents $netlist]
+    dict for {name device} [dict get $netlist devices] {
+        if {[dict get $device model] ne "npn13G2"} {
+            place::check_resistor $name $device [dict get $currents $name 1] [dict get $pins_of $name]
+        }
+    }
+
+    set placement [place::run $netlist $pins_of $currents]
+    set placed [dict get $placement placed]
+    set width [dict get $placement width]
+    set frame [dict get $placement frame]
+
+    views::ring $width $frame
+    route::terminals $netlist $placed $pins_of $currents
+    set tracks [route::nets $netlist $width $frame]
+
+    lassign [outputs $root $cell] gds lef
+    file mkdir [file dirname $gds] [file dirname $lef]
+    views::draw $cell $netlist $placed $variants $devices_dir $gds
+    views::label_ports $netlist $tracks
+    views::write_gds $cell $gds
+    views::write_lef $cell $netlist $width $tracks $pins_of $placed $lef
+    views::write_site [file join [file dirname $lef] $::template::site_name.lef]
+    puts "synth: $cell [format %.2f $width] x $::template::height um, [dict size [dict get $netlist devices]] devices"
+}
+
+namespace eval synth {}
+set root [file dirname $here]
+if {![info exists env(ESCML_CELL)] || $env(ESCML_CELL) eq ""} {
+    puts stderr "synth: set ESCML_CELL to the cell's name"
+    exit 2
+}
+set cell $env(ESCML_CELL)
+foreach path [synth::outputs $root $cell] {
+    file delete -force $path
+}
+if {[catch {synth::run $root $cell} message]} {
+    foreach path [synth::outputs $root $cell] {
+        file delete -force $path
+    }
+    puts stderr "synth: $cell: $message"
+    if {[info exists ::env(ESCML_TRACE)]} { puts stderr $::errorInfo }
+    exit 1
+}
+quit -noprompt

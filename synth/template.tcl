@@ -1,0 +1,31 @@
+namespace eval template {
+    # row template, fixed in the template document
+    variable height 41.58
+    variable site 0.48
+    variable grid 0.005
+    variable site_name escml_site
+
+    # worst-case currents at 85 C and 3.15 V, from the stack bench (mA)
+    variable emitter_ma 1.6
+    variable rail_ma 3.0
+
+    variable bands {source lower upper top}
+    variable supplies {VCC VEE}
+    variable bias VB
+}
+
+proc template::check {} {
+    variable height
+    variable site
+    variable grid
+    if {abs([rules::get grid] - $grid) > 1e-9} {
+        error "template grid $grid differs from the kit's grid [rules::get grid]"
+    }
+    set tracks [expr {$height / [rules::get pitch_Metal1]}]
+    if {abs($tracks - round($tracks)) > 1e-6} {
+        error "template height $height is not a whole number of Metal1 tracks ([rules::get pitch_Metal1])"
+    }
+    if {abs($site - [rules::get pitch_Metal2]) > 1e-9} {
+        error "template site width $site is not the Metal2 pitch [rules::get pitch_Metal2]"
+    }
+}

@@ -1,0 +1,192 @@
+namespace eval views {}
+
+proc views::ring {width frame} {
+    set in [dict get $frame ring_in]
+    set ring [dict get $frame ring_width]
+    set top [dict get $frame ring_top]
+    set contact [rules::get Cnt_c]
+    set end [expr {$contact + max($contact, [rules::get Cnt_b] / 2.0)}]
+    set right [expr {$width - $in}]
+
+    # p+ substrate ring on VEE, its bottom side under the VEE rail
+    set sides [list \
+        [list $in $in $right [expr {$in + $ring}]] \
+        [list $in [expr {$top - $ring}] $right $top] \
+        [list $in $in [expr {$in + $ring}] $top] \
+        [list [expr {$right - $ring}] $in $right $top]]
+    foreach rect $sides {
+        geometry::add psd VEE {*}$rect
+        geometry::add metal1 VEE {*}$rect
+    }
+    geometry::add psc VEE [expr {$in + $end}] [expr {$in + $contact}] [expr {$right - $end}] [expr {$in + $ring - $contact}]
+    geometry::add psc VEE [expr {$in + $end}] [expr {$top - $ring + $contact}] [expr {$right - $end}] [expr {$top - $contact}]
+    geometry::add psc VEE [expr {$in + $contact}] [expr {$in + $ring + $end}] [expr {$in + $ring - $contact}] [expr {$top - $ring - $end}]
+    geometry::add psc VEE [expr {$right - $ring + $contact}] [expr {$in + $ring + $end}] [expr {$right - $contact}] [expr {$top - $ring - $end}]
+}
+
+proc views::area {x1 y1 x2 y2} {
+    box [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+}
+
+# draw in Magic and write the GDS
+proc views::draw {cell netlist placed variants devices_dir gds} {
+    gds readonly true
+    gds rescale false
+    foreach variant [lsort -unique $variants] {
+        gds read [file join $devices_dir $variant.gds]
+        load $variant
+        select top cell
+        erase labels
+    }
+
+    load $cell
+    cellname delete $cell
+    load $cell
+    dict for {name at} $placed {
+        set variant [lindex [place::variant [dict get $netlist devices $name]] 0]
+        getcell $variant child 0 0 parent [format %.3f [dict get $at x]] [format %.3f [dict get $at y]]
+        select clear
+    }
+
+    # metal and wells first, then the contacts that join them
+    foreach group {{psd metal1 metal2 metal3} {psc via1 via2}} {
+        foreach shape $geometry::shapes {
+            lassign $shape layer net x1 y1 x2 y2
+            if {$layer ni $group} continue
+            views::area $x1 $y1 $x2 $y2
+            paint $layer
+        }
+    }
+}
+
+proc views::label_ports {netlist tracks} {
+    set index 0
+    foreach port [dict get $netlist ports] {
+        incr index
+        if {![dict exists $tracks $port]} {
+            error "port $port has no Metal3 track"
+        }
+        views::area {*}[dict get $tracks $port]
+        label $port c metal3
+        select area label
+        port make $index
+        if {$port eq "VCC"} {
+            port use power
+            port class bidirectional
+        } elseif {$port eq "VEE"} {
+            port use ground
+            port class bidirectional
+        }
+        select clear
+    }
+}
+
+proc views::write_gds {cell path} {
+    load $cell
+    select top cell
+    gds datestamp 0
+    gds write $path
+}
+
+proc views::rect_line {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [format "        RECT %.3f %.3f %.3f %.3f ;" $x1 $y1 $x2 $y2]
+}
+
+proc views::layer_name {layer} {
+    return [string totitle $layer]
+}
+
+proc views::write_site {path} {
+    set handle [open $path w]
+    puts $handle "VERSION 5.8 ;"
+    puts $handle "BUSBITCHARS \"\[\]\" ;"
+    puts $handle "DIVIDERCHAR \"/\" ;\n"
+    puts $handle "SITE $::template::site_name"
+    puts $handle "  CLASS CORE ;"
+    puts $handle "  SYMMETRY X Y ;"
+    puts $handle [format "  SIZE %.3f BY %.3f ;" $::template::site $::template::height]
+    puts $handle "END $::template::site_name\n"
+    puts $handle "END LIBRARY"
+    close $handle
+}
+
+# abstract: port tracks and rails as pins, every other metal as obstruction
+proc views::write_lef {cell netlist width tracks pins_of placed path} {
+    set ports [dict get $netlist ports]
+    set height $::template::height
+    set pin_rects {}
+    set obstructions {}
+    foreach shape $geometry::shapes {
+        lassign $shape layer net x1 y1 x2 y2
+        if {$layer ni {metal1 metal2 metal3}} continue
+        set rect [list $x1 $y1 $x2 $y2]
+        if {$net in $ports && $layer eq "metal3" && [dict exists $tracks $net] && $rect eq [dict get $tracks $net]} {
+            dict lappend pin_rects $net [list Metal3 $rect]
+        } elseif {$net in $::template::supplies && $layer eq "metal1" && ($y1 == 0 || $y2 == $height)} {
+            dict lappend pin_rects $net [list Metal1 $rect]
+        } else {
+            dict lappend obstructions [layer_name $layer] $rect
+        }
+    }
+    dict for {name at} $placed {
+        foreach metal [dict get $pins_of $name metal] {
+            lassign $metal layer x1 y1 x2 y2
+            dict lappend obstructions [layer_name $layer] [list \
+                [expr {[dict get $at x] + $x1}] [expr {[dict get $at y] + $y1}] \
+                [expr {[dict get $at x] + $x2}] [expr {[dict get $at y] + $y2}]]
+        }
+    }
+
+    set handle [open $path w]
+    puts $handle "VERSION 5.8 ;"
+    puts $handle "BUSBITCHARS \"\[\]\" ;"
+    puts $handle "DIVIDERCHAR \"/\" ;\n"
+    puts $handle "MACRO $cell"
+    puts $handle "  CLASS CORE ;"
+    puts $handle "  ORIGIN 0 0 ;"
+    puts $handle [format "  SIZE %.3f BY %.3f ;" $width $height]
+    puts $handle "  SYMMETRY X Y ;"
+    puts $handle "  SITE $::template::site_name ;"
+    foreach port $ports {
+        puts $handle "  PIN $port"
+        switch -- $port {
+            VCC { puts $handle "    DIRECTION INOUT ;\n    USE POWER ;\n    SHAPE ABUTMENT ;" }
+            VEE { puts $handle "    DIRECTION INOUT ;\n    USE GROUND ;\n    SHAPE ABUTMENT ;" }
+            default { puts $handle "    DIRECTION [direction $netlist $port] ;\n    USE SIGNAL ;" }
+        }
+        puts $handle "    PORT"
+        foreach item [lsort -index 0 [dict get $pin_rects $port]] {
+            lassign $item layer rect
+            puts $handle "      LAYER $layer ;"
+            puts $handle [rect_line $rect]
+        }
+        puts $handle "    END"
+        puts $handle "  END $port"
+    }
+    puts $handle "  OBS"
+    foreach layer {Metal1 Metal2 Metal3} {
+        if {![dict exists $obstructions $layer]} continue
+        puts $handle "      LAYER $layer ;"
+        foreach rect [lsort -unique [dict get $obstructions $layer]] {
+            puts $handle [rect_line $rect]
+        }
+    }
+    puts $handle "  END"
+    puts $handle "END $cell\n"
+    puts $handle "END LIBRARY"
+    close $handle
+}
+
+# a port on a collector or emitter drives, one on bases only is driven
+proc views::direction {netlist port} {
+    dict for {name device} [dict get $netlist devices] {
+        set nets [place::terminal_nets $device]
+        foreach terminal {C E} {
+            if {[dict exists $nets $terminal] && [dict get $nets $terminal] eq $port} {
+                return OUTPUT
+            }
+        }
+    }
+    return INPUT
+}
