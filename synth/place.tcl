@@ -83,19 +83,67 @@ proc place::currents {netlist} {
     }
     dict for {name device} $devices {
         if {[dict get $device model] eq "npn13G2"} continue
-        set current 0.0
+        set current ""
         foreach net [lrange [dict get $device nodes] 0 1] {
             if {$net in $::template::supplies || ![dict exists $on_net $net]} continue
             set sum [tcl::mathop::+ {*}[dict get $on_net $net]]
-            set current [expr {max($current, $sum)}]
+            set current [expr {$current eq "" ? $sum : max($current, $sum)}]
         }
-        if {$current == 0.0} {
-            error "[dict get $device model] $name carries no device current that the synthesiser can bound"
+        set ohm [chain_current $netlist $name $on_net]
+        if {$current eq "" || $ohm < $current} {
+            set current $ohm
         }
         dict set terminal $name 1 $current
         dict set terminal $name 2 $current
     }
     return $terminal
+}
+
+proc place::least_ohms {device} {
+    if {[dict get $device model] ne "rppd"} {
+        error "no sheet resistance is read for [dict get $device model]"
+    }
+    return [expr {[rules::get RSRPPD_min] * [dict get $device l] / [dict get $device w]}]
+}
+
+# Ohm's law over the chain of resistors that a resistor is part of: inner nets
+# join two resistors and nothing but bases, the ends are held below the template's maxima
+proc place::chain_current {netlist name on_net} {
+    set devices [dict get $netlist devices]
+    set ports [dict get $netlist ports]
+    set resistors_on {}
+    dict for {other device} $devices {
+        if {[dict get $device model] eq "npn13G2"} continue
+        foreach net [lrange [dict get $device nodes] 0 1] {
+            dict lappend resistors_on $net $other
+        }
+    }
+    set ohms [least_ohms [dict get $devices $name]]
+    set ends {}
+    foreach start [lrange [dict get $devices $name nodes] 0 1] {
+        set net $start
+        set from $name
+        set seen [list $name]
+        while {$net ni $ports && ![dict exists $on_net $net] && [llength [dict get $resistors_on $net]] == 2} {
+            set next [lindex [lsearch -all -inline -not -exact [dict get $resistors_on $net] $from] 0]
+            if {$next eq "" || $next in $seen} break
+            lappend seen $next
+            set ohms [expr {$ohms + [least_ohms [dict get $devices $next]]}]
+            set nodes [lrange [dict get $devices $next nodes] 0 1]
+            set net [lindex [lsearch -all -inline -not -exact $nodes $net] 0]
+            set from $next
+        }
+        lappend ends $net
+    }
+    set volts {}
+    foreach net $ends {
+        switch -- $net {
+            VEE { lappend volts 0.0 }
+            VB { lappend volts $::template::vb_max }
+            default { lappend volts $::template::vcc_max }
+        }
+    }
+    return [expr {max([lindex $volts 0], [lindex $volts 1]) / $ohms}]
 }
 
 # a resistor must carry its current in its body and in its head contacts
@@ -189,40 +237,105 @@ proc place::footprint {device pins current} {
     return [list $left $y1 $right $y2]
 }
 
-proc place::run {netlist pins_of currents} {
+proc place::run {netlist pins_of currents strategy} {
     set roles [roles $netlist]
     set frame [frame]
     set inner [dict get $frame side]
     set bottom [dict get $frame bottom]
     set band_height [expr {([dict get $frame top] - $bottom) / [llength $::template::bands]}]
 
-    # left to right in netlist order, one band after another
+    # footprints and neighbours
+    set devices [dict get $netlist devices]
+    set feet {}
+    set members {}
+    dict for {name device} $devices {
+        set current [expr {[dict get $device model] eq "npn13G2" ? 0 : [dict get $currents $name 1]}]
+        dict set feet $name [footprint $device [dict get $pins_of $name] $current]
+        dict lappend members [dict get $roles $name] $name
+    }
+
+    # the widest band goes left to right first, the others follow outward from it,
+    # each device centred on the devices it shares a net with where there is room
+    set widest ""
+    set most -1
+    foreach band $::template::bands {
+        if {![dict exists $members $band]} continue
+        set total 0.0
+        foreach name [dict get $members $band] {
+            lassign [dict get $feet $name] x1 y1 x2 y2
+            set total [expr {$total + $x2 - $x1}]
+        }
+        if {$total > $most + 1e-9} {
+            set most $total
+            set widest $band
+        }
+    }
+    set origin [lsearch $::template::bands $widest]
+    set order [lsort -integer -index 0 [lmap band $::template::bands {
+        list [expr {abs([lsearch $::template::bands $band] - $origin)}] $band
+    }]]
+
     set placed {}
     set width 0.0
-    foreach band $::template::bands {
-        set x $inner
-        set previous ""
+    foreach item $order {
+        set band [lindex $item 1]
+        if {![dict exists $members $band]} continue
         set index [lsearch $::template::bands $band]
         set band_y [expr {$bottom + $index * $band_height}]
-        dict for {name device} [dict get $netlist devices] {
-            if {[dict get $roles $name] ne $band} continue
+        set cursor $inner
+        set previous ""
+        foreach name [dict get $members $band] {
             set pins [dict get $pins_of $name]
-            set current [expr {[dict get $device model] eq "npn13G2" ? 0 : [dict get $currents $name 1]}]
-            lassign [footprint $device $pins $current] bx1 by1 bx2 by2
+            lassign [dict get $feet $name] fx1 fy1 fx2 fy2
+            lassign [dict get $pins bbox] bx1 by1 bx2 by2
             if {$previous ne ""} {
-                set x [expr {$x + [device_gap [dict get $pins_of $previous] $pins]}]
+                set cursor [expr {$cursor + [device_gap [dict get $pins_of $previous] $pins]}]
             }
-            set ox [geometry::snap_up [expr {$x - $bx1}]]
+            set left $cursor
+            switch -- $strategy {
+                centred { set target [neighbour_centre $netlist $name $placed $feet] }
+                packed { set target "" }
+                spread {
+                    set slot [expr {($most + 2 * $inner) / [llength [dict get $members $band]]}]
+                    set target [expr {$inner + ([lsearch [dict get $members $band] $name] + 0.5) * $slot}]
+                }
+                default { error "no placement strategy $strategy" }
+            }
+            if {$target ne ""} {
+                set left [expr {max($cursor, $target - ($fx2 - $fx1) / 2.0)}]
+            }
+            set ox [geometry::snap_up [expr {$left - $fx1}]]
             set oy [geometry::snap [expr {$band_y + ($band_height - ($by2 - $by1)) / 2.0 - $by1}]]
             dict set placed $name [dict create band $band x $ox y $oy]
-            set x [expr {$ox + $bx2}]
+            set cursor [expr {$ox + $fx2}]
             set previous $name
         }
-        set width [expr {max($width, $x + $inner)}]
+        set width [expr {max($width, $cursor + $inner)}]
     }
     set site $::template::site
     set width [format %.3f [expr {ceil($width / $site - 1e-6) * $site}]]
     return [dict create placed $placed width $width frame $frame]
+}
+
+proc place::neighbour_centre {netlist name placed feet} {
+    set devices [dict get $netlist devices]
+    set skip [concat $::template::supplies $::template::bias]
+    set mine [lsearch -all -inline -not -regexp [dict values [terminal_nets [dict get $devices $name]]] "^([join $skip |])\$"]
+    set centres {}
+    dict for {other at} $placed {
+        set theirs [dict values [terminal_nets [dict get $devices $other]]]
+        foreach net $mine {
+            if {$net in $theirs} {
+                lassign [dict get $feet $other] x1 y1 x2 y2
+                lappend centres [expr {[dict get $at x] + ($x1 + $x2) / 2.0}]
+                break
+            }
+        }
+    }
+    if {[llength $centres] == 0} {
+        return ""
+    }
+    return [expr {[tcl::mathop::+ {*}$centres] / [llength $centres]}]
 }
 
 # room between two device boxes for the kit's Activ and NBL spacing

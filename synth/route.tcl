@@ -28,7 +28,7 @@ proc route::add_exit {net current x1 x2 y1 y2 where} {
 proc route::check_m1 {net rect where} {
     set hit [geometry::clash metal1 $net $rect]
     if {$hit ne ""} {
-        error "the Metal1 of $where comes too close to net [lindex $hit 1]"
+        error "the Metal1 of $where comes too close to net [lindex $hit 1]" {} {SYNTH ROUTE}
     }
 }
 
@@ -177,9 +177,12 @@ proc route::nets {netlist width frame} {
     geometry::add metal3 VEE 0 0 $width $rail
     geometry::add metal1 VCC 0 [expr {$height - $rail}] $width $height
     geometry::add metal3 VCC 0 [expr {$height - $rail}] $width $height
-    set fixed [dict create VEE [list 0 $rail] VCC [list [expr {$height - $rail}] $height]]
+    # landings stay half a space inside the edge that the next row shares
+    set margin [geometry::snap_up [expr {$space3 / 2.0}]]
+    set fixed [dict create VEE [list $margin $rail] VCC [list [expr {$height - $rail}] [expr {$height - $margin}]]]
+    set rails [dict create VEE [list 0 0 $width $rail] VCC [list 0 [expr {$height - $rail}] $width $height]]
     set bias_bottom [geometry::snap_up [expr {$rail + $space3}]]
-    set bias_width [route::width metal3 0.0]
+    set bias_width [route::width metal3 $::template::bias_ma]
     dict set fixed $vb [list $bias_bottom [expr {$bias_bottom + $bias_width}]]
     if {$vb in $ports} {
         geometry::add metal3 $vb 0 $bias_bottom $width [expr {$bias_bottom + $bias_width}]
@@ -248,11 +251,16 @@ proc route::nets {netlist width frame} {
         }
 
         set best ""
+        set why {}
         set best_cost ""
         foreach candidate $candidates {
             lassign $candidate bottom top
             set track [list $left $bottom $right $top]
-            if {![dict exists $fixed $net] && [geometry::clash metal3 $net $track] ne ""} continue
+            set hit [geometry::clash metal3 $net $track]
+            if {![dict exists $fixed $net] && $hit ne ""} {
+                lappend why "$bottom: track near $hit"
+                continue
+            }
             set cost 0.0
             set drawn {}
             set fits 1
@@ -260,7 +268,9 @@ proc route::nets {netlist width frame} {
                 set y1 [dict get $column y1]
                 set y2 [dict get $column y2]
                 set rect [list [dict get $column x1] [expr {min($y1, $bottom)}] [dict get $column x2] [expr {max($y2, $top)}]]
-                if {[geometry::clash metal2 $net $rect] ne ""} {
+                set hit [geometry::clash metal2 $net $rect]
+                if {$hit ne ""} {
+                    lappend why "$bottom: [dict get $column where] column near $hit"
                     set fits 0
                     break
                 }
@@ -274,7 +284,8 @@ proc route::nets {netlist width frame} {
             }
         }
         if {$best eq ""} {
-            error "net $net cannot be routed: no Metal3 track reaches all of [join [lmap column $columns {dict get $column where}] {, }]"
+            if {[info exists ::env(ESCML_TRACE)]} { puts stderr [join $why \n] }
+            error "net $net cannot be routed: no Metal3 track reaches all of [join [lmap column $columns {dict get $column where}] {, }]" {} {SYNTH ROUTE}
         }
 
         lassign $best track drawn
@@ -292,7 +303,9 @@ proc route::nets {netlist width frame} {
                 geometry::add via1 $net {*}$via
             }
         }
-        if {[dict exists $fixed $net]} {
+        if {[dict exists $rails $net]} {
+            set track [dict get $rails $net]
+        } elseif {[dict exists $fixed $net]} {
             set track [list 0 $ty1 $width $ty2]
         }
         dict set tracks $net [lmap value $track {geometry::snap $value}]

@@ -314,6 +314,14 @@ proc rules::read_spec {path} {
     foreach name {IMRPPD RSRPPD TC1NRPPD} {
         dict set rules $name [spec_row $rppd $name Rppd $path]
     }
+    set least {}
+    foreach line $rppd {
+        if {[regexp {(?:^|\s)RSRPPD\s+\S+\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)} $line -> least]} break
+    }
+    if {$least eq "" || ![is_number $least] || $least > [dict get $rules RSRPPD]} {
+        error "RSRPPD in section Rppd of $path has no least value (RSRPPD_min)"
+    }
+    dict set rules RSRPPD_min $least
     dict set rules IMRHIGH [spec_row [spec_section $text Rhigh $path] IMRHIGH Rhigh $path]
 
     # the spec gives no current figure for rsil, only this pointer to the contacts

@@ -54,14 +54,31 @@ proc synth::run {root cell} {
         }
     }
 
-    set placement [place::run $netlist $pins_of $currents]
-    set placed [dict get $placement placed]
-    set width [dict get $placement width]
-    set frame [dict get $placement frame]
-
-    views::ring $width $frame
-    route::terminals $netlist $placed $pins_of $currents
-    set tracks [route::nets $netlist $width $frame]
+    # placements in a fixed order, the first that routes is kept
+    set failures {}
+    foreach strategy {centred packed spread} {
+        geometry::reset
+        set placement [place::run $netlist $pins_of $currents $strategy]
+        set placed [dict get $placement placed]
+        set width [dict get $placement width]
+        set frame [dict get $placement frame]
+        views::ring $width $frame
+        if {[catch {
+            route::terminals $netlist $placed $pins_of $currents
+            route::nets $netlist $width $frame
+        } result options]} {
+            if {[dict get $options -errorcode] ne {SYNTH ROUTE}} {
+                return -options $options $result
+            }
+            lappend failures "$strategy: $result"
+            continue
+        }
+        set tracks $result
+        break
+    }
+    if {![info exists tracks]} {
+        error [join $failures "; "]
+    }
 
     lassign [outputs $root $cell] gds lef
     file mkdir [file dirname $gds] [file dirname $lef]

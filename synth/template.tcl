@@ -5,9 +5,12 @@ namespace eval template {
     variable grid 0.005
     variable site_name escml_site
 
-    # worst-case currents at 85 C and 3.15 V, from the stack bench (mA)
-    variable emitter_ma 1.6
+    # worst-case figures from the stack and bias benches (mA, V)
+    variable emitter_ma 1.7
     variable rail_ma 3.0
+    variable bias_ma 1.7
+    variable vcc_max 3.15
+    variable vb_max 1.4
 
     variable bands {source lower upper top}
     variable supplies {VCC VEE}
