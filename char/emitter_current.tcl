@@ -109,8 +109,22 @@ proc emitter_current::read_log {path} {
     return $figures
 }
 
-# one line per device; returns the number of devices over their rating
-proc emitter_current::check {rating paths} {
+# the per-emitter current that the synthesiser sizes wires for
+proc emitter_current::read_template {path} {
+    if {![file readable $path]} {
+        fail "can't read the template $path"
+    }
+    set channel [open $path r]
+    set code [read $channel]
+    close $channel
+    if {![regexp {variable\s+emitter_ma\s+([0-9]*\.?[0-9]+)\s} $code -> value]} {
+        fail "no emitter_ma in the template $path"
+    }
+    return [expr {double($value)}]
+}
+
+# one line per device; returns the number of devices over their rating or the template's figure
+proc emitter_current::check {rating bound paths} {
     set over 0
     foreach path $paths {
         foreach {device figure} [read_log $path] {
@@ -119,6 +133,9 @@ proc emitter_current::check {rating paths} {
             set verdict ok
             if {$ic > $limit} {
                 set verdict over
+                incr over
+            } elseif {$ic > $bound} {
+                set verdict wide
                 incr over
             }
             puts [format "%-10s %7.4f mA at VCE %6.3f V, rating %7.4f mA  %-4s  %s" $device $ic $vce $limit $verdict $path]
@@ -129,21 +146,23 @@ proc emitter_current::check {rating paths} {
 
 proc emitter_current::main {arguments} {
     set pcell ""
-    if {[lindex $arguments 0] eq "-pcell"} {
-        set pcell [lindex $arguments 1]
+    set template [file join [file dirname [file dirname [file normalize [info script]]]] synth template.tcl]
+    while {[lindex $arguments 0] in {-pcell -template}} {
+        set [string range [lindex $arguments 0] 1 end] [lindex $arguments 1]
         set arguments [lrange $arguments 2 end]
     }
     if {[llength $arguments] == 0} {
-        puts stderr "usage: tclsh char/emitter_current.tcl ?-pcell FILE? LOG ..."
+        puts stderr "usage: tclsh char/emitter_current.tcl ?-pcell FILE? ?-template FILE? LOG ..."
         return 2
     }
     if {$pcell eq ""} {
         set pcell [pcell_path]
     }
     set rating [read_rating $pcell]
-    set over [check $rating $arguments]
+    set bound [read_template $template]
+    set over [check $rating $bound $arguments]
     if {$over > 0} {
-        puts "$over over their rating"
+        puts "$over over their rating (over) or above the template's emitter_ma of $bound mA (wide)"
         return 1
     }
     return 0

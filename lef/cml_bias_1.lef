@@ -85,10 +85,10 @@ MACRO cml_bias_1
         RECT 10.355 23.700 12.205 25.255 ;
         RECT 10.355 15.940 12.205 16.650 ;
         RECT 10.355 25.495 12.205 26.205 ;
-        RECT 10.650 15.940 11.910 17.825 ;
-        RECT 10.650 16.975 11.910 25.255 ;
-        RECT 10.650 25.495 11.910 26.435 ;
-        RECT 10.855 0.120 11.705 15.700 ;
+        RECT 10.625 15.940 11.935 17.875 ;
+        RECT 10.625 16.975 11.935 25.255 ;
+        RECT 10.625 25.495 11.935 26.485 ;
+        RECT 10.830 0.120 11.730 15.700 ;
         RECT 12.230 5.120 12.940 6.080 ;
         RECT 12.230 5.120 12.940 6.670 ;
         RECT 13.545 33.535 14.255 34.995 ;
@@ -97,30 +97,30 @@ MACRO cml_bias_1
         RECT 14.110 5.120 14.820 6.670 ;
         RECT 18.765 25.585 19.475 34.995 ;
         RECT 18.765 33.535 19.475 34.995 ;
-        RECT 2.845 4.085 3.145 26.435 ;
+        RECT 2.845 4.085 3.145 26.485 ;
         RECT 2.845 4.085 3.145 4.385 ;
         RECT 21.680 0.120 22.390 6.080 ;
         RECT 21.680 5.120 22.390 6.080 ;
         RECT 3.385 4.590 5.235 6.145 ;
         RECT 3.385 6.385 5.235 7.095 ;
-        RECT 3.680 1.920 4.940 6.145 ;
-        RECT 3.680 6.385 4.940 8.165 ;
+        RECT 3.655 1.920 4.965 6.145 ;
+        RECT 3.655 6.385 4.965 8.215 ;
         RECT 4.590 32.750 4.890 33.050 ;
         RECT 4.590 32.750 4.890 41.460 ;
         RECT 5.130 33.255 6.980 34.810 ;
         RECT 5.130 35.050 6.980 35.760 ;
-        RECT 5.425 7.315 6.685 34.810 ;
-        RECT 5.630 35.050 6.480 41.460 ;
+        RECT 5.400 7.315 6.710 34.810 ;
+        RECT 5.605 35.050 6.505 41.460 ;
         RECT 9.620 1.920 10.330 6.080 ;
         RECT 9.620 5.120 10.330 6.080 ;
         RECT 9.815 13.640 10.115 13.940 ;
         RECT 9.815 23.195 10.115 23.495 ;
-        RECT 9.815 23.195 10.115 26.435 ;
+        RECT 9.815 23.195 10.115 26.485 ;
         RECT 9.815 6.370 10.115 13.940 ;
       LAYER Metal3 ;
-        RECT 10.650 16.975 11.910 17.825 ;
-        RECT 2.845 25.585 19.475 26.435 ;
-        RECT 3.680 7.315 6.685 8.165 ;
+        RECT 10.625 16.975 11.935 17.875 ;
+        RECT 2.845 25.585 19.475 26.485 ;
+        RECT 3.655 7.315 6.710 8.215 ;
         RECT 9.815 6.370 14.820 6.670 ;
   END
 END cml_bias_1

@@ -29,7 +29,7 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.320 26.215 15.415 27.915 ;
+        RECT 12.270 26.215 15.415 28.015 ;
     END
   END Y
   PIN Y_N
@@ -37,7 +37,7 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 3.770 26.215 6.865 27.915 ;
+        RECT 3.720 26.215 6.865 28.015 ;
     END
   END Y_N
   PIN VB
@@ -123,8 +123,8 @@ MACRO cml_buf_1
         RECT 11.800 25.505 15.500 26.215 ;
         RECT 12.365 32.785 13.075 35.745 ;
         RECT 12.365 32.785 13.075 41.460 ;
-        RECT 12.800 16.660 14.500 25.255 ;
-        RECT 12.800 25.505 14.500 27.915 ;
+        RECT 12.750 16.660 14.550 25.255 ;
+        RECT 12.750 25.505 14.550 28.015 ;
         RECT 13.890 3.010 14.600 7.080 ;
         RECT 13.890 4.120 14.600 7.080 ;
         RECT 14.225 26.215 14.935 35.745 ;
@@ -137,26 +137,26 @@ MACRO cml_buf_1
         RECT 3.250 25.505 6.950 26.215 ;
         RECT 3.815 32.785 4.525 35.745 ;
         RECT 3.815 32.785 4.525 41.460 ;
-        RECT 4.250 16.660 5.950 25.255 ;
-        RECT 4.250 25.505 5.950 27.915 ;
+        RECT 4.200 16.660 6.000 25.255 ;
+        RECT 4.200 25.505 6.000 28.015 ;
         RECT 5.675 26.215 6.385 35.745 ;
         RECT 5.675 32.785 6.385 35.745 ;
         RECT 6.985 1.920 7.285 4.385 ;
         RECT 6.985 13.640 7.285 13.940 ;
-        RECT 6.985 13.640 7.285 19.210 ;
+        RECT 6.985 13.640 7.285 19.360 ;
         RECT 6.985 4.085 7.285 4.385 ;
         RECT 7.525 14.145 11.225 15.700 ;
         RECT 7.525 4.590 11.225 6.145 ;
         RECT 7.525 15.950 11.225 16.660 ;
         RECT 7.525 6.395 11.225 7.105 ;
-        RECT 8.525 15.950 10.225 19.210 ;
-        RECT 8.525 3.010 10.225 6.145 ;
-        RECT 8.525 6.395 10.225 8.805 ;
-        RECT 8.525 7.105 10.225 15.700 ;
+        RECT 8.475 15.950 10.275 19.360 ;
+        RECT 8.475 3.010 10.275 6.145 ;
+        RECT 8.475 6.395 10.275 8.905 ;
+        RECT 8.475 7.105 10.275 15.700 ;
       LAYER Metal3 ;
-        RECT 4.250 16.660 14.500 19.210 ;
-        RECT 8.525 3.010 14.600 4.710 ;
-        RECT 8.525 7.105 10.225 8.805 ;
+        RECT 4.200 16.660 14.550 19.360 ;
+        RECT 8.475 3.010 14.600 4.810 ;
+        RECT 8.475 7.105 10.275 8.905 ;
   END
 END cml_buf_1
 

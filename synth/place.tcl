@@ -206,8 +206,11 @@ proc place::frame {} {
     set ring_top [geometry::snap_down [expr {$height - $rail - [rules::get M1_e]}]]
     set side [geometry::snap [expr {$ring_in + $ring_width + $keepout}]]
     set top [geometry::snap_down [expr {$ring_top - $ring_width - $keepout}]]
+    # the bias track runs the whole width just above the VEE rail
+    set bias_bottom [geometry::snap_up [expr {$rail + [rules::get Mn_e]}]]
+    set bias_top [geometry::snap [expr {$bias_bottom + [route::width metal3 $::template::bias_ma]}]]
     return [dict create ring_in $ring_in ring_width $ring_width ring_top $ring_top rail $rail \
-        side $side bottom $side top $top]
+        side $side bottom $side top $top bias [list $bias_bottom $bias_top]]
 }
 
 # a rail on Metal1 and Metal3 is rated by the share that its weaker layer carries

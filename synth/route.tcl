@@ -181,11 +181,10 @@ proc route::nets {netlist width frame} {
     set margin [geometry::snap_up [expr {$space3 / 2.0}]]
     set fixed [dict create VEE [list $margin $rail] VCC [list [expr {$height - $rail}] [expr {$height - $margin}]]]
     set rails [dict create VEE [list 0 0 $width $rail] VCC [list 0 [expr {$height - $rail}] $width $height]]
-    set bias_bottom [geometry::snap_up [expr {$rail + $space3}]]
-    set bias_width [route::width metal3 $::template::bias_ma]
-    dict set fixed $vb [list $bias_bottom [expr {$bias_bottom + $bias_width}]]
+    lassign [dict get $frame bias] bias_bottom bias_top
+    dict set fixed $vb [list $bias_bottom $bias_top]
     if {$vb in $ports} {
-        geometry::add metal3 $vb 0 $bias_bottom $width [expr {$bias_bottom + $bias_width}]
+        geometry::add metal3 $vb 0 $bias_bottom $width $bias_top
     }
 
     set order {}

@@ -1,5 +1,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc synth/synth.tcl
-# with ESCML_CELL=NAME, and ESCML_DECK=FILE to read the rule values from a copy of the kit's deck
+# with ESCML_CELL=NAME; ESCML_DECK=FILE reads the rule values from a copy of the kit's deck,
+# ESCML_SCHEMATIC=FILE takes another schematic and ESCML_BUILD=DIR writes there instead of build/
 
 set here [file dirname [file normalize [info script]]]
 foreach part {rules template netlist geometry place route views} {
@@ -7,8 +8,16 @@ foreach part {rules template netlist geometry place route views} {
 }
 
 namespace eval synth {}
+proc synth::setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
 proc synth::outputs {root cell} {
-    return [list [file join $root build gds $cell.gds] [file join $root build lef $cell.lef]]
+    set build [setting ESCML_BUILD [file join $root build]]
+    return [list [file join $build gds $cell.gds] [file join $build lef $cell.lef] [file join $build synth $cell.txt]]
 }
 
 proc synth::run {root cell} {
@@ -20,10 +29,10 @@ proc synth::run {root cell} {
     template::check
     geometry::reset
 
-    set netlist [netlist::read [file join $root cells $cell.spice] $cell]
+    set netlist [netlist::read [setting ESCML_SCHEMATIC [file join $root cells $cell.spice]] $cell]
 
     # device variants from the kit's PCells
-    set devices_dir [file join $root build devices]
+    set devices_dir [file join [setting ESCML_BUILD [file join $root build]] devices $cell]
     file mkdir $devices_dir
     set requests {}
     set variants {}
@@ -80,14 +89,15 @@ proc synth::run {root cell} {
         error [join $failures "; "]
     }
 
-    lassign [outputs $root $cell] gds lef
-    file mkdir [file dirname $gds] [file dirname $lef]
+    lassign [outputs $root $cell] gds lef report
+    file mkdir [file dirname $gds] [file dirname $lef] [file dirname $report]
     views::draw $cell $netlist $placed $variants $devices_dir $gds
     views::label_ports $netlist $tracks
     views::write_gds $cell $gds
     views::write_lef $cell $netlist $width $tracks $pins_of $placed $lef
     views::write_site [file join [file dirname $lef] $::template::site_name.lef]
-    puts "synth: $cell [format %.2f $width] x $::template::height um, [dict size [dict get $netlist devices]] devices"
+    views::write_report $cell $netlist $placed $width $strategy $frame $report
+    puts "synth: $cell [format %.2f $width] x $::template::height um, [dict size [dict get $netlist devices]] devices, $strategy placement"
 }
 
 namespace eval synth {}

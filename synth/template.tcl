@@ -6,7 +6,7 @@ namespace eval template {
     variable site_name escml_site
 
     # worst-case figures from the stack and bias benches (mA, V)
-    variable emitter_ma 1.7
+    variable emitter_ma 1.8
     variable rail_ma 3.0
     variable bias_ma 1.7
     variable vcc_max 3.15

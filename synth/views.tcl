@@ -86,6 +86,31 @@ proc views::write_gds {cell path} {
     select top cell
     gds datestamp 0
     gds write $path
+    clear_dates $path
+}
+
+# Magic stamps the library and each structure with the time of writing; zero the
+# dates of BGNLIB and BGNSTR records so that the same input gives the same bytes
+proc views::clear_dates {path} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    set offset 0
+    set size [string length $data]
+    while {$offset + 4 <= $size} {
+        binary scan $data @${offset}Su1cu1 length kind
+        if {$length < 4 || $offset + $length > $size} {
+            error "cannot walk the records of $path at byte $offset"
+        }
+        if {$kind in {1 5} && $length == 28} {
+            set data [string replace $data [expr {$offset + 4}] [expr {$offset + 27}] [string repeat \x00 24]]
+        }
+        if {$kind == 4} break
+        incr offset $length
+    }
+    set handle [open $path wb]
+    puts -nonewline $handle $data
+    close $handle
 }
 
 proc views::rect_line {rect} {
@@ -189,4 +214,25 @@ proc views::direction {netlist port} {
         }
     }
     return INPUT
+}
+
+# placement and widths, for tests and the template document
+proc views::write_report {cell netlist placed width strategy frame path} {
+    set handle [open $path w]
+    puts $handle "cell $cell"
+    puts $handle [format "size %.3f %.3f" $width $::template::height]
+    puts $handle "placement $strategy"
+    dict for {key value} $frame {
+        puts $handle "frame $key $value"
+    }
+    dict for {name at} $placed {
+        set variant [lindex [place::variant [dict get $netlist devices $name]] 0]
+        puts $handle [format "device %s %s %s %.3f %.3f" $name $variant [dict get $at band] [dict get $at x] [dict get $at y]]
+    }
+    foreach shape $geometry::shapes {
+        lassign $shape layer net x1 y1 x2 y2
+        if {$layer ni {metal2 metal3}} continue
+        puts $handle [format "wire %s %s %.3f %.3f %.3f %.3f" $layer $net $x1 $y1 $x2 $y2]
+    }
+    close $handle
 }

@@ -50,16 +50,16 @@ test emitter-2.1 {just under the rating passes} -body {
 
 test emitter-2.2 {just over the rating fails} -body {
     join [run_check [case emitter_over.txt]]
-} -match glob -result {1 buf_q1 *1.6501 mA at VCE  0.650 V, rating  1.6500 mA  over *1 over their rating}
+} -match glob -result {1 buf_q1 *1.6501 mA at VCE  0.650 V, rating  1.6500 mA  over *1 over their rating*}
 
 test emitter-2.3 {the device over its rating is found when it comes first} -body {
     lassign [run_check [case emitter_worst_first.txt]] code output
-    list $code [regexp -all -line {^buf_q1 .* over } $output] [regexp -all -line { ok } $output] [string match {*1 over their rating} $output]
+    list $code [regexp -all -line {^buf_q1 .* over } $output] [regexp -all -line { ok } $output] [string match {*1 over their rating*} $output]
 } -result {1 1 2 1}
 
 test emitter-2.4 {the device over its rating is found when it comes last} -body {
     lassign [run_check [case emitter_worst_last.txt]] code output
-    list $code [regexp -all -line {^buf_q1 .* over } $output] [regexp -all -line { ok } $output] [string match {*1 over their rating} $output]
+    list $code [regexp -all -line {^buf_q1 .* over } $output] [regexp -all -line { ok } $output] [string match {*1 over their rating*} $output]
 } -result {1 1 2 1}
 
 test emitter-2.5 {every run of a device in one log is judged} -body {
@@ -92,5 +92,19 @@ test emitter-3.5 {a log without figures fails} -body {
 test emitter-3.6 {no log given fails} -body {
     join [run_check]
 } -match glob -result {2 usage:*}
+
+# the synthesiser's sizing figure
+
+test emitter-4.1 {a device at the template's emitter_ma passes} -body {
+    join [run_check -template [case emitter_template_at.tcl] [case emitter_under.txt]]
+} -match glob -result {0 buf_q1 *1.6499 mA*  ok *}
+
+test emitter-4.2 {a device just above the template's emitter_ma fails though under its rating} -body {
+    join [run_check -template [case emitter_template_below.tcl] [case emitter_under.txt]]
+} -match glob -result {1 buf_q1 *1.6499 mA*  wide *above the template's emitter_ma of 1.6498 mA*}
+
+test emitter-4.3 {a template without emitter_ma fails} -body {
+    join [run_check -template [case emitter_template_garbled.tcl] [case emitter_under.txt]]
+} -match glob -result {2 *no emitter_ma in the template*}
 
 cleanupTests

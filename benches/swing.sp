@@ -1,0 +1,38 @@
+* swing: smallest single-ended output swing over every logic cell type
+
+.param vdd=3.0
+
+* both input states as two points of one dc sweep of sel
+vcc vcc 0 {vdd}
+vsel sel 0 0
+bin in 0 v = v(vcc) - 0.25 + 0.25 * v(sel)
+bin_n in_n 0 v = v(vcc) - 0.25 * v(sel)
+
+xbias vb vcc 0 cml_bias_1
+
+* cml_buf_1, driven and loaded by its own kind
+xbuf_drive in in_n buf_a buf_a_n vb vcc 0 cml_buf_1
+xbuf buf_a buf_a_n buf_y buf_y_n vb vcc 0 cml_buf_1
+xbuf_load buf_y buf_y_n buf_z buf_z_n vb vcc 0 cml_buf_1
+
+.control
+set num_threads=1
+dc vsel 0 1 1
+
+* every measured output wire, named CELL_PORT
+set wires = ( buf_y buf_y_n )
+
+let min_mv = 1e6
+foreach wire $wires
+  * a wire missing from the circuit reads as no swing, so the row fails
+  let swing = 0
+  let swing = abs(v($wire)[1] - v($wire)[0]) * 1000
+  let min_mv = (swing + min_mv - abs(swing - min_mv)) / 2
+  echo "{$wire}_mv = $&swing"
+end
+let vb_v = v(vb)[1]
+echo "vb_v = $&vb_v"
+echo "min_mv = $&min_mv"
+.endc
+
+.end

@@ -1,0 +1,3 @@
+namespace eval template {
+    variable emitter_ma 1.6498
+}

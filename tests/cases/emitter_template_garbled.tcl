@@ -1,0 +1,3 @@
+namespace eval template {
+    variable emitter 1.6499
+}
