@@ -4,15 +4,23 @@
 
 import os
 import re
+import sys
 
 import pya
 
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 CONT = (6, 0)
+VIA1 = (19, 0)
 TEXT = (63, 0)
 ACTIV = (1, 0)
 NBL = (32, 0)
+
+
+def fail(message):
+    # KLayout ends with status 0 on SystemExit, so the message is written and the status set here
+    sys.stderr.write(message + "\n")
+    sys.exit(1)
 
 
 def variant_name(device, params):
@@ -28,7 +36,7 @@ def parse(text):
     for item in text.split():
         match = re.fullmatch(r"(npn13G2|rppd|rsil):([A-Za-z]+=[0-9.]+u?(,[A-Za-z]+=[0-9.]+u?)*)", item)
         if not match:
-            raise SystemExit(f"devices.py: cannot read device variant '{item}'")
+            fail(f"devices.py: cannot read device variant '{item}'")
         params = dict(pair.split("=") for pair in match.group(2).split(","))
         variants.append((match.group(1), params))
     return variants
@@ -71,19 +79,22 @@ def describe(layout, cell, device):
                 texts[shape.text.string] = shape.text.trans.disp
         for terminal in ("C", "B", "E"):
             if terminal not in texts:
-                raise SystemExit(f"devices.py: npn13G2 has no {terminal} text")
+                fail(f"devices.py: npn13G2 has no {terminal} text")
             point = pya.Point(texts[terminal].x, texts[terminal].y)
             hit = [("metal2", box) for box in metal2 if box.contains(point)]
             hit += [("metal1", box) for box in metal1 if box.contains(point)]
             if not hit:
-                raise SystemExit(f"devices.py: no metal under the npn13G2 {terminal} text")
+                fail(f"devices.py: no metal under the npn13G2 {terminal} text")
             layer, box = hit[0]
             lines.append(f"pin {terminal} {layer} {um(box, dbu)}")
+            if layer == "metal2":
+                cuts = [via for via in boxes(layout, cell, VIA1) if box.contains(via.center())]
+                lines.append(f"cuts {terminal} via1 {len(cuts)}")
     else:
         # resistor heads: terminal 1 on the left, 2 on the right
         heads = sorted(metal1, key=lambda box: box.left)
         if len(heads) != 2:
-            raise SystemExit(f"devices.py: {device} has {len(heads)} Metal1 heads, not 2")
+            fail(f"devices.py: {device} has {len(heads)} Metal1 heads, not 2")
         for number, box in enumerate(heads, 1):
             lines.append(f"pin {number} metal1 {um(box, dbu)}")
         for box in boxes(layout, cell, CONT):
@@ -97,9 +108,9 @@ def build(device, params, out):
     pcell_params = {key: (int(value) if key == "Nx" else value) for key, value in params.items()}
     variant = layout.create_cell(device, "SG13_dev", pcell_params)
     if variant is None:
-        raise SystemExit(f"devices.py: the kit has no PCell {device} in SG13_dev")
+        fail(f"devices.py: the kit has no PCell {device} in SG13_dev")
     if variant.child_cells() != 0:
-        raise SystemExit(f"devices.py: {device} {params} has subcells, which are not copied")
+        fail(f"devices.py: {device} {params} has subcells, which are not copied")
 
     # static copy under the variant's own name, shapes and texts as drawn
     name = variant_name(device, params)
@@ -124,7 +135,7 @@ def build(device, params, out):
 out = globals().get("out")
 devices = globals().get("devices")
 if not out or devices is None:
-    raise SystemExit("devices.py: give -rd out=DIR -rd devices=LIST")
+    fail("devices.py: give -rd out=DIR -rd devices=LIST")
 os.makedirs(out, exist_ok=True)
 for device, params in parse(devices):
     build(device, params, out)

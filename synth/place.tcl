@@ -168,7 +168,7 @@ proc place::check_resistor {name device current pins} {
 }
 
 proc place::read_pins {path} {
-    set pins [dict create metal {} cont {} pin {}]
+    set pins [dict create metal {} cont {} pin {} cuts {}]
     set handle [open $path]
     foreach line [split [read $handle] \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -176,6 +176,7 @@ proc place::read_pins {path} {
             bbox - activ - nbl { dict set pins [lindex $words 0] [lrange $words 1 4] }
             metal { dict lappend pins metal [lrange $words 1 5] }
             cont { dict lappend pins cont [lrange $words 1 4] }
+            cuts { dict set pins cuts [lindex $words 1] [lindex $words 3] }
             pin { dict set pins pin [lindex $words 1] [lrange $words 2 6] }
             "" {}
             default { close $handle; error "cannot read $path: $line" }

@@ -91,9 +91,13 @@ proc route::terminals {netlist placed pins_of currents} {
             set middle [expr {($x1 + $x2) / 2.0}]
             add_exit $net $current [expr {$middle - $column / 2.0}] [expr {$middle + $column / 2.0}] $bottom $top "$name.C"
 
-            # emitter: the device's own Metal2
+            # emitter: the device's own Metal2 and Via1
             set net [dict get $nets E]
             set current [dict get $currents $name E]
+            set have [expr {[dict exists $pins cuts E] ? [dict get $pins cuts E] : 0}]
+            if {$have < [via_count via1 $current]} {
+                error "$name emitter has $have Via1 cuts in its PCell, [format %.2f $current] mA needs [via_count via1 $current]"
+            }
             set column [route::width metal2 $current]
             set middle [expr {($ex1 + $ex2) / 2.0}]
             set column [expr {min($column, $ex2 - $ex1)}]
@@ -299,6 +303,7 @@ proc route::nets {netlist width frame} {
             need_cuts via2 $via [dict get $column current] "[dict get $column where] on net $net"
             geometry::add via2 $net {*}$via
             if {$net in {VCC VEE}} {
+                need_cuts via1 $via [dict get $column current] "[dict get $column where] on the $net rail"
                 geometry::add via1 $net {*}$via
             }
         }

@@ -17,7 +17,8 @@ proc synth::setting {name default} {
 
 proc synth::outputs {root cell} {
     set build [setting ESCML_BUILD [file join $root build]]
-    return [list [file join $build gds $cell.gds] [file join $build lef $cell.lef] [file join $build synth $cell.txt]]
+    return [list [file join $build gds $cell.gds] [file join $build lef $cell.lef] [file join $build synth $cell.txt] \
+        [file join $build devices $cell]]
 }
 
 proc synth::run {root cell} {
@@ -47,7 +48,16 @@ proc synth::run {root cell} {
         error "klayout is not on PATH"
     }
     set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-    exec {*}$klayout -zz -r [file join $root synth devices.py] -rd out=$devices_dir -rd devices=[join $requests " "] 2>@1
+    # the kit's PCell library writes NAME_pre.py into the temporary folder and deletes it after use,
+    # so two cells built at once remove each other's files; each run gets a folder of its own
+    set scratch [file join $devices_dir tmp]
+    file mkdir $scratch
+    set ::env(TMPDIR) $scratch
+    if {[catch {exec {*}$klayout -zz -r [file join $root synth devices.py] -rd out=$devices_dir \
+            -rd devices=[join $requests " "] 2>@1} output]} {
+        error "device generation failed: [string trim $output]"
+    }
+    file delete -force $scratch
 
     set pins_of {}
     dict for {name device} [dict get $netlist devices] {
