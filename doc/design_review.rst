@@ -78,8 +78,12 @@ First review
      - moderate
      - cml_bias_1 makes VB = VBE (1 + RA/RB), so the tail's emitter drop is a VBE times a ratio
        of rppd resistors.
-     - Rows bias_swing (234.7 mV at least) and swing_min at 2.85 V and 3.15 V, 0 C and 85 C,
-       on the extracted cells (``make test``).
+     - Rows bias_swing (234.7 mV at least) and swing_min (232.7 mV at least) at 2.85 V and
+       3.15 V, 0 C and 85 C, on the extracted cells (``make test``). The swing still rises by
+       about 20 mV from 2.85 V to 3.15 V at every corner (swing bench, both corners), because
+       XQM's collector current comes through XRF from VCC and its VBE rises with it. The rows
+       are met, and a reference current that does not follow VCC is left for a later revision
+       of the bias cell.
    * - 9
      - The level-1 outputs of cml_ef_1 fit no input of the library.
      - moderate
@@ -98,3 +102,59 @@ First review
      - Row bias_swing at 3.15 V and 85 C, with two buffer tails on VB. The stack bench prints
        the follower's collector current (emitter_ic_bias_qf, 0.66 mA at the typical corner,
        3.15 V and 85 C), its peak only. A bench with a full row of tails is not written yet.
+
+Second review
+-------------
+
+The second review's cases were read against the built cells, and the shortest simulation was run
+where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - #
+     - Case
+     - Status
+     - Finding and rule
+   * - 1
+     - Several bias cells and the mirror drive one joined VB net and fight each other.
+     - not built yet
+     - Three cml_bias_1 on one VB net with six buffer tails (schematic, tt, 30 mismatch samples
+       of ``signoff sim`` at 2.85 V and 3.15 V, 0 C and 85 C): in 19 to 24 of 30 samples one
+       cell's follower is cut off, and then its collector rises until the follower's VCE reaches
+       1.61 V at 3.15 V and 85 C. A source that holds VB 10 % high through 50 ohm saturates the
+       reference XQM (VBC 0.58 V to 0.66 V) and lifts the swing above 320 mV. The rule, in the
+       template document (Bias track): every VB net has exactly one driver. The row's bias track
+       joins the cells of one row, the rows' tracks are not joined, and cml_mirror_1 drives a
+       row with no bias cell. The block's check of it is plan:case:one_vb_driver.
+   * - 2
+     - The divider's committed rate has no stated output load, yet Q and Q_N are loop nodes.
+     - not built yet
+     - Every divider bench and the committed rate use one stated load on Q and Q_N: the clock
+       input of a second cml_div2_1 plus the largest routed capacitance of a Q to CK net in
+       cml_demo. The datasheet states it, and Liberty gives it as max_capacitance on Q and Q_N.
+       plan:case:divider_load.
+   * - 3
+     - No limit on the divider's clock edge, though slow edges make it self-oscillate.
+     - not built yet
+     - A bench lengthens the 20 % to 80 % clock edge until the divider stops dividing at 0.5 GHz
+       and above, in each corner. Liberty gives that edge less a stated margin as
+       max_transition on CK and CK_N, and the block build fails on a slower clock net.
+       plan:case:divider_clock_edge.
+   * - 4
+     - The 10 ps clock trapezoid cannot exist above 30 GHz, where the rate rows are judged.
+     - not built yet
+     - A 10 ps 20 % to 80 % edge lasts 16.7 ps in full, so above 30 GHz the trapezoid has no
+       flat top. div_sweep and div_rate use the trapezoid up to 20 GHz and antiphase sines of
+       250 mV peak to peak on each wire above it. A sine's 20 % to 80 % time at 20 GHz is
+       10.2 ps, so the two drives meet there. plan:case:divider_sine_drive.
+   * - 5
+     - Block wires that carry milliamps of DC are routed as ordinary signals.
+     - not built yet
+     - Each cell rail is rated at 3.0 mA (template document, Rails). The block script sums the
+       supply current at 3.15 V and 85 C of the cells on the rows that share each rail and fails
+       when a rail span between two straps, or between a strap and the row's end, carries more
+       than 3.0 mA. Termination inputs (5 mA) and IREF get non-default widths and via counts
+       from 2 mA/um and 0.4 mA per via, at least 2.5 um and 13 vias for a termination input.
+       plan:case:block_dc_wires.

@@ -32,6 +32,10 @@ The devices of a band are centred in its height, so a device overlaps the bias t
 channel between bands only with its own outer rings. Metal3 tracks may run over any device,
 because the devices use only Metal1 and Metal2.
 
+The devices of a band are placed in netlist order. The two halves of a pair are placed side by
+side in the same orientation, so both halves of a differential net get the same wiring, shifted.
+The npn13G2 is never turned or mirrored.
+
 The role of a device follows from the netlist. A resistor from VCC to a transistor's collector
 is a load. A transistor with its collector on VCC, or a load, is in the top band. A transistor
 whose collector is on a load is in the upper band, and one whose collector is on an emitter of
@@ -51,8 +55,18 @@ Each supply connection of a device lands in the rail with a stack of Via1 and Vi
 a landing stays 0.12 um (half of Mn_e) inside the cell's top and bottom edges, so two rows that
 share a rail are clean.
 
+Bias track
+----------
+
 The bias track VB is sized for the bias follower's current of 1.7 mA and is 0.85 um wide. It
 runs the whole width of every cell, so that VB joins across abutted cells like a rail.
+
+Every VB net must have exactly one driver, a cml_bias_1 or a cml_mirror_1. The bias follower
+can only source, so when a second driver holds VB a little higher the first follower is cut off
+and its collector rises until its VCE passes 1.4 V (1.61 V at 3.15 V and 85 C, in a simulation
+of three joined bias cells with mismatch). A block therefore joins the bias track along each row,
+with one bias cell in the row, and never joins two rows' tracks. A cml_mirror_1 drives a row
+that has no bias cell.
 
 Substrate ring
 --------------
