@@ -1,7 +1,5 @@
 * bias: swing of a unit tail into one load, biased by cml_bias_1
 
-.param vdd=3.0
-
 vcc vcc 0 {vdd}
 va a 0 {vdd}
 van a_n 0 {vdd-0.25}

@@ -1,6 +1,5 @@
 * stack: largest VCE and VBC of every npn13G2 over a 10 GHz transient
 
-.param vdd=3.0
 .param edge={10p/0.6}
 
 vcc vcc 0 {vdd}
@@ -77,6 +76,8 @@ foreach device buf_q1 buf_q2 buf_qd buf_qt load_q1 load_q2 load_qd load_qt bias_
   let vbc_max_v = (vbc_on + vbc_max_v + abs(vbc_on - vbc_max_v)) / 2
   echo "emitter_ic_{$device}_ma = $&peak"
   echo "emitter_vce_{$device}_v = $&vce_at_peak"
+  * a device missing from the next cell must not print this one's figures
+  unlet ic vce vbc peak at_peak vce_at_peak conducting vbc_on vce_top
 end
 echo "vce_max_v = $&vce_max_v"
 echo "vbc_max_v = $&vbc_max_v"

@@ -1,7 +1,5 @@
 * swing: smallest single-ended output swing over every logic cell type
 
-.param vdd=3.0
-
 * both input states as two points of one dc sweep of sel
 vcc vcc 0 {vdd}
 vsel sel 0 0

@@ -54,11 +54,11 @@ MACRO cml_bias_1
         RECT 10.930 23.700 11.630 25.255 ;
         RECT 12.230 5.120 12.530 6.080 ;
         RECT 12.230 5.120 12.940 6.080 ;
-        RECT 13.545 33.535 14.255 34.995 ;
+        RECT 13.355 33.535 14.255 34.995 ;
         RECT 13.955 33.535 14.255 34.995 ;
         RECT 14.110 5.120 14.820 6.080 ;
         RECT 14.520 5.120 14.820 6.080 ;
-        RECT 18.765 33.535 19.475 34.995 ;
+        RECT 18.765 33.535 19.665 34.995 ;
         RECT 18.765 33.535 19.065 34.995 ;
         RECT 2.845 4.085 3.145 4.385 ;
         RECT 2.845 4.115 3.335 4.355 ;
@@ -90,13 +90,13 @@ MACRO cml_bias_1
         RECT 10.625 25.495 11.935 26.485 ;
         RECT 10.830 0.120 11.730 15.700 ;
         RECT 12.230 5.120 12.940 6.080 ;
-        RECT 12.230 5.120 12.940 6.670 ;
-        RECT 13.545 33.535 14.255 34.995 ;
-        RECT 13.545 33.535 14.255 41.460 ;
+        RECT 12.230 5.120 12.940 6.735 ;
+        RECT 13.355 33.535 14.255 34.995 ;
+        RECT 13.355 33.535 14.255 41.460 ;
         RECT 14.110 5.120 14.820 6.080 ;
-        RECT 14.110 5.120 14.820 6.670 ;
-        RECT 18.765 25.585 19.475 34.995 ;
-        RECT 18.765 33.535 19.475 34.995 ;
+        RECT 14.110 5.120 14.820 6.735 ;
+        RECT 18.560 25.585 19.870 34.995 ;
+        RECT 18.765 33.535 19.665 34.995 ;
         RECT 2.845 4.085 3.145 26.485 ;
         RECT 2.845 4.085 3.145 4.385 ;
         RECT 21.680 0.120 22.390 6.080 ;
@@ -119,9 +119,9 @@ MACRO cml_bias_1
         RECT 9.815 6.370 10.115 13.940 ;
       LAYER Metal3 ;
         RECT 10.625 16.975 11.935 17.875 ;
-        RECT 2.845 25.585 19.475 26.485 ;
+        RECT 2.845 25.585 19.870 26.485 ;
         RECT 3.655 7.315 6.710 8.215 ;
-        RECT 9.815 6.370 14.820 6.670 ;
+        RECT 9.815 6.370 14.820 6.735 ;
   END
 END cml_bias_1
 

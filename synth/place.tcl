@@ -143,7 +143,8 @@ proc place::chain_current {netlist name on_net} {
             default { lappend volts $::template::vcc_max }
         }
     }
-    return [expr {max([lindex $volts 0], [lindex $volts 1]) / $ohms}]
+    # volts over ohms, in mA
+    return [expr {1000.0 * max([lindex $volts 0], [lindex $volts 1]) / $ohms}]
 }
 
 # a resistor must carry its current in its body and in its head contacts

@@ -11,7 +11,7 @@ spacing, enclosure and current limit from the kit at run time. The cells share o
 
 | Cell | Function | Ports besides VCC and VEE | Size (um) |
 |---|---|---|---|
-| cml_buf_1 | buffer, one unit tail of 2.5 mA | A A_N Y Y_N VB | 19.20 x 41.58 |
+| cml_buf_1 | buffer, one unit tail of 2.5 mA | A A_N Y Y_N VB | 20.16 x 41.58 |
 | cml_bias_1 | tail bias, drives VB from a VBE reference | VB | 23.52 x 41.58 |
 
 A port with the suffix _N is the complement of its partner and is always driven with it. VB is
@@ -53,21 +53,35 @@ list, signoff/pending, which CI prints.
 
 ## Results
 
-From `signoff run signoff/escml.toml` on the extracted layouts, over both corners (tt at 3.0 V,
-27 C and ss with worst-case HBT, resistor and capacitor models at 2.85 V, 85 C) and the rows'
-supply and temperature points.
+From the `signoff run signoff/escml.toml` of 2026-12-22 on the extracted layouts that `make`
+builds from this version. Every row is simulated at both corners, tt and ss
+(worst-case HBT, resistor and capacitor models), at 2.85 V and 3.15 V and at 0 C and 85 C.
 
 | Row | Figure | Limit | Measured |
 |---|---|---|---|
 | stack_vce | largest VCE of any npn13G2, 10 GHz transient | at most 1.4 V | 1.283 V |
 | stack_vbc | largest VBC of a conducting npn13G2 | at most 0.4 V | 0.303 V |
-| bias_swing | swing of a unit tail biased by cml_bias_1 | 200 mV to 320 mV | 234.7 mV at least |
-| swing_min | smallest output swing of every logic cell | at least 200 mV | see below |
+| bias_swing | swing of a unit tail biased by cml_bias_1 | 200 mV to 320 mV | 234.7 mV to 261.7 mV |
+| swing_min | smallest output swing of every logic cell | at least 200 mV | 232.7 mV |
 
 The per-emitter collector current of every npn13G2 in the stack bench is compared with the
 PCell's rating at its VCE by `make emitter` (char/emitter_current.tcl), which `make test` runs
-after sign-off.
+after sign-off. The highest is 1.715 mA in cml_bias_1's XQM (tt, 85 C, 3.15 V) against a
+rating of 2.03 mA at its VCE of 1.03 V.
+
+The swing follows VCC by about 69 mV/V (234.9 mV at 2.85 V and 255.6 mV at 3.15 V, tt and 85 C),
+because the bias cell's reference current flows through XRF from VCC.
 
 ## Run times
 
-See the section below, which is filled from measured runs.
+Measured on the development machine (8 cores) on 2026-12-22, with both cells built and extracted:
+
+| Step | Time |
+|---|---|
+| synthesiser, cml_buf_1 (one Magic run, device generation included) | 3.0 s |
+| synthesiser, cml_bias_1 | 3.2 s |
+| `signoff run signoff/escml.toml`, 8 cores | 8.0 s to 8.5 s |
+| `signoff run signoff/escml.toml`, `taskset -c 0,1` | 20.2 s |
+| `tclsh tests/all.tcl` | 20 s |
+
+A clean clone runs .ci/run, package installation included, in about a minute.
