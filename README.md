@@ -84,4 +84,5 @@ Measured on the development machine (8 cores) on 2026-12-22, with both cells bui
 | `signoff run signoff/escml.toml`, `taskset -c 0,1` | 20.2 s |
 | `tclsh tests/all.tcl` | 20 s |
 
-A clean clone runs .ci/run, package installation included, in about a minute.
+A clean clone runs .ci/run, package installation included, in 34 s to 36 s (two runs of
+2026-12-22 on the same machine).
