@@ -61,12 +61,12 @@ Bias track
 The bias track VB is sized for the bias follower's current of 1.7 mA and is 0.85 um wide. It
 runs the whole width of every cell, so that VB joins across abutted cells like a rail.
 
-Every VB net must have exactly one driver, a cml_bias_1 or a cml_mirror_1. The bias follower
-can only source, so when a second driver holds VB a little higher the first follower is cut off
-and its collector rises until its VCE passes 1.4 V (1.61 V at 3.15 V and 85 C, in a simulation
-of three joined bias cells with mismatch). A block therefore joins the bias track along each row,
-with one bias cell in the row, and never joins two rows' tracks. A cml_mirror_1 drives a row
-that has no bias cell.
+Every VB net must have exactly one driver, a cml_bias_1 or a cml_mirror_1. The bias follower can
+only source, so when a second driver holds VB a little higher the first follower is cut off and
+its collector rises until its VCE passes 1.4 V (1.61 V at 3.15 V and 85 C, in the study
+joined_vb of three joined bias cells with 30 mismatch samples). A block therefore joins the bias
+track along each row, with one bias cell in the row, and never joins two rows' tracks. A
+cml_mirror_1 drives a row that has no bias cell.
 
 Substrate ring
 --------------

@@ -86,3 +86,12 @@ Measured on the development machine (8 cores) on 2026-12-22, with both cells bui
 
 A clean clone runs .ci/run, package installation included, in 34 s to 36 s (two runs of
 2026-12-22 on the same machine).
+
+## Studies
+
+The decks in studies/ show the cases behind design rules and are not rows of the
+specification. They run on the schematics through `signoff sim`, for example
+
+    signoff sim studies/studies.toml joined_vb --schematic --corner tt --samples 30 --at vdd=3.15 --at temp=85
+
+and their findings are in doc/design_review.rst.
