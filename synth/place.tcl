@@ -64,6 +64,70 @@ proc place::roles {netlist} {
     return $roles
 }
 
+# what each device does: load, follower, pair, diode, source, emitter, pull-down or other
+proc place::kinds {netlist roles} {
+    set devices [dict get $netlist devices]
+    set vb $::template::bias
+    set emitters {}
+    dict for {name device} $devices {
+        if {[dict get $device model] ne "npn13G2"} continue
+        lassign [dict get $device nodes] c b e
+        if {$b ne $c} { dict lappend emitters $e $name }
+    }
+
+    set kinds {}
+    dict for {name device} $devices {
+        if {[dict get $device model] ne "npn13G2"} continue
+        lassign [dict get $device nodes] c b e
+        set partners [llength [lsearch -all -inline -not -exact [expr {[dict exists $emitters $e] ? [dict get $emitters $e] : {}}] $name]]
+        if {$b eq $c} {
+            dict set kinds $name diode
+        } elseif {$b eq $vb} {
+            dict set kinds $name source
+        } elseif {$partners > 0 && [dict get $roles $name] in {upper lower}} {
+            dict set kinds $name pair
+        } elseif {$c eq "VCC" || $e eq $vb} {
+            dict set kinds $name follower
+        } else {
+            dict set kinds $name other
+        }
+    }
+    dict for {name device} $devices {
+        if {[dict get $device model] eq "npn13G2"} continue
+        lassign [dict get $device nodes] p1 p2
+        set kind other
+        if {[dict get $roles $name] eq "top"} {
+            set kind load
+        } elseif {"VEE" in [list $p1 $p2]} {
+            set end [expr {$p1 eq "VEE" ? $p2 : $p1}]
+            foreach other [expr {[dict exists $emitters $end] ? [dict get $emitters $end] : {}}] {
+                switch -- [dict get $kinds $other] {
+                    source { set kind emitter }
+                    follower { set kind pull-down }
+                }
+            }
+        }
+        dict set kinds $name $kind
+    }
+    return [dict map {name kind} $devices {dict get $kinds $name}]
+}
+
+# a lower pair switches at level 1, so its bases must come from followers
+proc place::check_levels {netlist roles kinds} {
+    set devices [dict get $netlist devices]
+    set followers {}
+    dict for {name kind} $kinds {
+        if {$kind eq "follower"} { lappend followers [lindex [dict get $devices $name nodes] 2] }
+    }
+    dict for {name device} $devices {
+        if {[dict get $roles $name] ne "lower" || [dict get $kinds $name] ne "pair"} continue
+        set base [lindex [dict get $device nodes] 1]
+        if {$base ni $followers} {
+            error "net $base drives the lower pair device $name (line [dict get $device line]) with no follower: a lower pair is driven at level 1" {} [list SYNTH NETLIST]
+        }
+    }
+}
+
 # worst-case current of each terminal (mA)
 proc place::currents {netlist} {
     set devices [dict get $netlist devices]
@@ -81,22 +145,111 @@ proc place::currents {netlist} {
             dict lappend on_net $net $current
         }
     }
+    set ohms {}
     dict for {name device} $devices {
         if {[dict get $device model] eq "npn13G2"} continue
-        set current ""
-        foreach net [lrange [dict get $device nodes] 0 1] {
-            if {$net in $::template::supplies || ![dict exists $on_net $net]} continue
-            set sum [tcl::mathop::+ {*}[dict get $on_net $net]]
-            set current [expr {$current eq "" ? $sum : max($current, $sum)}]
-        }
-        set ohm [chain_current $netlist $name $on_net]
-        if {$current eq "" || $ohm < $current} {
-            set current $ohm
-        }
+        dict set ohms $name [chain_current $netlist $name $on_net]
+    }
+    dict for {name device} $devices {
+        if {[dict get $device model] eq "npn13G2"} continue
+        set current [expr {min([dict get $ohms $name], [through $netlist $name $ohms])}]
         dict set terminal $name 1 $current
         dict set terminal $name 2 $current
     }
     return $terminal
+}
+
+# the most that the other devices can feed through a resistor: transistors pass current from
+# collector to emitter at Nx times the emitter figure, resistors either way at their Ohm bound.
+# Current enters at VCC and VB and leaves at VEE. A signal port carries only base current, unless
+# only resistors touch it (a termination input), when it may carry any current either way
+proc place::through {netlist name ohms} {
+    set devices [dict get $netlist devices]
+    set ports [dict get $netlist ports]
+    set huge 1e9
+    set edges {}
+    set on_transistor {}
+    dict for {other device} $devices {
+        if {$other eq $name} continue
+        set nodes [dict get $device nodes]
+        if {[dict get $device model] eq "npn13G2"} {
+            lassign $nodes c b e
+            lappend edges [list $c $e [expr {[dict get $device nx] * $::template::emitter_ma}]]
+            lappend on_transistor $c $b $e
+        } else {
+            lassign $nodes p1 p2
+            lappend edges [list $p1 $p2 [dict get $ohms $other]] [list $p2 $p1 [dict get $ohms $other]]
+        }
+    }
+    # VB comes from the bias cell, which can source current into a resistor on it
+    set sources [list VCC]
+    if {$::template::bias in $ports} {
+        lappend sources $::template::bias
+    }
+    set sinks [list VEE]
+    foreach port $ports {
+        if {$port ni {VCC VEE} && $port ni $on_transistor} {
+            lappend sources $port
+            lappend sinks $port
+        }
+    }
+
+    set most 0.0
+    lassign [lrange [dict get $devices $name nodes] 0 1] p1 p2
+    foreach {from to} [list $p1 $p2 $p2 $p1] {
+        if {$from in $sinks && $from ni $sources || $to eq "VCC"} continue
+        set in [expr {$from in $sources ? $huge : [max_flow $edges $sources $from]}]
+        set out [expr {$to in $sinks ? $huge : [max_flow $edges [list $to] VEE]}]
+        set most [expr {max($most, min($in, $out))}]
+    }
+    return $most
+}
+
+# Edmonds-Karp over a list of {from to capacity}, from any of the sources to the sink
+proc place::max_flow {edges sources sink} {
+    set start "<sources>"
+    set capacity {}
+    set next {}
+    foreach edge [concat $edges [lmap source $sources {list $start $source 1e9}]] {
+        lassign $edge from to amount
+        foreach key [list "$from $to" "$to $from"] {
+            if {![dict exists $capacity $key]} { dict set capacity $key 0.0 }
+        }
+        dict set capacity "$from $to" [expr {[dict get $capacity "$from $to"] + $amount}]
+        dict lappend next $from $to
+        dict lappend next $to $from
+    }
+    if {$sink in $sources} {
+        return 1e9
+    }
+
+    set total 0.0
+    while 1 {
+        set parent [dict create $start ""]
+        set queue [list $start]
+        while {[llength $queue] && ![dict exists $parent $sink]} {
+            set node [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            if {![dict exists $next $node]} continue
+            foreach to [lsort -unique [dict get $next $node]] {
+                if {[dict exists $parent $to] || [dict get $capacity "$node $to"] <= 1e-12} continue
+                dict set parent $to $node
+                lappend queue $to
+            }
+        }
+        if {![dict exists $parent $sink]} break
+        set amount 1e9
+        for {set node $sink} {$node ne $start} {set node [dict get $parent $node]} {
+            set amount [expr {min($amount, [dict get $capacity "[dict get $parent $node] $node"])}]
+        }
+        for {set node $sink} {$node ne $start} {set node [dict get $parent $node]} {
+            set from [dict get $parent $node]
+            dict set capacity "$from $node" [expr {[dict get $capacity "$from $node"] - $amount}]
+            dict set capacity "$node $from" [expr {[dict get $capacity "$node $from"] + $amount}]
+        }
+        set total [expr {$total + $amount}]
+    }
+    return $total
 }
 
 proc place::least_ohms {device} {
@@ -154,7 +307,7 @@ proc place::check_resistor {name device current pins} {
     if {$model eq "rppd"} {
         set limit [expr {[rules::get IMRPPD] * $width}]
         if {$limit < $current - 1e-9} {
-            error "rppd $name (line [dict get $device line]) is too narrow: w=$width um carries [format %.2f $limit] mA at IMRPPD, it needs [format %.2f $current] mA"
+            error "rppd $name (line [dict get $device line]) is too narrow: w=$width um carries [format %.4f $limit] mA at IMRPPD, it needs [format %.4f $current] mA"
         }
     }
     set side [rules::get Cnt_a]
@@ -163,7 +316,7 @@ proc place::check_resistor {name device current pins} {
         set equivalent [expr {int(floor(($x2 - $x1) * ($y2 - $y1) / ($side * $side) + 1e-6))}]
         set limit [expr {$equivalent * [rules::get JMAXCNT]}]
         if {$limit < $current - 1e-9} {
-            error "$model $name (line [dict get $device line]) has head contacts for [format %.2f $limit] mA at JMAXCNT, it needs [format %.2f $current] mA"
+            error "$model $name (line [dict get $device line]) has head contacts for [format %.4f $limit] mA at JMAXCNT, it needs [format %.4f $current] mA"
         }
     }
 }
@@ -275,6 +428,10 @@ proc place::run {netlist pins_of currents strategy} {
             set widest $band
         }
     }
+    # the channel strategy starts from the upper pairs, which the other bands line up with
+    if {$strategy eq "channel" && [dict exists $members upper]} {
+        set widest upper
+    }
     set origin [lsearch $::template::bands $widest]
     set order [lsort -integer -index 0 [lmap band $::template::bands {
         list [expr {abs([lsearch $::template::bands $band] - $origin)}] $band
@@ -289,16 +446,42 @@ proc place::run {netlist pins_of currents strategy} {
         set band_y [expr {$bottom + $index * $band_height}]
         set cursor $inner
         set previous ""
-        foreach name [dict get $members $band] {
+        set needed $inner
+        set gaps {}
+        lassign [stacks [dict get $members $band] $devices $pins_of $feet $currents $band_height] hosts riders
+        foreach name $hosts {
             set pins [dict get $pins_of $name]
             lassign [dict get $feet $name] fx1 fy1 fx2 fy2
-            lassign [dict get $pins bbox] bx1 by1 bx2 by2
-            if {$previous ne ""} {
-                set cursor [expr {$cursor + [device_gap [dict get $pins_of $previous] $pins]}]
+            if {[dict exists $riders $name]} {
+                lassign [dict get $riders $name] rider shift
+                set fx2 [expr {$fx2 + $shift}]
             }
+            lassign [dict get $pins bbox] bx1 by1 bx2 by2
+            set gap 0.0
+            if {$previous ne ""} {
+                set gap [device_gap [dict get $pins_of $previous] $pins]
+                set cursor [expr {$cursor + $gap}]
+            }
+            dict set gaps $name $gap
+            set needed [expr {$needed + $gap + $fx2 - $fx1}]
             set left $cursor
             switch -- $strategy {
                 centred { set target [neighbour_centre $netlist $name $placed $feet] }
+                channel {
+                    # lower devices under their first upper device, followers over the channel
+                    # between two upper devices, which their emitters pass down through
+                    switch -- $band {
+                        upper { set target "" }
+                        lower { set target [neighbour_centre $netlist $name $placed $feet first] }
+                        top {
+                            set target [neighbour_centre $netlist $name $placed $feet]
+                            if {$target ne "" && [dict get $devices $name model] eq "npn13G2"} {
+                                set target [over_channel $target $pins $feet $name $members $placed $pins_of]
+                            }
+                        }
+                        default { set target [neighbour_centre $netlist $name $placed $feet] }
+                    }
+                }
                 packed { set target "" }
                 spread {
                     set slot [expr {($most + 2 * $inner) / [llength [dict get $members $band]]}]
@@ -311,9 +494,38 @@ proc place::run {netlist pins_of currents strategy} {
             }
             set ox [geometry::snap_up [expr {$left - $fx1}]]
             set oy [geometry::snap [expr {$band_y + ($band_height - ($by2 - $by1)) / 2.0 - $by1}]]
+            if {[dict exists $riders $name]} {
+                set quarter [expr {$band_height / 4.0}]
+                set oy [geometry::snap [expr {$oy - $quarter}]]
+                dict set placed $rider [dict create band $band x [geometry::snap [expr {$ox + $shift}]] \
+                    y [geometry::snap [expr {$oy + 2 * $quarter}]]]
+            }
             dict set placed $name [dict create band $band x $ox y $oy]
             set cursor [expr {$ox + $fx2}]
             set previous $name
+        }
+
+        # pushed back from the right, in order, into the width of the bands placed so far
+        set limit [expr {max($width - $inner, $needed)}]
+        if {$strategy eq "channel" && $cursor > $limit + 1e-9} {
+            set right $limit
+            foreach name [lreverse $hosts] {
+                lassign [dict get $feet $name] fx1 fy1 fx2 fy2
+                set shift 0.0
+                if {[dict exists $riders $name]} {
+                    lassign [dict get $riders $name] rider shift
+                }
+                set ox [expr {min([dict get $placed $name x], [geometry::snap_down [expr {$right - $fx2 - $shift}]])}]
+                dict set placed $name x $ox
+                if {[dict exists $riders $name]} {
+                    dict set placed $rider x [geometry::snap [expr {$ox + $shift}]]
+                }
+                set right [expr {$ox + $fx1 - [dict get $gaps $name]}]
+            }
+            set cursor 0.0
+            foreach name [dict get $members $band] {
+                set cursor [expr {max($cursor, [dict get $placed $name x] + [lindex [dict get $feet $name] 2])}]
+            }
         }
         set width [expr {max($width, $cursor + $inner)}]
     }
@@ -322,13 +534,79 @@ proc place::run {netlist pins_of currents strategy} {
     return [dict create placed $placed width $width frame $frame]
 }
 
-proc place::neighbour_centre {netlist name placed feet} {
+# two resistors of one variant that follow each other in a band share its width when both fit in
+# half its height: the second sits in the upper half, moved right by its head strap and a space, so
+# that every head's column passes the other resistor's heads
+proc place::stacks {names devices pins_of feet currents band_height} {
+    set space [expr {max([rules::get M1_e], [rules::get Mn_e], [rules::get pSD_b])}]
+    set hosts {}
+    set riders {}
+    set index 0
+    while {$index < [llength $names]} {
+        set name [lindex $names $index]
+        set next [lindex $names [expr {$index + 1}]]
+        lappend hosts $name
+        incr index
+        if {$next eq "" || [dict get $devices $name model] eq "npn13G2"
+                || [variant [dict get $devices $name]] ne [variant [dict get $devices $next]]} continue
+        lassign [dict get $pins_of $name bbox] bx1 by1 bx2 by2
+        if {$band_height / 2.0 - ($by2 - $by1) < $space} continue
+        set current [expr {max([dict get $currents $name 1], [dict get $currents $next 1])}]
+        set across [expr {max([route::strap_height], [route::width metal2 $current])}]
+        dict set riders $name [list $next [geometry::snap_up [expr {$across + $space}]]]
+        incr index
+    }
+    return [list $hosts $riders]
+}
+
+# the footprint centre that puts a follower's emitter over the channel between two upper devices
+# nearest to its target; channels lie between one device's metal and the next one's base landing
+proc place::over_channel {target pins feet name members placed pins_of} {
+    set space [rules::get Mn_e]
+    set landing [expr {[geometry::via_side via1] + 2 * [geometry::enclosure via1]}]
+    set spans {}
+    if {![dict exists $members upper]} {
+        return $target
+    }
+    foreach other [dict get $members upper] {
+        if {![dict exists $placed $other]} continue
+        set x [dict get $placed $other x]
+        set boxes [dict get $pins_of $other pin]
+        if {![dict exists $boxes E]} continue
+        set low [expr {min([lindex [dict get $boxes E] 1], [lindex [dict get $boxes C] 1]) - $space - $landing}]
+        set high [tcl::mathfunc::max {*}[lmap metal [dict get $pins_of $other metal] {lindex $metal 3}]]
+        lappend spans [list [expr {$x + $low}] [expr {$x + $high}]]
+    }
+    set spans [lsort -real -index 0 $spans]
+    set best ""
+    foreach left [lrange $spans 0 end-1] right [lrange $spans 1 end] {
+        set middle [expr {([lindex $left 1] + [lindex $right 0]) / 2.0}]
+        if {[lindex $right 0] <= [lindex $left 1]} continue
+        if {$best eq "" || abs($middle - $target) < abs($best - $target) - 1e-9} {
+            set best $middle
+        }
+    }
+    if {$best eq ""} {
+        return $target
+    }
+    lassign [dict get $pins pin E] layer ex1 ey1 ex2 ey2
+    lassign [dict get $feet $name] fx1 fy1 fx2 fy2
+    return [expr {$best - ($ex1 + $ex2) / 2.0 + ($fx1 + $fx2) / 2.0}]
+}
+
+# a pair's common emitter does not pull its halves together
+proc place::neighbour_centre {netlist name placed feet {which mean}} {
     set devices [dict get $netlist devices]
     set skip [concat $::template::supplies $::template::bias]
-    set mine [lsearch -all -inline -not -regexp [dict values [terminal_nets [dict get $devices $name]]] "^([join $skip |])\$"]
+    set own [terminal_nets [dict get $devices $name]]
+    set mine [lsearch -all -inline -not -regexp [dict values $own] "^([join $skip |])\$"]
     set centres {}
     dict for {other at} $placed {
-        set theirs [dict values [terminal_nets [dict get $devices $other]]]
+        set nets [terminal_nets [dict get $devices $other]]
+        set theirs [dict values $nets]
+        if {[dict exists $own E] && [dict exists $nets E] && [dict get $own E] eq [dict get $nets E]} {
+            set theirs [lsearch -all -inline -not -exact $theirs [dict get $nets E]]
+        }
         foreach net $mine {
             if {$net in $theirs} {
                 lassign [dict get $feet $other] x1 y1 x2 y2
@@ -339,6 +617,9 @@ proc place::neighbour_centre {netlist name placed feet} {
     }
     if {[llength $centres] == 0} {
         return ""
+    }
+    if {$which eq "first"} {
+        return [lindex $centres 0]
     }
     return [expr {[tcl::mathop::+ {*}$centres] / [llength $centres]}]
 }

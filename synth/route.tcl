@@ -96,7 +96,7 @@ proc route::terminals {netlist placed pins_of currents} {
             set current [dict get $currents $name E]
             set have [expr {[dict exists $pins cuts E] ? [dict get $pins cuts E] : 0}]
             if {$have < [via_count via1 $current]} {
-                error "$name emitter has $have Via1 cuts in its PCell, [format %.2f $current] mA needs [via_count via1 $current]"
+                error "$name emitter has $have Via1 cuts in its PCell, [format %.4f $current] mA needs [via_count via1 $current]"
             }
             set column [route::width metal2 $current]
             set middle [expr {($ex1 + $ex2) / 2.0}]
@@ -150,7 +150,7 @@ proc route::need_cuts {via rect current where} {
     set have [geometry::cuts $via [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
     set need [via_count $via $current]
     if {$have < $need} {
-        error "$where has room for $have [string totitle $via] cuts, [format %.2f $current] mA needs $need"
+        error "$where has room for $have [string totitle $via] cuts, [format %.4f $current] mA needs $need"
     }
 }
 
@@ -191,128 +191,159 @@ proc route::nets {netlist width frame} {
         geometry::add metal3 $vb 0 $bias_bottom $width $bias_top
     }
 
-    set order {}
-    foreach net [lsort [dict keys $exits]] {
-        if {[dict exists $fixed $net]} { lappend order [list 0 $net] }
-    }
-    foreach net [lsort [dict keys $exits]] {
-        if {![dict exists $fixed $net]} { lappend order [list 1 $net] }
-    }
+    # the bias track passes through a cell that does not use VB
     foreach port $ports {
-        if {![dict exists $exits $port]} {
+        if {![dict exists $exits $port] && $port ne $vb} {
             error "port $port is on no device"
         }
     }
+    set landing_ma [expr {$::template::unit_nx * $::template::emitter_ma}]
 
-    set tracks {}
-    foreach item $order {
-        set net [lindex $item 1]
-        set list [dict get $exits $net]
-        if {[llength $list] < 2 && $net ni $ports} {
-            error "net $net has one terminal ([dict get [lindex $list 0] where])"
+    # a net that finds no track is routed first on the next attempt, once per net
+    set saved $geometry::shapes
+    set first {}
+    while 1 {
+        set geometry::shapes $saved
+        set order {}
+        foreach net [lsort [dict keys $exits]] {
+            if {[dict exists $fixed $net]} { lappend order [list 0 $net] }
         }
-        set current [net_current $list]
-        set track_width [route::width metal3 $current]
-
-        # widen columns until the junction holds the Via2 cuts
-        set columns {}
-        foreach exit $list {
-            set x1 [dict get $exit x1]
-            set x2 [dict get $exit x2]
-            set need [via_count via2 [dict get $exit current]]
-            if {[dict exists $fixed $net]} {
-                lassign [dict get $fixed $net] low high
-                set across [expr {$high - $low}]
-            } else {
-                set across $track_width
-            }
-            while {[geometry::cuts via2 [expr {$x2 - $x1 - 2 * $e2}] [expr {$across - 2 * $e2}]] < $need} {
-                set x1 [geometry::snap [expr {$x1 - ([rules::get Vn_a] + [rules::get Vn_b]) / 2.0}]]
-                set x2 [geometry::snap [expr {$x2 + ([rules::get Vn_a] + [rules::get Vn_b]) / 2.0}]]
-            }
-            lappend columns [dict replace $exit x1 $x1 x2 $x2]
+        foreach net $first {
+            lappend order [list 1 $net]
         }
-
-        set left [tcl::mathfunc::min {*}[lmap column $columns {dict get $column x1}]]
-        set right [tcl::mathfunc::max {*}[lmap column $columns {dict get $column x2}]]
-        if {$net in $ports && ![dict exists $fixed $net]} {
-            set pitch [rules::get pitch_Metal2]
-            set left [geometry::snap [expr {max($inner, $left - $pitch)}]]
-            set right [geometry::snap [expr {min($width - $inner, $right + $pitch)}]]
+        foreach net [lsort [dict keys $exits]] {
+            if {![dict exists $fixed $net] && $net ni $first} { lappend order [list 1 $net] }
         }
-
-        if {[dict exists $fixed $net]} {
-            set candidates [list [dict get $fixed $net]]
-        } else {
-            set candidates {}
-            set low [expr {[lindex [dict get $fixed $vb] 1] + $space3}]
-            set high [expr {$height - $rail - $space3 - $track_width}]
-            set step [expr {[rules::get pitch_Metal3] / 4.0}]
-            for {set y [geometry::snap_up $low]} {$y <= $high + 1e-6} {set y [geometry::snap [expr {$y + $step}]]} {
-                lappend candidates [list $y [geometry::snap [expr {$y + $track_width}]]]
-            }
-        }
-
-        set best ""
-        set why {}
-        set best_cost ""
-        foreach candidate $candidates {
-            lassign $candidate bottom top
-            set track [list $left $bottom $right $top]
-            set hit [geometry::clash metal3 $net $track]
-            if {![dict exists $fixed $net] && $hit ne ""} {
-                lappend why "$bottom: track near $hit"
-                continue
-            }
-            set cost 0.0
-            set drawn {}
-            set fits 1
-            foreach column $columns {
-                set y1 [dict get $column y1]
-                set y2 [dict get $column y2]
-                set rect [list [dict get $column x1] [expr {min($y1, $bottom)}] [dict get $column x2] [expr {max($y2, $top)}]]
-                set hit [geometry::clash metal2 $net $rect]
-                if {$hit ne ""} {
-                    lappend why "$bottom: [dict get $column where] column near $hit"
-                    set fits 0
-                    break
+        set tracks {}
+        set failed [catch {
+            foreach item $order {
+                set net [lindex $item 1]
+                set list [dict get $exits $net]
+                if {[llength $list] < 2 && $net ni $ports} {
+                    error "net $net has one terminal ([dict get [lindex $list 0] where])"
                 }
-                set cost [expr {$cost + max(0.0, $bottom - $y2) + max(0.0, $y1 - $top)}]
-                lappend drawn $rect
-            }
-            if {!$fits} continue
-            if {$best_cost eq "" || $cost < $best_cost - 1e-6} {
-                set best [list $track $drawn]
-                set best_cost $cost
-            }
-        }
-        if {$best eq ""} {
-            if {[info exists ::env(ESCML_TRACE)]} { puts stderr [join $why \n] }
-            error "net $net cannot be routed: no Metal3 track reaches all of [join [lmap column $columns {dict get $column where}] {, }]" {} {SYNTH ROUTE}
-        }
+                set current [net_current $list]
+                set track_width [route::width metal3 $current]
 
-        lassign $best track drawn
-        lassign $track tx1 ty1 tx2 ty2
-        if {![dict exists $fixed $net] || ($net eq $vb && $vb ni $ports)} {
-            geometry::add metal3 $net {*}$track
-        }
-        foreach rect $drawn column $columns {
-            lassign $rect x1 y1 x2 y2
-            geometry::add metal2 $net {*}$rect
-            set via [list [expr {$x1 + $e2}] [expr {$ty1 + $e2}] [expr {$x2 - $e2}] [expr {$ty2 - $e2}]]
-            need_cuts via2 $via [dict get $column current] "[dict get $column where] on net $net"
-            geometry::add via2 $net {*}$via
-            if {$net in {VCC VEE}} {
-                need_cuts via1 $via [dict get $column current] "[dict get $column where] on the $net rail"
-                geometry::add via1 $net {*}$via
+                # widen columns until the junction holds the Via2 cuts
+                set columns {}
+                foreach exit $list {
+                    set x1 [dict get $exit x1]
+                    set x2 [dict get $exit x2]
+                    set need [via_count via2 [dict get $exit current]]
+                    if {[dict exists $fixed $net]} {
+                        lassign [dict get $fixed $net] low high
+                        set across [expr {$high - $low}]
+                    } else {
+                        set across $track_width
+                    }
+                    while {[geometry::cuts via2 [expr {$x2 - $x1 - 2 * $e2}] [expr {$across - 2 * $e2}]] < $need} {
+                        set x1 [geometry::snap [expr {$x1 - ([rules::get Vn_a] + [rules::get Vn_b]) / 2.0}]]
+                        set x2 [geometry::snap [expr {$x2 + ([rules::get Vn_a] + [rules::get Vn_b]) / 2.0}]]
+                    }
+                    lappend columns [dict replace $exit x1 $x1 x2 $x2]
+                }
+
+                set left [tcl::mathfunc::min {*}[lmap column $columns {dict get $column x1}]]
+                set right [tcl::mathfunc::max {*}[lmap column $columns {dict get $column x2}]]
+                if {$net in $ports && ![dict exists $fixed $net]} {
+                    set pitch [rules::get pitch_Metal2]
+                    set left [geometry::snap [expr {max($inner, $left - $pitch)}]]
+                    set right [geometry::snap [expr {min($width - $inner, $right + $pitch)}]]
+                }
+
+                if {[dict exists $fixed $net]} {
+                    set candidates [list [dict get $fixed $net]]
+                } else {
+                    set candidates {}
+                    set low [expr {[lindex [dict get $fixed $vb] 1] + $space3}]
+                    set high [expr {$height - $rail - $space3 - $track_width}]
+                    set step [expr {[rules::get pitch_Metal3] / 4.0}]
+                    for {set y [geometry::snap_up $low]} {$y <= $high + 1e-6} {set y [geometry::snap [expr {$y + $step}]]} {
+                        lappend candidates [list $y [geometry::snap [expr {$y + $track_width}]]]
+                    }
+                }
+
+                # candidates by the column length that they need, the lowest first among equals
+                set ranked {}
+                foreach candidate $candidates {
+                    lassign $candidate bottom top
+                    set cost 0.0
+                    foreach column $columns {
+                        set cost [expr {$cost + max(0.0, $bottom - [dict get $column y2]) + max(0.0, [dict get $column y1] - $top)}]
+                    }
+                    lappend ranked [list [expr {round($cost * 1e4)}] $bottom $top]
+                }
+                set best ""
+                set why {}
+                foreach candidate [lsort -integer -index 0 $ranked] {
+                    lassign $candidate cost bottom top
+                    set track [list $left $bottom $right $top]
+                    set hit [geometry::clash metal3 $net $track]
+                    if {![dict exists $fixed $net] && $hit ne ""} {
+                        lappend why "$bottom: track near $hit"
+                        continue
+                    }
+                    set drawn {}
+                    set fits 1
+                    foreach column $columns {
+                        set y1 [dict get $column y1]
+                        set y2 [dict get $column y2]
+                        set rect [list [dict get $column x1] [expr {min($y1, $bottom)}] [dict get $column x2] [expr {max($y2, $top)}]]
+                        set hit [geometry::clash metal2 $net $rect]
+                        if {$hit ne ""} {
+                            lappend why "$bottom: [dict get $column where] column near $hit"
+                            set fits 0
+                            break
+                        }
+                        lappend drawn $rect
+                    }
+                    if {$fits} {
+                        set best [list $track $drawn]
+                        break
+                    }
+                }
+                if {$best eq ""} {
+                    if {[info exists ::env(ESCML_TRACE)]} { puts stderr [join $why \n] }
+                    error "net $net cannot be routed: no Metal3 track reaches all of [join [lmap column $columns {dict get $column where}] {, }]" {} {SYNTH ROUTE}
+                }
+
+                lassign $best track drawn
+                lassign $track tx1 ty1 tx2 ty2
+                if {![dict exists $fixed $net] || ($net eq $vb && $vb ni $ports)} {
+                    geometry::add metal3 $net {*}$track
+                }
+                foreach rect $drawn column $columns {
+                    lassign $rect x1 y1 x2 y2
+                    geometry::add metal2 $net {*}$rect
+                    set via [list [expr {$x1 + $e2}] [expr {$ty1 + $e2}] [expr {$x2 - $e2}] [expr {$ty2 - $e2}]]
+                    need_cuts via2 $via [dict get $column current] "[dict get $column where] on net $net"
+                    geometry::add via2 $net {*}$via
+                    if {$net in {VCC VEE}} {
+                        if {[dict get $column current] > $landing_ma + 1e-9} {
+                            error "the $net landing of [dict get $column where] carries [format %.4f [dict get $column current]] mA, more than one unit current ([format %.4f $landing_ma] mA)"
+                        }
+                        need_cuts via1 $via [dict get $column current] "[dict get $column where] on the $net rail"
+                        geometry::add via1 $net {*}$via
+                    }
+                }
+                if {[dict exists $rails $net]} {
+                    set track [dict get $rails $net]
+                } elseif {[dict exists $fixed $net]} {
+                    set track [list 0 $ty1 $width $ty2]
+                }
+                dict set tracks $net [lmap value $track {geometry::snap $value}]
             }
+        } message options]
+        if {!$failed} break
+        if {[lrange [dict get $options -errorcode] 0 1] ne {SYNTH ROUTE} || $net in $first} {
+            return -options $options $message
         }
-        if {[dict exists $rails $net]} {
-            set track [dict get $rails $net]
-        } elseif {[dict exists $fixed $net]} {
-            set track [list 0 $ty1 $width $ty2]
-        }
-        dict set tracks $net [lmap value $track {geometry::snap $value}]
+        set first [linsert $first 0 $net]
+        if {[info exists ::env(ESCML_TRACE)]} { puts stderr "retry: $message; first $first" }
+    }
+    if {$vb in $ports && ![dict exists $tracks $vb]} {
+        dict set tracks $vb [list 0.000 $bias_bottom [format %.3f $width] $bias_top]
     }
     return $tracks
 }

@@ -1,6 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc synth/synth.tcl
-# with ESCML_CELL=NAME; ESCML_DECK=FILE reads the rule values from a copy of the kit's deck,
-# ESCML_SCHEMATIC=FILE takes another schematic and ESCML_BUILD=DIR writes there instead of build/
+# with ESCML_CELL=NAME; ESCML_DECK=FILE and ESCML_LEF=FILE read the rule values and current densities
+# from copies of the kit's deck and technology LEF, ESCML_SCHEMATIC=FILE takes another schematic,
+# ESCML_BUILD=DIR writes there instead of build/ and ESCML_TRACE=1 prints placements and routing failures
 
 set here [file dirname [file normalize [info script]]]
 foreach part {rules template netlist geometry place route views} {
@@ -23,14 +24,18 @@ proc synth::outputs {root cell} {
 
 proc synth::run {root cell} {
     set options {}
-    if {[info exists ::env(ESCML_DECK)] && $::env(ESCML_DECK) ne ""} {
-        lappend options -deck $::env(ESCML_DECK)
+    foreach {name option} {ESCML_DECK -deck ESCML_LEF -lef} {
+        if {[info exists ::env($name)] && $::env($name) ne ""} {
+            lappend options $option $::env($name)
+        }
     }
     rules::load {*}$options
     template::check
     geometry::reset
 
     set netlist [netlist::read [setting ESCML_SCHEMATIC [file join $root cells $cell.spice]] $cell]
+    set roles [place::roles $netlist]
+    place::check_levels $netlist $roles [place::kinds $netlist $roles]
 
     # device variants from the kit's PCells
     set devices_dir [file join [setting ESCML_BUILD [file join $root build]] devices $cell]
@@ -73,15 +78,19 @@ proc synth::run {root cell} {
         }
     }
 
-    # placements in a fixed order, the first that routes is kept
+    # every placement is tried and the narrowest that routes is kept, the first of equals
     set failures {}
-    foreach strategy {centred packed spread} {
+    set best ""
+    foreach strategy {centred packed spread channel} {
         geometry::reset
         set placement [place::run $netlist $pins_of $currents $strategy]
         set placed [dict get $placement placed]
         set width [dict get $placement width]
         set frame [dict get $placement frame]
         views::ring $width $frame
+        if {[info exists ::env(ESCML_TRACE)]} {
+            dict for {name at} $placed { puts stderr "$strategy $name [dict get $at band] [dict get $at x] [dict get $at y]" }
+        }
         if {[catch {
             route::terminals $netlist $placed $pins_of $currents
             route::nets $netlist $width $frame
@@ -90,14 +99,21 @@ proc synth::run {root cell} {
                 return -options $options $result
             }
             lappend failures "$strategy: $result"
+            if {[info exists ::env(ESCML_TRACE)]} {
+                foreach shape [concat $geometry::fixed $geometry::shapes] { puts stderr "$strategy shape $shape" }
+            }
             continue
         }
-        set tracks $result
-        break
+        if {$best eq "" || $width < [dict get $best width] - 1e-6} {
+            set best [dict create strategy $strategy placed $placed width $width frame $frame tracks $result \
+                shapes $geometry::shapes]
+        }
     }
-    if {![info exists tracks]} {
+    if {$best eq ""} {
         error [join $failures "; "]
     }
+    dict with best {}
+    set geometry::shapes $shapes
 
     lassign [outputs $root $cell] gds lef report
     file mkdir [file dirname $gds] [file dirname $lef] [file dirname $report]

@@ -7,6 +7,7 @@ namespace eval template {
 
     # worst-case figures from the stack and bias benches (mA, V)
     variable emitter_ma 1.8
+    variable unit_nx 2
     variable rail_ma 3.0
     variable bias_ma 1.7
     variable vcc_max 3.15

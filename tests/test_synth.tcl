@@ -108,7 +108,7 @@ test synth-2.1 {a load one grid step too narrow stops and names it} -setup {
 } -body {
     lassign [synth narrow [file join $cases synth_load_narrow.spice]] status message
     list $status $message [left_outputs narrow]
-} -match glob -result {1 {synth: cml_buf_1: rppd XRL2 (line 5) is too narrow: w=2.995 um carries 3.59 mA at IMRPPD, it needs 3.60 mA} {}}
+} -match glob -result {1 {synth: cml_buf_1: rppd XRL2 (line 5) is too narrow: w=2.995 um carries 3.5940 mA at IMRPPD, it needs 3.6000 mA} {}}
 
 test synth-2.2 {a load just wide enough is drawn} -body {
     lassign [synth enough [file join $cases synth_load_enough.spice]] status message
@@ -123,6 +123,102 @@ test synth-2.3 {hand calculation: a divider's current is 1.4 V over its least re
     # 1.4 V / (235 ohm/sq x (1.64 + 6.6) um / 1 um) = 0.7230 mA
     list [format %.4f [dict get $bias XRA 1]] [format %.4f [dict get $bias XRB 2]] [format %.2f [dict get $buffer XRL1 1]]
 } -result {0.7230 0.7230 3.60}
+
+test synth-2.4 {hand calculation: a latch load under two pairs on one tail carries the tail's 3.60 mA, not their 7.20 mA sum} -body {
+    set latch [place::currents [netlist::read [file join $root cells cml_latch_1.spice] cml_latch_1]]
+    # one unit tail Nx=2 x 1.8 mA; a pull-down is fed by its Nx=2 follower (3.6 mA), so Ohm's law
+    # binds: 3.15 V / (235 ohm/sq x 11.32 um / 1.9 um) = 2.2498 mA
+    list [format %.2f [dict get $latch XRL1 1]] [format %.2f [dict get $latch XRE 2]] [format %.4f [dict get $latch XR4A 1]]
+} -result {3.60 3.60 2.2498}
+
+# a toy network: 5 mA and 2 mA paths into node a, 3 mA from a to the sink
+test synth-2.5 {max flow by hand: min(5 + 2, 3) and min(5, 2 + 9)} -body {
+    set edges {{s1 a 5} {s2 a 2} {a t 3}}
+    set other {{s1 a 5} {a b 2} {a c 9} {b t 9} {c t 9}}
+    list [place::max_flow $edges {s1 s2} t] [place::max_flow $other {s1} t]
+} -result {3.0 5.0}
+
+test synth-2.6 {a pull-down's bound is its follower's, 1.8 mA or 3.6 mA, with its ends in either order} -body {
+    # ef pull-down fed by a 1.8 mA follower on one end and VEE on the other
+    set text ".subckt cell A A_N Y Y_N VCC VEE\nXQ1 VCC A Y VEE npn13G2 Nx=1\nXQ2 VCC A_N Y_N VEE npn13G2 Nx=2\n"
+    set forward [file join $work order_forward.spice]
+    set backward [file join $work order_backward.spice]
+    set handle [open $forward w]
+    puts $handle "${text}XR1 Y VEE VEE rppd w=3e-6 l=9e-6 b=0\nXR2 Y_N VEE VEE rppd w=3e-6 l=9e-6 b=0\n.ends cell"
+    close $handle
+    set handle [open $backward w]
+    puts $handle "${text}XR1 VEE Y VEE rppd w=3e-6 l=9e-6 b=0\nXR2 VEE Y_N VEE rppd w=3e-6 l=9e-6 b=0\n.ends cell"
+    close $handle
+    set result {}
+    foreach path [list $forward $backward] {
+        set currents [place::currents [netlist::read $path cell]]
+        lappend result [format %.2f [dict get $currents XR1 1]] [format %.2f [dict get $currents XR2 1]]
+    }
+    set result
+} -result {1.80 3.60 1.80 3.60}
+
+test synth-2.7 {a resistor from VB to VEE in a logic cell carries its Ohm bound, fed by the bias cell} -body {
+    set path [file join $work vb_resistor.spice]
+    set handle [open $path w]
+    puts $handle ".subckt cell A A_N Y Y_N VB VCC VEE\nXRL1 VCC Y_N VEE rppd w=3e-6 l=0.89e-6 b=0\nXRL2 VCC Y VEE rppd w=3e-6 l=0.89e-6 b=0"
+    puts $handle "XQ1 Y_N A COM VEE npn13G2 Nx=2\nXQ2 Y A_N COM VEE npn13G2 Nx=2\nXQT COM VB VEE VEE npn13G2 Nx=2"
+    puts $handle "XRX VB VEE VEE rppd w=0.52e-6 l=2e-6 b=0\n.ends cell"
+    close $handle
+    # 1.4 V / (235 ohm/sq x 2 um / 0.52 um) = 1.5489 mA
+    format %.4f [dict get [place::currents [netlist::read $path cell]] XRX 1]
+} -result {1.5489}
+
+# roles from the netlist
+
+proc read_table {path} {
+    set rows {}
+    foreach line [split [read_bytes $path] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lassign $line cell device band kind
+        dict set rows $cell $device [list $band $kind]
+    }
+    return $rows
+}
+
+test synth-5.1 {band and kind of every device of the four cells agree with the table read off the schematics} -body {
+    set table [read_table [file join $cases roles.txt]]
+    set differences {}
+    dict for {cell rows} $table {
+        set netlist [netlist::read [file join $root cells $cell.spice] $cell]
+        set roles [place::roles $netlist]
+        set kinds [place::kinds $netlist $roles]
+        if {[lsort [dict keys $roles]] ne [lsort [dict keys $rows]]} {
+            lappend differences "$cell: devices [lsort [dict keys $roles]]"
+        }
+        dict for {device row} $rows {
+            set found [list [dict get $roles $device] [dict get $kinds $device]]
+            if {$found ne $row} { lappend differences "$cell $device: $found, table $row" }
+        }
+    }
+    set differences
+} -result {}
+
+test synth-5.2 {a latch with no follower on one clock wire stops and names the net} -body {
+    lassign [synth no_follower [file join $cases synth_latch_no_follower.spice] ESCML_CELL=cml_latch_1] status message
+    list $status $message
+} -match glob -result {1 {synth: cml_latch_1: net CK_N drives the lower pair device XQ3B (line 17) with no follower*}}
+
+# two pull-downs of cml_ef_1 share one slot of the source band: the second is a quarter band
+# height above the centre line and the first a quarter below, (39.04 - 0.825) / 8 = 4.777 um apart
+# on the grid, and it is moved right by its head strap, 2.2498 mA / 2 mA/um = 1.125 um, and the
+# pSD space of 0.31 um, the largest of M1_e, Mn_e and pSD_b
+
+test synth-6.1 {stacked pull-downs: 1.435 um right and 4.775 um up} -body {
+    lassign [synth stacked [file join $root cells cml_ef_1.spice] ESCML_CELL=cml_ef_1] status message
+    set lines [split [read_bytes [build_file stacked synth cml_ef_1.txt]] \n]
+    set at {}
+    foreach name {XR1 XR2} {
+        dict set at $name [lrange [lsearch -inline $lines "device $name *"] 4 5]
+    }
+    lassign [dict get $at XR1] x1 y1
+    lassign [dict get $at XR2] x2 y2
+    list $status [format %.3f [expr {$x2 - $x1}]] [format %.3f [expr {$y2 - $y1}]]
+} -result {0 1.435 4.775}
 
 # same input, same bytes
 
