@@ -1,4 +1,4 @@
-CELLS := cml_buf_1 cml_bias_1
+CELLS := cml_buf_1 cml_bias_1 cml_latch_1 cml_ef_1
 CONFIG := signoff/escml.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SYNTH := $(wildcard synth/*.tcl synth/*.py)
@@ -6,7 +6,7 @@ SYNTH := $(wildcard synth/*.tcl synth/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all cells extract unit signoff emitter test update clean
+.PHONY: all cells extract unit signoff emitter followers test update clean
 .DELETE_ON_ERROR:
 
 all: cells extract
@@ -33,9 +33,12 @@ signoff: all
 emitter:
 	tclsh char/emitter_current.tcl build/signoff/escml/spec/stack/*/run.log
 
+followers:
+	tclsh char/pulldown.tcl build/signoff/escml/spec/stack/*/run.log
+
 # stage times are printed for CI's budget
 test: all
-	@for step in unit signoff emitter; do \
+	@for step in unit signoff emitter followers; do \
 		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "== $$step took $$(( $$(date +%s) - begin )) s"; \
