@@ -13,12 +13,23 @@ xbuf_drive in in_n buf_a buf_a_n vb vcc 0 cml_buf_1
 xbuf buf_a buf_a_n buf_y buf_y_n vb vcc 0 cml_buf_1
 xbuf_load buf_y buf_y_n buf_z buf_z_n vb vcc 0 cml_buf_1
 
+* cml_latch_1, transparent with CK held high, driven by a buffer and loaded by its own kind
+bck_low ck_low 0 v = v(vcc) - 0.25
+xlatch_drive in in_n latch_d latch_d_n vb vcc 0 cml_buf_1
+xlatch latch_d latch_d_n vcc ck_low latch_q latch_q_n vb vcc 0 cml_latch_1
+xlatch_load latch_q latch_q_n vcc ck_low latch_z latch_z_n vb vcc 0 cml_latch_1
+
+* cml_ef_1, driven by xbuf_load, into 50 fF
+xef buf_z buf_z_n ef_y ef_y_n vb vcc 0 cml_ef_1
+cef ef_y 0 50f
+cef_n ef_y_n 0 50f
+
 .control
 set num_threads=1
 dc vsel 0 1 1
 
 * every measured output wire, named CELL_PORT
-set wires = ( buf_y buf_y_n )
+set wires = ( buf_y buf_y_n latch_q latch_q_n ef_y ef_y_n )
 
 let min_mv = 1e6
 foreach wire $wires

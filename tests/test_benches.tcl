@@ -70,18 +70,30 @@ proc printed {run name} {
     return [expr {[string is double -strict $value] ? $value : ""}]
 }
 
+# 1 where a figure is within tolerance of its expected value
+proc near {values expected tolerance} {
+    lmap value $values want $expected {expr {abs($value - $want) < $tolerance}}
+}
+
 set stack_levels {
     vdd 3.0
     buf_y_drop 0.25 buf_y_n_drop 0.1 buf_com 1.0 buf_tail 0.6 buf_re 0.3
     buf_q1_ma 1.0 buf_q2_ma 1.0 buf_qd_ma 2.0 buf_qt_ma 2.0
     bias_vb 1.2 bias_fc 2.0 bias_d 1.5 bias_mc 0.7 bias_m 0.8
     bias_qc_ma 0.5 bias_qf_ma 0.5 bias_qd_ma 0.5 bias_qm_ma 0.5
+    latch_q_drop 0.25 latch_q_n_drop 0.1 latch_vbe 0.9 latch_dc 1.4 latch_hc 1.4 latch_tail_drop 1.7 latch_re 0.3
+    latch_q4a_ma 1.5 latch_q4b_ma 1.6 latch_slope 0
+    latch_q1_ma 2.0 latch_q2_ma 2.0 latch_qh1_ma 2.0 latch_qh2_ma 2.0 latch_q3a_ma 2.0 latch_q3b_ma 2.0 latch_qt_ma 2.0
+    ef_vbe 0.9 ef_q1_ma 1.4 ef_q2_ma 1.3
 }
 
-# only buf_qt and bias_qf conduct
+# only buf_qt and bias_qf conduct, and the same buffer tail in xqload
 set stack_two_on [dict merge $stack_levels {
     buf_q1_ma 0 buf_q2_ma 0 buf_qd_ma 0
     bias_qc_ma 0 bias_qd_ma 0 bias_qm_ma 0
+    latch_q4a_ma 0 latch_q4b_ma 0
+    latch_q1_ma 0 latch_q2_ma 0 latch_qh1_ma 0 latch_qh2_ma 0 latch_q3a_ma 0 latch_q3b_ma 0 latch_qt_ma 0
+    ef_q1_ma 0 ef_q2_ma 0
 }]
 
 proc stack {changes args} {
@@ -125,22 +137,81 @@ test stack-3.4 {Nx=1 device just below the on current, larger VBC ignored} -body
 } -result 0.200
 
 test stack-4.1 {a cell without XQ1 fails} -body {
+    # the latch and follower stubs have an XQ1 of their own, which stays
     set text [slurp [case bench_stack.spice]]
-    if {[regsub -all -line {^XQ1 .*$} $text {} text] != 1} {
-        error "no single XQ1 line in bench_stack.spice"
+    if {![regexp -indices {\.subckt cml_buf_1 .*?\.ends cml_buf_1} $text buffer]
+            || [regsub -all -line {^XQ1 .*$} [string range $text {*}$buffer] {} body] != 1} {
+        error "no single XQ1 line in the cml_buf_1 stub of bench_stack.spice"
     }
+    set text [string replace $text {*}$buffer $body]
     set stub [file join $work bench_stack_no_q1.spice]
     spit $stub $text
     set run [simulate stack $stub $stack_levels]
     list [string match {*@q.xbuf.xq1.qnpn13g2*} [dict get $run errors]] [printed $run emitter_ic_buf_q1_ma] [printed $run emitter_ic_load_q1_ma]
 } -result {1 {} {}}
 
+# the latch, its crossing twin and the follower in stack.sp
+
+test stack-5.1 {hand calculation: every device of the latch, the follower and xqload has Nx=2} -body {
+    stack {latch_q1_ma 2.5 latch_q4a_ma 1.7 ef_q1_ma 1.7} \
+        emitter_ic_latch_q1_ma emitter_ic_latch_q4a_ma emitter_ic_ef_q1_ma emitter_ic_cross_qt_ma emitter_ic_qload_qt_ma
+} -result {1.250 0.850 0.850 1.000 1.000}
+
+test stack-5.2 {largest VCE on the latch's data pair} -body {
+    # q_n peaks at 2.9 V over DC at 0.5 V, q stays at 2.75 V
+    stack {latch_dc 0.5} vce_max_v vce_latch_q1_v vce_latch_q2_v vce_cross_q1_v
+} -result {2.400 2.400 2.250 2.400}
+
+test stack-5.3 {largest VCE on the follower} -body {
+    # y at 2.75 - 1.5 V and y_n down to 2.55 - 1.5 V, against xbuf's 1.9 V
+    stack {ef_vbe 1.5} vce_max_v vce_ef_q1_v vce_ef_q2_v
+} -result {1.950 1.750 1.950}
+
+# the stub's tail sits 2.0 V or 1.7 V below CK: 2.75 V low in xlatch, 2.875 V in xcross
+test stack-5.4 {largest VBC on the latch's tail, crossing tail by hand} -body {
+    measure stack [case bench_stack.spice] [dict merge $stack_two_on {buf_tail 1.0 latch_qt_ma 2.0 latch_tail_drop 2.0}] \
+        vbc_max_v vbc_latch_qt_v vbc_cross_qt_v
+} -result {0.450 0.450 0.325}
+
+test stack-5.5 {largest VBC on the buffer's tail over the latch's} -body {
+    measure stack [case bench_stack.spice] [dict merge $stack_two_on {buf_tail 1.0 latch_qt_ma 2.0 latch_tail_drop 1.7}] \
+        vbc_max_v vbc_latch_qt_v vbc_cross_qt_v
+} -result {0.200 0.150 0.025}
+
+# follower currents of 1.5 mA and 1.6 mA with the base at VCC, less 2 mA/V below it:
+# the clock's mean is 125 mV below VCC, so the means are 0.25 mA lower
+test stack-6.1 {mean pull-down currents} -body {
+    stack {latch_slope 2} pulldown_latch_r4a_ma pulldown_latch_r4b_ma pulldown_cross_r4a_ma pulldown_cross_r4b_ma \
+        pulldown_ef_r1_ma pulldown_ef_r2_ma
+} -result {1.250 1.350 1.250 1.350 1.400 1.300}
+
+test stack-6.2 {pull-down currents while the base is high} -body {
+    # the edges' last 10 mV and the follower's load current on them move these by under 5 uA
+    set high [stack {latch_slope 2} pulldown_latch_r4a_high_ma pulldown_latch_r4b_high_ma pulldown_ef_r1_high_ma pulldown_ef_r2_high_ma]
+    near $high {1.5 1.6 1.4 1.3} 0.005
+} -result {1 1 1 1}
+
+test stack-6.3 {a follower without its device fails} -body {
+    set text [slurp [case bench_stack.spice]]
+    if {[regsub -all -line {^XQ4A .*$} $text {} text] != 1} {
+        error "no single XQ4A line in bench_stack.spice"
+    }
+    set stub [file join $work bench_stack_no_q4a.spice]
+    spit $stub $text
+    set run [simulate stack $stub $stack_levels]
+    list [string match {*@q.xlatch.xq4a.qnpn13g2*} [dict get $run errors]] [printed $run pulldown_latch_r4a_ma] \
+        [printed $run pulldown_cross_r4a_ma] [printed $run pulldown_latch_r4a_high_ma]
+} -result {1 {} {} {}}
+
 # swing.sp
 
-set swing_levels {vdd 3.0 buf_y_drop 0.3 buf_y_n_drop 0.25 bias_vb 1.1}
+set swing_levels {
+    vdd 3.0 buf_y_drop 0.3 buf_y_n_drop 0.25 bias_vb 1.1
+    latch_q_drop 0.4 latch_q_n_drop 0.4 ef_vbe 0.9 ef_y_drop 0.4 ef_y_n_drop 0.4
+}
 
-proc swing {changes} {
-    measure swing [case bench_cells.spice] [dict merge $::swing_levels $changes] buf_y_mv buf_y_n_mv min_mv
+proc swing {changes {wires {buf_y buf_y_n}}} {
+    measure swing [case bench_cells.spice] [dict merge $::swing_levels $changes] {*}[lmap wire $wires {string cat $wire _mv}] min_mv
 }
 
 # the specification's row
@@ -160,6 +231,22 @@ test swing-1.1 {min_mv is buf_y_n when it swings less} -body {
 test swing-1.2 {min_mv is buf_y when it swings less} -body {
     swing {buf_y_drop 0.25 buf_y_n_drop 0.3}
 } -result {250.000 300.000 250.000}
+
+test swing-1.3 {min_mv is latch_q_n when it swings less than latch_q and the buffer} -body {
+    swing {latch_q_drop 0.24 latch_q_n_drop 0.23} {latch_q latch_q_n}
+} -result {240.000 230.000 230.000}
+
+test swing-1.4 {min_mv is latch_q when it swings less than latch_q_n and the buffer} -body {
+    swing {latch_q_drop 0.23 latch_q_n_drop 0.24} {latch_q latch_q_n}
+} -result {230.000 240.000 230.000}
+
+test swing-1.5 {min_mv is ef_y_n when it swings less than ef_y and the buffer} -body {
+    swing {ef_y_drop 0.22 ef_y_n_drop 0.21} {ef_y ef_y_n}
+} -result {220.000 210.000 210.000}
+
+test swing-1.6 {min_mv is ef_y when it swings less than ef_y_n and the buffer} -body {
+    swing {ef_y_drop 0.21 ef_y_n_drop 0.22} {ef_y ef_y_n}
+} -result {210.000 220.000 210.000}
 
 test swing-2.1 {a cell that never drives Y_N fails with no swing on buf_y_n} -body {
     set run [simulate swing [case bench_cells_no_y_n.spice] $swing_levels]
@@ -194,6 +281,58 @@ test bias-2.1 {a garbled cell file fails} -body {
     set run [simulate bias [case bench_garbled.spice] {vdd 3.0 buf_y_drop 0.31 buf_y_n_drop 0.27 bias_vb 1.05}]
     list [expr {[llength [dict get $run errors]] > 0}] [printed $run swing_mv]
 } -result {1 {}}
+
+# ef.sp
+
+# the stub's RC of 10 ps lags a step of A - A_N from -250 mV to 250 mV
+set ef_levels {
+    vdd 3.0 buf_y_drop 0.25 buf_y_n_drop 0.25 bias_vb 1.1
+    ef_tau 10p ef_offset 0 ef_y_gain 0.5 ef_y_n_gain 0.5
+}
+
+proc ef {changes args} {
+    measure ef [case bench_ef.spice] [dict merge $::ef_levels $changes] {*}$args
+}
+
+test ef-1.1 {hand calculation: 10 ps ln 2 each way, and 0.5 of 500 mV} -body {
+    set figures [ef {} delay_rise_ps delay_fall_ps delay_ps swing_mv]
+    concat [near [lrange $figures 0 2] {6.9315 6.9315 6.9315} 0.005] [near [lindex $figures 3] 250 0.1]
+} -result {1 1 1 1}
+
+test ef-1.2 {delay_ps is the rise when it is slower} -body {
+    # crossing at +125 mV: rise 10 ps ln 4, fall 10 ps ln 4/3
+    near [ef {ef_offset 0.125} delay_rise_ps delay_fall_ps delay_ps] {13.8629 2.8768 13.8629} 0.005
+} -result {1 1 1}
+
+test ef-1.3 {delay_ps is the fall when it is slower} -body {
+    near [ef {ef_offset -0.125} delay_rise_ps delay_fall_ps delay_ps] {2.8768 13.8629 13.8629} 0.005
+} -result {1 1 1}
+
+test ef-2.1 {swing_mv is y_n when it swings less} -body {
+    near [ef {ef_y_n_gain 0.44} y_mv y_n_mv swing_mv] {250 220 220} 0.1
+} -result {1 1 1}
+
+test ef-2.2 {swing_mv is y when it swings less} -body {
+    near [ef {ef_y_gain 0.44} y_mv y_n_mv swing_mv] {220 250 220} 0.1
+} -result {1 1 1}
+
+test ef-2.3 {1 mV under ef_swing on either wire reads under it, 1 mV over reads over it} -body {
+    set limit [spec_min ef_swing]
+    set verdicts {}
+    foreach {changes offset} [list \
+            [list ef_y_gain [expr {($limit - 1) / 500.0}]] -1 \
+            [list ef_y_n_gain [expr {($limit - 1) / 500.0}]] -1 \
+            [list ef_y_gain [expr {($limit + 1) / 500.0}] ef_y_n_gain [expr {($limit + 1) / 500.0}]] 1] {
+        set swing [ef $changes swing_mv]
+        lappend verdicts [expr {($swing > $limit) == ($offset > 0) && abs($swing - ($limit + $offset)) < 0.5}]
+    }
+    set verdicts
+} -result {1 1 1}
+
+test ef-3.1 {a follower that never drives Y_N fails with no delay and no swing} -body {
+    set run [simulate ef [case bench_ef_no_y_n.spice] $ef_levels]
+    list [string match {*measure*out_rise*} [dict get $run errors]] [printed $run delay_ps] [printed $run y_n_mv] [printed $run swing_mv]
+} -result {1 {} 0 0}
 
 file delete -force $work
 cleanupTests

@@ -67,6 +67,12 @@ test emitter-2.5 {every run of a device in one log is judged} -body {
     list $code [regexp -all -line {^buf_q1 .* ok } $output] [regexp -all -line {^buf_q1 .* over } $output]
 } -result {1 1 1}
 
+test emitter-2.6 {the latch's, its load's and the follower's devices are read, and their other figures passed over} -body {
+    lassign [run_check [case emitter_latch_ef.txt]] code output
+    list $code [regexp -all -line { ok } $output] [regexp -line {^latch_q4a +1\.6051 mA at VCE  0\.990 V, rating  1\.9900 mA  ok } $output] \
+        [regexp -all -line {^(latch_qh1|qload_qt|cross_q3b|ef_q1) } $output]
+} -result {0 5 1 4}
+
 # inputs that can't be read
 
 test emitter-3.1 {a missing log fails} -body {

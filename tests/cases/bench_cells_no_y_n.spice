@@ -1,4 +1,5 @@
-* cml_buf_1 stub that drives Y alone and never reads A_N, so the nets on Y_N and A_N vanish
+* cml_buf_1 stub that drives Y alone and never reads A_N, so the nets on Y_N and A_N vanish;
+* the latch and follower read only their true inputs, as that net is missing for them too
 
 .subckt cml_buf_1 A A_N Y Y_N VB VCC VEE
 by Y VEE v = v(VCC) - {buf_y_drop} * u(v(VCC) - 0.1 - v(A))
@@ -7,3 +8,13 @@ by Y VEE v = v(VCC) - {buf_y_drop} * u(v(VCC) - 0.1 - v(A))
 .subckt cml_bias_1 VB VCC VEE
 vvb VB VEE {bias_vb}
 .ends cml_bias_1
+
+.subckt cml_latch_1 D D_N CK CK_N Q Q_N VB VCC VEE
+bq Q VEE v = v(VCC) - {latch_q_drop} * u(v(VCC) - 0.1 - v(D))
+bqn Q_N VEE v = v(VCC) - {latch_q_n_drop} * u(v(D) - v(VCC) + 0.1)
+.ends cml_latch_1
+
+.subckt cml_ef_1 A A_N Y Y_N VB VCC VEE
+by Y VEE v = v(VCC) - {ef_vbe} - {ef_y_drop} * u(v(VCC) - 0.1 - v(A))
+byn Y_N VEE v = v(VCC) - {ef_vbe} - {ef_y_n_drop} * u(v(A) - v(VCC) + 0.1)
+.ends cml_ef_1

@@ -1,4 +1,4 @@
-* device-level stubs of cml_buf_1 and cml_bias_1 with the real instance and net names
+* device-level stubs of cml_buf_1, cml_bias_1, cml_latch_1 and cml_ef_1 with the real instance and net names
 
 .model npn_stub npn is=1e-16 bf=1e6
 
@@ -46,3 +46,47 @@ XQF FC D VB qf_ma npn13G2
 XQD D D MC qd_ma npn13G2
 XQM MC M VEE qm_ma npn13G2
 .ends cml_bias_1
+
+* the clock followers' emitters and the tail follow CK, and the followers' currents
+* rise by a slope in mA/V with their bases, so that xlatch and xcross differ
+.subckt cml_latch_1 D D_N CK CK_N Q Q_N VB VCC VEE
+bq Q VEE v = v(VCC) - {latch_q_drop}
+bqn Q_N VEE v = v(D_N) - {latch_q_n_drop}
+bckl CKL VEE v = v(CK) - {latch_vbe}
+bckln CKL_N VEE v = v(CK_N) - {latch_vbe}
+vdc DC VEE {latch_dc}
+vhc HC VEE {latch_hc}
+btail TAIL VEE v = v(CK) - {latch_tail_drop}
+vre RE VEE {latch_re}
+
+bq4a q4a_ma VEE v = {latch_q4a_ma} + {latch_slope} * (v(CK) - v(VCC))
+bq4b q4b_ma VEE v = {latch_q4b_ma} + {latch_slope} * (v(CK_N) - v(VCC))
+vq1 q1_ma VEE {latch_q1_ma}
+vq2 q2_ma VEE {latch_q2_ma}
+vqh1 qh1_ma VEE {latch_qh1_ma}
+vqh2 qh2_ma VEE {latch_qh2_ma}
+vq3a q3a_ma VEE {latch_q3a_ma}
+vq3b q3b_ma VEE {latch_q3b_ma}
+vqt qt_ma VEE {latch_qt_ma}
+
+XQ4A VCC CK CKL q4a_ma npn13G2
+XQ4B VCC CK_N CKL_N q4b_ma npn13G2
+XQ1 Q_N D DC q1_ma npn13G2
+XQ2 Q D_N DC q2_ma npn13G2
+XQH1 Q_N Q HC qh1_ma npn13G2
+XQH2 Q Q_N HC qh2_ma npn13G2
+XQ3A DC CKL TAIL q3a_ma npn13G2
+XQ3B HC CKL_N TAIL q3b_ma npn13G2
+XQT TAIL VB RE qt_ma npn13G2
+.ends cml_latch_1
+
+.subckt cml_ef_1 A A_N Y Y_N VB VCC VEE
+by Y VEE v = v(A) - {ef_vbe}
+byn Y_N VEE v = v(A_N) - {ef_vbe}
+
+vq1 q1_ma VEE {ef_q1_ma}
+vq2 q2_ma VEE {ef_q2_ma}
+
+XQ1 VCC A Y q1_ma npn13G2
+XQ2 VCC A_N Y_N q2_ma npn13G2
+.ends cml_ef_1
