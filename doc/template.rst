@@ -10,6 +10,18 @@ All other dimensions below are computed by the synthesiser from the kit's rule v
 template's electrical figures. The values quoted are those of the build of cml_buf_1 written to
 build/synth/cml_buf_1.txt by ``make cells``.
 
+============ =============== ========= ================ ==========
+Cell         Width (um)      Devices   Placement        Area (um2)
+============ =============== ========= ================ ==========
+cml_buf_1    19.20           7         packed           798.3
+cml_bias_1   23.52           7         spread           978.0
+cml_latch_1  36.00           14        channel          1496.9
+cml_ef_1     19.20           4         packed           798.3
+============ =============== ========= ================ ==========
+
+The widths are those of ``make cells`` on this version, and the areas are the area figures of
+``signoff run``. The divider is two latches, about 2,990 um2 against its goal of 3,900 um2.
+
 Bands
 -----
 
@@ -32,14 +44,62 @@ The devices of a band are centred in its height, so a device overlaps the bias t
 channel between bands only with its own outer rings. Metal3 tracks may run over any device,
 because the devices use only Metal1 and Metal2.
 
-The devices of a band are placed in netlist order. The two halves of a pair are placed side by
-side in the same orientation, so both halves of a differential net get the same wiring, shifted.
-The npn13G2 is never turned or mirrored.
+The devices of a band are placed in netlist order, so the order of the schematic is part of the
+design. The two halves of a pair are placed side by side in the same orientation, so both halves
+of a differential net get the same wiring, shifted. The npn13G2 is never turned or mirrored.
 
 The role of a device follows from the netlist. A resistor from VCC to a transistor's collector
 is a load. A transistor with its collector on VCC, or a load, is in the top band. A transistor
 whose collector is on a load is in the upper band, and one whose collector is on an emitter of
 the upper band is in the lower band. Everything else is in the source band.
+
+Within its band each device also has a kind, which tests/cases/roles.txt lists for every cell.
+
+========== ============================================================================
+Kind       Device
+========== ============================================================================
+load       a resistor in the top band
+diode      a transistor with its base on its collector
+source     a transistor with its base on VB
+pair       a transistor of the upper or lower band that shares its emitter with another
+follower   any other transistor with its collector on VCC or its emitter on VB
+emitter    a resistor from a source's emitter to VEE
+pull-down  a resistor from a follower's emitter to VEE
+other      anything else (the bias cell's reference XQM and its divider XRA, XRB)
+========== ============================================================================
+
+A lower pair switches at level 1, so the base of every lower pair device must be the emitter of
+a follower. A schematic in which a level-0 net drives a lower pair stops the synthesiser with
+that net's name.
+
+Placement
+---------
+
+Four placements are drawn and routed, and the narrowest that routes is kept (the first of equal
+widths, in the order below).
+
+- centred: the widest band is placed first, left to right, and the other bands follow outward
+  from it. Each device is centred on the devices that it shares a net with, where there is
+  room. A pair's common emitter is not counted, so the two halves do not pull together.
+- packed: every band is packed to the left.
+- spread: the devices of each band are spread evenly over the width.
+- channel: for two-level cells. The upper band is packed first. Each lower device is placed
+  under the first upper device that it shares a net with, so the space between two upper devices
+  is also free in the lower band. A follower in the top band is placed so that its emitter lies
+  over the middle of the nearest such channel, between one device's metal and the next device's
+  base landing, and its column passes down through both bands to the source band. A band that
+  would end beyond the bands placed before it is pushed back to the left, in order.
+
+Two resistors of one variant that follow each other in a band share one slot of its width when
+each fits in half the band's height. The first lies a quarter of the band height below the
+band's centre line and the second a quarter above, moved right by its head strap and the largest
+of M1_e, Mn_e and pSD_b, so that every head's column passes the other resistor's heads. The
+follower pull-downs of cml_latch_1 and cml_ef_1 are drawn this way.
+
+The latch's followers XQ4A and XQ4B are therefore drawn over the channels between XQ1 and XQ2
+and between XQH1 and XQH2. Its schematic lists each follower ahead of the load that lies to its
+right and the two pull-downs next to each other, and it gives XR4B with VEE first, so that its
+CKL_N head lies at the slot's right end, clear of XQ3A.
 
 Rails
 -----
@@ -102,11 +162,17 @@ Via2 0.4 mA per cut, Cont 0.3 mA per cut (SG13G2 Process Specification, Maximum 
 Densities). The synthesiser bounds the currents from the netlist alone.
 
 - A collector or emitter of an npn13G2 carries Nx times 1.8 mA per emitter. The stack bench's
-  largest per-emitter current on the extracted layouts is 1.72 mA, in the bias cell's XQM at the
-  typical corner, 3.15 V and 85 C (``make test``), and ``make emitter`` fails when a device of
-  the stack bench carries more than this figure or more than its PCell's rating.
-- A resistor carries the smaller of two bounds: the sum of the collector and emitter currents on
-  its nets, and Ohm's law over the chain of resistors that it is part of, with the least sheet
+  largest per-emitter current on the extracted layouts is 1.73 mA, in cml_ef_1's XQ2 while it
+  charges 50 fF at the typical corner, 3.15 V and 0 C (``make test``), and ``make emitter``
+  fails when a device of the stack bench carries more than this figure or more than its PCell's
+  rating. A follower's peak includes the current that charges its load, so followers are sized
+  by that peak and not by their DC current.
+- A resistor carries the smaller of two bounds. The first is the largest current that the other
+  devices can feed through it: a maximum flow from VCC to VEE in which each transistor passes
+  its collector bound from collector to emitter and each resistor its Ohm bound either way.
+  Signal ports carry base current only, unless only resistors touch them (a termination input).
+  A latch load therefore carries the one tail's 3.6 mA, though two pairs hang from it. The
+  second is Ohm's law over the chain of resistors that it is part of, with the least sheet
   resistance of rppd (235 ohm per square), the chain's ends at 3.15 V (VCC or a signal) or 1.4 V
   (VB) and VEE at 0 V.
 - A net carries at most half the sum of its terminals' currents, and at least the largest of
@@ -124,9 +190,15 @@ Routing
 Each terminal leaves its device on a vertical Metal2 column and each net has one horizontal
 Metal3 track. VCC and VEE use their rails and VB its bias track. The other tracks are chosen
 between the bias track and the VCC rail, at a quarter of the Metal3 pitch apart, to give the
-shortest columns that keep Mn_e from every other net and leave no notch in their own net. Where
-a placement leaves no track for a net, the synthesiser tries the next placement in a fixed order
-(centred on neighbours, packed to the left, spread over the width) and stops when none routes.
+shortest columns that keep Mn_e from every other net and leave no notch in their own net (the
+lowest track of equal length). Nets are routed in name order. A net that finds no track is
+routed first on the next attempt, and the placement fails when a net fails a second time. The
+synthesiser stops when no placement routes.
+
+Each supply landing (a column into the VCC or VEE rail with its Via1 and Via2) may carry at
+most one unit current, two emitters at 1.8 mA (3.6 mA), so that a block can bound the current
+of a rail span from the cells' landings. A cell of N units repeats its unit loads and sources.
+A landing above that stops the synthesiser with its name.
 
 Pins
 ----
@@ -134,3 +206,6 @@ Pins
 Signal pins are the Metal3 tracks of the ports, so a Metal4 via can land on them. VCC and VEE are
 pins on both rail layers, and VB is a pin on the bias track. Metal4 and above are free for the
 block.
+
+Every row cell has the port VB and draws the bias track, so that VB stays one net along a row.
+cml_ef_1 uses no tail, and its VB port is the track alone with no device on it.

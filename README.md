@@ -11,17 +11,35 @@ spacing, enclosure and current limit from the kit at run time. The cells share o
 
 | Cell | Function | Ports besides VCC and VEE | Size (um) |
 |---|---|---|---|
-| cml_buf_1 | buffer, one unit tail of 2.5 mA | A A_N Y Y_N VB | 20.16 x 41.58 |
+| cml_buf_1 | buffer, one unit tail of 2.5 mA | A A_N Y Y_N VB | 19.20 x 41.58 |
+| cml_latch_1 | D latch, transparent while CK is high | D D_N CK CK_N Q Q_N VB | 36.00 x 41.58 |
+| cml_ef_1 | emitter-follower pair, level-0 in, level-1 out, for block outputs into 50 fF | A A_N Y Y_N VB | 19.20 x 41.58 |
 | cml_bias_1 | tail bias, drives VB from a VBE reference | VB | 23.52 x 41.58 |
 
 A port with the suffix _N is the complement of its partner and is always driven with it. VB is
-the tail-bias rail, which runs along the bottom of every row. The other cells of the plan, the
+the tail-bias rail, which runs along the bottom of every row. cml_ef_1 has no tail, and its VB is
+the bias track alone, so that a row's VB stays one net through it. Its outputs are one VBE below
+level 0 (level 1) and drive only block outputs and loads outside the library.
+
+The latch is one latch of the static divider of the ultra low-power reference paper (Fig. 1):
+data and hold pairs at level 0, a clock pair at level 1 driven by its own followers, one unit
+tail and 100 ohm rppd loads. Its clock followers XQ4A and XQ4B differ from the plan's Nx = 1:
+they are npn13G2 with Nx = 2 at the same 1.25 mA, because with Nx = 1 the stack bench gave
+1.91 mA per emitter at 3.15 V and 85 C while they charge the clock pair, above the template's
+1.8 mA per emitter for which the wires are sized (``make emitter``). cml_ef_1's followers are
+Nx = 2 for the same reason, where Nx = 1 peaked at 2.9 mA into 50 fF, above the PCell's rating.
+The pull-downs of both are 1.59 kOhm rppd (w = 1.9 um, l = 11.32 um) for 1.25 mA.
+
+| Area (um2, `signoff run`) | escml | Plan |
+|---|---|---|
+| cml_latch_1 | 1,496.9 | two of them in the divider's goal of 3,900 |
+| cml_ef_1 | 798.3 | no figure | The other cells of the plan, the
 characterised Liberty views and the demo block are on the pending list, signoff/pending.
 
 ## Building and testing
 
     make          # every cell's GDS and LEF, and its extracted netlist
-    make test     # unit tests, then signoff run signoff/escml.toml
+    make test     # unit tests, signoff run signoff/escml.toml, then the emitter and pull-down checks
 
 `make` writes only under build/. The committed abstracts in lef/ are compared with the rebuilt
 ones by sign-off. After a change to a cell, `make update` copies the new abstracts into lef/.
@@ -59,30 +77,50 @@ builds from this version. Every row is simulated at both corners, tt and ss
 
 | Row | Figure | Limit | Measured |
 |---|---|---|---|
-| stack_vce | largest VCE of any npn13G2, 10 GHz transient | at most 1.4 V | 1.283 V |
-| stack_vbc | largest VBC of a conducting npn13G2 | at most 0.4 V | 0.303 V |
+| stack_vce | largest VCE of any npn13G2, 10 GHz transient | at most 1.4 V | 1.271 V (cml_bias_1 XQF) |
+| stack_vbc | largest VBC of a conducting npn13G2 | at most 0.4 V | 0.294 V (cml_latch_1 XQ1) |
 | bias_swing | swing of a unit tail biased by cml_bias_1 | 200 mV to 320 mV | 234.7 mV to 261.7 mV |
-| swing_min | smallest output swing of every logic cell | at least 200 mV | 232.7 mV |
+| swing_min | smallest output swing of every logic cell | at least 200 mV | 226.1 mV (cml_ef_1 Y) |
+| ef_swing | output swing of cml_ef_1 into 50 fF, 10 Gb/s | at least 200 mV | 237.4 mV (ss) |
+
+The stack bench covers cml_buf_1, cml_bias_1, a clocked cml_latch_1, a second latch held at the
+clock crossing (CK and CK_N both 125 mV below VCC) and cml_ef_1 into 50 fF. The crossing latch's
+tail has VBC = 0.213 V at ss, 2.85 V and 0 C. At ss, 2.85 V and 85 C the swings are 232.5 mV
+(cml_buf_1), 231.9 mV (cml_latch_1) and 226.1 mV (cml_ef_1). The bench ef gives a delay of
+2.44 ps (tt) and 3.03 ps (ss) from cml_ef_1's input to its output into 50 fF, driven by
+cml_buf_1.
+
+`make followers` (char/pulldown.tcl) compares the follower pull-down currents of the stack bench
+with a hand calculation from VBE and the rppd model at tt, 3.15 V and 85 C: 1.392 mA simulated
+against 1.383 mA by hand for the latch's XR4A, and 1.392 mA against 1.383 mA for cml_ef_1's XR1
+(tolerance 10 %).
 
 The per-emitter collector current of every npn13G2 in the stack bench is compared with the
 PCell's rating at its VCE by `make emitter` (char/emitter_current.tcl), which `make test` runs
-after sign-off. The highest is 1.715 mA in cml_bias_1's XQM (tt, 85 C, 3.15 V) against a
-rating of 2.03 mA at its VCE of 1.03 V.
+after sign-off. The highest is 1.731 mA in cml_ef_1's XQ2 while it charges 50 fF (tt, 0 C,
+3.15 V) against a rating of 2.00 mA at its VCE of 1.00 V, and the latch's clock followers peak
+at 1.00 mA per emitter.
 
 The swing follows VCC by about 69 mV/V (234.9 mV at 2.85 V and 255.6 mV at 3.15 V, tt and 85 C),
 because the bias cell's reference current flows through XRF from VCC.
 
 ## Run times
 
-Measured on the development machine (8 cores) on 2026-12-22, with both cells built and extracted:
+Measured on the development machine (8 cores) on 2026-12-22, with the four cells built and
+extracted. The synthesiser draws and routes four placements of each cell and keeps the
+narrowest.
 
 | Step | Time |
 |---|---|
-| synthesiser, cml_buf_1 (one Magic run, device generation included) | 3.0 s |
-| synthesiser, cml_bias_1 | 3.2 s |
-| `signoff run signoff/escml.toml`, 8 cores | 8.0 s to 8.5 s |
-| `signoff run signoff/escml.toml`, `taskset -c 0,1` | 20.2 s |
-| `tclsh tests/all.tcl` | 20 s |
+| synthesiser, cml_buf_1 (one Magic run, device generation included) | 4.3 s |
+| synthesiser, cml_bias_1 | 3.7 s |
+| synthesiser, cml_latch_1 | 5.2 s |
+| synthesiser, cml_ef_1 | 4.0 s |
+| `signoff run signoff/escml.toml`, 8 cores | 33.3 s |
+| `signoff run signoff/escml.toml`, `taskset -c 0,1` | 57.4 s |
+| `tclsh tests/all.tcl` | 69 s |
+
+Of the 33.3 s on 8 cores, the abutment check of the four cells takes 32 s.
 
 A clean clone runs .ci/run, package installation included, in 34 s to 36 s (two runs of
 2026-12-22 on the same machine).
