@@ -135,7 +135,7 @@ proc pulldown::check {paths} {
                 set verdict off
                 incr off
             }
-            puts [format "%-16s %-17s %7.4f mA, by hand %7.4f mA, %+6.1f %%  %-3s  %s" \
+            puts [format "%-16s %-17s %7.4f mA, hand calculation %7.4f mA, %+6.1f %%  %-3s  %s" \
                 $name [join $device { }] $simulated $expected [expr {$error * 100}] $verdict $path]
         }
     }

@@ -92,7 +92,7 @@ cml_buf_1.
 
 `make followers` (char/pulldown.tcl) compares the follower pull-down currents of the stack bench
 with a hand calculation from VBE and the rppd model at tt, 3.15 V and 85 C: 1.392 mA simulated
-against 1.383 mA by hand for the latch's XR4A, and 1.392 mA against 1.383 mA for cml_ef_1's XR1
+against 1.383 mA from the hand calculation for the latch's XR4A, and 1.392 mA against 1.383 mA for cml_ef_1's XR1
 (tolerance 10 %).
 
 The per-emitter collector current of every npn13G2 in the stack bench is compared with the
