@@ -122,9 +122,9 @@ narrowest.
 
 Of the 33.3 s on 8 cores, the abutment check of the four cells takes 32 s.
 
-A clean clone runs .ci/run, package installation included, in 104 s (the run of 2026-12-22 on
-the same machine, with the four cells): 9 s for the cells, 61 s for the unit tests and 30 s for
-`signoff run`.
+A clean clone runs .ci/run, package installation included, in 104 s and 141 s (two runs of
+2026-12-22 on the same machine, with the four cells, the second with other work running): 9 s
+to 12 s for the cells, 61 s to 84 s for the unit tests and 30 s to 40 s for `signoff run`.
 
 ## Studies
 
