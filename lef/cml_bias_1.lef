@@ -97,7 +97,7 @@ MACRO cml_bias_1
         RECT 14.110 5.120 14.820 6.735 ;
         RECT 18.560 25.585 19.870 34.995 ;
         RECT 18.765 33.535 19.665 34.995 ;
-        RECT 2.845 4.085 3.145 26.485 ;
+        RECT 2.845 4.085 3.145 25.885 ;
         RECT 2.845 4.085 3.145 4.385 ;
         RECT 21.680 0.120 22.390 6.080 ;
         RECT 21.680 5.120 22.390 6.080 ;
@@ -115,13 +115,33 @@ MACRO cml_bias_1
         RECT 9.620 5.120 10.330 6.080 ;
         RECT 9.815 13.640 10.115 13.940 ;
         RECT 9.815 23.195 10.115 23.495 ;
-        RECT 9.815 23.195 10.115 26.485 ;
+        RECT 9.815 23.195 10.115 25.885 ;
         RECT 9.815 6.370 10.115 13.940 ;
       LAYER Metal3 ;
+        RECT 10.625 16.975 11.280 17.275 ;
         RECT 10.625 16.975 11.935 17.875 ;
-        RECT 2.845 25.585 19.870 26.485 ;
-        RECT 3.655 7.315 6.710 8.215 ;
-        RECT 9.815 6.370 14.820 6.735 ;
+        RECT 10.625 25.585 11.935 26.485 ;
+        RECT 11.280 16.975 11.935 17.275 ;
+        RECT 11.280 25.585 19.215 26.485 ;
+        RECT 12.230 6.370 12.940 6.735 ;
+        RECT 12.585 6.370 14.465 6.735 ;
+        RECT 14.110 6.370 14.820 6.735 ;
+        RECT 14.465 6.370 14.820 6.670 ;
+        RECT 18.560 25.585 19.870 26.485 ;
+        RECT 19.215 25.585 19.870 25.885 ;
+        RECT 2.845 25.585 2.995 25.885 ;
+        RECT 2.845 25.585 3.145 25.885 ;
+        RECT 2.995 25.585 9.965 25.885 ;
+        RECT 3.655 7.315 4.310 7.615 ;
+        RECT 3.655 7.315 4.965 8.215 ;
+        RECT 4.310 7.315 6.055 8.215 ;
+        RECT 5.400 7.315 6.710 8.215 ;
+        RECT 6.055 7.315 6.710 7.615 ;
+        RECT 9.815 25.585 10.115 25.885 ;
+        RECT 9.815 6.370 10.115 6.670 ;
+        RECT 9.815 6.370 9.965 6.670 ;
+        RECT 9.965 25.585 11.280 25.885 ;
+        RECT 9.965 6.370 12.585 6.670 ;
   END
 END cml_bias_1
 

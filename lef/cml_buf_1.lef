@@ -13,7 +13,11 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.230 22.960 3.490 23.260 ;
+        RECT 0.825 22.960 2.860 23.260 ;
+      LAYER Metal3 ;
+        RECT 2.710 22.960 3.010 23.260 ;
+      LAYER Metal3 ;
+        RECT 2.860 22.960 18.375 23.260 ;
     END
   END A
   PIN A_N
@@ -21,7 +25,11 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 10.780 22.960 12.040 23.260 ;
+        RECT 0.825 23.590 11.410 23.890 ;
+      LAYER Metal3 ;
+        RECT 11.260 23.590 11.560 23.890 ;
+      LAYER Metal3 ;
+        RECT 11.410 23.590 18.375 23.890 ;
     END
   END A_N
   PIN Y
@@ -29,7 +37,15 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 5.645 28.315 15.030 30.115 ;
+        RECT 0.825 28.315 7.025 28.615 ;
+      LAYER Metal3 ;
+        RECT 12.750 28.315 14.550 30.115 ;
+      LAYER Metal3 ;
+        RECT 13.650 28.315 18.375 28.615 ;
+      LAYER Metal3 ;
+        RECT 6.125 28.315 7.925 30.115 ;
+      LAYER Metal3 ;
+        RECT 7.025 28.315 13.650 30.115 ;
     END
   END Y
   PIN Y_N
@@ -37,7 +53,15 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 3.535 26.215 6.480 28.015 ;
+        RECT 0.825 26.215 4.915 26.515 ;
+      LAYER Metal3 ;
+        RECT 4.015 26.215 5.815 28.015 ;
+      LAYER Metal3 ;
+        RECT 4.200 26.215 6.000 28.015 ;
+      LAYER Metal3 ;
+        RECT 4.915 26.215 5.100 28.015 ;
+      LAYER Metal3 ;
+        RECT 5.100 26.215 18.375 26.515 ;
     END
   END Y_N
   PIN VB
@@ -119,8 +143,8 @@ MACRO cml_buf_1
       LAYER Metal2 ;
         RECT 1.065 30.395 2.865 33.355 ;
         RECT 1.065 30.395 2.865 41.460 ;
-        RECT 11.260 22.960 11.560 23.495 ;
         RECT 11.260 23.195 11.560 23.495 ;
+        RECT 11.260 23.195 11.560 23.890 ;
         RECT 11.800 23.700 15.500 25.255 ;
         RECT 11.800 25.505 15.500 26.215 ;
         RECT 12.565 0.120 14.365 7.080 ;
@@ -129,7 +153,7 @@ MACRO cml_buf_1
         RECT 12.750 25.505 14.550 30.115 ;
         RECT 2.710 1.920 3.010 4.385 ;
         RECT 2.710 13.640 3.010 13.940 ;
-        RECT 2.710 13.640 3.010 19.360 ;
+        RECT 2.710 13.640 3.010 16.960 ;
         RECT 2.710 22.960 3.010 23.495 ;
         RECT 2.710 23.195 3.010 23.495 ;
         RECT 2.710 4.085 3.010 4.385 ;
@@ -143,7 +167,7 @@ MACRO cml_buf_1
         RECT 3.250 6.395 6.950 7.105 ;
         RECT 4.015 26.215 5.815 33.355 ;
         RECT 4.015 30.395 5.815 33.355 ;
-        RECT 4.200 15.950 6.000 19.360 ;
+        RECT 4.200 15.950 6.000 18.460 ;
         RECT 4.200 16.660 6.000 25.255 ;
         RECT 4.200 25.505 6.000 28.015 ;
         RECT 4.200 3.010 6.000 6.145 ;
@@ -154,9 +178,21 @@ MACRO cml_buf_1
         RECT 9.615 3.010 11.415 7.080 ;
         RECT 9.615 4.120 11.415 7.080 ;
       LAYER Metal3 ;
-        RECT 2.710 16.660 14.550 19.360 ;
-        RECT 4.200 3.010 11.415 4.810 ;
+        RECT 10.515 3.010 11.415 3.310 ;
+        RECT 12.750 16.660 14.550 18.460 ;
+        RECT 13.650 16.660 14.550 16.960 ;
+        RECT 2.710 16.660 2.860 16.960 ;
+        RECT 2.710 16.660 3.010 16.960 ;
+        RECT 2.860 16.660 5.100 16.960 ;
+        RECT 4.200 16.660 6.000 18.460 ;
+        RECT 4.200 3.010 5.100 3.310 ;
+        RECT 4.200 3.010 6.000 4.810 ;
+        RECT 4.200 7.105 5.100 7.405 ;
         RECT 4.200 7.105 6.000 8.905 ;
+        RECT 5.100 16.660 13.650 18.460 ;
+        RECT 5.100 3.010 10.515 4.810 ;
+        RECT 5.100 7.105 6.000 7.405 ;
+        RECT 9.615 3.010 11.415 4.810 ;
   END
 END cml_buf_1
 

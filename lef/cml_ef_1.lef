@@ -13,7 +13,11 @@ MACRO cml_ef_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.230 32.515 3.490 32.815 ;
+        RECT 0.825 32.515 2.860 32.815 ;
+      LAYER Metal3 ;
+        RECT 2.710 32.515 3.010 32.815 ;
+      LAYER Metal3 ;
+        RECT 2.860 32.515 18.375 32.815 ;
     END
   END A
   PIN A_N
@@ -21,7 +25,11 @@ MACRO cml_ef_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 10.780 32.515 12.040 32.815 ;
+        RECT 0.825 33.145 11.410 33.445 ;
+      LAYER Metal3 ;
+        RECT 11.260 33.145 11.560 33.445 ;
+      LAYER Metal3 ;
+        RECT 11.410 33.145 18.375 33.445 ;
     END
   END A_N
   PIN Y
@@ -29,7 +37,15 @@ MACRO cml_ef_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.825 4.165 6.480 5.965 ;
+        RECT 0.825 4.165 1.630 4.465 ;
+      LAYER Metal3 ;
+        RECT 1.065 4.165 2.190 5.495 ;
+      LAYER Metal3 ;
+        RECT 1.630 4.165 5.100 5.290 ;
+      LAYER Metal3 ;
+        RECT 4.200 4.165 6.000 5.495 ;
+      LAYER Metal3 ;
+        RECT 5.100 4.165 18.375 4.465 ;
     END
   END Y
   PIN Y_N
@@ -37,7 +53,15 @@ MACRO cml_ef_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.020 8.995 15.030 10.795 ;
+        RECT 0.825 8.995 3.065 9.295 ;
+      LAYER Metal3 ;
+        RECT 12.750 8.995 14.550 10.325 ;
+      LAYER Metal3 ;
+        RECT 13.650 8.995 18.375 9.295 ;
+      LAYER Metal3 ;
+        RECT 2.500 8.995 3.625 10.325 ;
+      LAYER Metal3 ;
+        RECT 3.065 8.995 13.650 10.120 ;
     END
   END Y_N
   PIN VB
@@ -100,9 +124,9 @@ MACRO cml_ef_1
         RECT 5.675 33.255 6.375 34.810 ;
       LAYER Metal2 ;
         RECT 1.065 2.280 2.190 4.140 ;
-        RECT 1.065 2.280 2.190 5.965 ;
-        RECT 11.260 32.515 11.560 33.050 ;
+        RECT 1.065 2.280 2.190 5.495 ;
         RECT 11.260 32.750 11.560 33.050 ;
+        RECT 11.260 32.750 11.560 33.445 ;
         RECT 11.800 33.255 15.500 34.810 ;
         RECT 11.800 35.060 15.500 35.770 ;
         RECT 12.750 35.060 14.550 41.460 ;
@@ -111,7 +135,7 @@ MACRO cml_ef_1
         RECT 13.770 2.280 14.895 4.140 ;
         RECT 15.205 0.120 16.330 8.915 ;
         RECT 15.205 7.055 16.330 8.915 ;
-        RECT 2.500 7.055 3.625 10.795 ;
+        RECT 2.500 7.055 3.625 10.325 ;
         RECT 2.500 7.055 3.625 8.915 ;
         RECT 2.710 32.515 3.010 33.050 ;
         RECT 2.710 32.750 3.010 33.050 ;

@@ -13,7 +13,11 @@ MACRO cml_latch_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.230 22.960 3.490 23.260 ;
+        RECT 0.825 22.960 2.860 23.260 ;
+      LAYER Metal3 ;
+        RECT 2.710 22.960 3.010 23.260 ;
+      LAYER Metal3 ;
+        RECT 2.860 22.960 35.175 23.260 ;
     END
   END D
   PIN D_N
@@ -21,7 +25,11 @@ MACRO cml_latch_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 10.780 24.010 12.040 24.310 ;
+        RECT 0.825 23.590 11.410 23.890 ;
+      LAYER Metal3 ;
+        RECT 11.260 23.590 11.560 23.890 ;
+      LAYER Metal3 ;
+        RECT 11.410 23.590 35.175 23.890 ;
     END
   END D_N
   PIN CK
@@ -29,7 +37,11 @@ MACRO cml_latch_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.260 32.515 7.520 32.815 ;
+        RECT 0.825 32.515 6.890 32.815 ;
+      LAYER Metal3 ;
+        RECT 6.740 32.515 7.040 32.815 ;
+      LAYER Metal3 ;
+        RECT 6.890 32.515 35.175 32.815 ;
     END
   END CK
   PIN CK_N
@@ -37,7 +49,11 @@ MACRO cml_latch_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 22.650 32.515 23.910 32.815 ;
+        RECT 0.825 33.145 23.280 33.445 ;
+      LAYER Metal3 ;
+        RECT 23.130 33.145 23.430 33.445 ;
+      LAYER Metal3 ;
+        RECT 23.280 33.145 35.175 33.445 ;
     END
   END CK_N
   PIN Q
@@ -45,7 +61,23 @@ MACRO cml_latch_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 12.270 25.585 35.175 28.285 ;
+        RECT 0.825 25.585 13.650 25.885 ;
+      LAYER Metal3 ;
+        RECT 12.750 25.585 14.550 27.385 ;
+      LAYER Metal3 ;
+        RECT 13.650 25.585 19.960 27.385 ;
+      LAYER Metal3 ;
+        RECT 19.810 25.585 20.110 27.385 ;
+      LAYER Metal3 ;
+        RECT 19.960 25.585 30.750 27.385 ;
+      LAYER Metal3 ;
+        RECT 29.850 25.585 31.650 27.385 ;
+      LAYER Metal3 ;
+        RECT 30.750 25.585 33.885 27.385 ;
+      LAYER Metal3 ;
+        RECT 32.985 25.585 34.785 27.385 ;
+      LAYER Metal3 ;
+        RECT 33.885 25.585 35.175 25.885 ;
     END
   END Q
   PIN Q_N
@@ -53,7 +85,23 @@ MACRO cml_latch_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 3.720 28.525 29.140 31.225 ;
+        RECT 0.825 27.685 5.100 27.985 ;
+      LAYER Metal3 ;
+        RECT 19.205 27.685 21.005 29.485 ;
+      LAYER Metal3 ;
+        RECT 20.105 27.685 22.200 29.485 ;
+      LAYER Metal3 ;
+        RECT 21.300 27.685 23.100 29.485 ;
+      LAYER Metal3 ;
+        RECT 22.200 27.685 28.510 27.985 ;
+      LAYER Metal3 ;
+        RECT 28.360 27.685 28.660 27.985 ;
+      LAYER Metal3 ;
+        RECT 28.510 27.685 35.175 27.985 ;
+      LAYER Metal3 ;
+        RECT 4.200 27.685 6.000 29.485 ;
+      LAYER Metal3 ;
+        RECT 5.100 27.685 20.105 29.485 ;
     END
   END Q_N
   PIN VB
@@ -176,17 +224,17 @@ MACRO cml_latch_1
         RECT 7.855 33.255 8.555 34.810 ;
         RECT 9.705 33.255 10.405 34.810 ;
       LAYER Metal2 ;
-        RECT 1.065 2.280 2.190 13.735 ;
+        RECT 1.065 2.280 2.190 13.685 ;
         RECT 1.065 2.280 2.190 4.140 ;
         RECT 11.260 23.195 11.560 23.495 ;
-        RECT 11.260 23.195 11.560 24.310 ;
+        RECT 11.260 23.195 11.560 23.890 ;
         RECT 11.800 23.700 15.500 25.255 ;
         RECT 11.800 25.505 15.500 26.215 ;
-        RECT 12.750 21.070 14.550 25.255 ;
-        RECT 12.750 25.505 14.550 28.285 ;
+        RECT 12.750 20.860 14.550 25.255 ;
+        RECT 12.750 25.505 14.550 27.385 ;
         RECT 13.770 0.120 14.895 4.140 ;
         RECT 13.770 2.280 14.895 4.140 ;
-        RECT 15.205 7.055 16.330 13.735 ;
+        RECT 15.205 7.055 16.330 13.685 ;
         RECT 15.205 7.055 16.330 8.915 ;
         RECT 16.255 32.785 18.055 35.745 ;
         RECT 16.255 32.785 18.055 41.460 ;
@@ -194,17 +242,17 @@ MACRO cml_latch_1
         RECT 18.455 4.085 18.755 4.385 ;
         RECT 18.995 4.590 22.695 6.145 ;
         RECT 18.995 6.395 22.695 7.105 ;
-        RECT 19.205 28.525 21.005 35.745 ;
+        RECT 19.205 27.685 21.005 35.745 ;
         RECT 19.205 32.785 21.005 35.745 ;
-        RECT 19.810 11.935 20.110 13.940 ;
+        RECT 19.810 12.355 20.110 13.940 ;
         RECT 19.810 13.640 20.110 13.940 ;
         RECT 19.810 23.195 20.110 23.495 ;
-        RECT 19.810 23.195 20.110 28.285 ;
+        RECT 19.810 23.195 20.110 27.385 ;
         RECT 19.945 3.010 21.745 6.145 ;
-        RECT 19.945 6.395 21.745 11.695 ;
+        RECT 19.945 6.395 21.745 12.055 ;
         RECT 2.500 0.120 3.625 8.915 ;
         RECT 2.500 7.055 3.625 8.915 ;
-        RECT 2.710 11.935 3.010 13.940 ;
+        RECT 2.710 12.355 3.010 13.940 ;
         RECT 2.710 13.640 3.010 13.940 ;
         RECT 2.710 22.960 3.010 23.495 ;
         RECT 2.710 23.195 3.010 23.495 ;
@@ -212,26 +260,26 @@ MACRO cml_latch_1
         RECT 20.350 23.700 24.050 25.255 ;
         RECT 20.350 15.950 24.050 16.660 ;
         RECT 20.350 25.505 24.050 26.215 ;
-        RECT 21.300 15.950 23.100 23.770 ;
-        RECT 21.300 21.070 23.100 25.255 ;
-        RECT 21.300 25.505 23.100 31.225 ;
-        RECT 21.300 8.995 23.100 15.700 ;
-        RECT 23.130 32.515 23.430 33.050 ;
+        RECT 21.300 10.255 23.100 15.700 ;
+        RECT 21.300 15.950 23.100 22.660 ;
+        RECT 21.300 20.860 23.100 25.255 ;
+        RECT 21.300 25.505 23.100 29.485 ;
         RECT 23.130 32.750 23.430 33.050 ;
+        RECT 23.130 32.750 23.430 33.445 ;
         RECT 23.670 33.255 27.370 34.810 ;
         RECT 23.670 35.060 27.370 35.770 ;
-        RECT 24.620 11.935 26.420 34.810 ;
+        RECT 24.620 12.355 26.420 34.810 ;
         RECT 24.620 35.060 26.420 41.460 ;
         RECT 25.360 3.010 27.160 7.080 ;
         RECT 25.360 4.120 27.160 7.080 ;
         RECT 28.310 0.120 30.110 7.080 ;
         RECT 28.310 4.120 30.110 7.080 ;
         RECT 28.360 23.195 28.660 23.495 ;
-        RECT 28.360 23.195 28.660 31.225 ;
+        RECT 28.360 23.195 28.660 27.985 ;
         RECT 28.900 23.700 32.600 25.255 ;
         RECT 28.900 25.505 32.600 26.215 ;
-        RECT 29.850 21.070 31.650 25.255 ;
-        RECT 29.850 25.505 31.650 28.285 ;
+        RECT 29.850 20.860 31.650 25.255 ;
+        RECT 29.850 25.505 31.650 27.385 ;
         RECT 3.250 14.145 6.950 15.700 ;
         RECT 3.250 23.700 6.950 25.255 ;
         RECT 3.250 15.950 6.950 16.660 ;
@@ -240,23 +288,53 @@ MACRO cml_latch_1
         RECT 30.035 32.785 31.835 41.460 ;
         RECT 32.985 25.585 34.785 35.745 ;
         RECT 32.985 32.785 34.785 35.745 ;
-        RECT 4.200 15.950 6.000 23.770 ;
-        RECT 4.200 21.070 6.000 25.255 ;
-        RECT 4.200 25.505 6.000 31.225 ;
-        RECT 4.200 8.995 6.000 15.700 ;
+        RECT 4.200 10.255 6.000 15.700 ;
+        RECT 4.200 15.950 6.000 22.660 ;
+        RECT 4.200 20.860 6.000 25.255 ;
+        RECT 4.200 25.505 6.000 29.485 ;
         RECT 6.740 32.515 7.040 33.050 ;
         RECT 6.740 32.750 7.040 33.050 ;
         RECT 7.280 33.255 10.980 34.810 ;
         RECT 7.280 35.060 10.980 35.770 ;
-        RECT 8.230 11.935 10.030 34.810 ;
+        RECT 8.230 12.355 10.030 34.810 ;
         RECT 8.230 35.060 10.030 41.460 ;
       LAYER Metal3 ;
-        RECT 1.065 11.935 10.030 13.735 ;
-        RECT 15.205 11.935 26.420 13.735 ;
-        RECT 19.945 3.010 27.160 4.810 ;
-        RECT 21.300 21.070 31.650 23.770 ;
-        RECT 4.200 21.070 14.550 23.770 ;
-        RECT 4.200 8.995 23.100 11.695 ;
+        RECT 1.065 12.355 1.630 12.655 ;
+        RECT 1.065 12.355 2.190 13.685 ;
+        RECT 1.630 12.355 2.860 13.480 ;
+        RECT 12.750 20.860 14.550 22.660 ;
+        RECT 13.650 20.860 14.550 21.160 ;
+        RECT 15.205 12.355 15.765 12.655 ;
+        RECT 15.205 12.355 16.330 13.685 ;
+        RECT 15.765 12.355 19.960 13.480 ;
+        RECT 19.810 12.355 20.110 13.480 ;
+        RECT 19.945 10.255 21.745 12.055 ;
+        RECT 19.945 3.010 20.845 3.310 ;
+        RECT 19.945 3.010 21.745 4.810 ;
+        RECT 19.960 12.355 25.520 13.480 ;
+        RECT 2.710 12.355 3.010 13.480 ;
+        RECT 2.860 12.355 9.130 13.480 ;
+        RECT 20.845 10.255 22.200 12.055 ;
+        RECT 20.845 3.010 26.260 4.810 ;
+        RECT 21.300 10.255 23.100 12.055 ;
+        RECT 21.300 20.860 22.200 21.160 ;
+        RECT 21.300 20.860 23.100 22.660 ;
+        RECT 22.200 10.255 23.100 10.555 ;
+        RECT 22.200 20.860 30.750 22.660 ;
+        RECT 24.620 12.355 26.420 13.685 ;
+        RECT 25.360 3.010 27.160 4.810 ;
+        RECT 25.520 12.355 26.420 12.655 ;
+        RECT 26.260 3.010 27.160 3.310 ;
+        RECT 29.850 20.860 31.650 22.660 ;
+        RECT 30.750 20.860 31.650 21.160 ;
+        RECT 4.200 10.255 5.100 10.555 ;
+        RECT 4.200 10.255 6.000 12.055 ;
+        RECT 4.200 20.860 5.100 21.160 ;
+        RECT 4.200 20.860 6.000 22.660 ;
+        RECT 5.100 10.255 20.845 12.055 ;
+        RECT 5.100 20.860 13.650 22.660 ;
+        RECT 8.230 12.355 10.030 13.685 ;
+        RECT 9.130 12.355 10.030 12.655 ;
   END
 END cml_latch_1
 

@@ -1,6 +1,8 @@
 namespace eval netlist {
     variable models {npn13G2 {c b e bn} rppd {p1 p2 bn} rsil {p1 p2 bn}}
     variable allowed {npn13G2 {Nx} rppd {w l b} rsil {w l b}}
+    # folders searched for the schematic of an instanced cell after the instancing schematic's own
+    variable library {}
 }
 
 proc netlist::fail {path number text} {
@@ -20,7 +22,28 @@ proc netlist::length_um {path number key text} {
     return [expr {round($value * 1e9) / 1000.0}]
 }
 
-proc netlist::read {path cell} {
+# the file that defines a subcircuit: the schematic itself, or the schematic of the cell of
+# that name beside it or in the library
+proc netlist::subcircuit {path model} {
+    variable library
+    set candidates [list $path [file join [file dirname $path] $model.spice]]
+    foreach folder $library {
+        lappend candidates [file join $folder $model.spice]
+    }
+    foreach candidate $candidates {
+        if {![file readable $candidate]} continue
+        set handle [open $candidate]
+        set text [::read $handle]
+        close $handle
+        if {[regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $model]\\s" $text]} {
+            return $candidate
+        }
+    }
+    return ""
+}
+
+# within: the cells that instantiate this one, which it may not instantiate in turn
+proc netlist::read {path cell {within {}}} {
     variable models
     variable allowed
     if {![file readable $path]} {
@@ -72,6 +95,7 @@ proc netlist::read {path cell} {
             set inside 0
             continue
         }
+        if {$inside == -1} continue
         if {$inside != 1} {
             if {[string index $first 0] eq "."} continue
             fail $path $number "element outside the .subckt of $cell"
@@ -91,7 +115,41 @@ proc netlist::read {path cell} {
         set model [lindex $rest end]
         set nodes [lrange $rest 0 end-1]
         if {![dict exists $models $model]} {
-            fail $path $number "unknown device $model in $name"
+            # an instance of another cell: its devices join this cell's, named INSTANCE/DEVICE,
+            # with its inner nets named INSTANCE/NET, and are placed together as one part;
+            # own keeps the nodes' names in the cell that drew them
+            set source [subcircuit $path $model]
+            if {$source eq ""} {
+                fail $path $number "unknown device $model in $name"
+            }
+            if {[llength $params]} {
+                fail $path $number "$name: an instance of $model takes no parameters"
+            }
+            if {$model in $within} {
+                fail $path $number "$name: $model contains itself"
+            }
+            set inner [read $source $model [concat $within [list $cell]]]
+            set formal [dict get $inner ports]
+            if {[llength $nodes] != [llength $formal]} {
+                fail $path $number "$name has [llength $nodes] nodes, $model has [llength $formal] ports"
+            }
+            set map [dict create]
+            foreach port $formal node $nodes { dict set map $port $node }
+            dict for {inner_name device} [dict get $inner devices] {
+                set flat "$name/$inner_name"
+                if {[dict exists $devices $flat]} { fail $path $number "$flat is given twice" }
+                if {![dict exists $device own]} {
+                    dict set device own [dict get $device nodes]
+                }
+                dict set device nodes [lmap node [dict get $device nodes] {
+                    expr {[dict exists $map $node] ? [dict get $map $node] : "$name/$node"}
+                }]
+                set part [expr {[dict exists $device part] ? "$name/[dict get $device part]" : $name}]
+                dict set device part $part
+                dict set device line $number
+                dict set devices $flat $device
+            }
+            continue
         }
         if {[llength $nodes] != [llength [dict get $models $model]]} {
             fail $path $number "$name has [llength $nodes] nodes, $model needs [llength [dict get $models $model]]"

@@ -395,7 +395,60 @@ proc place::footprint {device pins current} {
     return [list $left $y1 $right $y2]
 }
 
+# the part of each device: the instance that it comes from, or "" for the cell's own devices
+proc place::part {device} {
+    return [expr {[dict exists $device part] ? [dict get $device part] : ""}]
+}
+
+# signal nets with terminals in more than one part
+proc place::links {netlist} {
+    set skip [concat $::template::supplies $::template::bias]
+    set seen {}
+    dict for {name device} [dict get $netlist devices] {
+        foreach net [dict values [terminal_nets $device]] {
+            if {$net in $skip} continue
+            dict set seen $net [lsort -unique [concat [expr {[dict exists $seen $net] ? [dict get $seen $net] : {}}] \
+                [list [part $device]]]]
+        }
+    }
+    return [lsort [dict keys [dict filter $seen script {net parts} {expr {[llength $parts] > 1}}]]]
+}
+
+# an instance of another cell is a part, placed as that cell alone would be, and the parts follow
+# each other from left to right in the order of the schematic; devices outside any instance are
+# one more part. Between two parts a junction of one jog slot for each net that joins parts,
+# and one more, holds the jogs that join each net's tracks (route::jobs)
 proc place::run {netlist pins_of currents strategy} {
+    set groups {}
+    dict for {name device} [dict get $netlist devices] {
+        dict lappend groups [part $device] $name
+    }
+    if {[dict size $groups] == 1} {
+        set result [run_part $netlist $pins_of $currents $strategy]
+        return [dict replace $result parts [list [list [lindex [dict keys $groups] 0] 0.000 [dict get $result width]]]]
+    }
+    set site $::template::site
+    set junction [expr {ceil(([llength [links $netlist]] + 1) * [route::jog_pitch] / $site - 1e-6) * $site}]
+    set placed {}
+    set parts {}
+    set offset 0.0
+    dict for {part names} $groups {
+        if {[llength $parts]} {
+            set offset [expr {$offset + $junction}]
+        }
+        set devices [dict filter [dict get $netlist devices] script {name device} {expr {$name in $names}}]
+        set result [run_part [dict replace $netlist devices $devices] $pins_of $currents $strategy]
+        dict for {name at} [dict get $result placed] {
+            dict set placed $name [dict replace $at x [format %.3f [expr {[dict get $at x] + $offset}]]]
+        }
+        set right [expr {$offset + [dict get $result width]}]
+        lappend parts [list $part [format %.3f $offset] [format %.3f $right]]
+        set offset $right
+    }
+    return [dict create placed $placed width [format %.3f $offset] frame [dict get $result frame] parts $parts]
+}
+
+proc place::run_part {netlist pins_of currents strategy} {
     set roles [roles $netlist]
     set frame [frame]
     set inner [dict get $frame side]

@@ -20,9 +20,10 @@ proc route::strap_height {} {
     return [geometry::snap_up [expr {2 * $size + [rules::get V1_b] + 2 * $::template::grid + 2 * [geometry::enclosure via1]}]]
 }
 
-proc route::add_exit {net current x1 x2 y1 y2 where} {
+proc route::add_exit {net current x1 x2 y1 y2 where {part ""}} {
     variable exits
-    dict lappend exits $net [dict create current $current x1 [geometry::snap $x1] x2 [geometry::snap $x2] y1 $y1 y2 $y2 where $where]
+    dict lappend exits $net [dict create current $current x1 [geometry::snap $x1] x2 [geometry::snap $x2] y1 $y1 y2 $y2 \
+        where $where part $part]
 }
 
 proc route::check_m1 {net rect where} {
@@ -89,7 +90,7 @@ proc route::terminals {netlist placed pins_of currents} {
             geometry::add via1 $net {*}$via
             set column [route::width metal2 $current]
             set middle [expr {($x1 + $x2) / 2.0}]
-            add_exit $net $current [expr {$middle - $column / 2.0}] [expr {$middle + $column / 2.0}] $bottom $top "$name.C"
+            add_exit $net $current [expr {$middle - $column / 2.0}] [expr {$middle + $column / 2.0}] $bottom $top "$name.C" [place::part $device]
 
             # emitter: the device's own Metal2 and Via1
             set net [dict get $nets E]
@@ -101,7 +102,7 @@ proc route::terminals {netlist placed pins_of currents} {
             set column [route::width metal2 $current]
             set middle [expr {($ex1 + $ex2) / 2.0}]
             set column [expr {min($column, $ex2 - $ex1)}]
-            add_exit $net $current [expr {$middle - $column / 2.0}] [expr {$middle + $column / 2.0}] $ey1 $ey2 "$name.E"
+            add_exit $net $current [expr {$middle - $column / 2.0}] [expr {$middle + $column / 2.0}] $ey1 $ey2 "$name.E" [place::part $device]
 
             # base: Metal1 out to a landing left of the emitter and collector metal
             lassign [dict get $box B] bx1 by1 bx2 by2
@@ -117,7 +118,7 @@ proc route::terminals {netlist placed pins_of currents} {
             geometry::add metal1 $net $left $low $right $high
             geometry::add metal2 $net $left $low $right $high
             geometry::add via1 $net [expr {$left + $e1}] [expr {$low + $e1}] [expr {$right - $e1}] [expr {$high - $e1}]
-            add_exit $net 0.0 $left $right $low $high "$name.B"
+            add_exit $net 0.0 $left $right $low $high "$name.B" [place::part $device]
         } else {
             # heads: strap outward, away from the body
             set current [dict get $currents $name 1]
@@ -139,7 +140,7 @@ proc route::terminals {netlist placed pins_of currents} {
                 set via [list [expr {$left + $e1}] [expr {$y1 + $e1}] [expr {$right - $e1}] [expr {$y2 - $e1}]]
                 need_cuts via1 $via $current "$name head $terminal"
                 geometry::add via1 $net {*}$via
-                add_exit $net $current $left $right $y1 $y2 "$name.$terminal"
+                add_exit $net $current $left $right $y1 $y2 "$name.$terminal" [place::part $device]
             }
         }
     }
@@ -154,23 +155,134 @@ proc route::need_cuts {via rect current where} {
     }
 }
 
-# net current: no wire carries more than half the sum of its terminals' currents
-proc route::net_current {list} {
-    set sum 0.0
-    set most 0.0
-    foreach exit $list {
-        set sum [expr {$sum + [dict get $exit current]}]
-        set most [expr {max($most, [dict get $exit current])}]
-    }
-    return [expr {max($most, $sum / 2.0)}]
+# the slot of one net in a junction between parts: a jog of the least width and its space
+proc route::jog_pitch {} {
+    return [geometry::snap_up [expr {[route::width metal2 0.0] + [rules::get Mn_e]}]]
 }
 
-# Metal2 columns to one Metal3 track per net
-proc route::nets {netlist width frame} {
+# the current through a cut between two groups of a net's terminals: no more than either side gives
+proc route::cut_current {left right} {
+    set sums {}
+    foreach side [list $left $right] {
+        set sum 0.0
+        foreach exit $side {
+            set sum [expr {$sum + [dict get $exit current]}]
+        }
+        lappend sums $sum
+    }
+    return [tcl::mathfunc::min {*}$sums]
+}
+
+# what each net's Metal3 tracks must join: one job for a net within one part; a net that joins
+# parts has one job in each part from its first part to its last, and a jog in each junction
+# between them. The track on the left runs to the net's own slot of the junction, a Metal2 jog
+# there goes to the height of the track on the right, and a Metal1 strap at that height goes on
+# to the junction's last slot, where the track on the right begins. So no Metal3 of the left
+# part meets Metal3 of the right part in the junction, whatever heights the parts give each net.
+# A port's track spans its part
+proc route::jobs {netlist parts width frame} {
+    variable exits
+    set inner [dict get $frame side]
+    set pitch [jog_pitch]
+    set ports [dict get $netlist ports]
+    set links [place::links $netlist]
+    set names [lmap part $parts {lindex $part 0}]
+
+    # a net's name in the part's own cell, so that each part is routed in the order of that cell
+    set own {}
+    dict for {name device} [dict get $netlist devices] {
+        set part [place::part $device]
+        set locals [expr {[dict exists $device own] ? [dict get $device own] : [dict get $device nodes]}]
+        foreach net [dict get $device nodes] local $locals {
+            if {![dict exists $own $part $net]} { dict set own $part $net $local }
+        }
+    }
+    set jobs {}
+    set jogs {}
+    foreach net [lsort [dict keys $exits]] {
+        set list [dict get $exits $net]
+        if {$net ni $links || [llength $parts] < 2} {
+            set reach [expr {$net in $ports ? [list $inner [expr {$width - $inner}]] : {}}]
+            set part [dict get [lindex $list 0] part]
+            dict set jobs $net [dict create net $net exits $list reach $reach \
+                order [list [lsearch -exact $names $part] [dict get $own $part $net]]]
+            continue
+        }
+        set indices [lsort -integer -unique [lmap exit $list {lsearch -exact $names [dict get $exit part]}]]
+        set first [lindex $indices 0]
+        set last [lindex $indices end]
+        set slot [lsearch -exact $links $net]
+
+        # the jog after each part but the last, with the current that crosses it
+        set after_part {}
+        for {set index $first} {$index < $last} {incr index} {
+            lassign [lindex $parts $index] part left right
+            set before {}
+            set beyond {}
+            foreach exit $list {
+                if {[lsearch -exact $names [dict get $exit part]] <= $index} {
+                    lappend before $exit
+                } else {
+                    lappend beyond $exit
+                }
+            }
+            set current [cut_current $before $beyond]
+            set jog_width [route::width metal2 $current]
+            if {$jog_width + [rules::get Mn_e] > $pitch + 1e-9} {
+                error "net $net needs a jog of [format %.3f $jog_width] um between parts, wider than a junction slot" {} {SYNTH ROUTE}
+            }
+            set middle [expr {$right + ($slot + 0.5) * $pitch}]
+            set x1 [geometry::snap [expr {$middle - $jog_width / 2.0}]]
+            set x2 [geometry::snap [expr {$x1 + $jog_width}]]
+            set middle [expr {$right + ([llength $links] + 0.5) * $pitch}]
+            set s1 [geometry::snap [expr {$middle - $jog_width / 2.0}]]
+            set s2 [geometry::snap [expr {$s1 + $jog_width}]]
+            set jog [dict create net $net x1 $x1 x2 $x2 s1 $s1 s2 $s2 current $current \
+                from "$net@$part" to "$net@[lindex $parts [expr {$index + 1}] 0]"]
+            lappend jogs $jog
+            dict set after_part $index $jog
+        }
+
+        # each job's own terminals, and each jog beside it as one more terminal with no column
+        for {set index $first} {$index <= $last} {incr index} {
+            lassign [lindex $parts $index] part left right
+            set mine {}
+            foreach exit $list {
+                if {[dict get $exit part] eq $part} { lappend mine $exit }
+            }
+            foreach side [list [expr {$index - 1}] $index] end {s x} {
+                if {![dict exists $after_part $side]} continue
+                set jog [dict get $after_part $side]
+                lappend mine [dict create current [dict get $jog current] x1 [dict get $jog ${end}1] x2 [dict get $jog ${end}2] \
+                    y1 "" y2 "" where "the jog from [dict get $jog from]" part $part]
+            }
+            set reach [expr {$net in $ports ? [list [expr {$left + $inner}] [expr {$right - $inner}]] : {}}]
+            set local [expr {[dict exists $own $part $net] ? [dict get $own $part $net] : $net}]
+            dict set jobs "$net@$part" [dict create net $net exits $mine reach $reach order [list $index $local]]
+        }
+    }
+    # part by part, each in the order of its own net names
+    set sorted {}
+    foreach key [lsort -command [list route::by_order $jobs] [dict keys $jobs]] {
+        dict set sorted $key [dict get $jobs $key]
+    }
+    return [list $sorted $jogs]
+}
+
+proc route::by_order {jobs a b} {
+    lassign [dict get $jobs $a order] part_a name_a
+    lassign [dict get $jobs $b order] part_b name_b
+    if {$part_a != $part_b} {
+        return [expr {$part_a < $part_b ? -1 : 1}]
+    }
+    return [string compare $name_a $name_b]
+}
+
+# Metal2 columns to Metal3 tracks, one for each net in each part that it is in
+proc route::nets {netlist width frame {parts {}}} {
     variable exits
     set height $::template::height
     set rail [dict get $frame rail]
-    set inner [dict get $frame side]
     set space3 [rules::get Mn_e]
     set e2 [geometry::enclosure via2]
     set ports [dict get $netlist ports]
@@ -197,60 +309,103 @@ proc route::nets {netlist width frame} {
             error "port $port is on no device"
         }
     }
+    dict for {net list} $exits {
+        if {[llength $list] < 2 && $net ni $ports} {
+            error "net $net has one terminal ([dict get [lindex $list 0] where])"
+        }
+    }
     set landing_ma [expr {$::template::unit_nx * $::template::emitter_ma}]
+    if {[llength $parts] == 0} {
+        set parts [list [list "" 0.000 $width]]
+    }
+    lassign [jobs $netlist $parts $width $frame] jobs jogs
 
-    # a net that finds no track is routed first on the next attempt, once per net
+    # a job that finds no track is routed first on the next attempt, once per job
     set saved $geometry::shapes
     set first {}
     while 1 {
         set geometry::shapes $saved
         set order {}
-        foreach net [lsort [dict keys $exits]] {
-            if {[dict exists $fixed $net]} { lappend order [list 0 $net] }
+        foreach key [dict keys $jobs] {
+            if {[dict exists $fixed [dict get $jobs $key net]]} { lappend order $key }
         }
-        foreach net $first {
-            lappend order [list 1 $net]
+        foreach key $first {
+            lappend order $key
         }
-        foreach net [lsort [dict keys $exits]] {
-            if {![dict exists $fixed $net] && $net ni $first} { lappend order [list 1 $net] }
+        foreach key [dict keys $jobs] {
+            if {![dict exists $fixed [dict get $jobs $key net]] && $key ni $first} { lappend order $key }
         }
         set tracks {}
+        set placed_tracks {}
+        set placed_tops {}
+        set failing ""
         set failed [catch {
-            foreach item $order {
-                set net [lindex $item 1]
-                set list [dict get $exits $net]
-                if {[llength $list] < 2 && $net ni $ports} {
-                    error "net $net has one terminal ([dict get [lindex $list 0] where])"
+            foreach key $order {
+                set net [dict get $jobs $key net]
+                set list [dict get $jobs $key exits]
+                # each stretch of the track between two neighbouring terminals carries no more
+                # than the terminals on either side of it give, and is as wide as that needs;
+                # the rectangle searched for is the widest stretch along the whole track
+                set points {}
+                foreach exit $list {
+                    lappend points [list [expr {([dict get $exit x1] + [dict get $exit x2]) / 2.0}] [dict get $exit current]]
                 }
-                set current [net_current $list]
-                set track_width [route::width metal3 $current]
+                foreach x [dict get $jobs $key reach] {
+                    lappend points [list $x 0.0]
+                }
+                set points [lsort -real -index 0 $points]
+                set total [tcl::mathop::+ 0.0 {*}[lmap point $points {lindex $point 1}]]
+                set sum 0.0
+                set stretches {}
+                foreach point [lrange $points 0 end-1] next [lrange $points 1 end] {
+                    set sum [expr {$sum + [lindex $point 1]}]
+                    lappend stretches [list [lindex $point 0] [lindex $next 0] \
+                        [route::width metal3 [expr {min($sum, $total - $sum)}]]]
+                }
+                set least [route::width metal3 0.0]
+                set most [route::width metal3 [tcl::mathfunc::max 0.0 {*}[lmap exit $list {dict get $exit current}]]]
+                set track_width [tcl::mathfunc::max $least {*}[lmap stretch $stretches {lindex $stretch 2}]]
 
-                # widen columns until the junction holds the Via2 cuts
+                # widen columns until the junction holds the Via2 cuts; a jog's side has no column
                 set columns {}
+                set pads {}
+                set xs [dict get $jobs $key reach]
                 foreach exit $list {
                     set x1 [dict get $exit x1]
                     set x2 [dict get $exit x2]
-                    set need [via_count via2 [dict get $exit current]]
+                    set middle [expr {($x1 + $x2) / 2.0}]
+                    set across $least
+                    foreach stretch $stretches {
+                        lassign $stretch from to wide
+                        if {$from <= $middle + 1e-9 && $to >= $middle - 1e-9} {
+                            set across [expr {max($across, $wide)}]
+                        }
+                    }
                     if {[dict exists $fixed $net]} {
                         lassign [dict get $fixed $net] low high
                         set across [expr {$high - $low}]
-                    } else {
-                        set across $track_width
+                    }
+                    # a pad grows up to the width of the net's largest terminal current before its
+                    # column widens
+                    set need [via_count via2 [dict get $exit current]]
+                    set tallest [expr {max($across, $most)}]
+                    set step [expr {([rules::get Vn_a] + [rules::get Vn_b]) / 2.0}]
+                    while {![dict exists $fixed $net] && $across < $tallest - 1e-9
+                            && [geometry::cuts via2 [expr {$x2 - $x1 - 2 * $e2}] [expr {$across - 2 * $e2}]] < $need} {
+                        set across [geometry::snap_up [expr {min($tallest, $across + $step)}]]
                     }
                     while {[geometry::cuts via2 [expr {$x2 - $x1 - 2 * $e2}] [expr {$across - 2 * $e2}]] < $need} {
                         set x1 [geometry::snap [expr {$x1 - ([rules::get Vn_a] + [rules::get Vn_b]) / 2.0}]]
                         set x2 [geometry::snap [expr {$x2 + ([rules::get Vn_a] + [rules::get Vn_b]) / 2.0}]]
                     }
-                    lappend columns [dict replace $exit x1 $x1 x2 $x2]
+                    lappend xs $x1 $x2
+                    lappend pads [list $x1 $x2 $across [dict get $exit where]]
+                    if {[dict get $exit y1] eq ""} continue
+                    lappend columns [dict replace $exit x1 $x1 x2 $x2 across $across]
                 }
-
-                set left [tcl::mathfunc::min {*}[lmap column $columns {dict get $column x1}]]
-                set right [tcl::mathfunc::max {*}[lmap column $columns {dict get $column x2}]]
-                if {$net in $ports && ![dict exists $fixed $net]} {
-                    set pitch [rules::get pitch_Metal2]
-                    set left [geometry::snap [expr {max($inner, $left - $pitch)}]]
-                    set right [geometry::snap [expr {min($width - $inner, $right + $pitch)}]]
-                }
+                set left [tcl::mathfunc::min {*}$xs]
+                set right [tcl::mathfunc::max {*}$xs]
+                set track_width [tcl::mathfunc::max $track_width {*}[lmap pad $pads {lindex $pad 2}]]
 
                 if {[dict exists $fixed $net]} {
                     set candidates [list [dict get $fixed $net]]
@@ -289,7 +444,8 @@ proc route::nets {netlist width frame} {
                     foreach column $columns {
                         set y1 [dict get $column y1]
                         set y2 [dict get $column y2]
-                        set rect [list [dict get $column x1] [expr {min($y1, $bottom)}] [dict get $column x2] [expr {max($y2, $top)}]]
+                        set rect [list [dict get $column x1] [expr {min($y1, $bottom)}] [dict get $column x2] \
+                            [expr {max($y2, $bottom + [dict get $column across])}]]
                         set hit [geometry::clash metal2 $net $rect]
                         if {$hit ne ""} {
                             lappend why "$bottom: [dict get $column where] column near $hit"
@@ -305,18 +461,46 @@ proc route::nets {netlist width frame} {
                 }
                 if {$best eq ""} {
                     if {[info exists ::env(ESCML_TRACE)]} { puts stderr [join $why \n] }
-                    error "net $net cannot be routed: no Metal3 track reaches all of [join [lmap column $columns {dict get $column where}] {, }]" {} {SYNTH ROUTE}
+                    set failing $key
+                    set reached [lmap exit $list {dict get $exit where}]
+                    error "net $net cannot be routed: no Metal3 track reaches all of [join $reached {, }]" {} {SYNTH ROUTE}
                 }
 
                 lassign $best track drawn
                 lassign $track tx1 ty1 tx2 ty2
-                if {![dict exists $fixed $net] || ($net eq $vb && $vb ni $ports)} {
+                # the track as drawn: each stretch at its own width, a pad of the full width under
+                # each column and jog, and both ends of the track at the least width
+                set pieces {}
+                if {![dict exists $fixed $net]} {
+                    foreach stretch $stretches {
+                        lassign $stretch from to wide
+                        lappend pieces [list $from $ty1 $to [expr {$ty1 + $wide}]]
+                    }
+                    foreach pad $pads {
+                        lassign $pad x1 x2 across
+                        lappend pieces [list $x1 $ty1 $x2 [expr {$ty1 + $across}]]
+                    }
+                    lappend pieces [list $left $ty1 [lindex $points 0 0] [expr {$ty1 + $least}]] \
+                        [list [lindex $points end 0] $ty1 $right [expr {$ty1 + $least}]]
+                    set pieces [lmap piece $pieces {
+                        lassign $piece x1 y1 x2 y2
+                        expr {$x2 - $x1 > 1e-9 ? [lmap value $piece {geometry::snap $value}] : [continue]}
+                    }]
+                    foreach piece [lsort -unique $pieces] {
+                        geometry::add metal3 $net {*}$piece
+                    }
+                } elseif {$net eq $vb && $vb ni $ports} {
                     geometry::add metal3 $net {*}$track
+                }
+                dict set placed_tops $key [dict create]
+                foreach pad $pads {
+                    lassign $pad x1 x2 across where
+                    dict set placed_tops $key $where [expr {$ty1 + $across}]
                 }
                 foreach rect $drawn column $columns {
                     lassign $rect x1 y1 x2 y2
                     geometry::add metal2 $net {*}$rect
-                    set via [list [expr {$x1 + $e2}] [expr {$ty1 + $e2}] [expr {$x2 - $e2}] [expr {$ty2 - $e2}]]
+                    set via [list [expr {$x1 + $e2}] [expr {$ty1 + $e2}] [expr {$x2 - $e2}] [expr {$ty1 + [dict get $column across] - $e2}]]
                     need_cuts via2 $via [dict get $column current] "[dict get $column where] on net $net"
                     geometry::add via2 $net {*}$via
                     if {$net in {VCC VEE}} {
@@ -328,22 +512,71 @@ proc route::nets {netlist width frame} {
                     }
                 }
                 if {[dict exists $rails $net]} {
-                    set track [dict get $rails $net]
+                    dict lappend tracks $net [lmap value [dict get $rails $net] {geometry::snap $value}]
                 } elseif {[dict exists $fixed $net]} {
-                    set track [list 0 $ty1 $width $ty2]
+                    dict lappend tracks $net [lmap value [list 0 $ty1 $width $ty2] {geometry::snap $value}]
+                } else {
+                    dict lappend tracks $net {*}[lsort -unique $pieces]
                 }
-                dict set tracks $net [lmap value $track {geometry::snap $value}]
+                dict set placed_tracks $key $ty1
+                if {[info exists ::env(ESCML_TRACE)]} { puts stderr "track $key $track" }
+            }
+
+            # each jog joins the tracks of its net on either side of a junction: Via2 from the left
+            # track to the jog, Via1 from the jog to the strap, and at the last slot Via1 and Via2
+            # up to the right track
+            set e1 [geometry::enclosure via1]
+            foreach jog $jogs {
+                set net [dict get $jog net]
+                set current [dict get $jog current]
+                set where "the jog from [dict get $jog from]"
+                set a1 [dict get $placed_tracks [dict get $jog from]]
+                set a2 [dict get $placed_tops [dict get $jog from] $where]
+                set b1 [dict get $placed_tracks [dict get $jog to]]
+                set b2 [dict get $placed_tops [dict get $jog to] $where]
+                lassign [list [dict get $jog x1] [dict get $jog x2] [dict get $jog s1] [dict get $jog s2]] x1 x2 s1 s2
+                # Metal2 of at least the kit's least area: the jog grows along its slot, the pad
+                # at the last slot under the track on the right
+                set area [rules::get Mn_d]
+                set low [expr {min($a1, $b1)}]
+                set high [expr {max($a2, $b2)}]
+                set short [expr {$area / ($x2 - $x1) - ($high - $low)}]
+                if {$short > 0} {
+                    set low [geometry::snap_down [expr {$low - $short / 2.0}]]
+                    set high [geometry::snap_up [expr {$high + $short / 2.0}]]
+                }
+                set pad [geometry::snap_up [expr {max($s2, $s1 + $area / ($b2 - $b1))}]]
+                set shapes [list \
+                    metal2 [list $x1 $low $x2 $high] \
+                    metal1 [list $x1 $b1 $s2 $b2] \
+                    metal2 [list $s1 $b1 $pad $b2]]
+                foreach {layer rect} $shapes {
+                    set hit [geometry::clash $layer $net $rect]
+                    if {$hit ne ""} {
+                        set failing [dict get $jog to]
+                        error "net $net cannot be routed: $where comes near $hit" {} {SYNTH ROUTE}
+                    }
+                }
+                foreach {layer rect} $shapes {
+                    geometry::add $layer $net {*}$rect
+                }
+                foreach {via left right y1 y2 enclosure} [list via2 $x1 $x2 $a1 $a2 $e2 via1 $x1 $x2 $b1 $b2 $e1 \
+                        via1 $s1 $s2 $b1 $b2 $e1 via2 $s1 $s2 $b1 $b2 $e2] {
+                    set cut [list [expr {$left + $enclosure}] [expr {$y1 + $enclosure}] [expr {$right - $enclosure}] [expr {$y2 - $enclosure}]]
+                    need_cuts $via $cut $current $where
+                    geometry::add $via $net {*}$cut
+                }
             }
         } message options]
         if {!$failed} break
-        if {[lrange [dict get $options -errorcode] 0 1] ne {SYNTH ROUTE} || $net in $first} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {SYNTH ROUTE} || $failing in $first} {
             return -options $options $message
         }
-        set first [linsert $first 0 $net]
+        set first [linsert $first 0 $failing]
         if {[info exists ::env(ESCML_TRACE)]} { puts stderr "retry: $message; first $first" }
     }
     if {$vb in $ports && ![dict exists $tracks $vb]} {
-        dict set tracks $vb [list 0.000 $bias_bottom [format %.3f $width] $bias_top]
+        dict set tracks $vb [list [list 0.000 $bias_bottom [format %.3f $width] $bias_top]]
     }
     return $tracks
 }

@@ -33,6 +33,7 @@ proc synth::run {root cell} {
     template::check
     geometry::reset
 
+    set netlist::library [list [file join $root cells]]
     set netlist [netlist::read [setting ESCML_SCHEMATIC [file join $root cells $cell.spice]] $cell]
     set roles [place::roles $netlist]
     place::check_levels $netlist $roles [place::kinds $netlist $roles]
@@ -93,7 +94,7 @@ proc synth::run {root cell} {
         }
         if {[catch {
             route::terminals $netlist $placed $pins_of $currents
-            route::nets $netlist $width $frame
+            route::nets $netlist $width $frame [dict get $placement parts]
         } result options]} {
             if {[dict get $options -errorcode] ne {SYNTH ROUTE}} {
                 return -options $options $result

@@ -66,7 +66,7 @@ proc views::label_ports {netlist tracks} {
         if {![dict exists $tracks $port]} {
             error "port $port has no Metal3 track"
         }
-        views::area {*}[dict get $tracks $port]
+        views::area {*}[lindex [dict get $tracks $port] 0]
         label $port c metal3
         select area label
         port make $index
@@ -146,7 +146,7 @@ proc views::write_lef {cell netlist width tracks pins_of placed path} {
         lassign $shape layer net x1 y1 x2 y2
         if {$layer ni {metal1 metal2 metal3}} continue
         set rect [list $x1 $y1 $x2 $y2]
-        if {$net in $ports && $layer eq "metal3" && [dict exists $tracks $net] && $rect eq [dict get $tracks $net]} {
+        if {$net in $ports && $layer eq "metal3" && [dict exists $tracks $net] && $rect in [dict get $tracks $net]} {
             dict lappend pin_rects $net [list Metal3 $rect]
         } elseif {$net in $::template::supplies && $layer eq "metal1" && ($y1 == 0 || $y2 == $height)} {
             dict lappend pin_rects $net [list Metal1 $rect]
