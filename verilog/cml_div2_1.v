@@ -1,0 +1,16 @@
+// cml_div2_1: static divide-by-2, Q toggles at every rising CK. It has no reset: it powers up
+// with Q low, the state given to sign-off by the start key of the configuration.
+module cml_div2_1 (CK, CK_N, Q, Q_N, VB);
+  input CK;
+  input CK_N;
+  output reg Q;
+  output Q_N;
+  input VB;
+
+  initial Q = 1'b0;
+
+  always @(posedge CK)
+    Q <= ~Q;
+
+  assign Q_N = ~Q;
+endmodule
