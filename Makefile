@@ -1,15 +1,16 @@
-CELLS := cml_buf_1 cml_bias_1 cml_latch_1 cml_ef_1
+CELLS := cml_buf_1 cml_bias_1 cml_latch_1 cml_ef_1 cml_div2_1
 CONFIG := signoff/escml.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SYNTH := $(wildcard synth/*.tcl synth/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CORNERS := tt ss
 
-.PHONY: all cells extract unit signoff emitter followers test update clean
+.PHONY: all cells extract char unit signoff emitter followers test update clean
 .DELETE_ON_ERROR:
 
-all: cells extract
+all: cells extract char
 
 cells: $(GDS)
 
@@ -19,10 +20,25 @@ build/gds/%.gds build/lef/%.lef: cells/%.spice $(SYNTH)
 		|| { tail -n 5 build/log/$*.synth.txt; exit 1; }
 	@grep -a '^synth:' build/log/$*.synth.txt
 
+# a cell drawn from instances of other cells reads their schematics too
+build/gds/cml_div2_1.gds: cells/cml_latch_1.spice
+
 extract: $(EXTRACTED)
 
 $(EXTRACTED) &: $(GDS)
 	signoff extract $(CONFIG) $(CELLS)
+
+# the divider's rate and datasheet figures, one corner a job
+char: build/doc/datasheet.csv build/doc/datasheet.rst
+
+build/doc/rate_%.csv: build/extracted/cml_div2_1.spice build/extracted/cml_bias_1.spice char/divider.tcl char/rate.tcl
+	tclsh char/rate.tcl $* $@
+
+build/doc/datasheet.csv: $(CORNERS:%=build/doc/rate_%.csv)
+	{ head -n 1 $<; for file in $^; do tail -n +2 $$file; done; } > $@
+
+build/doc/datasheet.rst: build/doc/datasheet.csv char/datasheet.tcl
+	tclsh char/datasheet.tcl $< $@
 
 unit:
 	tclsh tests/all.tcl
@@ -47,6 +63,7 @@ test: all
 clean:
 	rm -rf build
 
-# the committed abstracts are refreshed from a build only on request
-update: cells
+# the committed abstracts and datasheet are refreshed from a build only on request
+update: cells char
 	cp build/lef/*.lef lef/
+	cp build/doc/datasheet.csv build/doc/datasheet.rst doc/

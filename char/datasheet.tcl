@@ -1,0 +1,230 @@
+source [file join [file dirname [file normalize [info script]]] rate.tcl]
+
+namespace eval datasheet {
+    variable text_fields {corner load}
+    variable number {^[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$}
+    variable labels {
+        vdd_v "VCC (V)"
+        temp_c "Temperature (C)"
+        rate_ghz "Reported rate (GHz)"
+        fmax_ghz "Highest dividing clock, fmax (GHz)"
+        supply_ma "Supply current at fmax (mA)"
+        power_mw_latch "Power per latch at fmax (mW)"
+        pdp_fj "Power-delay product per latch at fmax (fJ)"
+        lowest_ghz "Lowest dividing clock (GHz)"
+        edge_ps "Slowest dividing clock edge, 20 % to 80 % (ps)"
+        max_transition_ps "max_transition on CK and CK_N (ps)"
+    }
+    variable paper "An Ultra Low-Power (\u2264 13.6 mW/latch) Static Frequency Divider in an InP/InGaAs DHBT Technology"
+}
+
+# rows of the datasheet file in file order, each a dict by column; anything malformed fails
+proc datasheet::read_csv {path} {
+    variable text_fields
+    variable number
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    fconfigure $handle -encoding utf-8
+    set text [read $handle]
+    close $handle
+    set lines [split [string trimright $text \n] \n]
+    if {[string trim $text] eq ""} {
+        error "$path is empty"
+    }
+
+    # header
+    set keys [split [lindex $lines 0] ,]
+    foreach key $keys {
+        if {$key ni $rate::fields} {
+            error "$path has an unknown column '$key'"
+        }
+    }
+    foreach field $rate::fields {
+        set count [llength [lsearch -all -exact $keys $field]]
+        if {$count == 0} {
+            error "$path has no column $field"
+        }
+        if {$count > 1} {
+            error "$path has the column $field $count times"
+        }
+    }
+    if {[llength $lines] < 2} {
+        error "$path has no rows"
+    }
+
+    # rows
+    set rows {}
+    set corners {}
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set values [split $line ,]
+        if {[llength $values] != [llength $keys]} {
+            error "$path line $line_number: [llength $values] fields, [llength $keys] expected"
+        }
+        set row [dict create]
+        foreach key $keys value $values {
+            dict set row $key $value
+        }
+        set corner [dict get $row corner]
+        if {![regexp {^\w+$} $corner]} {
+            error "$path line $line_number: corner '$corner' is not a name"
+        }
+        if {$corner in $corners} {
+            error "$path line $line_number: corner $corner again"
+        }
+        lappend corners $corner
+        if {[string trim [dict get $row load]] eq ""} {
+            error "$path line $line_number: no load"
+        }
+        foreach field $rate::fields {
+            if {$field in $text_fields} continue
+            set value [dict get $row $field]
+            if {![regexp $number $value]} {
+                error "$path line $line_number: $field '$value' is not a number"
+            }
+        }
+        lappend rows $row
+    }
+
+    # every corner is on the one stated load
+    set first [lindex $rows 0]
+    foreach row $rows {
+        if {[dict get $row load] ne [dict get $first load]} {
+            error "$path: corner [dict get $row corner] has the load '[dict get $row load]',\
+                corner [dict get $first corner] has '[dict get $first load]'"
+        }
+    }
+    return $rows
+}
+
+proc datasheet::heading {text mark} {
+    return [list $text [string repeat $mark [string length $text]]]
+}
+
+proc datasheet::paragraph {text} {
+    set lines {}
+    set line ""
+    foreach word [split $text " "] {
+        if {$line ne "" && [string length "$line $word"] > 100} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " " $word
+        }
+    }
+    lappend lines $line ""
+    return $lines
+}
+
+# the page, from the rows alone; the conditions are those of char/divider.tcl and char/rate.tcl
+proc datasheet::render {rows} {
+    variable text_fields
+    variable labels
+    variable paper
+    set load [dict get [lindex $rows 0] load]
+    set swing_mv [format %g [expr {$divider::swing * 1000.0}]]
+    set edge [format %g $divider::edge_ps]
+    set sine [format %g $divider::sine_above_ghz]
+    set floor [format %g [expr {$divider::q4_floor * 100.0}]]
+    set threshold [format %g [expr {$divider::threshold_v * 1000.0}]]
+    set spread [format %g [expr {$divider::spread * 100.0}]]
+    set half_spread [format %g [expr {$divider::half_spread * 100.0}]]
+    set cycles $divider::judged_cycles
+    set edge_clocks [join [lrange $rate::edge_clocks 0 end-1] ", "]
+    set last_edge_clock [lindex $rate::edge_clocks end]
+
+    set page [list \
+        ".. Generated by char/datasheet.tcl from doc/datasheet.csv, which char/rate.tcl (make char)" \
+        ".. writes from simulations of the extracted layout. Edit neither file by hand." ""]
+    lappend page {*}[heading "cml_div2_1 static divider" =] ""
+    lappend page {*}[paragraph "cml_div2_1 divides the differential clock on CK and CK_N by two,\
+        and Q and Q_N toggle at every rising edge of CK. The figures below are made by char/rate.tcl\
+        (``make char``) on the extracted layout of cml_div2_1, with VB from an extracted cml_bias_1,\
+        at each corner of the specification."]
+
+    lappend page {*}[heading "Conditions" -] ""
+    lappend page {*}[paragraph "Q and Q_N drive the stated load (``$load``), which is the clock input\
+        of a second cml_div2_1 plus a wire capacitance on each of Q and Q_N. Every figure of the table\
+        is taken on this load."]
+    lappend page {*}[paragraph "CK and CK_N are driven in antiphase. Up to $sine GHz each wire carries\
+        a trapezoid of the $swing_mv mV swing with $edge ps edges from 20 % to 80 %. Above $sine GHz\
+        each wire carries a sine of $swing_mv mV peak to peak, because a $edge ps edge leaves no flat\
+        top there."]
+    lappend page {*}[paragraph "A run divides when the differential output Q - Q_N toggles at least\
+        [expr {$cycles - 1}] times in the last $cycles clock periods, every toggle two clock periods\
+        after the last but one within $spread % and one clock period after the last within\
+        $half_spread %, so that a skewed duty cycle still counts. A toggle is a swing of Q - Q_N from\
+        below -$threshold mV to above +$threshold mV or back."]
+
+    lappend page {*}[heading "Figures" -] ""
+    lappend page ".. list-table::" "   :header-rows: 1" "   :stub-columns: 1" ""
+    lappend page "   * - Figure"
+    foreach row $rows {
+        lappend page "     - [dict get $row corner]"
+    }
+    foreach field $rate::fields {
+        if {$field in $text_fields} continue
+        if {![dict exists $labels $field]} {
+            error "no table row for the column $field"
+        }
+        lappend page "   * - [dict get $labels $field]"
+        foreach row $rows {
+            lappend page "     - [dict get $row $field]"
+        }
+    }
+    lappend page ""
+
+    lappend page {*}[paragraph "The reported rate is the highest clock at which the divider divides\
+        and the collector current of every clock follower (XQ4A and XQ4B of both latches) stays at or\
+        above $floor % of its mean over the last $cycles clock periods. It is found by bisection from\
+        [format %g $rate::low_ghz] GHz to [format %g $rate::high_ghz] GHz in $rate::steps steps,\
+        and the bench div_rate runs the divider at this rate under sign-off. fmax is the highest\
+        clock that divides, with no condition on the followers, bisected from the reported rate\
+        upward in the same way."]
+    lappend page {*}[paragraph "The supply current is the mean current of the divider's own VCC at\
+        fmax. The power per latch is half of that current times VCC, and the power-delay product per\
+        latch is that power times half a clock period at fmax. Both include the clock followers.\
+        The reference paper, *$paper*, gives 90.5 fJ per latch at 60.0 GHz with the currents used\
+        here, and 113.0 fJ at its highest clock of 61.2 GHz with raised currents (Table III)."]
+    lappend page {*}[paragraph "The lowest dividing clock is the lowest of the listed clocks, three\
+        to an octave from [format %g $rate::lowest_from_ghz] GHz to the reported rate, that divides\
+        with the trapezoid."]
+    lappend page {*}[paragraph "A slow clock edge holds both latches half open at the crossing and\
+        lets the loop self-oscillate. The trapezoid's edge is therefore lengthened at $edge_clocks and\
+        $last_edge_clock GHz, by bisection from [format %g $rate::edge_low_ps] ps to\
+        [format %g $rate::edge_high_ps] ps in $rate::edge_steps steps, and the slowest dividing edge\
+        is the shortest of the results. An edge of [format %g $rate::edge_high_ps] ps means that the\
+        longest edge tried still divides. max_transition on CK and CK_N is two thirds of the slowest\
+        dividing edge."]
+
+    return [join [lrange $page 0 end-1] \n]\n
+}
+
+# tclsh char/datasheet.tcl IN.csv OUT.rst
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh char/datasheet.tcl IN.csv OUT.rst"
+        exit 2
+    }
+    lassign $argv in out
+    set temporary $out.part
+    if {[catch {
+        set page [datasheet::render [datasheet::read_csv $in]]
+        file mkdir [file dirname $out]
+        set handle [open $temporary w]
+        fconfigure $handle -encoding utf-8 -translation lf
+        puts -nonewline $handle $page
+        close $handle
+        file rename -force $temporary $out
+    } message]} {
+        puts stderr "datasheet: $message"
+        catch {close $handle}
+        file delete -force $temporary $out
+        exit 1
+    }
+}

@@ -1,0 +1,7 @@
+kind = "cells"
+kit = "nokit"
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
