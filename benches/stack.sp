@@ -26,6 +26,17 @@ xef z z_n ef_y ef_y_n vb vcc 0 cml_ef_1
 cef ef_y 0 50f
 cef_n ef_y_n 0 50f
 
+* divider on its stated load: a second divider's clock and 20 fF on each output
+xdiv ck ck_n div_q div_q_n vb vcc 0 cml_div2_1
+xdivload div_q div_q_n divload_q divload_q_n vb vcc 0 cml_div2_1
+cdiv div_q 0 20f
+cdiv_n div_q_n 0 20f
+
+* the dividers have no reset and start with Q low and the slave copying it. A .nodeset is not
+* enough, because the operating point then settles with Q and Q_N equal
+.ic v(div_q)={vdd-0.25} v(div_q_n)={vdd} v(xdiv.qs)={vdd-0.25} v(xdiv.qs_n)={vdd}
+.ic v(divload_q)={vdd-0.25} v(divload_q_n)={vdd} v(xdivload.qs)={vdd-0.25} v(xdivload.qs_n)={vdd}
+
 .control
 set num_threads=1
 save all
@@ -38,6 +49,10 @@ save @q.xqload.xq1.qnpn13g2[ic] @q.xqload.xq2.qnpn13g2[ic] @q.xqload.xqd.qnpn13g
 save @q.xcross.xq4a.qnpn13g2[ic] @q.xcross.xq4b.qnpn13g2[ic] @q.xcross.xq1.qnpn13g2[ic] @q.xcross.xq2.qnpn13g2[ic]
 save @q.xcross.xqh1.qnpn13g2[ic] @q.xcross.xqh2.qnpn13g2[ic] @q.xcross.xq3a.qnpn13g2[ic] @q.xcross.xq3b.qnpn13g2[ic] @q.xcross.xqt.qnpn13g2[ic]
 save @q.xef.xq1.qnpn13g2[ic] @q.xef.xq2.qnpn13g2[ic]
+save @q.xdiv.xm_xq4a.qnpn13g2[ic] @q.xdiv.xm_xq4b.qnpn13g2[ic] @q.xdiv.xm_xq1.qnpn13g2[ic] @q.xdiv.xm_xq2.qnpn13g2[ic]
+save @q.xdiv.xm_xqh1.qnpn13g2[ic] @q.xdiv.xm_xqh2.qnpn13g2[ic] @q.xdiv.xm_xq3a.qnpn13g2[ic] @q.xdiv.xm_xq3b.qnpn13g2[ic] @q.xdiv.xm_xqt.qnpn13g2[ic]
+save @q.xdiv.xs_xq4a.qnpn13g2[ic] @q.xdiv.xs_xq4b.qnpn13g2[ic] @q.xdiv.xs_xq1.qnpn13g2[ic] @q.xdiv.xs_xq2.qnpn13g2[ic]
+save @q.xdiv.xs_xqh1.qnpn13g2[ic] @q.xdiv.xs_xqh2.qnpn13g2[ic] @q.xdiv.xs_xq3a.qnpn13g2[ic] @q.xdiv.xs_xq3b.qnpn13g2[ic] @q.xdiv.xs_xqt.qnpn13g2[ic]
 save @q.xlatch.xq4a.qnpn13g2[ie] @q.xlatch.xq4b.qnpn13g2[ie] @q.xlatch.xq3a.qnpn13g2[ib] @q.xlatch.xq3b.qnpn13g2[ib]
 save @q.xcross.xq4a.qnpn13g2[ie] @q.xcross.xq4b.qnpn13g2[ie] @q.xcross.xq3a.qnpn13g2[ib] @q.xcross.xq3b.qnpn13g2[ib]
 save @q.xef.xq1.qnpn13g2[ie] @q.xef.xq2.qnpn13g2[ie] @cef[i] @cef_n[i]
@@ -80,6 +95,24 @@ let ic_cross_q3b = @q.xcross.xq3b.qnpn13g2[ic] * 1000 / 2
 let ic_cross_qt = @q.xcross.xqt.qnpn13g2[ic] * 1000 / 2
 let ic_ef_q1 = @q.xef.xq1.qnpn13g2[ic] * 1000 / 2
 let ic_ef_q2 = @q.xef.xq2.qnpn13g2[ic] * 1000 / 2
+let ic_div_m_q4a = @q.xdiv.xm_xq4a.qnpn13g2[ic] * 1000 / 2
+let ic_div_m_q4b = @q.xdiv.xm_xq4b.qnpn13g2[ic] * 1000 / 2
+let ic_div_m_q1 = @q.xdiv.xm_xq1.qnpn13g2[ic] * 1000 / 2
+let ic_div_m_q2 = @q.xdiv.xm_xq2.qnpn13g2[ic] * 1000 / 2
+let ic_div_m_qh1 = @q.xdiv.xm_xqh1.qnpn13g2[ic] * 1000 / 2
+let ic_div_m_qh2 = @q.xdiv.xm_xqh2.qnpn13g2[ic] * 1000 / 2
+let ic_div_m_q3a = @q.xdiv.xm_xq3a.qnpn13g2[ic] * 1000 / 2
+let ic_div_m_q3b = @q.xdiv.xm_xq3b.qnpn13g2[ic] * 1000 / 2
+let ic_div_m_qt = @q.xdiv.xm_xqt.qnpn13g2[ic] * 1000 / 2
+let ic_div_s_q4a = @q.xdiv.xs_xq4a.qnpn13g2[ic] * 1000 / 2
+let ic_div_s_q4b = @q.xdiv.xs_xq4b.qnpn13g2[ic] * 1000 / 2
+let ic_div_s_q1 = @q.xdiv.xs_xq1.qnpn13g2[ic] * 1000 / 2
+let ic_div_s_q2 = @q.xdiv.xs_xq2.qnpn13g2[ic] * 1000 / 2
+let ic_div_s_qh1 = @q.xdiv.xs_xqh1.qnpn13g2[ic] * 1000 / 2
+let ic_div_s_qh2 = @q.xdiv.xs_xqh2.qnpn13g2[ic] * 1000 / 2
+let ic_div_s_q3a = @q.xdiv.xs_xq3a.qnpn13g2[ic] * 1000 / 2
+let ic_div_s_q3b = @q.xdiv.xs_xq3b.qnpn13g2[ic] * 1000 / 2
+let ic_div_s_qt = @q.xdiv.xs_xqt.qnpn13g2[ic] * 1000 / 2
 
 let vce_buf_q1 = v(y_n) - v(xbuf.com)
 let vce_buf_q2 = v(y) - v(xbuf.com)
@@ -117,6 +150,24 @@ let vce_cross_q3b = v(xcross.hc) - v(xcross.tail)
 let vce_cross_qt = v(xcross.tail) - v(xcross.re)
 let vce_ef_q1 = v(vcc) - v(ef_y)
 let vce_ef_q2 = v(vcc) - v(ef_y_n)
+let vce_div_m_q4a = v(vcc) - v(xdiv.xm_ckl)
+let vce_div_m_q4b = v(vcc) - v(xdiv.xm_ckl_n)
+let vce_div_m_q1 = v(div_q_n) - v(xdiv.xm_dc)
+let vce_div_m_q2 = v(div_q) - v(xdiv.xm_dc)
+let vce_div_m_qh1 = v(div_q_n) - v(xdiv.xm_hc)
+let vce_div_m_qh2 = v(div_q) - v(xdiv.xm_hc)
+let vce_div_m_q3a = v(xdiv.xm_dc) - v(xdiv.xm_tail)
+let vce_div_m_q3b = v(xdiv.xm_hc) - v(xdiv.xm_tail)
+let vce_div_m_qt = v(xdiv.xm_tail) - v(xdiv.xm_re)
+let vce_div_s_q4a = v(vcc) - v(xdiv.xs_ckl)
+let vce_div_s_q4b = v(vcc) - v(xdiv.xs_ckl_n)
+let vce_div_s_q1 = v(xdiv.qs_n) - v(xdiv.xs_dc)
+let vce_div_s_q2 = v(xdiv.qs) - v(xdiv.xs_dc)
+let vce_div_s_qh1 = v(xdiv.qs_n) - v(xdiv.xs_hc)
+let vce_div_s_qh2 = v(xdiv.qs) - v(xdiv.xs_hc)
+let vce_div_s_q3a = v(xdiv.xs_dc) - v(xdiv.xs_tail)
+let vce_div_s_q3b = v(xdiv.xs_hc) - v(xdiv.xs_tail)
+let vce_div_s_qt = v(xdiv.xs_tail) - v(xdiv.xs_re)
 
 let vbc_buf_q1 = v(a) - v(y_n)
 let vbc_buf_q2 = v(a_n) - v(y)
@@ -154,6 +205,24 @@ let vbc_cross_q3b = v(xcross.ckl_n) - v(xcross.hc)
 let vbc_cross_qt = v(vb) - v(xcross.tail)
 let vbc_ef_q1 = v(z) - v(vcc)
 let vbc_ef_q2 = v(z_n) - v(vcc)
+let vbc_div_m_q4a = v(ck) - v(vcc)
+let vbc_div_m_q4b = v(ck_n) - v(vcc)
+let vbc_div_m_q1 = v(xdiv.qs_n) - v(div_q_n)
+let vbc_div_m_q2 = v(xdiv.qs) - v(div_q)
+let vbc_div_m_qh1 = v(div_q) - v(div_q_n)
+let vbc_div_m_qh2 = v(div_q_n) - v(div_q)
+let vbc_div_m_q3a = v(xdiv.xm_ckl) - v(xdiv.xm_dc)
+let vbc_div_m_q3b = v(xdiv.xm_ckl_n) - v(xdiv.xm_hc)
+let vbc_div_m_qt = v(vb) - v(xdiv.xm_tail)
+let vbc_div_s_q4a = v(ck_n) - v(vcc)
+let vbc_div_s_q4b = v(ck) - v(vcc)
+let vbc_div_s_q1 = v(div_q) - v(xdiv.qs_n)
+let vbc_div_s_q2 = v(div_q_n) - v(xdiv.qs)
+let vbc_div_s_qh1 = v(xdiv.qs) - v(xdiv.qs_n)
+let vbc_div_s_qh2 = v(xdiv.qs_n) - v(xdiv.qs)
+let vbc_div_s_q3a = v(xdiv.xs_ckl) - v(xdiv.xs_dc)
+let vbc_div_s_q3b = v(xdiv.xs_ckl_n) - v(xdiv.xs_hc)
+let vbc_div_s_qt = v(vb) - v(xdiv.xs_tail)
 
 * an npn13G2 is conducting while its collector current is above 5 % of the unit 1.25 mA per emitter
 let on_current = 0.0625
@@ -164,6 +233,8 @@ set devices = ( $devices latch_q4a latch_q4b latch_q1 latch_q2 latch_qh1 latch_q
 set devices = ( $devices qload_q1 qload_q2 qload_qd qload_qt )
 set devices = ( $devices cross_q4a cross_q4b cross_q1 cross_q2 cross_qh1 cross_qh2 cross_q3a cross_q3b cross_qt )
 set devices = ( $devices ef_q1 ef_q2 )
+set devices = ( $devices div_m_q4a div_m_q4b div_m_q1 div_m_q2 div_m_qh1 div_m_qh2 div_m_q3a div_m_q3b div_m_qt )
+set devices = ( $devices div_s_q4a div_s_q4b div_s_q1 div_s_q2 div_s_qh1 div_s_qh2 div_s_q3a div_s_q3b div_s_qt )
 foreach device $devices
   let ic = ic_$device
   let vce = vce_$device

@@ -24,6 +24,19 @@ xef buf_z buf_z_n ef_y ef_y_n vb vcc 0 cml_ef_1
 cef ef_y 0 50f
 cef_n ef_y_n 0 50f
 
+* cml_div2_1 on its stated load, clocked at 1 GHz with 10 ps edges; it holds no static state
+* that an input sets, so its swing is the difference of its settled levels 50 ps before the
+* rising clock edges at 2.5 ns and 3.5 ns, between which Q toggles once
+vck ck 0 pulse({vdd-0.25} {vdd} 500p 16.667p 16.667p 483.333p 1000p)
+vck_n ck_n 0 pulse({vdd} {vdd-0.25} 500p 16.667p 16.667p 483.333p 1000p)
+xdiv ck ck_n div_q div_q_n vb vcc 0 cml_div2_1
+xdiv_load div_q div_q_n div_z div_z_n vb vcc 0 cml_div2_1
+cdiv div_q 0 20f
+cdiv_n div_q_n 0 20f
+.ic v(div_q)={vdd-0.25} v(div_q_n)={vdd} v(xdiv.qs)={vdd-0.25} v(xdiv.qs_n)={vdd}
+.ic v(div_z)={vdd-0.25} v(div_z_n)={vdd} v(xdiv_load.qs)={vdd-0.25} v(xdiv_load.qs_n)={vdd}
+.option method=gear
+
 .control
 set num_threads=1
 dc vsel 0 1 1
@@ -41,6 +54,18 @@ foreach wire $wires
 end
 let vb_v = v(vb)[1]
 echo "vb_v = $&vb_v"
+
+tran 1p 4n 0 2p
+let min_mv = dc1.min_mv
+foreach wire div_q div_q_n
+  let swing = 0
+  meas tran before find v($wire) at=2.45n > /dev/null
+  meas tran after find v($wire) at=3.45n > /dev/null
+  let swing = abs(before - after) * 1000
+  let min_mv = (swing + min_mv - abs(swing - min_mv)) / 2
+  echo "{$wire}_mv = $&swing"
+  unlet before after
+end
 echo "min_mv = $&min_mv"
 .endc
 

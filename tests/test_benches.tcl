@@ -85,6 +85,12 @@ set stack_levels {
     latch_q4a_ma 1.5 latch_q4b_ma 1.6 latch_slope 0
     latch_q1_ma 2.0 latch_q2_ma 2.0 latch_qh1_ma 2.0 latch_qh2_ma 2.0 latch_q3a_ma 2.0 latch_q3b_ma 2.0 latch_qt_ma 2.0
     ef_vbe 0.9 ef_q1_ma 1.4 ef_q2_ma 1.3
+    div_q_drop 0.25 div_q_n_drop 0.1 div_qs_drop 0.25 div_qs_n_drop 0.1 div_vbe 0.9
+    div_m_dc 1.4 div_m_hc 1.4 div_s_dc 1.4 div_s_hc 1.4 div_tail_drop 1.7 div_re 0.3
+    div_m_q4a_ma 1.5 div_m_q4b_ma 1.5 div_m_q1_ma 2.0 div_m_q2_ma 2.0 div_m_qh1_ma 2.0 div_m_qh2_ma 2.0
+    div_m_q3a_ma 2.0 div_m_q3b_ma 2.0 div_m_qt_ma 2.0
+    div_s_q4a_ma 1.5 div_s_q4b_ma 1.5 div_s_q1_ma 2.0 div_s_q2_ma 2.0 div_s_qh1_ma 2.0 div_s_qh2_ma 2.0
+    div_s_q3a_ma 2.0 div_s_q3b_ma 2.0 div_s_qt_ma 2.0
 }
 
 # only buf_qt and bias_qf conduct, and the same buffer tail in xqload
@@ -94,6 +100,10 @@ set stack_two_on [dict merge $stack_levels {
     latch_q4a_ma 0 latch_q4b_ma 0
     latch_q1_ma 0 latch_q2_ma 0 latch_qh1_ma 0 latch_qh2_ma 0 latch_q3a_ma 0 latch_q3b_ma 0 latch_qt_ma 0
     ef_q1_ma 0 ef_q2_ma 0
+    div_m_q4a_ma 0 div_m_q4b_ma 0 div_m_q1_ma 0 div_m_q2_ma 0 div_m_qh1_ma 0 div_m_qh2_ma 0
+    div_m_q3a_ma 0 div_m_q3b_ma 0 div_m_qt_ma 0
+    div_s_q4a_ma 0 div_s_q4b_ma 0 div_s_q1_ma 0 div_s_q2_ma 0 div_s_qh1_ma 0 div_s_qh2_ma 0
+    div_s_q3a_ma 0 div_s_q3b_ma 0 div_s_qt_ma 0
 }]
 
 proc stack {changes args} {
@@ -203,11 +213,50 @@ test stack-6.3 {a follower without its device fails} -body {
         [printed $run pulldown_cross_r4a_ma] [printed $run pulldown_latch_r4a_high_ma]
 } -result {1 {} {} {}}
 
+# the divider in stack.sp
+
+test stack-7.1 {hand calculation: the divider's devices have Nx=2, master and slave apart} -body {
+    stack {div_m_q1_ma 2.5 div_s_q4b_ma 1.7} emitter_ic_div_m_q1_ma emitter_ic_div_s_q4b_ma emitter_ic_div_s_q1_ma
+} -result {1.250 0.850 1.000}
+
+test stack-7.2 {largest VCE on the slave's data pair} -body {
+    # qs_n at 2.9 V over the slave's DC at 0.5 V, against 1.9 V in xbuf
+    stack {div_s_dc 0.5} vce_max_v vce_div_s_q1_v vce_div_s_q2_v vce_div_m_q1_v
+} -result {2.400 2.400 2.250 1.500}
+
+test stack-7.3 {largest VCE on xbuf over the slave's data pair} -body {
+    stack {div_s_dc 1.05} vce_max_v vce_div_s_q1_v vce_buf_q1_v
+} -result {1.900 1.850 1.900}
+
+# the slave's XQ1 has its base on Q and its collector on QS_N, and xbuf's tail gives 0.2 V
+test stack-7.4 {largest VBC on the slave's data pair} -body {
+    measure stack [case bench_stack.spice] [dict merge $stack_two_on {buf_tail 1.0 div_s_q1_ma 2.0 div_q_drop 0.05 div_qs_n_drop 0.35}] \
+        vbc_max_v vbc_div_s_q1_v
+} -result {0.300 0.300}
+
+test stack-7.5 {largest VBC on xbuf's tail over the slave's data pair} -body {
+    measure stack [case bench_stack.spice] [dict merge $stack_two_on {buf_tail 1.0 div_s_q1_ma 2.0 div_q_drop 0.05 div_qs_n_drop 0.2}] \
+        vbc_max_v vbc_div_s_q1_v
+} -result {0.200 0.150}
+
+test stack-7.6 {a divider without the master's XQ4A fails} -body {
+    set text [slurp [case bench_stack.spice]]
+    if {[regsub -all -line {^XM_XQ4A .*$} $text {} text] != 1} {
+        error "no single XM_XQ4A line in bench_stack.spice"
+    }
+    set stub [file join $work bench_stack_no_div_q4a.spice]
+    spit $stub $text
+    set run [simulate stack $stub $stack_levels]
+    list [string match {*@q.xdiv.xm_xq4a.qnpn13g2*} [dict get $run errors]] [printed $run emitter_ic_div_m_q4a_ma] \
+        [printed $run emitter_vce_div_m_q4a_v] [printed $run vbc_div_m_q4a_v]
+} -result {1 {} {} {}}
+
 # swing.sp
 
 set swing_levels {
     vdd 3.0 buf_y_drop 0.3 buf_y_n_drop 0.25 bias_vb 1.1
     latch_q_drop 0.4 latch_q_n_drop 0.4 ef_vbe 0.9 ef_y_drop 0.4 ef_y_n_drop 0.4
+    div_q_drop 0.4 div_q_n_drop 0.4
 }
 
 proc swing {changes {wires {buf_y buf_y_n}}} {
@@ -246,6 +295,14 @@ test swing-1.5 {min_mv is ef_y_n when it swings less than ef_y and the buffer} -
 
 test swing-1.6 {min_mv is ef_y when it swings less than ef_y_n and the buffer} -body {
     swing {ef_y_drop 0.21 ef_y_n_drop 0.22} {ef_y ef_y_n}
+} -result {210.000 220.000 210.000}
+
+test swing-1.7 {min_mv is div_q_n when it swings less than div_q and the buffer} -body {
+    swing {div_q_drop 0.22 div_q_n_drop 0.21} {div_q div_q_n}
+} -result {220.000 210.000 210.000}
+
+test swing-1.8 {min_mv is div_q when it swings less than div_q_n and the buffer} -body {
+    swing {div_q_drop 0.21 div_q_n_drop 0.22} {div_q div_q_n}
 } -result {210.000 220.000 210.000}
 
 test swing-2.1 {a cell that never drives Y_N fails with no swing on buf_y_n} -body {

@@ -18,3 +18,11 @@ bqn Q_N VEE v = v(VCC) - {latch_q_n_drop} * u(v(D) - v(VCC) + 0.1)
 by Y VEE v = v(VCC) - {ef_vbe} - {ef_y_drop} * u(v(VCC) - 0.1 - v(A))
 byn Y_N VEE v = v(VCC) - {ef_vbe} - {ef_y_n_drop} * u(v(A) - v(VCC) + 0.1)
 .ends cml_ef_1
+
+* the divider stub toggles on a 2 ns period from 0.5 ns, as the swing bench's 1 GHz clock divided by 2
+.subckt cml_div2_1 CK CK_N Q Q_N VB VCC VEE
+bq Q VEE v = v(VCC) - {div_q_drop} * u(sin(pi * (time - 0.5e-9) / 1e-9))
+bqn Q_N VEE v = v(VCC) - {div_q_n_drop} * u(-sin(pi * (time - 0.5e-9) / 1e-9))
+rqs qs VEE 1k
+rqsn qs_n VEE 1k
+.ends cml_div2_1

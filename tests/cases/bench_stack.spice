@@ -1,4 +1,5 @@
-* device-level stubs of cml_buf_1, cml_bias_1, cml_latch_1 and cml_ef_1 with the real instance and net names
+* device-level stubs of cml_buf_1, cml_bias_1, cml_latch_1, cml_ef_1 and cml_div2_1 with the real
+* instance and net names
 
 .model npn_stub npn is=1e-16 bf=1e6
 
@@ -90,3 +91,64 @@ vq2 q2_ma VEE {ef_q2_ma}
 XQ1 VCC A Y q1_ma npn13G2
 XQ2 VCC A_N Y_N q2_ma npn13G2
 .ends cml_ef_1
+
+* flat as extracted, with the master's clock nets and tail following CK and the slave's CK_N
+.subckt cml_div2_1 CK CK_N Q Q_N VB VCC VEE
+bq Q VEE v = v(VCC) - {div_q_drop}
+bqn Q_N VEE v = v(VCC) - {div_q_n_drop}
+bqs QS VEE v = v(VCC) - {div_qs_drop}
+bqsn QS_N VEE v = v(VCC) - {div_qs_n_drop}
+bmckl XM_CKL VEE v = v(CK) - {div_vbe}
+bmckln XM_CKL_N VEE v = v(CK_N) - {div_vbe}
+bsckl XS_CKL VEE v = v(CK_N) - {div_vbe}
+bsckln XS_CKL_N VEE v = v(CK) - {div_vbe}
+vmdc XM_DC VEE {div_m_dc}
+vmhc XM_HC VEE {div_m_hc}
+vsdc XS_DC VEE {div_s_dc}
+vshc XS_HC VEE {div_s_hc}
+bmtail XM_TAIL VEE v = v(CK) - {div_tail_drop}
+bstail XS_TAIL VEE v = v(CK_N) - {div_tail_drop}
+vmre XM_RE VEE {div_re}
+vsre XS_RE VEE {div_re}
+
+* collector currents in mA
+vmq4a m_q4a_ma VEE {div_m_q4a_ma}
+vmq4b m_q4b_ma VEE {div_m_q4b_ma}
+vmq1 m_q1_ma VEE {div_m_q1_ma}
+vmq2 m_q2_ma VEE {div_m_q2_ma}
+vmqh1 m_qh1_ma VEE {div_m_qh1_ma}
+vmqh2 m_qh2_ma VEE {div_m_qh2_ma}
+vmq3a m_q3a_ma VEE {div_m_q3a_ma}
+vmq3b m_q3b_ma VEE {div_m_q3b_ma}
+vmqt m_qt_ma VEE {div_m_qt_ma}
+
+vsq4a s_q4a_ma VEE {div_s_q4a_ma}
+vsq4b s_q4b_ma VEE {div_s_q4b_ma}
+vsq1 s_q1_ma VEE {div_s_q1_ma}
+vsq2 s_q2_ma VEE {div_s_q2_ma}
+vsqh1 s_qh1_ma VEE {div_s_qh1_ma}
+vsqh2 s_qh2_ma VEE {div_s_qh2_ma}
+vsq3a s_q3a_ma VEE {div_s_q3a_ma}
+vsq3b s_q3b_ma VEE {div_s_q3b_ma}
+vsqt s_qt_ma VEE {div_s_qt_ma}
+
+XM_XQ4A VCC CK XM_CKL m_q4a_ma npn13G2
+XM_XQ4B VCC CK_N XM_CKL_N m_q4b_ma npn13G2
+XM_XQ1 Q_N QS_N XM_DC m_q1_ma npn13G2
+XM_XQ2 Q QS XM_DC m_q2_ma npn13G2
+XM_XQH1 Q_N Q XM_HC m_qh1_ma npn13G2
+XM_XQH2 Q Q_N XM_HC m_qh2_ma npn13G2
+XM_XQ3A XM_DC XM_CKL XM_TAIL m_q3a_ma npn13G2
+XM_XQ3B XM_HC XM_CKL_N XM_TAIL m_q3b_ma npn13G2
+XM_XQT XM_TAIL VB XM_RE m_qt_ma npn13G2
+
+XS_XQ4A VCC CK_N XS_CKL s_q4a_ma npn13G2
+XS_XQ4B VCC CK XS_CKL_N s_q4b_ma npn13G2
+XS_XQ1 QS_N Q XS_DC s_q1_ma npn13G2
+XS_XQ2 QS Q_N XS_DC s_q2_ma npn13G2
+XS_XQH1 QS_N QS XS_HC s_qh1_ma npn13G2
+XS_XQH2 QS QS_N XS_HC s_qh2_ma npn13G2
+XS_XQ3A XS_DC XS_CKL XS_TAIL s_q3a_ma npn13G2
+XS_XQ3B XS_HC XS_CKL_N XS_TAIL s_q3b_ma npn13G2
+XS_XQT XS_TAIL VB XS_RE s_qt_ma npn13G2
+.ends cml_div2_1
