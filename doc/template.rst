@@ -195,6 +195,22 @@ lowest track of equal length). Nets are routed in name order. A net that finds n
 routed first on the next attempt, and the placement fails when a net fails a second time. The
 synthesiser stops when no placement routes.
 
+A track is drawn as wide as each stretch between two neighbouring terminals needs. The current
+of a stretch is at most the smaller of the sums of the terminal currents on either side of it,
+at 2 mA per um of Metal3, and each column has a pad of the widest stretch beside it under its
+Via2. The space searched for a track is that of its widest stretch along its whole length. A
+port's track runs the whole width of the cell at the least width beyond its outer terminals, so
+that a block can reach the pin anywhere along the cell.
+
+A cell drawn from instances of other cells (cml_div2_1 from two cml_latch_1) places each
+instance as that cell alone would be placed, from left to right, and routes its nets in that
+cell's order. Between two instances a junction has one jog slot (the least Metal2 width and its
+space, 0.51 um) for each net that joins them and one more, rounded up to whole sites. Such a net
+has a track in each instance: the left one runs to its own slot, a Metal2 jog there goes to the
+height of the right track, and a Metal1 strap at that height goes on to the last slot, where the
+right track begins on a Metal2 pad with Via1 and Via2. So the two instances' tracks never meet in
+the junction, whatever heights each gives its nets.
+
 Each supply landing (a column into the VCC or VEE rail with its Via1 and Via2) may carry at
 most one unit current, two emitters at 1.8 mA (3.6 mA), so that a block can bound the current
 of a rail span from the cells' landings. A cell of N units repeats its unit loads and sources.

@@ -14,6 +14,7 @@ spacing, enclosure and current limit from the kit at run time. The cells share o
 | cml_buf_1 | buffer, one unit tail of 2.5 mA | A A_N Y Y_N VB | 19.20 x 41.58 |
 | cml_latch_1 | D latch, transparent while CK is high | D D_N CK CK_N Q Q_N VB | 36.00 x 41.58 |
 | cml_ef_1 | emitter-follower pair, level-0 in, level-1 out, for block outputs into 50 fF | A A_N Y Y_N VB | 19.20 x 41.58 |
+| cml_div2_1 | static divide-by-2, Q toggles at every rising CK | CK CK_N Q Q_N VB | 75.84 x 41.58 |
 | cml_bias_1 | tail bias, drives VB from a VBE reference | VB | 23.52 x 41.58 |
 
 A port with the suffix _N is the complement of its partner and is always driven with it. VB is
@@ -30,19 +31,41 @@ they are npn13G2 with Nx = 2 at the same 1.25 mA, because with Nx = 1 the stack 
 Nx = 2 for the same reason, where Nx = 1 peaked at 2.9 mA into 50 fF, above the PCell's rating.
 The pull-downs of both are 1.59 kOhm rppd (w = 1.9 um, l = 11.32 um) for 1.25 mA.
 
+The divider cml_div2_1 is the loop of the same paper's Fig. 1, drawn from a schematic of two
+cml_latch_1 instances. The slave takes CK and CK_N in the opposite order, and its outputs drive
+the master's data pair crossed, so Q toggles at every rising CK. It has no reset and powers up
+with Q low, the state that its Verilog model and the configuration's start key give. Q and Q_N
+are the master's own collectors and close the loop, so every divider bench and the committed
+rate use one stated load on them: the CK input of a second cml_div2_1 and 20 fF of wire on each
+of Q and Q_N. The datasheet, doc/datasheet.rst, states it.
+
 | Area (um2, `signoff run`) | escml | Plan |
 |---|---|---|
-| cml_latch_1 | 1,496.9 | two of them in the divider's goal of 3,900 |
-| cml_ef_1 | 798.3 | no figure | The other cells of the plan, the
-characterised Liberty views and the demo block are on the pending list, signoff/pending.
+| cml_latch_1 | 1,496.9 | no figure |
+| cml_ef_1 | 798.3 | no figure |
+| cml_div2_1 | 3,153.4 | goal of 3,900 |
+
+The other cells of the plan, the characterised Liberty views and the demo block are on the
+pending list, signoff/pending.
 
 ## Building and testing
 
-    make          # every cell's GDS and LEF, and its extracted netlist
+    make          # every cell's GDS and LEF, its extracted netlist, and the divider's datasheet
     make test     # unit tests, signoff run signoff/escml.toml, then the emitter and pull-down checks
 
-`make` writes only under build/. The committed abstracts in lef/ are compared with the rebuilt
-ones by sign-off. After a change to a cell, `make update` copies the new abstracts into lef/.
+`make` writes only under build/. The committed abstracts in lef/ and the divider's datasheet in
+doc/ are compared with the rebuilt ones by sign-off. After a change to a cell, `make update`
+copies the new abstracts and datasheet into lef/ and doc/.
+
+`make char` runs the divider's rate finder, char/rate.tcl, once for each corner of the
+specification on the extracted divider and bias cell. It bisects, in 7 fixed steps between 20 GHz
+and 100 GHz, for the highest clock at which the divider divides and every Q4 keeps at least 10 %
+of its mean current, at the corner and in 20 mismatch samples of its own seeds (101 to 120). It
+also finds the highest clock that divides, the supply current there, the lowest listed clock that
+divides, and the slowest clock edge that still divides at 0.5, 1 and 2 GHz. It writes
+build/doc/datasheet.csv, and char/datasheet.tcl writes build/doc/datasheet.rst from it. The
+sign-off benches div_sweep, div_rate and div_edge (char/bench.tcl) run the same decks, from
+char/divider.tcl, at the committed rate of doc/datasheet.csv.
 
 The synthesiser alone runs as
 
@@ -52,6 +75,13 @@ and writes build/gds/NAME.gds, build/lef/NAME.lef and a placement report build/s
 A netlist that cannot be read, an unknown device, an Nx outside 1 to 10, a resistor too narrow
 for its current or a net that cannot be routed stops it with a message that names the line,
 device or net, and removes that cell's outputs.
+
+A schematic may instance other library cells, as cml_div2_1 instances cml_latch_1. Each instance
+is placed as that cell alone would be, from left to right, and its nets are routed in that cell's
+order. A net that joins two instances has a Metal3 track in each, and a junction between them
+holds one Metal2 jog per such net and a Metal1 strap, so neither instance's tracks meet the
+other's. Every track is as wide as the current of each stretch between two terminals needs (the
+smaller side's sum), and every port's track spans its instance's width.
 
 ## Tools
 
@@ -72,36 +102,75 @@ list, signoff/pending, which CI prints.
 ## Results
 
 From the `signoff run signoff/escml.toml` of 2026-12-22 on the extracted layouts that `make`
-builds from this version. Every row is simulated at both corners, tt and ss
-(worst-case HBT, resistor and capacitor models), at 2.85 V and 3.15 V and at 0 C and 85 C.
+builds from this version. The rows of stack, swing and bias are simulated at both corners, tt and
+ss (worst-case HBT, resistor and capacitor models), at 2.85 V and 3.15 V and at 0 C and 85 C; the
+divider's rows at tt (3.0 V, 27 C) and ss (2.85 V, 85 C).
 
 | Row | Figure | Limit | Measured |
 |---|---|---|---|
-| stack_vce | largest VCE of any npn13G2, 10 GHz transient | at most 1.4 V | 1.271 V (cml_bias_1 XQF) |
-| stack_vbc | largest VBC of a conducting npn13G2 | at most 0.4 V | 0.294 V (cml_latch_1 XQ1) |
+| stack_vce | largest VCE of any npn13G2, 10 GHz transient | at most 1.4 V | 1.287 V (cml_bias_1 XQF) |
+| stack_vbc | largest VBC of a conducting npn13G2 | at most 0.4 V | 0.292 V (cml_latch_1 XQ1) |
 | bias_swing | swing of a unit tail biased by cml_bias_1 | 200 mV to 320 mV | 234.7 mV to 261.7 mV |
-| swing_min | smallest output swing of every logic cell | at least 200 mV | 226.1 mV (cml_ef_1 Y) |
-| ef_swing | output swing of cml_ef_1 into 50 fF, 10 Gb/s | at least 200 mV | 237.4 mV (ss) |
+| swing_min | smallest output swing of every logic cell | at least 200 mV | 225.8 mV (cml_ef_1 Y) |
+| ef_swing | output swing of cml_ef_1 into 50 fF, 10 Gb/s | at least 200 mV | 235.5 mV (ss) |
+| div_static | listed clocks from 0.5 GHz to the committed rate that do not divide | none | none of 22 (tt) and 21 (ss) |
+| div_fmax, div_fmax_tt | highest clock that divides | at least 40 GHz, 50 GHz at tt | 42.48 GHz (ss), 55.69 GHz (tt) |
+| div_rate_floor, div_rate_floor_tt | committed reported rate | at least 40 GHz, 50 GHz at tt | 40.625 GHz (ss), 53.125 GHz (tt) |
+| div_rate | divides at the committed rate | yes | yes at both corners |
+| div_q4 | least Q4 current over its mean at the committed rate | at least 0.1 | 0.320 (tt), 0.363 (ss) |
+| div_rate_mismatch | divides at the committed rate in 10 mismatch samples (tt) | all | all 10 |
+| div_clock_slew | slower of the Q and cml_buf_1 slews over the divider's max_transition | at most 1 | 0.33 (ss), 0.25 (tt) |
 
 The stack bench covers cml_buf_1, cml_bias_1, a clocked cml_latch_1, a second latch held at the
-clock crossing (CK and CK_N both 125 mV below VCC) and cml_ef_1 into 50 fF. The crossing latch's
-tail has VBC = 0.213 V at ss, 2.85 V and 0 C. At ss, 2.85 V and 85 C the swings are 232.5 mV
-(cml_buf_1), 231.9 mV (cml_latch_1) and 226.1 mV (cml_ef_1). The bench ef gives a delay of
-2.44 ps (tt) and 3.03 ps (ss) from cml_ef_1's input to its output into 50 fF, driven by
-cml_buf_1.
+clock crossing (CK and CK_N both 125 mV below VCC), cml_ef_1 into 50 fF and a clocked cml_div2_1
+on its stated load, all on one VB. The crossing latch's tail has VBC = 0.220 V at ss, 2.85 V and
+0 C, and the divider's largest VCE is 1.242 V (master tail, tt, 3.15 V, 85 C). At ss, 2.85 V and
+85 C the swings are 232.2 mV (cml_buf_1), 231.6 mV (cml_latch_1), 225.8 mV (cml_ef_1) and
+229.1 mV (cml_div2_1, settled levels at a 1 GHz clock). The bench ef gives a delay of 2.53 ps (tt)
+and 3.14 ps (ss) from cml_ef_1's input to its output into 50 fF, driven by cml_buf_1.
+
+### The divider
+
+`make char` of 2026-12-22 committed these figures to doc/datasheet.csv, and the `signoff run`
+of the same day gave the same fmax and power in div_sweep. Every figure is on the stated load.
+
+| Figure | tt, 3.0 V, 27 C | ss, 2.85 V, 85 C |
+|---|---|---|
+| reported rate (corner and 20 mismatch samples) | 53.125 GHz | 40.625 GHz |
+| fmax, highest clock that divides | 55.69 GHz | 42.48 GHz |
+| supply current at fmax | 10.14 mA | 8.77 mA |
+| power per latch, Q4 included | 15.20 mW | 12.50 mW |
+| power-delay product per latch at fmax | 136.5 fJ | 147.1 fJ |
+| lowest listed clock that divides | 0.5 GHz | 0.5 GHz |
+| slowest clock edge (20 % to 80 %) that divides at 0.5, 1 and 2 GHz | 125.8 ps | 111.6 ps |
+| max_transition on CK and CK_N, two thirds of it | 83.9 ps | 74.4 ps |
+| slew of Q into the stated load (2 GHz clock) | 21.0 ps | 24.5 ps |
+| slew of cml_buf_1 into the stated load | 11.7 ps | 13.1 ps |
+
+The ultra low-power reference paper (Table III) gives 113 fJ per latch at its best and 90.5 fJ at
+the same currents as escml (60.0 GHz, 10.9 mW per latch). At 15.2 mW per latch escml would match
+113 fJ at 67 GHz and 90.5 fJ at 84 GHz; with an fmax of 55.7 GHz it reaches 136.5 fJ, and the
+stretch rows div_fmax_goal, div_pdp_paper and div_pdp_goal are not met (signoff/pending). The
+reported rate sits close to the floors: 6 % above 50 GHz at tt and 1.6 % above 40 GHz at ss.
+
+Both planted faults are caught in the same run. With every Q4 pull-down doubled
+(half_follower_current) the divider still divides at its committed rate, but its least Q4 current
+falls to 0.057 (tt) and 0.098 (ss) of its mean, under the floor of 0.1 (spec:div_q4). With the
+slave's clock the wrong way round (crossed_clock_pair) 21 of 22 listed clocks at tt and 20 of 21
+at ss fail to divide (spec:div_static).
 
 `make followers` (char/pulldown.tcl) compares the follower pull-down currents of the stack bench
 with a hand calculation from VBE and the rppd model at tt, 3.15 V and 85 C: 1.392 mA simulated
-against 1.383 mA from the hand calculation for the latch's XR4A, and 1.392 mA against 1.383 mA for cml_ef_1's XR1
-(tolerance 10 %).
+against 1.383 mA from the hand calculation for the latch's XR4A, and 1.392 mA against 1.383 mA for
+cml_ef_1's XR1 (tolerance 10 %). The divider's pull-downs are the latch's and are not listed
+separately.
 
 The per-emitter collector current of every npn13G2 in the stack bench is compared with the
 PCell's rating at its VCE by `make emitter` (char/emitter_current.tcl), which `make test` runs
-after sign-off. The highest is 1.731 mA in cml_ef_1's XQ2 while it charges 50 fF (tt, 0 C,
-3.15 V) against a rating of 2.00 mA at its VCE of 1.00 V, and the latch's clock followers peak
-at 1.00 mA per emitter.
+after sign-off. The highest is 1.704 mA in cml_bias_1's XQM (tt, 85 C, 3.15 V) against a rating of
+2.02 mA at its VCE of 1.02 V, and the divider's clock followers peak at 1.015 mA per emitter.
 
-The swing follows VCC by about 69 mV/V (234.9 mV at 2.85 V and 255.6 mV at 3.15 V, tt and 85 C),
+The swing follows VCC by about 69 mV/V (234.6 mV at 2.85 V and 255.3 mV at 3.15 V, tt and 85 C),
 because the bias cell's reference current flows through XRF from VCC.
 
 ## Run times
