@@ -72,33 +72,48 @@ proc divider::span_ps {clock_ghz} {
     return [expr {max($settle_cycles * $period, $settle_ps) + $period / 2.0 + $judged_cycles * $period}]
 }
 
-# one string entry of a configuration's [vars]
-proc divider::setting {path key} {
+# the key = value lines of every table of a TOML file with this header, in order, each a list of
+# pairs; a line of such a table that is no plain key = value fails
+proc divider::tables {path header} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    set tables {}
     set inside 0
-    set found ""
     foreach line [split $text \n] {
         set line [string trim [regsub {#.*$} $line ""]]
         if {[string match {\[*} $line]} {
-            set inside [expr {$line eq {[vars]}}]
+            set inside [expr {$line eq $header}]
+            if {$inside} { lappend tables {} }
             continue
         }
-        if {$inside && [regexp "^$key\\s*=\\s*\"(\[^\"\]*)\"\$" $line -> value]} {
-            if {$found ne ""} {
-                error "$path gives $key twice"
-            }
-            set found $value
+        if {!$inside || $line eq ""} continue
+        if {![regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
+            error "$path: cannot read the line $line"
+        }
+        lset tables end [concat [lindex $tables end] [list $key $value]]
+    }
+    return $tables
+}
+
+# one entry of a configuration's [vars]
+proc divider::setting {path key} {
+    set found {}
+    foreach table [tables $path {[vars]}] {
+        foreach {name value} $table {
+            if {$name eq $key} { lappend found $value }
         }
     }
-    if {$found eq ""} {
+    if {[llength $found] > 1} {
+        error "$path gives $key twice"
+    }
+    if {[llength $found] == 0} {
         error "$path has no $key in \[vars\]"
     }
-    return $found
+    return [lindex $found 0]
 }
 
 # the divider under test on its own supply, with the stated load on Q and Q_N: the clock input
@@ -368,27 +383,7 @@ proc divider::simulate {folder header netlist clock_ghz edge_ps {under cml_div2_
 
 # the corners of the specification, from its limits file
 proc divider::corners {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set corners {}
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {[string match {\[*} $line]} {
-            set inside [expr {$line eq {[[corner]]}}]
-            if {$inside} { lappend corners {} }
-            continue
-        }
-        if {!$inside || $line eq ""} continue
-        if {![regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
-            error "$path: cannot read the corner line $line"
-        }
-        lset corners end [dict replace [lindex $corners end] $key $value]
-    }
+    set corners [lmap table [tables $path {[[corner]]}] {dict create {*}$table}]
     set result {}
     foreach corner $corners {
         foreach key {name process vdd temp} {

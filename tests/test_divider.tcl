@@ -368,6 +368,10 @@ test divider-11.3 {a key outside [vars] is not read} -body {
     divider::setting [case divider_vars_none.toml] divider_cw_ff
 } -returnCodes error -match glob -result {*has no divider_cw_ff in \[vars\]}
 
+test divider-11.5 {a line of [vars] that is no key = value fails} -body {
+    divider::setting [case divider_vars_garbled.toml] divider_cw_ff
+} -returnCodes error -match glob -result {*cannot read the line this line is no key}
+
 test divider-11.4 {no stated wire load, no deck} -body {
     set saved $divider::wire_ff
     set divider::wire_ff ""
