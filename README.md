@@ -175,25 +175,38 @@ because the bias cell's reference current flows through XRF from VCC.
 
 ## Run times
 
-Measured on the development machine (8 cores) on 2026-12-22, with the four cells built and
-extracted. The synthesiser draws and routes four placements of each cell and keeps the
-narrowest.
+Measured on the development machine (8 cores) on 2026-12-22. The synthesiser draws and routes
+four placements of each cell and keeps the narrowest.
 
 | Step | Time |
 |---|---|
-| synthesiser, cml_buf_1 (one Magic run, device generation included) | 4.3 s |
-| synthesiser, cml_bias_1 | 3.7 s |
-| synthesiser, cml_latch_1 | 5.2 s |
-| synthesiser, cml_ef_1 | 4.0 s |
-| `signoff run signoff/escml.toml`, 8 cores | 33.3 s |
-| `signoff run signoff/escml.toml`, `taskset -c 0,1` | 57.4 s |
-| `tclsh tests/all.tcl` | 69 s |
+| synthesiser, cml_buf_1 (one Magic run, device generation included) | 5.6 s |
+| synthesiser, cml_bias_1 | 4.0 s |
+| synthesiser, cml_latch_1 | 5.6 s |
+| synthesiser, cml_ef_1 | 3.8 s |
+| synthesiser, cml_div2_1 | 8.1 s |
+| `make -j2 char`, the divider's rate finder, one process a corner | 354 s |
+| `signoff run signoff/escml.toml`, 8 cores | 373 s |
 
-Of the 33.3 s on 8 cores, the abutment check of the four cells takes 32 s.
+In that `signoff run`, the divider's benches took, for each corner, 72 s (tt) and 116 s (ss) for
+div_sweep, about 220 s for div_edge, 4 s for div_rate and 1 s to 2 s for each of its 10 mismatch
+samples; the two faults, each a re-synthesis and its one row, took 106 s. Before the divider the
+whole run took 33 s.
 
-A clean clone runs .ci/run, package installation included, in 104 s and 141 s (two runs of
-2026-12-22 on the same machine, with the four cells, the second with other work running): 9 s
-to 12 s for the cells, 61 s to 84 s for the unit tests and 30 s to 40 s for `signoff run`.
+A clean clone runs .ci/run, package installation included, in 911 s on 8 cores and in 1,065 s
+with `taskset -c 0,1` (two runs of 2026-12-22 with the five cells):
+
+| Stage | 8 cores | `taskset -c 0,1` |
+|---|---|---|
+| install | 4 s | 3 s |
+| cells | 19 s | 15 s |
+| extract | 2 s | 4 s |
+| char (the divider's rate finder) | 354 s | 353 s |
+| unit tests | 113 s | 92 s |
+| `signoff run` | 418 s | 598 s |
+
+The divider adds the char stage and about 385 s (8 cores) or 540 s (two cores) of `signoff run`
+to CI, about 12 and 15 minutes.
 
 ## Studies
 
