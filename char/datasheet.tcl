@@ -181,7 +181,9 @@ proc datasheet::render {rows} {
 
     lappend page {*}[paragraph "The reported rate is the highest clock at which the divider divides\
         and the collector current of every clock follower (XQ4A and XQ4B of both latches) stays at or\
-        above $floor % of its mean over the last $cycles clock periods. It is found by bisection from\
+        above $floor % of its mean over the last $cycles clock periods, at the corner and in\
+        [llength $rate::seeds] mismatch samples (seeds [lindex $rate::seeds 0] to\
+        [lindex $rate::seeds end], apart from those of sign-off). It is found by bisection from\
         [format %g $rate::low_ghz] GHz to [format %g $rate::high_ghz] GHz in $rate::steps steps,\
         and the bench div_rate runs the divider at this rate under sign-off. fmax is the highest\
         clock that divides, with no condition on the followers, bisected from the reported rate\
