@@ -1,0 +1,124 @@
+/* kit_small.lib without sg13g2_dfrbp_1 */
+library (kit_no_flop) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.05");
+    index_2 ("0.01, 0.03, 0.05");
+  }
+  power_lut_template (power_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.03, 0.05");
+    index_2 ("0.01, 0.03, 0.05");
+  }
+  lu_table_template (flop_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.05");
+    index_2 ("0.001, 0.041");
+  }
+  lu_table_template (flop_2x2_load_first) {
+    variable_1 : total_output_net_capacitance;
+    variable_2 : input_net_transition;
+    index_1 ("0.001, 0.041");
+    index_2 ("0.01, 0.05");
+  }
+  power_lut_template (flop_power_2x2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.05");
+    index_2 ("0.001, 0.041");
+  }
+  lu_table_template (constraint_2x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.02, 0.10");
+    index_2 ("0.01, 0.05");
+  }
+  lu_table_template (width_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.01, 0.05");
+  }
+  power_lut_template (passive_2) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.10");
+  }
+  cell (sg13g2_and2_1) {
+    area : 9.0;
+    cell_leakage_power : 1;
+    pin (A) {
+      direction : "input";
+      comment : "a cell that is passed over { with braces } in a string";
+    }
+  }
+  cell (sg13g2_buf_1) {
+    area : 7.5;
+    cell_leakage_power : 100000;
+    pin (X) {
+      direction : "output";
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+            "0.10, 0.20, 0.40", \
+            "0.14, 0.26, 0.50", \
+            "0.20, 0.30, 0.70" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+            "0.05, 0.15, 0.25", \
+            "0.06, 0.16, 0.26", \
+            "0.08, 0.18, 0.28" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+            "0.09, 0.18, 0.36", \
+            "0.12, 0.22, 0.45", \
+            "0.18, 0.27, 0.60" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+            "0.04, 0.12, 0.20", \
+            "0.05, 0.13, 0.21", \
+            "0.07, 0.15, 0.23" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_3x3) {
+          values ( \
+            "0.004, 0.006, 0.008", \
+            "0.006, 0.008, 0.010", \
+            "0.008, 0.010, 0.012" \
+          );
+        }
+        fall_power (power_3x3) {
+          values ( \
+            "0.002, 0.002, 0.002", \
+            "0.002, 0.002, 0.002", \
+            "0.002, 0.002, 0.002" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+  }
+}
