@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CORNERS := tt ss
 
-.PHONY: all cells extract char block unit signoff emitter followers test update clean
+.PHONY: all cells extract char crosscheck lib verilog block unit signoff emitter followers libcheck test update clean
 .DELETE_ON_ERROR:
 
 all: cells extract block char
@@ -28,17 +28,74 @@ extract: $(EXTRACTED)
 $(EXTRACTED) &: $(GDS)
 	signoff extract $(CONFIG) $(CELLS)
 
-# the divider's rate and datasheet figures, one corner a job
+# the datasheet: the divider's rate one corner a job, every cell one cell and corner a job, then
+# the kit's cells at the input transition and load of cml_buf_1 at tt
+DATASHEET_CELLS := cml_buf_1 cml_latch_1 cml_ef_1 cml_bias_1 cml_div2_1
+CELL_JOBS := $(foreach cell,$(DATASHEET_CELLS),$(CORNERS:%=build/doc/cells_$(cell)_%.csv))
 char: build/doc/datasheet.csv build/doc/datasheet.rst
 
 build/doc/rate_%.csv: build/extracted/cml_div2_1.spice build/extracted/cml_bias_1.spice char/divider.tcl char/rate.tcl
 	tclsh char/rate.tcl $* $@
 
-build/doc/datasheet.csv: $(CORNERS:%=build/doc/rate_%.csv)
-	{ head -n 1 $<; for file in $^; do tail -n +2 $$file; done; } > $@
+$(CELL_JOBS): build/doc/cells_%.csv: char/cells.tcl char/divider.tcl $(DATASHEET_CELLS:%=build/extracted/%.spice) \
+		$(DATASHEET_CELLS:%=build/lef/%.lef)
+	tclsh char/cells.tcl $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) $(lastword $(subst _, ,$*)) $@
 
-build/doc/datasheet.rst: build/doc/datasheet.csv char/datasheet.tcl
+build/doc/kit.csv: build/doc/cells_cml_buf_1_tt.csv char/kit.tcl
+	slew=$$(awk -F, '$$1 == "cml_buf_1" && $$3 == "input_slew_ps" {print $$4}' $<); \
+	load=$$(awk -F, '$$1 == "cml_buf_1" && $$3 == "load_ff" {print $$4}' $<); \
+	tclsh char/kit.tcl $@ --slew-ps "$$slew" --load-ff "$$load"
+
+build/doc/datasheet.csv: $(CORNERS:%=build/doc/rate_%.csv) $(CELL_JOBS) build/doc/kit.csv
+	@for file in $^; do head -n 1 $$file | grep -qx 'cell,corner,figure,value' || { echo "$$file: no datasheet header"; exit 1; }; done
+	{ echo cell,corner,figure,value; \
+	for cell in $(DATASHEET_CELLS); do for corner in $(CORNERS); do \
+		if [ $$cell = cml_div2_1 ]; then tail -n +2 build/doc/rate_$$corner.csv; fi; \
+		tail -n +2 build/doc/cells_$${cell}_$$corner.csv; \
+	done; done; \
+	tail -n +2 build/doc/kit.csv; } > $@
+
+build/doc/datasheet.rst: build/doc/datasheet.csv char/datasheet.tcl char/cells.tcl char/rate.tcl char/divider.tcl
 	tclsh char/datasheet.tcl $< $@
+
+# the datasheet's figures against hand calculations and second simulations
+crosscheck: build/doc/datasheet.csv
+	tclsh char/crosscheck.tcl $<
+
+# Liberty: the index ends of each corner, then one job a table point of each cell with arcs, then
+# the capacitance, energy and supply current of its pins
+TIMED := cml_buf_1 cml_ef_1
+INDEX := 0 1 2 3 4
+ARCS := char/arcs.tcl char/measure.tcl char/divider.tcl build/extracted/cml_bias_1.spice
+LIBS := $(CORNERS:%=build/lib/escml_%.lib)
+char: lib verilog
+lib: $(LIBS)
+
+build/char/limits/%.txt: $(ARCS) $(TIMED:%=build/extracted/%.spice) doc/datasheet.csv
+	tclsh char/arcs.tcl limits $* $@
+
+corner_of = $(word 2,$(subst /, ,$1))
+.SECONDEXPANSION:
+build/char/arcs/%.txt: $(ARCS) build/extracted/$$(firstword $$(subst /, ,$$*)).spice \
+		build/char/limits/$$(call corner_of,$$*)/fastest.txt \
+		build/char/limits/$$(call corner_of,$$*)/$$(firstword $$(subst /, ,$$*)).txt
+	tclsh char/arcs.tcl point $* $@
+
+build/char/pins/%.txt: $(ARCS) build/extracted/$$(firstword $$(subst /, ,$$*)).spice
+	tclsh char/arcs.tcl pins $* $@
+
+build/lib/escml_%.lib: char/liberty.tcl $(ARCS) build/char/limits/%/fastest.txt \
+		$$(foreach cell,$(TIMED),build/char/limits/$$*/$$(cell).txt build/char/pins/$$(cell)/$$*.txt \
+			$$(foreach slew,$(INDEX),$$(foreach load,$(INDEX),build/char/arcs/$$(cell)/$$*/$$(slew)_$$(load).txt))) \
+		$(CELLS:%=build/lef/%.lef)
+	tclsh char/liberty.tcl $* $@
+
+# the models' specify delays from the typical corner's Liberty
+MODELS := $(wildcard verilog/*.v)
+verilog: $(MODELS:verilog/%=build/verilog/%)
+
+$(MODELS:verilog/%=build/verilog/%) &: build/lib/escml_tt.lib $(MODELS) char/specify.tcl char/kit.tcl
+	tclsh char/specify.tcl build/lib/escml_tt.lib verilog build/verilog
 
 # the demo block: the supply landing currents of each cell, then OpenROAD, then the routed DEF
 # merged with the cells' GDS
@@ -70,9 +127,13 @@ emitter:
 followers:
 	tclsh char/pulldown.tcl build/signoff/escml/spec/stack/*/run.log
 
+# the Liberty figures that sign-off does not simulate: energy, max_capacitance and VB
+libcheck: $(LIBS)
+	@status=0; for corner in $(CORNERS); do tclsh char/libcheck.tcl $$corner build/lib/escml_$$corner.lib || status=1; done; exit $$status
+
 # stage times are printed for CI's budget
 test: all
-	@for step in unit signoff emitter followers; do \
+	@for step in unit signoff emitter followers libcheck crosscheck; do \
 		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "== $$step took $$(( $$(date +%s) - begin )) s"; \
@@ -81,7 +142,10 @@ test: all
 clean:
 	rm -rf build
 
-# the committed abstracts, datasheet and landing currents are refreshed from a build only on request
+# the committed abstracts, Liberty, models, datasheet and landing currents are refreshed from a
+# build only on request
 update: cells char build/doc/landings.csv
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 	cp build/doc/datasheet.csv build/doc/datasheet.rst build/doc/landings.csv doc/

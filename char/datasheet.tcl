@@ -1,27 +1,99 @@
 source [file join [file dirname [file normalize [info script]]] rate.tcl]
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
 
 namespace eval datasheet {
-    variable text_fields {corner load}
+    variable header cell,corner,figure,value
     variable number {^[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$}
+
+    # the kit's cells, as char/kit.tcl writes them, at its one corner
+    variable kit {
+        sg13g2_buf_1 {vdd_v temp_c delay_ps slew_ps area_um2 leakage_mw energy_fj power_mw_1ghz}
+        sg13g2_dfrbp_1 {vdd_v temp_c toggle_ghz delay_ps setup_ps area_um2 leakage_mw power_mw}
+    }
+    variable kit_corner tt
+
     variable labels {
         vdd_v "VCC (V)"
         temp_c "Temperature (C)"
-        rate_ghz "Reported rate (GHz)"
+        load "Stated load"
+        load_ff "Stated load as a capacitance (fF)"
+        input_ff "Input capacitance of each wire (fF)"
+        swing_mv "Output swing, smaller wire (mV)"
+        supply_ma "Supply current (mA)"
+        delay_ps "Delay at the stated load (ps)"
+        delay_rise_ps "Delay, rising output (ps)"
+        delay_fall_ps "Delay, falling output (ps)"
+        input_slew_ps "Input transition, 20 % to 80 % (ps)"
+        slew_ps "Output transition, 20 % to 80 % (ps)"
+        ck_q_ps "CK to Q delay (ps)"
+        ck_q_rise_ps "CK to Q delay, rising output (ps)"
+        ck_q_fall_ps "CK to Q delay, falling output (ps)"
+        rate_gbps "Maximum rate (Gb/s)"
+        rate_ghz "Maximum clock (GHz)"
+        vb_v "VB (V)"
+        area_um2 "Area (um2)"
         fmax_ghz "Highest dividing clock, fmax (GHz)"
-        supply_ma "Supply current at fmax (mA)"
         power_mw_latch "Power per latch at fmax (mW)"
         pdp_fj "Power-delay product per latch at fmax (fJ)"
         lowest_ghz "Lowest dividing clock (GHz)"
         edge_ps "Slowest dividing clock edge, 20 % to 80 % (ps)"
         max_transition_ps "max_transition on CK and CK_N (ps)"
+        leakage_mw "Leakage power (mW)"
+        energy_fj "Energy of one rising and one falling output (fJ)"
+        power_mw_1ghz "Power with a 1010 pattern at 1 Gb/s (mW)"
+        toggle_ghz "Highest toggle clock (GHz)"
+        setup_ps "Setup time (ps)"
+        power_mw "Power at the highest toggle clock (mW)"
+    }
+
+    # labels that differ by cell
+    variable cell_labels {
+        cml_latch_1 {delay_ps "D to Q delay at the stated load, CK high (ps)"
+            delay_rise_ps "D to Q delay, rising output (ps)" delay_fall_ps "D to Q delay, falling output (ps)"
+            input_ff "Input capacitance of D and D_N, CK high (fF)"}
+        cml_div2_1 {delay_ps "CK to Q delay at the stated load (ps)"
+            delay_rise_ps "CK to Q delay, rising output (ps)" delay_fall_ps "CK to Q delay, falling output (ps)"
+            input_ff "Input capacitance of CK and CK_N (fF)" input_slew_ps "Clock transition, 20 % to 80 % (ps)"
+            rate_ghz "Reported rate (GHz)" supply_ma "Supply current at fmax (mA)"}
+        cml_bias_1 {swing_mv "Swing of a unit tail that it sets (mV)"}
+        sg13g2_buf_1 {delay_ps "Delay at the same input transition and load (ps)"}
+        sg13g2_dfrbp_1 {delay_ps "Clock to Q delay (ps)"}
     }
     variable paper "An Ultra Low-Power (\u2264 13.6 mW/latch) Static Frequency Divider in an InP/InGaAs DHBT Technology"
 }
 
-# rows of the datasheet file in file order, each a dict by column; anything malformed fails
+# the figures that a cell must have, in order
+proc datasheet::expected {cell} {
+    variable kit
+    if {$cell eq "cml_div2_1"} {
+        return [concat $rate::fields [dict get $cells::figures $cell]]
+    }
+    if {[dict exists $cells::figures $cell]} {
+        return [dict get $cells::figures $cell]
+    }
+    return [dict get $kit $cell]
+}
+
+proc datasheet::label {cell figure} {
+    variable labels
+    variable cell_labels
+    if {[dict exists $cell_labels $cell $figure]} {
+        return [dict get $cell_labels $cell $figure]
+    }
+    if {![dict exists $labels $figure]} {
+        error "no label for the figure $figure"
+    }
+    return [dict get $labels $figure]
+}
+
+# the datasheet file as a dict: cell, corner, figure, value, in file order. Cells come in the
+# library's order, then the kit's; each cell's corners in one order, each corner's rows
+# together; anything malformed fails
 proc datasheet::read_csv {path} {
-    variable text_fields
+    variable header
     variable number
+    variable kit
+    variable kit_corner
     if {![file isfile $path] || ![file readable $path]} {
         error "cannot read $path"
     }
@@ -29,85 +101,109 @@ proc datasheet::read_csv {path} {
     fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
-    set lines [split [string trimright $text \n] \n]
     if {[string trim $text] eq ""} {
         error "$path is empty"
     }
-
-    # header
-    set keys [split [lindex $lines 0] ,]
-    foreach key $keys {
-        if {$key ni $rate::fields} {
-            error "$path has an unknown column '$key'"
-        }
-    }
-    foreach field $rate::fields {
-        set count [llength [lsearch -all -exact $keys $field]]
-        if {$count == 0} {
-            error "$path has no column $field"
-        }
-        if {$count > 1} {
-            error "$path has the column $field $count times"
-        }
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines 0] ne $header} {
+        error "$path begins with '[lindex $lines 0]', not $header"
     }
     if {[llength $lines] < 2} {
         error "$path has no rows"
     }
 
     # rows
-    set rows {}
-    set corners {}
+    set order [concat $cells::order [dict keys $kit]]
+    set table [dict create]
     set line_number 1
+    set last ""
     foreach line [lrange $lines 1 end] {
         incr line_number
         set values [split $line ,]
-        if {[llength $values] != [llength $keys]} {
-            error "$path line $line_number: [llength $values] fields, [llength $keys] expected"
+        if {[llength $values] != 4} {
+            error "$path line $line_number: [llength $values] fields, 4 expected"
         }
-        set row [dict create]
-        foreach key $keys value $values {
-            dict set row $key $value
+        lassign $values cell corner figure value
+        if {$cell ni $order} {
+            error "$path line $line_number: no cell '$cell' in the datasheet"
         }
-        set corner [dict get $row corner]
         if {![regexp {^\w+$} $corner]} {
             error "$path line $line_number: corner '$corner' is not a name"
         }
-        if {$corner in $corners} {
-            error "$path line $line_number: corner $corner again"
-        }
-        lappend corners $corner
-        if {[string trim [dict get $row load]] eq ""} {
-            error "$path line $line_number: no load"
-        }
-        foreach field $rate::fields {
-            if {$field in $text_fields} continue
-            set value [dict get $row $field]
-            if {![regexp $number $value]} {
-                error "$path line $line_number: $field '$value' is not a number"
+        if {$figure eq "load"} {
+            if {[string trim $value] eq ""} {
+                error "$path line $line_number: no load"
             }
+        } elseif {![regexp $number $value]} {
+            error "$path line $line_number: $figure '$value' is not a number"
         }
-        lappend rows $row
+        if {[dict exists $table $cell $corner $figure]} {
+            error "$path line $line_number: $cell $corner $figure again"
+        }
+        if {[list $cell $corner] ne $last} {
+            if {[dict exists $table $cell $corner]} {
+                error "$path line $line_number: the rows of $cell $corner are not together"
+            }
+            if {$last ne "" && [lsearch -exact $order $cell] < [lsearch -exact $order [lindex $last 0]]} {
+                error "$path line $line_number: $cell after [lindex $last 0]"
+            }
+            set last [list $cell $corner]
+        }
+        dict set table $cell $corner $figure $value
     }
 
-    # every corner is on the one stated load
-    set first [lindex $rows 0]
-    foreach row $rows {
-        if {[dict get $row load] ne [dict get $first load]} {
-            error "$path: corner [dict get $row corner] has the load '[dict get $row load]',\
-                corner [dict get $first corner] has '[dict get $first load]'"
+    # every cell with every corner and figure
+    set corners ""
+    foreach cell $order {
+        if {![dict exists $table $cell]} {
+            error "$path has no rows of $cell"
+        }
+        set own [dict keys [dict get $table $cell]]
+        if {$cell in $cells::order} {
+            if {$corners eq ""} {
+                set corners $own
+            } elseif {$own ne $corners} {
+                error "$path gives $cell at [join $own {, }], [lindex $order 0] at [join $corners {, }]"
+            }
+        } elseif {$own ne [list $kit_corner]} {
+            error "$path gives $cell at [join $own {, }], not at $kit_corner alone"
+        }
+        foreach corner $own {
+            set expected [expected $cell]
+            foreach figure [dict keys [dict get $table $cell $corner]] {
+                if {$figure ni $expected} {
+                    error "$path: $cell $corner has an unknown figure $figure"
+                }
+            }
+            foreach figure $expected {
+                if {![dict exists $table $cell $corner $figure]} {
+                    error "$path: $cell $corner has no $figure"
+                }
+            }
+        }
+
+        # one stated load at every corner
+        if {"load" in [expected $cell]} {
+            set first [lindex $own 0]
+            foreach corner $own {
+                if {[dict get $table $cell $corner load] ne [dict get $table $cell $first load]} {
+                    error "$path: $cell has the load '[dict get $table $cell $corner load]' at $corner\
+                        and '[dict get $table $cell $first load]' at $first"
+                }
+            }
         }
     }
-    return $rows
+    return $table
 }
 
 proc datasheet::heading {text mark} {
-    return [list $text [string repeat $mark [string length $text]]]
+    return [list $text [string repeat $mark [string length $text]] ""]
 }
 
 proc datasheet::paragraph {text} {
     set lines {}
     set line ""
-    foreach word [split $text " "] {
+    foreach word [split [regsub -all {\s+} [string trim $text] " "] " "] {
         if {$line ne "" && [string length "$line $word"] > 100} {
             lappend lines $line
             set line $word
@@ -121,12 +217,150 @@ proc datasheet::paragraph {text} {
     return $lines
 }
 
-# the page, from the rows alone; the conditions are those of char/divider.tcl and char/rate.tcl
-proc datasheet::render {rows} {
-    variable text_fields
-    variable labels
+# a list-table from a header row and rows, each a list of cells
+proc datasheet::table {head rows {stub 1}} {
+    set lines [list ".. list-table::" "   :header-rows: 1"]
+    if {$stub} {
+        lappend lines "   :stub-columns: 1"
+    }
+    lappend lines ""
+    foreach row [concat [list $head] $rows] {
+        set mark "   * -"
+        foreach cell $row {
+            if {$cell eq ""} {
+                lappend lines $mark
+            } else {
+                lappend lines "$mark $cell"
+            }
+            set mark "     -"
+        }
+    }
+    lappend lines ""
+    return $lines
+}
+
+proc datasheet::figure_table {table cell figures} {
+    set corners [dict keys [dict get $table $cell]]
+    set rows {}
+    foreach figure $figures {
+        lappend rows [concat [list [label $cell $figure]] [lmap corner $corners {dict get $table $cell $corner $figure}]]
+    }
+    return [table [concat Figure $corners] $rows]
+}
+
+# the page, from the table alone; the conditions are the variables of char/cells.tcl,
+# char/divider.tcl and char/rate.tcl
+proc datasheet::render {table} {
+    set corners [dict keys [dict get $table [lindex $cells::order 0]]]
+    set swing_mv [format %g [expr {$divider::swing * 1000.0}]]
+    set edge [format %g $divider::edge_ps]
+    set sine [format %g $divider::sine_above_ghz]
+    set wire [format %g $divider::wire_ff]
+    set slow [format %g $cells::slow_ghz]
+    set slow_rate [format %g [expr {2 * $cells::slow_ghz}]]
+    set cycles $divider::judged_cycles
+    set criterion [format %g $cells::criterion_mv]
+
+    set page [list \
+        ".. Generated by char/datasheet.tcl from doc/datasheet.csv, which char/rate.tcl, char/cells.tcl" \
+        ".. and char/kit.tcl (make char) write from simulations of the extracted layout and from the" \
+        ".. kit's Liberty. Edit neither file by hand." ""]
+    lappend page {*}[heading "escml datasheet" =]
+    set conditions [lmap corner $corners {
+        set row [dict get $table [lindex $cells::order 0] $corner]
+        format "%s (%s V, %s C)" $corner [dict get $row vdd_v] [dict get $row temp_c]
+    }]
+    lappend page {*}[paragraph "Every figure below is simulated with ngspice on the extracted layout of\
+        the cell, with VB from an extracted cml_bias_1, at each corner of the specification:\
+        [join $conditions { and }]. The comparison with the kit's standard cells at the end is read\
+        from the kit's Liberty file."]
+
+    # summary
+    lappend page {*}[heading "Summary" -]
+    set rows {}
+    foreach cell $cells::order {
+        foreach corner $corners {
+            set figures [dict get $table $cell $corner]
+            set rate ""
+            if {[dict exists $figures rate_gbps]} {
+                set rate "[dict get $figures rate_gbps] Gb/s"
+            } elseif {[dict exists $figures rate_ghz]} {
+                set rate "[dict get $figures rate_ghz] GHz"
+            }
+            set delay [expr {[dict exists $figures delay_ps] ? [dict get $figures delay_ps] : ""}]
+            set load [expr {[dict exists $figures load] ? "``[dict get $figures load]``" : ""}]
+            lappend rows [list $cell $corner [dict get $figures swing_mv] [dict get $figures supply_ma] \
+                $delay $rate $load]
+        }
+    }
+    lappend page {*}[table {Cell Corner "Swing (mV)" "Supply (mA)" "Delay (ps)" "Maximum rate" "Stated load"} $rows]
+    lappend page {*}[paragraph "The swing is the smaller of the two output wires, the supply current is\
+        the mean current of the cell's own VCC, and the delay is that of the cell on its stated load.\
+        The latch's delay is D to Q with CK high, and the divider's is CK to Q. The divider's supply\
+        current and rate are those of its own section below. The bias cell's swing is that of a unit\
+        tail that it sets."]
+
+    # conditions
+    lappend page {*}[heading "Conditions" -]
+    lappend page {*}[paragraph "The cell under test has a VCC source of its own. The cells that drive\
+        and load it share a second source, and cml_bias_1 is fed from a voltage-controlled copy of\
+        that source, so the current of the first source is the cell's own."]
+    lappend page {*}[paragraph "The stated load of a logic cell is the input of a second cell of its\
+        own kind plus a wire capacitance of $wire fF on each output wire. cml_div2_1 drives the CK\
+        input of a second divider, the latch drives the D input of a second latch whose CK is held\
+        high, and cml_ef_1, which drives block outputs, drives [format %g $cells::ef_load_ff] fF on\
+        each output and no cell. The stated load as a capacitance is $wire fF plus the input\
+        capacitance of the second cell, which is the charge that flows into its input pin at each\
+        edge, less its steady base current, divided by the pin's swing."]
+    lappend page {*}[paragraph "The input of the cell under test is driven by a cell of its own kind\
+        (cml_ef_1 by a cml_buf_1, the latch's D by a second latch with CK held high), which also\
+        drives $wire fF on each wire, and that cell is driven by antiphase sources of the $swing_mv mV\
+        swing. Up to $sine GHz each source is a trapezoid with $edge ps edges from 20 % to 80 %, and\
+        above it a sine of $swing_mv mV peak to peak. The divider's CK and CK_N, and the latch's CK\
+        for its CK to Q delay and its maximum clock, are driven straight from the sources."]
+    lappend page {*}[paragraph "Levels, supply current and delays are taken with a 1010 pattern at\
+        $slow_rate Gb/s (a $slow GHz clock for the latch's CK to Q delay and for the divider), over\
+        the last $cycles periods of a run. The settled levels of each wire are its values where the\
+        sources' edges begin. A delay runs from the input wire's 50 % point to the output wire's\
+        50 % point, each on its own settled swing, on both wires of the pair, and the larger of\
+        the rising and the falling output is given. Transitions are timed from 20 % to 80 % of the\
+        wire's settled swing, the slower of rise and fall. The latch's CK to Q delay is taken with\
+        the data of its maximum clock, below, at a $slow GHz clock."]
+    set ranges {}
+    foreach {cell range} $cells::ranges {
+        lassign $range low high
+        lappend ranges "[format %g $low] to [format %g $high] [expr {$cell eq "cml_latch_1" ? "GHz" : "Gb/s"}]\
+            for $cell"
+    }
+    lappend page {*}[paragraph "The maximum rate is the highest rate of a 1010 pattern at which both\
+        output wires still swing by at least $criterion mV, while the cell is driven by and drives a\
+        cell of its own kind as above. The swing of a wire is the lowest of its highest values less\
+        the highest of its lowest values, one of each for each of the last $cycles periods. For the\
+        latch it is the highest clock at which alternating data, a new bit every clock period that\
+        changes at the clock's falling edge and passes through a cml_buf_1, reaches Q with that\
+        swing. It is found by bisection in $cells::steps steps from [join $ranges {, }], and each\
+        search must pass at its lower end and fail at its upper end. The divider's is its reported\
+        rate."]
+    lappend page {*}[paragraph "cml_bias_1 is characterised at its operating point, on a VCC source of\
+        its own. Its VB sets the tail of a cml_buf_1 whose input is held at the full swing, and the\
+        swing given is VCC less that buffer's low output."]
+
+    # every figure of each cell
+    lappend page {*}[heading "Figures of each cell" -]
+    foreach cell $cells::order {
+        lappend page {*}[heading $cell ~]
+        lappend page {*}[figure_table $table $cell [dict get $cells::figures $cell]]
+    }
+
+    lappend page {*}[divider_section $table]
+    lappend page {*}[kit_section $table]
+    return [join [lrange $page 0 end-1] \n]\n
+}
+
+# the divider's rate finder, its figures and conditions
+proc datasheet::divider_section {table} {
     variable paper
-    set load [dict get [lindex $rows 0] load]
+    set load [dict get $table cml_div2_1 [lindex [dict keys [dict get $table cml_div2_1]] 0] load]
     set swing_mv [format %g [expr {$divider::swing * 1000.0}]]
     set edge [format %g $divider::edge_ps]
     set sine [format %g $divider::sine_above_ghz]
@@ -138,16 +372,13 @@ proc datasheet::render {rows} {
     set edge_clocks [join [lrange $rate::edge_clocks 0 end-1] ", "]
     set last_edge_clock [lindex $rate::edge_clocks end]
 
-    set page [list \
-        ".. Generated by char/datasheet.tcl from doc/datasheet.csv, which char/rate.tcl (make char)" \
-        ".. writes from simulations of the extracted layout. Edit neither file by hand." ""]
-    lappend page {*}[heading "cml_div2_1 static divider" =] ""
+    set page [heading "cml_div2_1 static divider" -]
     lappend page {*}[paragraph "cml_div2_1 divides the differential clock on CK and CK_N by two,\
         and Q and Q_N toggle at every rising edge of CK. The figures below are made by char/rate.tcl\
         (``make char``) on the extracted layout of cml_div2_1, with VB from an extracted cml_bias_1,\
         at each corner of the specification."]
 
-    lappend page {*}[heading "Conditions" -] ""
+    lappend page {*}[heading "Divider conditions" ~]
     lappend page {*}[paragraph "Q and Q_N drive the stated load (``$load``), which is the clock input\
         of a second cml_div2_1 plus a wire capacitance on each of Q and Q_N. Every figure of the table\
         is taken on this load."]
@@ -161,23 +392,8 @@ proc datasheet::render {rows} {
         $half_spread %, so that a skewed duty cycle still counts. A toggle is a swing of Q - Q_N from\
         below -$threshold mV to above +$threshold mV or back."]
 
-    lappend page {*}[heading "Figures" -] ""
-    lappend page ".. list-table::" "   :header-rows: 1" "   :stub-columns: 1" ""
-    lappend page "   * - Figure"
-    foreach row $rows {
-        lappend page "     - [dict get $row corner]"
-    }
-    foreach field $rate::fields {
-        if {$field in $text_fields} continue
-        if {![dict exists $labels $field]} {
-            error "no table row for the column $field"
-        }
-        lappend page "   * - [dict get $labels $field]"
-        foreach row $rows {
-            lappend page "     - [dict get $row $field]"
-        }
-    }
-    lappend page ""
+    lappend page {*}[heading "Divider figures" ~]
+    lappend page {*}[figure_table $table cml_div2_1 [lsearch -all -inline -not -exact $rate::fields load]]
 
     lappend page {*}[paragraph "The reported rate is the highest clock at which the divider divides\
         and the collector current of every clock follower (XQ4A and XQ4B of both latches) stays at or\
@@ -203,8 +419,54 @@ proc datasheet::render {rows} {
         is the shortest of the results. An edge of [format %g $rate::edge_high_ps] ps means that the\
         longest edge tried still divides. max_transition on CK and CK_N is two thirds of the slowest\
         dividing edge."]
+    return $page
+}
 
-    return [join [lrange $page 0 end-1] \n]\n
+# cml_buf_1 against the kit's buffer, cml_div2_1 against its flip-flop wired as a toggle
+proc datasheet::kit_section {table} {
+    variable kit
+    variable kit_corner
+    lassign [dict keys $kit] buffer flop
+    set ours [dict get $table cml_buf_1 $kit_corner]
+    set theirs [dict get $table $buffer $kit_corner]
+    set divider [dict get $table cml_div2_1 $kit_corner]
+    set toggle [dict get $table $flop $kit_corner]
+    set buffer_power [format %.2f [expr {[dict get $ours supply_ma] * [dict get $ours vdd_v]}]]
+    set divider_power [format %.2f [expr {[dict get $divider supply_ma] * [dict get $divider vdd_v]}]]
+
+    set page [heading "Comparison with the kit's standard cells" -]
+    lappend page {*}[paragraph "The kit's figures are read by char/kit.tcl from the Liberty file of\
+        its standard cells at [dict get $theirs vdd_v] V and [dict get $theirs temp_c] C, at the input\
+        transition and load of cml_buf_1 at $kit_corner: [dict get $ours input_slew_ps] ps and\
+        [dict get $ours load_ff] fF. The escml figures are those of $kit_corner\
+        ([dict get $ours vdd_v] V, [dict get $ours temp_c] C). A CML cell draws its supply current\
+        whatever it does, so its power is VCC times that current at any rate, while the kit's cells\
+        draw power as they switch."]
+
+    lappend page {*}[table [list Figure cml_buf_1 $buffer] [list \
+        [list "Supply (V)" [dict get $ours vdd_v] [dict get $theirs vdd_v]] \
+        [list "Delay at [dict get $ours input_slew_ps] ps and [dict get $ours load_ff] fF (ps)" \
+            [dict get $ours delay_ps] [dict get $theirs delay_ps]] \
+        [list [label $buffer slew_ps] [dict get $ours slew_ps] [dict get $theirs slew_ps]] \
+        [list "Static power (mW)" $buffer_power [dict get $theirs leakage_mw]] \
+        [list [label $buffer power_mw_1ghz] $buffer_power [dict get $theirs power_mw_1ghz]] \
+        [list [label $buffer energy_fj] "" [dict get $theirs energy_fj]] \
+        [list "Maximum rate (Gb/s)" [dict get $ours rate_gbps] ""] \
+        [list [label $buffer area_um2] [dict get $ours area_um2] [dict get $theirs area_um2]]]]
+
+    lappend page {*}[paragraph "$flop is wired as a toggle, with Q_N on its own D. Its highest toggle\
+        clock is one over the clock to Q_N delay plus the setup time of D, or twice its minimum\
+        pulse width where that is longer. cml_div2_1's is its reported rate, its delay is CK to Q at\
+        [format %g $cells::slow_ghz] GHz on its stated load, and its power is at fmax."]
+    lappend page {*}[table [list Figure cml_div2_1 $flop] [list \
+        [list "Supply (V)" [dict get $divider vdd_v] [dict get $toggle vdd_v]] \
+        [list [label $flop toggle_ghz] [dict get $divider rate_ghz] [dict get $toggle toggle_ghz]] \
+        [list [label $flop delay_ps] [dict get $divider delay_ps] [dict get $toggle delay_ps]] \
+        [list [label $flop setup_ps] "" [dict get $toggle setup_ps]] \
+        [list "Static power (mW)" $divider_power [dict get $toggle leakage_mw]] \
+        [list [label $flop power_mw] $divider_power [dict get $toggle power_mw]] \
+        [list [label $flop area_um2] [dict get $divider area_um2] [dict get $toggle area_um2]]]]
+    return $page
 }
 
 # tclsh char/datasheet.tcl IN.csv OUT.rst

@@ -361,14 +361,24 @@ proc divider::pdp_fj {supply_ma vdd clock_ghz} {
 # one; any error or a missing waveform fails
 proc divider::simulate {folder header netlist clock_ghz edge_ps {under cml_div2_1}} {
     file mkdir $folder
+    set wave [file join $folder wave.txt]
+    file delete -force $wave
+    set deck [deck [file normalize $header] [file normalize $netlist] $clock_ghz $edge_ps wave.txt $under]
+    if {[catch {ngspice $folder $deck} message]} {
+        error [string map [list "ngspice failed in" "ngspice failed at $clock_ghz GHz in"] $message]
+    }
+    return [read_wave $wave]
+}
+
+# one ngspice run of a deck as run.sp in its folder, which reads the kit's start-up file unless
+# sign-off gives one; the text of its log, and any error fails
+proc divider::ngspice {folder deck} {
+    file mkdir $folder
     if {![info exists ::env(SPICE_USERINIT_DIR)]} {
         spiceinit $folder
     }
-    set deck [file join $folder run.sp]
-    set wave [file join $folder wave.txt]
-    file delete -force $wave
-    set handle [open $deck w]
-    puts -nonewline $handle [deck [file normalize $header] [file normalize $netlist] $clock_ghz $edge_ps wave.txt $under]
+    set handle [open [file join $folder run.sp] w]
+    puts -nonewline $handle $deck
     close $handle
     set log [file join $folder run.log]
     set failed [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
@@ -378,11 +388,53 @@ proc divider::simulate {folder header netlist clock_ghz edge_ps {under cml_div2_
         set text [read $handle]
         close $handle
     }
-    if {$failed || [regexp -line {^.*(?:[Ee]rror|Timestep too small).*$} $text line]} {
+    if {$failed || [regexp -line {^.*(?:[Ee]rror|Timestep too small|aborted).*$} $text line]} {
         set line [expr {[info exists line] ? $line : $message}]
-        error "ngspice failed at $clock_ghz GHz in $folder: [string trim $line]"
+        error "ngspice failed in $folder: [string trim $line]"
     }
-    return [read_wave $wave]
+    return $text
+}
+
+# the text of a file that must be there
+proc divider::slurp {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# the extracted netlists of these cells, from this build, in one file
+proc divider::netlist {path cells} {
+    variable root
+    set text ""
+    foreach cell $cells {
+        set source [file join $root build extracted $cell.spice]
+        if {![file readable $source]} {
+            error "no extracted netlist $source"
+        }
+        set handle [open $source]
+        append text [read $handle] \n
+        close $handle
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# the header of a corner, or of one of its mismatch samples, as a file in a folder
+proc divider::header_file {folder corner {seed ""}} {
+    set path [file join $folder [expr {$seed eq "" ? "header.spice" : "header_$seed.spice"}]]
+    if {![file exists $path]} {
+        file mkdir $folder
+        set handle [open $path w]
+        puts -nonewline $handle [header $corner $seed]
+        close $handle
+    }
+    return $path
 }
 
 # the corners of the specification, from its limits file
@@ -454,37 +506,49 @@ proc divider::slowest_edge {edges} {
     return [tcl::mathfunc::min {*}$edges]
 }
 
-# the committed row of one corner in a datasheet file
+# the divider's figures of one corner in a datasheet file, as a dict by figure; the whole file
+# is read, so a garbled line or a figure given twice fails whichever cell it belongs to
 proc divider::committed {path corner} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
     set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
+    set lines [split [string trimright [read $handle] \n] \n]
     close $handle
-    set keys [split [lindex $lines 0] ,]
-    if {"corner" ni $keys} {
-        error "$path has no corner column"
+    if {[lindex $lines 0] ne "cell,corner,figure,value"} {
+        error "$path begins with '[lindex $lines 0]', not cell,corner,figure,value"
     }
-    set found ""
+    set number {^[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$}
+    set seen [dict create]
+    set found [dict create]
+    set line_number 1
     foreach line [lrange $lines 1 end] {
+        incr line_number
         set values [split $line ,]
-        if {[llength $values] != [llength $keys]} {
-            error "$path: [llength $values] fields in '$line', [llength $keys] expected"
+        if {[llength $values] != 4} {
+            error "$path line $line_number: [llength $values] fields in '$line', 4 expected"
         }
-        set row [dict create]
-        foreach key $keys value $values { dict set row $key $value }
-        if {[dict get $row corner] ne $corner} continue
-        if {$found ne ""} {
-            error "$path has corner $corner twice"
+        lassign $values cell name figure value
+        if {![regexp {^\w+$} $cell] || ![regexp {^\w+$} $name] || ![regexp {^[a-z0-9_]+$} $figure]} {
+            error "$path line $line_number: cannot read '$line'"
         }
-        set found $row
+        if {$figure eq "load" ? [string trim $value] eq "" : ![regexp $number $value]} {
+            error "$path line $line_number: $figure '$value' is not a [expr {$figure eq "load" ? "load" : "number"}]"
+        }
+        if {[dict exists $seen $cell $name $figure]} {
+            error "$path line $line_number: $cell $name $figure given twice"
+        }
+        dict set seen $cell $name $figure 1
+        if {$cell eq "cml_div2_1" && $name eq $corner} {
+            dict set found $figure $value
+        }
     }
-    if {$found eq ""} {
-        error "$path has no row for corner $corner"
+    if {[dict size $found] == 0} {
+        error "$path has no row of cml_div2_1 for corner $corner"
     }
     return $found
 }
 
-set divider::wire_ff [divider::setting [file join [file dirname [file dirname [file normalize [info script]]]] \
+set divider::root [file dirname [file dirname [file normalize [info script]]]]
+set divider::wire_ff [divider::setting [file join $divider::root \
     signoff escml.toml] divider_cw_ff]

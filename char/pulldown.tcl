@@ -38,8 +38,9 @@ proc pulldown::fail {message} {
 #   body  1539.33 x (1 + 170e-6 x 58 + 0.4e-6 x 58^2) = 1556.58 ohm
 #   heads 36.84 x (1 - 950e-6 x 58) = 34.81 ohm
 #   R = 1591.39 ohm, so I = (3.15 - 0.8236) / R = 1.4619 mA with the base high and 1.3833 mA on average
-proc pulldown::resistance {temp width length} {
-    set body [expr {260.0 * $length / ($width + 0.006e-6 + 0.006e-6)}]
+# another corner's card gives its own sheet resistance
+proc pulldown::resistance {temp width length {sheet 260.0}} {
+    set body [expr {$sheet * $length / ($width + 0.006e-6 + 0.006e-6)}]
     set heads [expr {2 * 35e-6 / $width}]
     set rise [expr {$temp - 27.0}]
     return [expr {$body * (1 + 170e-6 * $rise + 0.4e-6 * $rise * $rise) + $heads * (1 - 950e-6 * $rise)}]

@@ -12,7 +12,8 @@ namespace eval rate {
 
     # the reported rate holds in every one of these mismatch samples too; sign-off draws its own
     variable seeds {101 102 103 104 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120}
-    variable fields {corner vdd_v temp_c load rate_ghz fmax_ghz supply_ma power_mw_latch pdp_fj lowest_ghz edge_ps max_transition_ps}
+    # the divider's figures in the datasheet, in order
+    variable fields {vdd_v temp_c load rate_ghz fmax_ghz supply_ma power_mw_latch pdp_fj lowest_ghz edge_ps max_transition_ps}
 }
 
 # run is a command prefix that takes a clock, an edge and, for a mismatch sample, its seed, and
@@ -86,11 +87,18 @@ proc rate::characterise {corner run} {
         edge_ps [format %.1f $edge] max_transition_ps [format %.1f [expr {$edge * 2.0 / 3.0}]]]
 }
 
+# datasheet rows of each corner's figures, one a figure
 proc rate::csv {rows} {
     variable fields
-    set lines [list [join $fields ,]]
+    set lines [list cell,corner,figure,value]
     foreach row $rows {
-        lappend lines [join [lmap field $fields {dict get $row $field}] ,]
+        foreach field $fields {
+            set value [dict get $row $field]
+            if {[string first , $value] >= 0 || [string first \n $value] >= 0} {
+                error "$field '$value' does not fit one field"
+            }
+            lappend lines "cml_div2_1,[dict get $row corner],$field,$value"
+        }
     }
     return [join $lines \n]\n
 }
@@ -109,18 +117,7 @@ proc rate::simulate {folder header netlist clock edge {seed ""}} {
     return [divider::judge $rows $clock]
 }
 
-# the header of the corner, or of one of its mismatch samples
-proc rate::header_file {folder corner seed} {
-    set path [file join $folder [expr {$seed eq "" ? "header.spice" : "header_$seed.spice"}]]
-    if {![file exists $path]} {
-        set handle [open $path w]
-        puts -nonewline $handle [divider::header $corner $seed]
-        close $handle
-    }
-    return $path
-}
-
-# tclsh char/rate.tcl CORNER OUT.csv: one corner's row, from the extracted divider
+# tclsh char/rate.tcl CORNER OUT.csv: one corner's rows, from the extracted divider
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh char/rate.tcl CORNER OUT.csv"
@@ -137,19 +134,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set folder [file join $root build char rate $name]
         file delete -force $folder
         file mkdir $folder
-        set header [list rate::header_file $folder $corner]
-        set netlist [file join $folder cells.spice]
-        set handle [open $netlist w]
-        foreach cell {cml_bias_1 cml_div2_1} {
-            set path [file join $root build extracted $cell.spice]
-            if {![file readable $path]} {
-                error "no extracted netlist $path"
-            }
-            set source [open $path]
-            puts $handle [read $source]
-            close $source
-        }
-        close $handle
+        set header [list divider::header_file $folder $corner]
+        set netlist [divider::netlist [file join $folder cells.spice] {cml_bias_1 cml_div2_1}]
         set row [rate::characterise $corner [list rate::simulate $folder $header $netlist]]
         file mkdir [file dirname $out]
         set handle [open $out w]

@@ -235,6 +235,17 @@ cml_buf_1 and cml_bias_1 alone). No block route can use those layers over a cell
 Every row cell has the port VB and draws the bias track, so that VB stays one net along a row.
 cml_ef_1 uses no tail, and its VB port is the track alone with no device on it.
 
+In Liberty, VB is a pg_pin of every cell with pg_type internal_power and the voltage_name VB,
+whose voltage_map is the corner's VB from the characteriser. As a signal pin it would make
+every bias cell the driver of a signal net that reaches every tail of its row, for OpenSTA to
+time and OpenROAD's repair and routing steps to treat as logic. As a pg_pin it is a supply of
+the cell. OpenROAD, reading the library's LEF and Liberty with cml_demo, reports each VB net with
+no driver and no load and times nothing on it, and the block flow keeps it off the router as a
+special net. OpenSTA and Yosys read a VB of pg_type internal_power, nwell, pwell,
+primary_power, backup_power or internal_ground alike without a warning. internal_power is taken
+because VB is neither the cell's primary supply nor a well or body tie. The Verilog models keep VB
+as an input port, so a block netlist connects it like any other port.
+
 Fillers
 -------
 

@@ -202,16 +202,38 @@ test divider-4.4 {a missing datasheet fails} -body {
 test divider-4.5 {a corner absent from a well-formed datasheet fails} -body {
     set path [file join [scratch] datasheet.csv]
     write_file $path [rate::csv [list [rate::characterise $tt {stub_run 61.3 61.3}]]]
-    divider::committed $path ss
-} -returnCodes error -match glob -result {*datasheet.csv has no row for corner ss}
+    list [catch {divider::committed $path ss} message] $message \
+        [catch {divider::committed [case divider_datasheet_no_ss.csv] ss} message] $message
+} -match glob -result {1 {*datasheet.csv has no row of cml_div2_1 for corner ss} 1 {*divider_datasheet_no_ss.csv has no row of cml_div2_1 for corner ss}}
 
-test divider-4.6 {a corner given twice fails} -body {
+test divider-4.6 {a figure given twice fails} -body {
     divider::committed [case divider_datasheet_twice.csv] tt
-} -returnCodes error -match glob -result {*divider_datasheet_twice.csv has corner tt twice}
+} -returnCodes error -match glob -result {*divider_datasheet_twice.csv line 128: cml_div2_1 ss rate_ghz given twice}
 
 test divider-4.7 {a short row fails even for another corner} -body {
     divider::committed [case divider_datasheet_short.csv] tt
-} -returnCodes error -match glob -result {*divider_datasheet_short.csv: 11 fields in *, 12 expected}
+} -returnCodes error -match glob -result {*divider_datasheet_short.csv line 127: 3 fields in 'cml_div2_1,ss,40.625', 4 expected}
+
+test divider-4.8 {a garbled figure of another cell fails} -body {
+    divider::committed [case divider_datasheet_garbled.csv] tt
+} -returnCodes error -match glob -result {*divider_datasheet_garbled.csv line 9: delay_ps '4.9.4' is not a number}
+
+test divider-4.9 {a datasheet in the wide form of one row a corner fails} -body {
+    divider::committed [case divider_datasheet_wide.csv] tt
+} -returnCodes error -match glob -result {*divider_datasheet_wide.csv begins with 'corner,vdd_v,*', not cell,corner,figure,value}
+
+test divider-4.10 {the whole datasheet gives the divider's figures of a corner alone} -body {
+    set figures [divider::committed [case datasheet_good.csv] ss]
+    list [dict get $figures rate_ghz] [dict get $figures max_transition_ps] [dict get $figures load] \
+        [dict get $figures swing_mv] [dict size $figures]
+} -result {40.625 74.4 {cml_div2_1 CK + 20 fF} 231.0 20}
+
+test divider-4.11 {the rate finder's rows are one a figure, and a value with a comma fails} -body {
+    set row [rate::characterise $tt {stub_run 61.3 61.3}]
+    set lines [split [string trim [rate::csv [list $row]]] \n]
+    dict set row load "a, b"
+    list [lindex $lines 0] [llength $lines] [lindex $lines 4] [catch {rate::csv [list $row]} message] $message
+} -result {cell,corner,figure,value 12 cml_div2_1,tt,rate_ghz,61.250 1 {load 'a, b' does not fit one field}}
 
 # searches
 

@@ -1,3 +1,4 @@
+`timescale 1ps / 1fs
 module cml_buf_1 (A, A_N, Y, Y_N, VB);
   input A;
   input A_N;
@@ -7,4 +8,10 @@ module cml_buf_1 (A, A_N, Y, Y_N, VB);
 
   assign Y = A;
   assign Y_N = A_N;
+  specify
+    (A => Y) = (5.660, 4.772);
+    (A_N => Y) = (5.660, 4.772);
+    (A_N => Y_N) = (4.708, 5.522);
+    (A => Y_N) = (4.708, 5.522);
+  endspecify
 endmodule

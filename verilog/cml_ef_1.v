@@ -1,3 +1,4 @@
+`timescale 1ps / 1fs
 module cml_ef_1 (A, A_N, Y, Y_N, VB);
   input A;
   input A_N;
@@ -7,4 +8,10 @@ module cml_ef_1 (A, A_N, Y, Y_N, VB);
 
   assign Y = A;
   assign Y_N = A_N;
+  specify
+    (A => Y) = (1.729, 1.993);
+    (A_N => Y) = (1.729, 1.993);
+    (A_N => Y_N) = (1.697, 1.934);
+    (A => Y_N) = (1.697, 1.934);
+  endspecify
 endmodule

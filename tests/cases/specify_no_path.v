@@ -1,0 +1,6 @@
+module cml_buf_1 (A, Y);
+  input A;
+  output Y;
+
+  assign Y = A;
+endmodule

@@ -1,0 +1,30 @@
+library (specify_small) {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  capacitive_load_unit (1, ff);
+  leakage_power_unit : "1mW";
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.005, 0.01, 0.02");
+    index_2 ("2, 10, 50");
+  }
+  cell (cml_buf_1) {
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_3x3) {
+          values ("0.001, 0.002, 0.003", "0.004, 0.005, 0.006", "0.007, 0.008, 0.0091");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.001, 0.002, 0.003", "0.004, 0.005, 0.006", "0.007, 0.008, 0.0092");
+        }
+      }
+    }
+  }
+}

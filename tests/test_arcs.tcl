@@ -1,0 +1,205 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+source [file join $root char liberty.tcl]
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc wave {name} {
+    return [divider::read_wave [case $name] 2]
+}
+
+proc scratch {} {
+    set folder [file join $::root build tests arcs_[pid]]
+    file mkdir $folder
+    return $folder
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc rounded {value} {
+    return [format %.4f $value]
+}
+
+# edges
+
+test arcs-1.1 {a rise from 10 ps to 20 ps: 50 % at 15 ps, 20 % at 12 ps and 80 % at 18 ps} -body {
+    # hand calculation: 2.75 V + 0.025 V/ps from 10 ps, so 2.8 V (20 %) at 12 ps, 2.875 V (50 %)
+    # at 15 ps and 2.95 V (80 %) at 18 ps; from an input at 5 ps the delay is 10 ps, the slew 6 ps
+    set edge [measure::edge [wave arcs_ramp.txt] 1 0 40 5]
+    list [dict get $edge direction] [rounded [dict get $edge from_v]] [rounded [dict get $edge to_v]] \
+        [rounded [dict get $edge delay_ps]] [rounded [dict get $edge slew_ps]]
+} -result {rise 2.7500 3.0000 10.0000 6.0000}
+
+test arcs-1.2 {the same edge falling gives the same delay and slew} -body {
+    set edge [measure::edge [wave arcs_fall.txt] 1 0 40 5]
+    list [dict get $edge direction] [rounded [dict get $edge delay_ps]] [rounded [dict get $edge slew_ps]]
+} -result {fall 10.0000 6.0000}
+
+test arcs-1.3 {thresholds are taken on the levels at the window's ends} -body {
+    # from 12 ps the output starts at 2.8 V: 50 % of 2.8 V to 3.0 V is 2.9 V, at 16 ps
+    set edge [measure::edge [wave arcs_ramp.txt] 1 12 40 5]
+    list [rounded [dict get $edge from_v]] [rounded [dict get $edge delay_ps]]
+} -result {2.8000 11.0000}
+
+test arcs-1.4 {an output that does not move has no 50 % point and fails} -body {
+    measure::edge [wave arcs_flat.txt] 1 0 40 5
+} -returnCodes error -result {the output moves 0.00 mV, no edge}
+
+test arcs-1.5 {an output that moves 0.9 mV is no edge} -body {
+    measure::edge [wave arcs_tiny.txt] 1 0 40 5
+} -returnCodes error -result {the output moves 0.90 mV, no edge}
+
+test arcs-1.6 {a level that the output never reaches fails rather than giving a time} -body {
+    measure::crossing [wave arcs_ramp.txt] 1 3.01 rise 0 40
+} -returnCodes error -result {never passes 3.0100 V going up between 0.0 ps and 40.0 ps}
+
+test arcs-1.7 {a window that ends before the edge has no crossing} -body {
+    measure::crossing [wave arcs_ramp.txt] 1 2.875 rise 0 14
+} -returnCodes error -result {never passes 2.8750 V going up between 0.0 ps and 14.0 ps}
+
+test arcs-1.8 {a time outside the waveform fails} -body {
+    measure::at [wave arcs_ramp.txt] 1 41
+} -returnCodes error -result {41.000 ps lies outside the waveform, 0.000 ps to 40.000 ps}
+
+test arcs-1.9 {charge beyond the standing current} -body {
+    # 1 mA more for 10 ps and two 1 ps ramps of 0.5 mA: 11 fC
+    rounded [expr {[measure::charge [wave arcs_charge.txt] 1 0 40] * 1e15}]
+} -result 11.0000
+
+# picking
+
+test arcs-2.1 {the greatest is picked wherever it stands} -body {
+    list [measure::pick max {Y_rise 6.3 Y_fall 4.4}] [measure::pick max {Y_fall 4.4 Y_rise 6.3}]
+} -result {{Y_rise 6.3} {Y_rise 6.3}}
+
+test arcs-2.2 {the least is picked wherever it stands} -body {
+    list [measure::pick min {Y_rise 6.3 Y_fall 4.4}] [measure::pick min {Y_fall 4.4 Y_rise 6.3}]
+} -result {{Y_fall 4.4} {Y_fall 4.4}}
+
+test arcs-2.3 {a value that is no number fails} -body {
+    measure::pick max {Y_rise 6.3 Y_fall {}}
+} -returnCodes error -result {Y_fall is '', not a number}
+
+test arcs-2.4 {nothing to pick from fails} -body {
+    measure::pick min {}
+} -returnCodes error -result {nothing to pick from}
+
+# max_capacitance: the slowest edge against max_transition
+
+test arcs-3.1 {a slowest edge just inside max_transition passes and one just past it fails} -setup {
+    rename arcs::slowest real_slowest
+    proc arcs::slowest {folder corner cell slew load} {
+        expr {$load < 100 ? 83.89 : 83.91}
+    }
+} -body {
+    list [arcs::within /nowhere {} cml_buf_1 10 83.9 6] [arcs::within /nowhere {} cml_buf_1 10 83.9 7]
+} -cleanup {
+    rename arcs::slowest {}
+    rename real_slowest arcs::slowest
+} -result {1 0}
+
+test arcs-3.2 {the bisection of max_capacitance stops on the last load inside} -setup {
+    rename arcs::slowest real_slowest
+    # slew grows as 0.13 ps/fF: 83.9 ps at 645.4 fF, log2 of it 9.334
+    proc arcs::slowest {folder corner cell slew load} {
+        expr {0.13 * $load}
+    }
+} -body {
+    rounded [divider::bisect 1 11 8 [list arcs::within /nowhere {} cml_buf_1 10 83.9]]
+} -cleanup {
+    rename arcs::slowest {}
+    rename real_slowest arcs::slowest
+} -result 9.3203
+
+# axes and inputs
+
+test arcs-4.1 {an axis runs evenly on a log scale between its ends} -body {
+    lmap value [arcs::axis 2 512 5] {rounded $value}
+} -result {2.0000 8.0000 32.0000 128.0000 512.0000}
+
+test arcs-4.2 {an axis whose ends are the wrong way round fails} -body {
+    arcs::axis 80 4 5
+} -returnCodes error -result {no axis from 80 to 4}
+
+test arcs-4.3 {a garbled waveform fails} -body {
+    wave arcs_garbled.txt
+} -returnCodes error -match glob -result {*arcs_garbled.txt line 3: cannot read 2.8x}
+
+test arcs-4.4 {a missing waveform fails} -body {
+    wave arcs_absent.txt
+} -returnCodes error -match glob -result {no waveform *arcs_absent.txt}
+
+test arcs-4.5 {a figure given twice in a log fails} -body {
+    arcs::values [case arcs_twice.log] {supply_ma_A}
+} -returnCodes error -match glob -result {*arcs_twice.log: the log gives supply_ma_A 2 times}
+
+test arcs-4.6 {a figure that is not a number fails} -body {
+    arcs::values [case arcs_nan.log] {supply_ma_A vb_v_A}
+} -returnCodes error -match glob -result {*arcs_nan.log: the log gives vb_v_A as nan}
+
+test arcs-4.7 {a figure missing from a log fails} -body {
+    arcs::values [case arcs_twice.log] {vb_v_A}
+} -returnCodes error -match glob -result {*arcs_twice.log: the log gives vb_v_A 0 times}
+
+test arcs-4.8 {a missing log fails} -body {
+    arcs::values [case arcs_absent.log] {vb_v_A}
+} -returnCodes error -match glob -result {cannot read *arcs_absent.log}
+
+test arcs-4.9 {a result line that is not name = number fails} -body {
+    arcs::read_result [case arcs_result_garbled.txt]
+} -returnCodes error -match glob -result {*arcs_result_garbled.txt line 3: cannot read 'Y_rise_delay_ps 2.1'}
+
+test arcs-4.10 {an empty result fails} -body {
+    arcs::read_result [case arcs_result_empty.txt]
+} -returnCodes error -match glob -result {*arcs_result_empty.txt holds no figure}
+
+test arcs-4.11 {a cell with no arcs is refused} -body {
+    arcs::cell cml_nokit_1
+} -returnCodes error -result {no arcs are characterised for cml_nokit_1}
+
+test arcs-4.12 {the ports of a subcircuit come in its order} -setup {
+    set path [file join [scratch] ports.spice]
+    write_file $path "* cell\n.subckt cml_buf_1 A A_N Y Y_N VB VCC VEE\nX1 a b c d e npn13g2\n.ends\n"
+} -body {
+    arcs::ports $path cml_buf_1
+} -result {A A_N Y Y_N VB VCC VEE}
+
+test arcs-4.13 {a netlist without the subcircuit fails} -setup {
+    set path [file join [scratch] ports.spice]
+    write_file $path "* cell\n.subckt cml_ef_1 A A_N Y Y_N VB VCC VEE\n.ends\n"
+} -body {
+    arcs::ports $path cml_buf_1
+} -returnCodes error -match glob -result {*ports.spice has no .subckt cml_buf_1}
+
+# the input pair's sources: a straight ramp, 20 % to 80 % in the slew
+
+test arcs-5.1 {a 6 ps slew ramps over 10 ps about each 50 % point, A and A_N in antiphase} -body {
+    arcs::sources 6 {100 600}
+} -result {{va a 0 pwl(0 {vdd-0.25} 95.0000p {vdd-0.25} 105.0000p {vdd} 595.0000p {vdd} 605.0000p {vdd-0.25})} {va_n a_n 0 pwl(0 {vdd} 95.0000p {vdd} 105.0000p {vdd-0.25} 595.0000p {vdd-0.25} 605.0000p {vdd})}}
+
+# Liberty
+
+test arcs-6.3 {a table has rows by slew and columns by load} -body {
+    liberty::table cell_rise delay_x {1 2} {3 4} {{5 6} {7 8}} 0
+} -result [list "cell_rise (delay_x) \{" {  index_1 ("1.0000, 2.0000");} {  index_2 ("3.0000, 4.0000");} \
+    "  values ( \\" "    \"5.0000, 6.0000\", \\" {    "7.0000, 8.0000" );} "\}"]
+
+test arcs-6.4 {a missing table point fails the library} -setup {
+    set folder [scratch]
+    file delete -force [file join $folder arcs]
+} -body {
+    liberty::points [file join $folder arcs] cml_buf_1 tt
+} -returnCodes error -match glob -result {cannot read *cml_buf_1/tt/0_0.txt}
+
+cleanupTests

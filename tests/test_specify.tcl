@@ -1,0 +1,96 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+set script [file join $root char specify.tcl]
+source $script
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc small {} {
+    return [kit::read_liberty [case specify_small.lib] {cml_buf_1}]
+}
+
+# the generator on a folder of models; exit code, message and the models written
+proc generate {lib models} {
+    set folder [file join $::root build tests specify_[pid]]
+    file delete -force $folder
+    file mkdir [file join $folder in]
+    foreach model $models {
+        file copy [case $model] [file join $folder in cml_buf_1.v]
+    }
+    set status [catch {exec [info nameofexecutable] $::script $lib [file join $folder in] [file join $folder out] 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output [lsort [glob -nocomplain -tails -directory [file join $folder out] *.v]]]
+}
+
+test specify-1.1 {each path takes the table entry at index 2 of both axes, in ps} -body {
+    # the third row's third value: 0.0091 ns and 0.0092 ns
+    lmap arc [specify::arcs [small] cml_buf_1] {
+        lassign $arc input output rise fall
+        list $input $output [format %.4f $rise] [format %.4f $fall]
+    }
+} -result {{A Y 9.1000 9.2000}}
+
+test specify-1.2 {the model's block is filled from the arcs, rise first} -body {
+    specify::model [slurp [case specify_buf.v]] [specify::arcs [small] cml_buf_1] buf
+} -result "`timescale 1ps / 1fs
+module cml_buf_1 (A, Y);
+  input A;
+  output Y;
+
+  assign Y = A;
+  specify
+    (A => Y) = (9.100, 9.200);
+  endspecify
+endmodule
+"
+
+test specify-1.3 {a Liberty arc with no specify path fails} -body {
+    specify::model [slurp [case specify_no_path.v]] [specify::arcs [small] cml_buf_1] buf
+} -returnCodes error -result {buf: the Liberty arc (A => Y) has no specify path}
+
+test specify-1.4 {a specify path with no Liberty arc fails} -body {
+    specify::model [slurp [case specify_extra_path.v]] [specify::arcs [small] cml_buf_1] buf
+} -returnCodes error -result {buf: the specify path (A_N => Y) has no Liberty arc}
+
+test specify-1.5 {a path of a cell that Liberty does not hold fails} -body {
+    specify::model [slurp [case specify_buf.v]] {} latch
+} -returnCodes error -result {latch: the specify path (A => Y) has no Liberty arc}
+
+test specify-1.6 {a model with no path of a cell with no arc is left as it is} -body {
+    set text [slurp [case specify_no_path.v]]
+    expr {[specify::model $text {} latch] eq $text}
+} -result 1
+
+test specify-1.7 {a specify statement that cannot be read fails} -body {
+    specify::paths [slurp [case specify_garbled.v]]
+} -returnCodes error -result {cannot read the specify statement '(A => ) = (0, 0)'}
+
+test specify-2.1 {the command writes the filled model} -body {
+    lassign [generate [case specify_small.lib] {specify_buf.v}] status output written
+    list $status $output $written
+} -result {0 {} cml_buf_1.v}
+
+test specify-2.2 {the command fails and writes nothing when an arc has no path} -body {
+    lassign [generate [case specify_small.lib] {specify_no_path.v}] status output written
+    list $status $output $written
+} -match glob -result {1 {specify: *cml_buf_1.v: the Liberty arc (A => Y) has no specify path} {}}
+
+test specify-2.3 {a missing Liberty file fails} -body {
+    lassign [generate [case specify_absent.lib] {specify_buf.v}] status output written
+    list $status $output $written
+} -match glob -result {1 {specify: can't read the Liberty file *specify_absent.lib} {}}
+
+cleanupTests
