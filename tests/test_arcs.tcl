@@ -141,16 +141,16 @@ test arcs-4.4 {a missing waveform fails} -body {
 } -returnCodes error -match glob -result {no waveform *arcs_absent.txt}
 
 test arcs-4.5 {a figure given twice in a log fails} -body {
-    arcs::values [case arcs_twice.log] {supply_ma_A}
-} -returnCodes error -match glob -result {*arcs_twice.log: the log gives supply_ma_A 2 times}
+    arcs::values [case arcs_twice.txt] {supply_ma_A}
+} -returnCodes error -match glob -result {*arcs_twice.txt: the log gives supply_ma_A 2 times}
 
 test arcs-4.6 {a figure that is not a number fails} -body {
-    arcs::values [case arcs_nan.log] {supply_ma_A vb_v_A}
-} -returnCodes error -match glob -result {*arcs_nan.log: the log gives vb_v_A as nan}
+    arcs::values [case arcs_nan.txt] {supply_ma_A vb_v_A}
+} -returnCodes error -match glob -result {*arcs_nan.txt: the log gives vb_v_A as nan}
 
 test arcs-4.7 {a figure missing from a log fails} -body {
-    arcs::values [case arcs_twice.log] {vb_v_A}
-} -returnCodes error -match glob -result {*arcs_twice.log: the log gives vb_v_A 0 times}
+    arcs::values [case arcs_twice.txt] {vb_v_A}
+} -returnCodes error -match glob -result {*arcs_twice.txt: the log gives vb_v_A 0 times}
 
 test arcs-4.8 {a missing log fails} -body {
     arcs::values [case arcs_absent.log] {vb_v_A}
