@@ -5,7 +5,9 @@ rppd loads from VCC = 3.0 V (2.85 V to 3.15 V, 0 C to 85 C junction temperature)
 of a logic cell is a differential pair with a 250 mV swing just below VCC. Each layout is drawn
 from the cell's schematic netlist by a Magic 8.3 Tcl synthesiser, which reads every width,
 spacing, enclosure and current limit from the kit at run time. The cells share one row template
-(doc/template.rst), so they abut and can be placed by OpenROAD like standard cells.
+(doc/template.rst), so they abut and can be placed by OpenROAD like standard cells. Their timing
+views (lib/escml_tt.lib, lib/escml_ss.lib), the specify delays of their Verilog models and their
+datasheet (doc/datasheet.rst) are characterised with ngspice on the extracted layouts.
 
 ## Cells
 
@@ -46,8 +48,8 @@ of Q and Q_N. The datasheet, doc/datasheet.rst, states it.
 | cml_ef_1 | 798.3 | no figure |
 | cml_div2_1 | 3,153.4 | goal of 3,900 |
 
-The other cells of the plan and the characterised Liberty views are on the pending list,
-signoff/pending.
+The Liberty views of cml_latch_1 and cml_div2_1 and the other cells of the plan are on the
+pending list, signoff/pending.
 
 ## The demo block
 
@@ -60,27 +62,69 @@ The build stops when a row's VB is not one net with exactly one driver, when a s
 between two stacks carries more than 3.0 mA at 3.15 V and 85 C, or when a routed net from a
 divider's Q to a CK is above the divider's stated wire load of 20 fF. KLayout merges the routed
 DEF with the cells' GDS, and the routed check of `signoff run` passes on it: DRC clean and 148
-devices matched in LVS. Its timing waits for the Liberty views.
+devices matched in LVS. Its timing waits for the Liberty views of the latch and the divider.
+
+## Liberty and models
+
+lib/escml_tt.lib and lib/escml_ss.lib hold every cell that has a Liberty view so far:
+cml_buf_1 and cml_ef_1 with their arcs, cml_bias_1 and the fillers with their pins alone. The
+units are ps, V, mA, fF and mW. VCC and VEE are pg_pins, and so is VB, with pg_type
+internal_power, so that no tool times or routes it (doc/template.rst, Pins). Each output pair has
+four arcs, A to Y and A_N to Y_N positive_unate and A to Y_N and A_N to Y negative_unate, because
+A and A_N always switch together. Thresholds are 50 % for delays and 20 % and 80 % for slews, each
+taken on the pin's own settled swing, and the tables are NLDM, 5 by 5.
+
+| Index end | tt | ss | Made by |
+|---|---|---|---|
+| fastest edge (first input transition) | 4.35 ps | 4.84 ps | the faster output edge of cml_buf_1 into 2 fF, driven by a 10 ps edge |
+| max_transition (last input transition) | 83.9 ps | 74.4 ps | two thirds of the divider's slowest dividing clock edge (doc/datasheet.csv) |
+| max_capacitance of cml_buf_1 (last load) | 573.7 fF | 474.6 fF | bisection: the slowest output edge, driven by a 10 ps edge, stays within max_transition |
+| max_capacitance of cml_ef_1 (last load) | 656.8 fF | 487.6 fF | the same |
+
+The characteriser runs one ngspice job a table point (char/arcs.tcl), each with a rise and a fall
+of the input pair as a straight ramp between the level-0 levels and both outputs loaded alike. A
+second job a cell and corner takes the input capacitance as charge over swing, the energy of each
+edge of the pair from the cell's own VCC with sign-off's 50 ps edge and 2 fF, and the supply
+current in both states, from which cell_leakage_power is VCC times that current. The fixture
+feeds cml_bias_1 from a voltage-controlled copy of VCC, in the characteriser and in
+signoff/escml.toml alike, so that the VCC source carries the cell's own current alone.
+char/liberty.tcl writes build/lib/ from the jobs, and char/specify.tcl fills the specify block of
+each model in build/verilog/ from the typical Liberty, with the table entry at the middle input
+transition and load. A model's specify paths are written in verilog/ by hand; the generator fails
+when a Liberty arc has no path or a path has no arc.
+
+`signoff run` passes the liberty and arcs checks on cml_buf_1, cml_ef_1, cml_bias_1 and the
+fillers at both corners with arc_error_ps = 0.5: 228 of 232 arcs items, the other 4 being the
+latch and the divider, which are not in the files yet (run of 2026-12-23). The energy items are
+not simulated by sign-off, because every allowed change of the input pair switches the outputs.
+`make libcheck` compares them instead with a second ngspice run whose integrals ngspice takes
+itself (cml_buf_1 at tt: 0.697 fJ against 0.689 fJ for the edge with A rising), checks each
+max_capacitance by a run at it and one bisection step heavier, and compares the VB of each
+corner's voltage_map with a hand calculation from VBE and the bias cell's resistor ratio
+(1.1400 V against 1.1479 V at tt).
 
 ## Building and testing
 
-    make          # every cell's GDS and LEF, its extracted netlist, the demo block and the divider's datasheet
+    make          # every cell's GDS and LEF, its extracted netlist, the demo block, Liberty, models and datasheet
     make block    # the cells' landing currents, then the demo block, in build/block/
-    make test     # unit tests, signoff run signoff/escml.toml, then the emitter and pull-down checks
+    make -j2 char # the divider's rate, Liberty, the models' delays and the datasheet, a job an ngspice run
+    make test     # unit tests, signoff run signoff/escml.toml, then the checks of emitter and pull-down
+                  # currents, of Liberty (make libcheck) and of the datasheet (make crosscheck)
 
-`make` writes only under build/. The committed abstracts in lef/, the divider's datasheet and
-the cells' landing currents (doc/landings.csv) are compared with the rebuilt ones by sign-off.
-After a change to a cell, `make update` copies the new abstracts, datasheet and landing currents
-into lef/ and doc/.
+`make` writes only under build/. The committed abstracts in lef/, the Liberty files in lib/, the
+models in verilog/, the datasheet and the cells' landing currents (doc/landings.csv) are compared
+with the rebuilt ones by sign-off. After a change to a cell, `make update` copies them into lef/,
+lib/, verilog/ and doc/.
 
 `make char` runs the divider's rate finder, char/rate.tcl, once for each corner of the
 specification on the extracted divider and bias cell. It bisects, in 7 fixed steps between 20 GHz
 and 100 GHz, for the highest clock at which the divider divides and every Q4 keeps at least 10 %
 of its mean current, at the corner and in 20 mismatch samples of its own seeds (101 to 120). It
 also finds the highest clock that divides, the supply current there, the lowest listed clock that
-divides, and the slowest clock edge that still divides at 0.5, 1 and 2 GHz. It writes
-build/doc/datasheet.csv, and char/datasheet.tcl writes build/doc/datasheet.rst from it. The
-sign-off benches div_sweep, div_rate and div_edge (char/bench.tcl) run the same decks, from
+divides, and the slowest clock edge that still divides at 0.5, 1 and 2 GHz. char/cells.tcl
+measures every other cell at each corner, one job a cell and corner, and char/kit.tcl reads the
+kit's Liberty for the comparison. The rows of all three make build/doc/datasheet.csv, one figure a
+row, and char/datasheet.tcl writes build/doc/datasheet.rst from it. The sign-off benches div_sweep, div_rate and div_edge (char/bench.tcl) run the same decks, from
 char/divider.tcl, at the committed rate of doc/datasheet.csv.
 
 The synthesiser alone runs as
@@ -108,7 +152,7 @@ smaller side's sum), and every port's track spans its instance's width.
 | KLayout 0.30 with the kit's PCells | device generation (synth/devices.py), merging the routed block with the cells (block/merge.py) |
 | OpenROAD 26Q2 | the demo block: placement, fillers, pdngen, global and detailed routing, OpenRCX |
 | OpenRCX rules of the installed flow ($FLOW_HOME/platforms/ihp-sg13g2/IHP_rcx_patterns.rules) | extraction of the block's routed wires; the kit has no OpenRCX rules |
-| OpenSTA 3.1.0, Yosys 0.69+post | installed; the block's timing checks wait for Liberty |
+| OpenSTA 3.1.0, Yosys 0.69+post | read the Liberty files in `signoff run`; the block's timing checks wait for the sequential Liberty |
 | ngspice 45 | the benches, run by `signoff` |
 | tclsh 8.6 and tcllib | rules stage, tests, per-device current check |
 | pdftotext (poppler-utils) | reading the current limits from the SG13G2 Process Specification |
@@ -120,7 +164,7 @@ list, signoff/pending, which CI prints.
 
 ## Results
 
-From the `signoff run signoff/escml.toml` of 2026-12-22 on the extracted layouts that `make`
+From the `signoff run signoff/escml.toml` of 2026-12-23 on the extracted layouts that `make`
 builds from this version. The rows of stack, swing and bias are simulated at both corners, tt and
 ss (worst-case HBT, resistor and capacitor models), at 2.85 V and 3.15 V and at 0 C and 85 C; the
 divider's rows at tt (3.0 V, 27 C) and ss (2.85 V, 85 C).
@@ -147,6 +191,41 @@ on its stated load, all on one VB. The crossing latch's tail has VBC = 0.220 V a
 85 C the swings are 232.2 mV (cml_buf_1), 231.6 mV (cml_latch_1), 225.8 mV (cml_ef_1) and
 229.1 mV (cml_div2_1, settled levels at a 1 GHz clock). The bench ef gives a delay of 2.53 ps (tt)
 and 3.14 ps (ss) from cml_ef_1's input to its output into 50 fF, driven by cml_buf_1.
+
+### Datasheet of every cell
+
+`make char` of 2026-12-23 gives these figures in doc/datasheet.csv and doc/datasheet.rst, where
+the conditions are stated. Each cell is driven by and drives a cell of its own kind, with 20 fF
+of wire on each output (cml_ef_1: driven by cml_buf_1, into 50 fF), and the maximum rate is the
+highest 1010 rate at which both outputs still swing 200 mV, bisected in 7 steps.
+
+| Cell | Swing (mV), tt / ss | Supply (mA), tt / ss | Delay (ps), tt / ss | Maximum rate, tt / ss |
+|---|---|---|---|---|
+| cml_buf_1 | 249.4 / 232.4 | 2.501 / 2.193 | 4.94 / 5.91 | 62.5 / 43.75 Gb/s |
+| cml_latch_1, D to Q | 249.3 / 231.7 | 5.065 / 4.378 | 8.39 / 10.15 | 36.25 / 24.375 GHz clock |
+| cml_ef_1 | 243.7 / 227.3 | 2.561 / 2.191 | 3.25 / 3.96 | 63.75 / 47.5 Gb/s |
+| cml_bias_1 | 250.1 / 234.7 (unit tail) | 1.816 / 1.566 | | VB 1.140 / 1.091 V |
+| cml_div2_1, CK to Q | 249.2 / 231.1 | 10.14 / 8.77 at fmax | 12.74 / 15.74 | 53.125 / 40.625 GHz clock |
+
+The latch's highest clock lies below the divider's reported rate because the two ask for
+different things: the latch must pass new data to a loaded latch with 200 mV on each wire, while
+the divider need only toggle with the output crossing ±50 mV differentially. The input
+capacitance in these loads is the large-signal charge over swing, 21.8 fF for cml_buf_1 at tt.
+
+`make crosscheck` compares cml_buf_1's figures at both corners with a second value: the swing with
+RL from the kit's rppd card times the tail current at the operating point (ratio 0.996 at tt and
+0.986 at ss), the supply current with the operating point (1.000), the delay with the differential
+zero crossings of a separate run (1.014 and 1.009), and the maximum rate with the small-signal
+bandwidth of the chain, as π f3dB / atanh(200 mV / swing) for a single-pole stage (0.948 and 0.860
+against a limit of 30 %).
+
+Against the kit's standard cells at 1.2 V and 25 C (char/kit.tcl, from the kit's typical
+Liberty), at cml_buf_1's input transition of 10.19 ps and stated load of 41.8 fF, sg13g2_buf_1
+takes 163.0 ps where cml_buf_1 takes 4.94 ps, and sg13g2_dfrbp_1 wired as a toggle reaches a
+2.16 GHz clock where cml_div2_1 reaches 53.125 GHz. The CML cells pay in power and area:
+cml_buf_1 draws 7.50 mW at any rate against 0.036 mW for the kit's buffer at 1 Gb/s, and is
+798.3 um2 against 7.26 um2. cml_div2_1 draws 30.42 mW against 0.485 mW and is 3,153.4 um2
+against 52.6 um2.
 
 ### The divider
 
