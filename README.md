@@ -69,14 +69,15 @@ devices matched in LVS. Its timing waits for the Liberty views of the latch and 
 lib/escml_tt.lib and lib/escml_ss.lib hold every cell that has a Liberty view so far:
 cml_buf_1 and cml_ef_1 with their arcs, cml_bias_1 and the fillers with their pins alone. The
 units are ps, V, mA, fF and mW. VCC and VEE are pg_pins, and so is VB, with pg_type
-internal_power, so that no tool times or routes it (doc/template.rst, Pins). Each output pair has
+internal_power, so that OpenSTA does not time it and the block flow does not route it
+(doc/template.rst, Pins). Each output pair has
 four arcs, A to Y and A_N to Y_N positive_unate and A to Y_N and A_N to Y negative_unate, because
 A and A_N always switch together. Thresholds are 50 % for delays and 20 % and 80 % for slews, each
 taken on the pin's own settled swing, and the tables are NLDM, 5 by 5.
 
 | Index end | tt | ss | Made by |
 |---|---|---|---|
-| fastest edge (first input transition) | 4.35 ps | 4.84 ps | the faster output edge of cml_buf_1 into 2 fF, driven by a 10 ps edge |
+| fastest edge (first input transition) | 4.35 ps | 4.84 ps | the fastest output edge of cml_buf_1 into 2 fF, driven by a 10 ps edge |
 | max_transition (last input transition) | 83.9 ps | 74.4 ps | two thirds of the divider's slowest dividing clock edge (doc/datasheet.csv) |
 | max_capacitance of cml_buf_1 (last load) | 573.7 fF | 474.6 fF | bisection: the slowest output edge, driven by a 10 ps edge, stays within max_transition |
 | max_capacitance of cml_ef_1 (last load) | 656.8 fF | 487.6 fF | the same |
@@ -90,8 +91,8 @@ feeds cml_bias_1 from a voltage-controlled copy of VCC, in the characteriser and
 signoff/escml.toml alike, so that the VCC source carries the cell's own current alone.
 char/liberty.tcl writes build/lib/ from the jobs, and char/specify.tcl fills the specify block of
 each model in build/verilog/ from the typical Liberty, with the table entry at the middle input
-transition and load. A model's specify paths are written in verilog/ by hand; the generator fails
-when a Liberty arc has no path or a path has no arc.
+transition and load. The specify paths are part of each model's source in verilog/, and the
+generator fills only their delays: it fails when a Liberty arc has no path or a path has no arc.
 
 `signoff run` passes the liberty and arcs checks on cml_buf_1, cml_ef_1, cml_bias_1 and the
 fillers at both corners with arc_error_ps = 0.5: 228 of 232 arcs items, the other 4 being the
@@ -107,7 +108,7 @@ corner's voltage_map with a hand calculation from VBE and the bias cell's resist
 
     make          # every cell's GDS and LEF, its extracted netlist, the demo block, Liberty, models and datasheet
     make block    # the cells' landing currents, then the demo block, in build/block/
-    make -j2 char # the divider's rate, Liberty, the models' delays and the datasheet, a job an ngspice run
+    make -j2 char # the divider's rate, Liberty, the models' delays and the datasheet, in a pool of jobs
     make test     # unit tests, signoff run signoff/escml.toml, then the checks of emitter and pull-down
                   # currents, of Liberty (make libcheck) and of the datasheet (make crosscheck)
 
