@@ -38,7 +38,7 @@ proc specify::arcs {library cell} {
 # the module path pairs {input output} of a model's specify block
 proc specify::paths {text} {
     set paths {}
-    if {![regexp {(?s)\mspecify\M(.*?)\mendspecify\M} $text -> block]} {
+    if {![regexp {(?s)(?:^|\n)[ \t]*specify\M(.*?)\mendspecify\M} $text -> block]} {
         return {}
     }
     foreach statement [split $block ";"] {
@@ -74,7 +74,7 @@ proc specify::model {text arcs name} {
     if {[llength [lsort -unique $pairs]] != [llength $pairs]} {
         error "$name: Liberty gives an arc twice"
     }
-    set lines [list "  specify"]
+    set lines [list "  // delays from the typical corner's Liberty, written by char/specify.tcl (make char)" "  specify"]
     foreach arc $arcs {
         lassign $arc input output rise fall
         lappend lines [format "    (%s => %s) = (%.3f, %.3f);" $input $output $rise $fall]
@@ -82,7 +82,7 @@ proc specify::model {text arcs name} {
     lappend lines "  endspecify"
     set block [join $lines \n]
     regsub -line {^`timescale.*\n} $text "" text
-    if {![regsub {(?s)  specify\M.*?\mendspecify\M} $text $block text]} {
+    if {![regsub {(?s)(?:  // delays from [^\n]*\n)?  specify\M.*?\mendspecify\M} $text $block text]} {
         error "$name: the model has no specify block to fill"
     }
     return "$timescale\n$text"

@@ -51,6 +51,7 @@ module cml_buf_1 (A, Y);
   output Y;
 
   assign Y = A;
+  // delays from the typical corner's Liberty, written by char/specify.tcl (make char)
   specify
     (A => Y) = (9.100, 9.200);
   endspecify
@@ -77,6 +78,12 @@ test specify-1.6 {a model with no path of a cell with no arc is left as it is} -
 test specify-1.7 {a specify statement that cannot be read fails} -body {
     specify::paths [slurp [case specify_garbled.v]]
 } -returnCodes error -result {cannot read the specify statement '(A => ) = (0, 0)'}
+
+test specify-1.8 {a filled model filled again comes out the same} -body {
+    set arcs [specify::arcs [small] cml_buf_1]
+    set once [specify::model [slurp [case specify_buf.v]] $arcs buf]
+    expr {[specify::model $once $arcs buf] eq $once}
+} -result 1
 
 test specify-2.1 {the command writes the filled model} -body {
     lassign [generate [case specify_small.lib] {specify_buf.v}] status output written

@@ -8,6 +8,7 @@ module cml_buf_1 (A, A_N, Y, Y_N, VB);
 
   assign Y = A;
   assign Y_N = A_N;
+  // delays from the typical corner's Liberty, written by char/specify.tcl (make char)
   specify
     (A => Y) = (5.660, 4.772);
     (A_N => Y) = (5.660, 4.772);
