@@ -124,5 +124,6 @@ capacitances of the kit's technology LEF (Metal4 8.94e-6 pF/um2 over its 0.20 um
 20 fF, and the divider's rate is unchanged.
 
 The block's timing is not checked yet. OpenSTA's max_transition on the divider clock nets and
-max_capacitance on the divider outputs need Liberty, which comes with the characteriser
-(plan:block:sta_limits).
+max_capacitance on the divider outputs need the Liberty views of cml_div2_1 and cml_latch_1, which
+come with the sequential Liberty (plan:block:sta_limits). The Liberty files hold cml_buf_1,
+cml_ef_1, cml_bias_1 and the fillers so far.

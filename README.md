@@ -296,22 +296,27 @@ whole run took 33 s.
 the landing currents take 13 s and OpenROAD about 95 s, most of it the detailed router's pin
 access to the cells' wide Metal3 pins. The router runs on one thread.
 
-A clean clone runs .ci/run, package installation included, in 1,000 s on 8 cores (run of
-2026-12-23 at commit ccb019d) and in 1,108 s with `taskset -c 0,1` (run of 2026-12-23 at commit
-6e6f19f), both with the demo block.
+A clean clone runs .ci/run, package installation included, in 827 s on 8 cores (run of
+2026-12-23 at commit 257db94) and in 1,057 s with `taskset -c 0,1` (run of 2026-12-23 at commit
+650027f), both with the demo block, Liberty and the datasheet of every cell.
 
 | Stage | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| install | 4 s | 4 s |
-| cells | 19 s | 17 s |
+| install | 3 s | 3 s |
+| cells | 12 s | 14 s |
 | extract | 2 s | 3 s |
-| block | 113 s | 104 s |
-| char (the divider's rate finder) | 395 s | 321 s |
-| unit tests | 94 s | 89 s |
-| `signoff run` | 373 s | 570 s |
+| block | 58 s | 72 s |
+| char (the divider's rate finder, Liberty, models, datasheet) | 370 s | 381 s |
+| unit tests | 75 s | 99 s |
+| `signoff run` | 265 s | 452 s |
+| `make libcheck` | 35 s | 26 s |
+| `make crosscheck` | 7 s | 6 s |
 
-The divider adds the char stage and about 385 s (8 cores) or 540 s (two cores) of `signoff run`
-to CI, and the block about two minutes.
+The divider's rate finder sets the char stage's time: its ss job alone takes about 230 s of one
+core, and the 100 jobs of the Liberty tables, the pins and cells jobs and the kit comparison run
+on the other core beside it. Against the run before Liberty (1,108 s on two cores, at commit
+6e6f19f), the char stage grew by 60 s on two cores. In `signoff run` the new liberty and arcs
+checks took 4 s and 79 s on two cores (1 s and 25 s on 8), run beside the other checks.
 
 ## Studies
 
