@@ -66,7 +66,7 @@ crosscheck: build/doc/datasheet.csv
 # the capacitance, energy and supply current of its pins
 TIMED := cml_buf_1 cml_ef_1
 INDEX := 0 1 2 3 4
-ARCS := char/arcs.tcl char/measure.tcl char/divider.tcl build/extracted/cml_bias_1.spice
+ARCS := char/arcs.tcl char/measure.tcl char/cells.tcl char/divider.tcl build/extracted/cml_bias_1.spice
 LIBS := $(CORNERS:%=build/lib/escml_%.lib)
 char: lib verilog
 lib: $(LIBS)

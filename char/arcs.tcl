@@ -1,6 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] divider.tcl]
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
-source [file join [file dirname [file normalize [info script]]] cells.tcl]
 
 namespace eval arcs {
     variable root [file dirname [file dirname [file normalize [info script]]]]

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
+
 namespace eval measure {
     # thresholds as shares of each pin's own settled swing, as the Liberty files state them
     variable middle 0.5
@@ -17,42 +19,18 @@ proc measure::at {rows column time} {
     if {$time < [lindex $rows 0 0] || $time > [lindex $rows end 0]} {
         error "[format %.3f $time] ps lies outside the waveform, [format %.3f [lindex $rows 0 0]] ps to [format %.3f [lindex $rows end 0]] ps"
     }
-    set previous [lindex $rows 0]
-    foreach row $rows {
-        set now [lindex $row 0]
-        if {$now >= $time} {
-            set before [lindex $previous 0]
-            set a [lindex $previous $column]
-            set b [lindex $row $column]
-            if {$now == $before} {
-                return $b
-            }
-            return [expr {$a + ($b - $a) * ($time - $before) / ($now - $before)}]
-        }
-        set previous $row
-    }
-    return [lindex $rows end $column]
+    return [cells::value_at $rows $column $time]
 }
 
-# the first time after from at which a column passes level going up (rise) or down (fall)
+# the first time after from at which a column passes level, which must be going up (rise) or
+# down (fall)
 proc measure::crossing {rows column level direction from to} {
-    set previous ""
-    foreach row $rows {
-        set time [lindex $row 0]
-        if {$time < $from} continue
-        if {$time > $to} break
-        if {$previous ne ""} {
-            set a [lindex $previous $column]
-            set b [lindex $row $column]
-            set passes [expr {$direction eq "rise" ? ($a < $level && $b >= $level) : ($a > $level && $b <= $level)}]
-            if {$passes} {
-                set before [lindex $previous 0]
-                return [expr {$before + ($time - $before) * ($level - $a) / ($b - $a)}]
-            }
-        }
-        set previous $row
+    set time [cells::crossing $rows $column $level $from $to]
+    set below [expr {[at $rows $column $from] < $level}]
+    if {$time eq "" || $below != ($direction eq "rise")} {
+        error [format "never passes %.4f V going %s between %.1f ps and %.1f ps" $level [expr {$direction eq "rise" ? "up" : "down"}] $from $to]
     }
-    error [format "never passes %.4f V going %s between %.1f ps and %.1f ps" $level [expr {$direction eq "rise" ? "up" : "down"}] $from $to]
+    return $time
 }
 
 # one output edge between two settled levels: the level at start before it, the level at end
