@@ -55,17 +55,24 @@ build/doc/datasheet.csv: $(CORNERS:%=build/doc/rate_%.csv) $(CELL_JOBS) build/do
 	done; done; \
 	tail -n +2 build/doc/kit.csv; } > $@
 
-build/doc/datasheet.rst: build/doc/datasheet.csv char/datasheet.tcl char/cells.tcl char/rate.tcl char/divider.tcl
+build/doc/datasheet.rst: build/doc/datasheet.csv char/datasheet.tcl char/cells.tcl char/rate.tcl char/divider.tcl \
+		char/constraint.tcl char/arcs.tcl
 	tclsh char/datasheet.tcl $< $@
 
 # the datasheet's figures against hand calculations and second simulations
 crosscheck: build/doc/datasheet.csv
 	tclsh char/crosscheck.tcl $<
 
-# Liberty: the index ends of each corner, then one job a table point of each cell with arcs, then
-# the capacitance, energy and supply current of its pins
-TIMED := cml_buf_1 cml_ef_1
+# Liberty: the index ends of each corner, then one job a table point of each drive of each cell
+# with arcs, the capacitance, energy and supply current of its pins, and one search a point of the
+# latch's setup and hold and of the divider's least pulse widths
+TIMED := cml_buf_1 cml_ef_1 cml_latch_1 cml_div2_1
+DRIVES_cml_buf_1 := A
+DRIVES_cml_ef_1 := A
+DRIVES_cml_latch_1 := D CK
+DRIVES_cml_div2_1 := CK
 INDEX := 0 1 2 3 4
+CHECK_INDEX := 0 1 2
 ARCS := char/arcs.tcl char/measure.tcl char/cells.tcl char/divider.tcl build/extracted/cml_bias_1.spice
 LIBS := $(CORNERS:%=build/lib/escml_%.lib)
 char: lib verilog
@@ -75,6 +82,7 @@ build/char/limits/%.txt: $(ARCS) $(TIMED:%=build/extracted/%.spice) doc/datashee
 	tclsh char/arcs.tcl limits $* $@
 
 corner_of = $(word 2,$(subst /, ,$1))
+space := $(subst ,, )
 .SECONDEXPANSION:
 build/char/arcs/%.txt: $(ARCS) build/extracted/$$(firstword $$(subst /, ,$$*)).spice \
 		build/char/limits/$$(call corner_of,$$*)/fastest.txt \
@@ -84,9 +92,17 @@ build/char/arcs/%.txt: $(ARCS) build/extracted/$$(firstword $$(subst /, ,$$*)).s
 build/char/pins/%.txt: $(ARCS) build/extracted/$$(firstword $$(subst /, ,$$*)).spice
 	tclsh char/arcs.tcl pins $* $@
 
+SEARCH := char/constraint.tcl $(ARCS) build/extracted/cml_latch_1.spice build/extracted/cml_div2_1.spice
+build/char/constraint/%.txt: $(SEARCH) build/char/limits/$$(call corner_of,$$*)/fastest.txt
+	tclsh char/constraint.tcl $(firstword $(subst /, ,$*)) $(subst $(space),/,$(wordlist 2,9,$(subst /, ,$*))) $@
+
+points_of = $(foreach drive,$(DRIVES_$1),$(foreach slew,$(INDEX),$(foreach load,$(INDEX),build/char/arcs/$1/$2/$(drive)/$(slew)_$(load).txt)))
+searches_of = $(foreach kind,setup hold,$(foreach edge,rise fall,$(foreach related,$(CHECK_INDEX),$(foreach constrained,$(CHECK_INDEX),\
+	build/char/constraint/$(kind)/$1/$(edge)/$(related)_$(constrained).txt)))) \
+	$(foreach level,high low,$(foreach related,$(CHECK_INDEX),build/char/constraint/pulse/$1/$(level)/$(related).txt))
 build/lib/escml_%.lib: char/liberty.tcl $(ARCS) build/char/limits/%/fastest.txt \
 		$$(foreach cell,$(TIMED),build/char/limits/$$*/$$(cell).txt build/char/pins/$$(cell)/$$*.txt \
-			$$(foreach slew,$(INDEX),$$(foreach load,$(INDEX),build/char/arcs/$$(cell)/$$*/$$(slew)_$$(load).txt))) \
+			$$(call points_of,$$(cell),$$*)) $$(call searches_of,$$*) \
 		$(CELLS:%=build/lef/%.lef)
 	tclsh char/liberty.tcl $* $@
 
@@ -98,22 +114,34 @@ $(MODELS:verilog/%=build/verilog/%) &: build/lib/escml_tt.lib $(MODELS) char/spe
 	tclsh char/specify.tcl build/lib/escml_tt.lib verilog build/verilog
 
 # the demo block: the supply landing currents of each cell, then OpenROAD, then the routed DEF
-# merged with the cells' GDS
+# merged with the cells' GDS, and OpenSTA on the routed block at each corner
 ROW_CELLS := $(filter-out cml_fill_%,$(CELLS))
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-block: build/block/cml_demo.gds
+block: build/block/cml_demo.gds $(CORNERS:%=build/block/timing_%.txt)
 
 build/block/landings.csv build/doc/landings.csv &: $(GDS) char/landings.tcl char/divider.tcl
 	@mkdir -p build/block build/doc
 	tclsh char/landings.tcl build/block/landings.csv build/doc/landings.csv $(ROW_CELLS)
 
-build/block/cml_demo.odb build/block/cml_demo.def &: block/cml_demo.v block/flow.tcl block/checks.tcl build/block/landings.csv $(GDS) char/divider.tcl signoff/escml.toml
+build/block/cml_demo.odb build/block/cml_demo.def build/block/cml_demo.spef &: block/cml_demo.v block/flow.tcl block/checks.tcl build/block/landings.csv $(GDS) char/divider.tcl signoff/escml.toml
 	openroad -exit -no_init block/flow.tcl > build/block/flow.txt 2>&1 || { tail -n 20 build/block/flow.txt; exit 1; }
 	@grep -a '^vb:\|^rails:\|^load:' build/block/flow.txt
 
 build/block/cml_demo.gds: build/block/cml_demo.def block/merge.py $(GDS)
 	klayout -zz -r block/merge.py -rd routed=$< -rd out=$@ -rd gds_dir=build/gds \
 		-rd lefs="$(TECH_LEF) build/lef/escml_site.lef $(CELLS:%=build/lef/%.lef)"
+
+build/block/timing_%.txt: build/block/cml_demo.odb build/block/cml_demo.spef lib/escml_%.lib block/sta.tcl block/checks.tcl \
+		char/divider.tcl doc/datasheet.csv
+	ESCML_CORNER=$* ESCML_LIBERTY=lib/escml_$*.lib openroad -exit -no_init block/sta.tcl > build/block/sta_$*.txt 2>&1 \
+		|| { tail -n 20 build/block/sta_$*.txt; exit 1; }
+	@grep -a '^timing:' build/block/sta_$*.txt
+
+# OpenSTA's CK to Q delay of the first divider against ngspice on the extracted divider
+.PHONY: stacheck
+stacheck: $(CORNERS:%=build/block/timing_%.txt) block/stacheck.tcl char/measure.tcl char/divider.tcl \
+		build/extracted/cml_div2_1.spice build/extracted/cml_bias_1.spice
+	@status=0; for corner in $(CORNERS); do tclsh block/stacheck.tcl $$corner build/block/timing_$$corner.txt || status=1; done; exit $$status
 
 unit:
 	tclsh tests/all.tcl
@@ -133,7 +161,7 @@ libcheck: $(LIBS)
 
 # stage times are printed for CI's budget
 test: all
-	@for step in unit signoff emitter followers libcheck crosscheck; do \
+	@for step in unit signoff emitter followers libcheck crosscheck stacheck; do \
 		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "== $$step took $$(( $$(date +%s) - begin )) s"; \

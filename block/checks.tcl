@@ -13,6 +13,20 @@ namespace eval block {
 
     # the placement is printed to 0.001 um, so half of that absorbs float error and hides no offset
     variable tolerance 0.0005
+
+    # the lines of a timing report (block/sta.tcl) and their fields: a name, a path, a number,
+    # a slack (which may be negative), a limit (or none), or one of the words given
+    variable timing_fields {
+        corner {name}
+        liberty {path}
+        spef {path nets number unannotated number partial number}
+        clock {name rate_ghz number period_ps number input_transition_ps number output_load_ff number}
+        dividers {name}
+        slew {name number max_transition limit}
+        load {name number max_capacitance limit}
+        setup {name slack borrowed number max_borrow number from name clock name}
+        arc {name name ck_slew_ps number q_wire_ff number q_pin_ff number q_n_wire_ff number q_n_pin_ff number rise_ps number fall_ps number}
+    }
 }
 
 proc block::fail {kind message} {
@@ -506,15 +520,17 @@ proc block::check_spans {spans limit_ma} {
     return $report
 }
 
-# nets from a divider's Q or Q_N to a CK or CK_N pin in the block's SPEF: {net capacitance_ff
-# pins}, the largest first
-proc block::divider_loads {path} {
+# the nets of a SPEF as a dict by name: total (in the file's unit), pins {instance pin master},
+# caps {line node value} to ground and couplings {line node node value}, line; with the
+# capacitance unit in fF, and the net of every pin and port
+proc block::read_spef {path} {
     set lines [split [read_text $path SPEF] \n]
     # decimals only: Tcl reads 010 as octal and takes nan and inf as numbers
     set number {^((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set scale ""
     set names [dict create]
-    set nets {}
+    set nets [dict create]
+    set ports [dict create]
     set net ""
     set section ""
     set line_number 0
@@ -545,14 +561,15 @@ proc block::divider_loads {path} {
                     if {[dict exists $nets $net]} {
                         fail READ "$where: net $net again, first on line [dict get $nets $net line]"
                     }
-                    dict set nets $net [dict create total [lindex $words 2] pins {} line $line_number]
+                    dict set nets $net [dict create total [lindex $words 2] pins {} caps {} couplings {} line $line_number]
                 }
             }
             *R_NET - *D_PNET - *R_PNET {
                 fail READ "$where: can't read the reduced net '[string trim $line]'"
             }
             *CONN { set section pins }
-            *CAP - *RES - *END { set section "" }
+            *CAP { set section [expr {$net eq "" ? "" : "caps"}] }
+            *RES - *END { set section "" }
             *I {
                 if {$section ne "pins" || $net eq ""} continue
                 if {[llength $words] < 3 || ![regexp {^(\*?[^:]+):(\S+)$} [lindex $words 1] -> instance pin]} {
@@ -570,7 +587,17 @@ proc block::divider_loads {path} {
                     lappend pins [list $instance $pin $master]
                 }
             }
-            *P {}
+            *P {
+                if {$section ne "pins" || $net eq ""} continue
+                if {[llength $words] < 3} {
+                    fail READ "$where: can't read the port '[string trim $line]'"
+                }
+                set port [lindex $words 1]
+                if {[dict exists $names $port]} {
+                    set port [dict get $names $port]
+                }
+                dict set ports $port $net
+            }
             default {
                 # a pin line broken in two would drop the master, and with it the net
                 if {$section eq "pins" && [llength $words] > 0} {
@@ -578,6 +605,20 @@ proc block::divider_loads {path} {
                 }
                 if {$section eq "names" && [llength $words] == 2} {
                     dict set names [lindex $words 0] [lindex $words 1]
+                }
+                if {$section eq "caps" && [llength $words] > 0} {
+                    set value [lindex $words end]
+                    if {[llength $words] ni {3 4} || ![regexp {^[0-9]+$} [lindex $words 0]] || ![regexp $number $value]} {
+                        fail READ "$where: can't read the capacitance '[string trim $line]'"
+                    }
+                    set nodes [lmap node [lrange $words 1 end-1] {spef_node $names $node}]
+                    dict with nets $net {
+                        if {[llength $nodes] == 1} {
+                            lappend caps [list $line_number {*}$nodes $value]
+                        } else {
+                            lappend couplings [list $line_number {*}$nodes $value]
+                        }
+                    }
                 }
             }
         }
@@ -589,27 +630,148 @@ proc block::divider_loads {path} {
         fail READ "$path has no *D_NET"
     }
 
-    # round to 1e-6 fF, below the SPEF's own resolution, so that a net in PF at exactly the stated
-    # load does not read as over it
-    set loads {}
+    set pin_nets [dict create]
     dict for {name net} $nets {
-        set pins [dict get $net pins]
-        set driven 0
+        foreach item [dict get $net pins] {
+            dict set pin_nets [join [lrange $item 0 1] :] $name
+        }
+    }
+    return [dict create path $path scale $scale nets $nets pins $pin_nets ports $ports]
+}
+
+# a node with its name map applied to the part before the delimiter
+proc block::spef_node {names node} {
+    if {[regexp {^([^:]+):(.+)$} $node -> prefix suffix]} {
+        if {[dict exists $names $prefix]} {
+            set prefix [dict get $names $prefix]
+        }
+        return $prefix:$suffix
+    }
+    if {[dict exists $names $node]} {
+        return [dict get $names $node]
+    }
+    return $node
+}
+
+# the net of a node: an instance's pin, a port, or an inner node of a net; "" when none
+proc block::node_net {spef node} {
+    if {[dict exists $spef pins $node]} {
+        return [dict get $spef pins $node]
+    }
+    if {[dict exists $spef ports $node]} {
+        return [dict get $spef ports $node]
+    }
+    if {[regexp {^(.+):[^:]+$} $node -> prefix] && [dict exists $spef nets $prefix]} {
+        return $prefix
+    }
+    return ""
+}
+
+# couplings between two nets, each counted once though both nets list it, in the file's unit;
+# a coupling listed twice with two values fails
+proc block::coupling_between {spef first second} {
+    set seen [dict create]
+    set sum 0.0
+    foreach name [list $first $second] {
+        set net [dict get $spef nets $name]
+        foreach item [dict get $net couplings] {
+            lassign $item line_number a b value
+            set where "[dict get $spef path] line $line_number"
+            set sides {}
+            foreach node [list $a $b] {
+                set owner [node_net $spef $node]
+                if {$owner eq ""} {
+                    fail READ "$where: the node $node of a coupling is on no net"
+                }
+                lappend sides $owner
+            }
+            if {[lsort $sides] ne [lsort [list $first $second]]} continue
+            set key [lsort [list $a $b]]
+            if {[dict exists $seen $key]} {
+                lassign [dict get $seen $key] before_net before_line before_value
+                if {$before_net eq $name} {
+                    fail READ "$where: the coupling of $a and $b again, first on line $before_line"
+                }
+                if {$value != $before_value} {
+                    fail READ "$where: the coupling of $a and $b is $value here and $before_value on line $before_line"
+                }
+                continue
+            }
+            dict set seen $key [list $name $line_number $value]
+            set sum [expr {$sum + $value}]
+        }
+    }
+    return $sum
+}
+
+# nets from a divider's Q or Q_N to a CK or CK_N pin in the block's SPEF: {net ground_ff
+# coupling_ff complement pins}, the largest ground + 2 coupling first. The complement is the net
+# on the same divider's other output, and the coupling is the capacitance between the two
+# nets, which swing in antiphase; ground is the rest of the net's total. A complement that the
+# SPEF lacks has no coupling, and is "-"
+proc block::divider_couplings {path} {
+    set spef [read_spef $path]
+    set scale [dict get $spef scale]
+    set couplings {}
+    dict for {name net} [dict get $spef nets] {
+        set drivers {}
         set clocked 0
-        foreach item $pins {
+        foreach item [dict get $net pins] {
             lassign $item instance pin master
             if {$master eq "cml_div2_1" && $pin in {Q Q_N}} {
-                set driven 1
+                lappend drivers [list $instance $pin]
             }
             if {$pin in {CK CK_N}} {
                 set clocked 1
             }
         }
-        if {$driven && $clocked} {
-            lappend loads [list $name [expr {round([dict get $net total] * $scale * 1e6) / 1e6}] $pins]
+        if {[llength $drivers] == 0 || !$clocked} continue
+        if {[llength $drivers] > 1} {
+            fail CHECK "the net $name is driven by [llength $drivers] divider outputs, [join [lmap item $drivers {join $item :}] {, }]"
         }
+
+        # the listed capacitances must add up to the total, or it may lack the coupling
+        set total [dict get $net total]
+        set listed 0.0
+        foreach item [concat [dict get $net caps] [dict get $net couplings]] {
+            set listed [expr {$listed + [lindex $item end]}]
+        }
+        if {abs($listed - $total) > 1e-4 * $total + 1e-9} {
+            fail CHECK "[dict get $spef path] line [dict get $net line]: the capacitances of $name add up to [format %g $listed], not to its total $total"
+        }
+
+        lassign [lindex $drivers 0] instance pin
+        set other $instance:[expr {$pin eq "Q" ? "Q_N" : "Q"}]
+        set complement "-"
+        set coupling 0.0
+        if {[dict exists $spef pins $other]} {
+            set complement [dict get $spef pins $other]
+            if {$complement eq $name} {
+                fail CHECK "the net $name joins Q and Q_N of $instance"
+            }
+            set coupling [coupling_between $spef $name $complement]
+        }
+
+        # round to 1e-6 fF, below the SPEF's own resolution, so that a net in PF at exactly the
+        # stated load does not read as over it
+        set ground [expr {round(($total - $coupling) * $scale * 1e6) / 1e6}]
+        set coupling [expr {round($coupling * $scale * 1e6) / 1e6}]
+        lappend couplings [list $name $ground $coupling $complement [dict get $net pins]]
     }
-    return [lsort -real -decreasing -index 1 $loads]
+    return [lsort -decreasing -command {apply {{a b} {
+        set first [expr {[lindex $a 1] + 2 * [lindex $a 2]}]
+        set second [expr {[lindex $b 1] + 2 * [lindex $b 2]}]
+        expr {$first < $second ? -1 : $first > $second}
+    }}} $couplings]
+}
+
+# the same nets as {net load_ff pins}, where the load is ground + 2 coupling: the capacitance
+# that the divider drives when both outputs swing in antiphase
+proc block::divider_loads {path} {
+    return [lmap item [divider_couplings $path] {
+        lassign $item name ground coupling complement pins
+        list $name [expr {round(($ground + 2 * $coupling) * 1e6) / 1e6}] $pins
+    }]
 }
 
 # the divider's stated wire load must cover the largest routed Q to CK net
@@ -622,9 +784,178 @@ proc block::check_load {loads stated_ff} {
     }
     lassign [lindex $loads 0] net capacitance
     if {$capacitance > $stated_ff} {
-        fail CHECK [format "the routed net %s from a divider's Q to a CK carries %.2f fF, above the divider's stated wire load of %s fF: raise divider_cw_ff and find the rate again" $net $capacitance $stated_ff]
+        fail CHECK [format "the routed net %s from a divider's Q to a CK loads it with %.2f fF (Cg + 2 Cc), above the divider's stated wire load of %s fF: raise divider_cw_ff and find the rate again" $net $capacitance $stated_ff]
     }
-    return [format "largest Q to CK net %s carries %.2f fF of the stated %s fF" $net $capacitance $stated_ff]
+    return [format "largest Q to CK net %s loads the divider with %.2f fF (Cg + 2 Cc) of the stated %s fF" $net $capacitance $stated_ff]
+}
+
+# one figure of the datasheet data (cell,corner,figure,value), which must be a number
+proc block::datasheet_figure {path cell corner figure} {
+    set lines [split [string trimright [read_text $path datasheet] \n] \n]
+    if {[lindex $lines 0] ne "cell,corner,figure,value"} {
+        fail READ "$path begins with '[lindex $lines 0]', not cell,corner,figure,value"
+    }
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[lrange $fields 0 2] eq [list $cell $corner $figure]} {
+            lappend found [lindex $fields 3]
+        }
+    }
+    if {[llength $found] != 1} {
+        fail READ "$path gives $figure of $cell at $corner [llength $found] times"
+    }
+    set value [lindex $found 0]
+    if {![regexp {^(0|[1-9][0-9]*)(\.[0-9]+)?$} $value] || $value <= 0} {
+        fail READ "$path: $figure of $cell at $corner is '$value', not a positive number"
+    }
+    return $value
+}
+
+# the timing report of one corner (block/sta.tcl): every divider's CK and CK_N within their
+# max_transition, its Q and Q_N within their max_capacitance, and a SPEF read that annotates
+# every driven net. Any line that can't be read, or a part of the report that is missing, fails
+proc block::check_timing {path} {
+    variable timing_fields
+    set number {^-?(0|[1-9][0-9]*)(\.[0-9]+)?$}
+    set report [dict create]
+    set pins [dict create]
+    set line_number 0
+    foreach line [split [read_text $path timing] \n] {
+        incr line_number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "#"} {
+            continue
+        }
+        set where "$path line $line_number"
+        set keyword [lindex $words 0]
+        if {![dict exists $timing_fields $keyword]} {
+            fail READ "$where: unknown keyword '$keyword'"
+        }
+        set shape [dict get $timing_fields $keyword]
+        if {$keyword eq "spef" && [llength $words] == 3} {
+            set shape {path {missing unread}}
+        }
+        if {$keyword eq "dividers"} {
+            set shape [lrepeat [expr {max([llength $words] - 1, 1)}] name]
+        }
+        if {[llength $words] != [llength $shape] + 1} {
+            fail READ "$where: $keyword has [expr {[llength $words] - 1}] fields, [llength $shape] expected"
+        }
+
+        # each field is a name, a number, a fixed word or one of several
+        foreach word [lrange $words 1 end] field $shape {
+            switch -exact -- $field {
+                name - path { }
+                number - slack {
+                    if {![regexp $number $word] || ($field eq "number" && $word < 0)} {
+                        fail READ "$where: '$word' is not a number"
+                    }
+                }
+                limit {
+                    if {$word ne "none" && ![regexp $number $word]} {
+                        fail READ "$where: limit '$word' is not a number"
+                    }
+                }
+                default {
+                    if {$word ni $field} {
+                        fail READ "$where: '$word' where [join $field { or }] belongs"
+                    }
+                }
+            }
+        }
+
+        if {$keyword in {slew load}} {
+            set pin [lindex $words 1]
+            if {[dict exists $pins $keyword $pin]} {
+                fail READ "$where: $keyword of $pin again"
+            }
+            dict set pins $keyword $pin [lrange $words 2 end]
+            continue
+        }
+        if {[dict exists $report $keyword]} {
+            fail READ "$where: $keyword again, first on line [dict get $report $keyword line]"
+        }
+        dict set report $keyword [dict create words [lrange $words 1 end] line $line_number]
+    }
+
+    set missing {}
+    foreach keyword [dict keys $timing_fields] {
+        if {$keyword in {slew load}} {
+            if {![dict exists $pins $keyword]} {
+                lappend missing $keyword
+            }
+        } elseif {![dict exists $report $keyword]} {
+            lappend missing $keyword
+        }
+    }
+    if {[llength $missing] > 0} {
+        fail READ "$path has no [join $missing {, }]"
+    }
+    set corner [lindex [dict get $report corner words] 0]
+
+    # every divider's clock pins and outputs, and no other pin
+    set dividers [dict get $report dividers words]
+    set expected [dict create slew {CK CK_N} load {Q Q_N}]
+    foreach keyword {slew load} {
+        set listed [dict keys [dict get $pins $keyword]]
+        set wanted {}
+        foreach divider $dividers {
+            foreach pin [dict get $expected $keyword] {
+                lappend wanted $divider/$pin
+            }
+        }
+        set absent [lmap pin $wanted {expr {$pin in $listed ? [continue] : $pin}}]
+        set extra [lmap pin $listed {expr {$pin in $wanted ? [continue] : $pin}}]
+        if {[llength $absent] > 0} {
+            fail READ "$path has no $keyword of [join $absent {, }]"
+        }
+        if {[llength $extra] > 0} {
+            fail READ "$path gives the $keyword of [join $extra {, }], which is no divider's [join [dict get $expected $keyword] { or }]"
+        }
+    }
+
+    set faults {}
+    set spef [dict get $report spef words]
+    if {[llength $spef] == 2} {
+        lappend faults "$corner: the SPEF [lindex $spef 0] is [lindex $spef 1], so the divider nets carry no wire load"
+    } else {
+        lassign $spef spef_path - nets - unannotated - partial
+        if {$nets == 0 || $unannotated > 0 || $partial > 0} {
+            lappend faults "$corner: the SPEF $spef_path annotates $nets nets and leaves $unannotated drivers unannotated and $partial in part"
+        }
+    }
+
+    # the least margin of each kind, and every pin past its limit
+    set worst [dict create]
+    foreach {keyword limit_name unit} {slew max_transition ps load max_capacitance fF} {
+        dict for {pin fields} [dict get $pins $keyword] {
+            lassign $fields value - limit
+            if {$limit eq "none"} {
+                lappend faults "$corner: $pin has no $limit_name"
+                continue
+            }
+            if {$value > $limit} {
+                lappend faults "$corner: $keyword of $pin is $value $unit, past its $limit_name of $limit $unit"
+            }
+            set margin [expr {$limit - $value}]
+            if {![dict exists $worst $keyword] || $margin < [lindex [dict get $worst $keyword] 0]} {
+                dict set worst $keyword [list $margin $pin $value $limit]
+            }
+        }
+    }
+    if {[llength $faults] > 0} {
+        fail CHECK [join $faults \n]
+    }
+
+    lassign [dict get $report setup words] instance slack - borrowed - most - start - clock
+    set summary [list \
+        [format "%s: slowest divider clock edge %s %s ps of %s ps" $corner {*}[lrange [dict get $worst slew] 1 end]] \
+        [format "%s: largest divider load %s %s fF of %s fF" $corner {*}[lrange [dict get $worst load] 1 end]] \
+        [format "%s: setup slack of %s %s ps from %s on clock %s, %s ps borrowed of %s ps, %.3f ps before it closes" \
+            $corner $instance $slack $start $clock $borrowed $most [expr {$slack + $most - $borrowed}]] \
+        "$corner: [lindex $spef 0] annotates [lindex $spef 2] nets"]
+    return $summary
 }
 
 proc block::main {arguments} {

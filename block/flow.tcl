@@ -287,15 +287,25 @@ if {[file size [file join $out route_drc.rpt]] > 0} {
 write_db [file join $out cml_demo.odb]
 write_def [file join $out cml_demo.def]
 
-# the routed wires' parasitics, and the divider's stated wire load against its largest Q to CK net
+# the routed wires' parasitics, and the divider's stated wire load against its largest Q to CK
+# net, with the coupling to the complement counted twice. OpenRCX grounds every coupling below
+# 0.1 fF unless told otherwise, and a threshold of 0 keeps them all. On the signal layers the
+# installed rules give a coupling only between wires at minimum spacing, and put a farther
+# neighbour's share into the ground capacitance
 define_process_corner -ext_model_index 0 typical
-extract_parasitics -ext_model_file [file join $::env(FLOW_HOME) platforms ihp-sg13g2 IHP_rcx_patterns.rules]
+extract_parasitics -ext_model_file [file join $::env(FLOW_HOME) platforms ihp-sg13g2 IHP_rcx_patterns.rules] \
+    -coupling_threshold 0
 write_spef [file join $out cml_demo.spef]
 source [file join $root char divider.tcl]
-set loads [block::divider_loads [file join $out cml_demo.spef]]
-puts "load: [block::check_load $loads $divider::wire_ff]"
+set couplings [block::divider_couplings [file join $out cml_demo.spef]]
 set handle [open [file join $out loads.txt] w]
-foreach load $loads {
-    puts $handle [format "%s %.3f" {*}[lrange $load 0 1]]
+puts $handle "# Q to CK nets of cml_demo from build/block/cml_demo.spef, written by block/flow.tcl (make block)"
+puts $handle "# net complement cg_ff cc_ff cg_2cc_ff"
+foreach item $couplings {
+    lassign $item net ground coupling complement
+    set load [expr {$ground + 2 * $coupling}]
+    puts $handle [format "%s %s %.3f %.3f %.3f" $net $complement $ground $coupling $load]
+    puts [format "load: %s Cg %.3f fF, Cc %.3f fF to %s, Cg + 2 Cc %.3f fF" $net $ground $coupling $complement $load]
 }
 close $handle
+puts "load: [block::check_load [block::divider_loads [file join $out cml_demo.spef]] $divider::wire_ff]"

@@ -4,10 +4,14 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval arcs {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # the cells with arcs: the input pair and each output with the input that it follows
+    # the cells with arcs: their inputs, their outputs and the drives of their tables, each an
+    # input pair (the pin and its complement) and how it is worked. Every drive's first measured
+    # edge raises the first output, and its second lowers it again
     variable timed {
-        cml_buf_1 {inputs {A A_N} outputs {Y A Y_N A_N}}
-        cml_ef_1 {inputs {A A_N} outputs {Y A Y_N A_N}}
+        cml_buf_1 {inputs {A A_N} outputs {Y Y_N} drives {A pair}}
+        cml_ef_1 {inputs {A A_N} outputs {Y Y_N} drives {A pair}}
+        cml_latch_1 {inputs {D D_N CK CK_N} outputs {Q Q_N} drives {D transparent CK latch}}
+        cml_div2_1 {inputs {CK CK_N} outputs {Q Q_N} drives {CK divider}}
     }
 
     # input levels (the library's level 0) and the table size
@@ -29,8 +33,16 @@ namespace eval arcs {
     # growth with the load, and the time step
     variable lead_ps 100.0
     variable settle_ps 1000.0
+    variable quiet_ps 300.0
+
+    # sign-off's least time between the input vectors that lead up to an edge
+    variable gap_ps 2000.0
     variable settle_ps_per_ff 2.0
     variable step_ps 0.1
+    # the runs with sign-off's gaps between vectors are ten nanoseconds long; a step of 0.5 ps
+    # moved delays and slews by 0.04 ps at most against 0.1 ps, at one point of the latch and one of
+    # the divider (2026-12-23)
+    variable long_step_ps 0.5
     variable step_ps_per_ff 0.002
     variable options "method=gear reltol=1e-4"
 }
@@ -63,28 +75,58 @@ proc arcs::prepare {folder corner cell} {
     return [list $header $path "xdut [join $nodes] $cell"]
 }
 
-# a straight ramp of the input pair, 20 % to 80 % in slew ps, whose 50 % points are at the
-# given times; A starts low and turns over at each
-proc arcs::sources {slew times} {
+# an input pin and its complement
+proc arcs::pair {pin} {
+    return [list $pin ${pin}_N]
+}
+
+# straight ramps of an input pair, 20 % to 80 % in slew ps (one slew, or one for each edge),
+# whose 50 % points are at the given times; the pin starts low (high with start 1) and turns over
+# at each, its complement opposite. A suffix names the nodes of a second copy of the cell
+proc arcs::ramps {pin slew times {start 0} {suffix ""}} {
     variable swing
-    set ramp [expr {$slew / 0.6}]
-    set low "{vdd-$swing}"
-    set high "{vdd}"
-    set points {}
-    set complement {}
-    set level 0
-    lappend points "0 $low"
-    lappend complement "0 $high"
-    foreach time $times {
-        set begin [expr {$time - $ramp / 2.0}]
-        set end [expr {$time + $ramp / 2.0}]
-        set from [expr {$level ? $high : $low}]
-        set to [expr {$level ? $low : $high}]
-        lappend points [format "%.4fp %s %.4fp %s" $begin $from $end $to]
-        lappend complement [format "%.4fp %s %.4fp %s" $begin $to $end $from]
-        set level [expr {!$level}]
+    if {[llength $slew] == 1} {
+        set slew [lrepeat [llength $times] $slew]
     }
-    return [list "va a 0 pwl([join $points " "])" "va_n a_n 0 pwl([join $complement " "])"]
+    if {[llength $slew] != [llength $times]} {
+        error "[llength $times] edges of $pin with [llength $slew] slews"
+    }
+    set levels [list "{vdd-$swing}" "{vdd}"]
+    set sources {}
+    foreach name [pair $pin] first [list $start [expr {!$start}]] {
+        set level $first
+        set points [list "0 [lindex $levels $level]"]
+        set previous ""
+        foreach time $times pace $slew {
+            set ramp [expr {$pace / 0.6}]
+            set begin [expr {$time - $ramp / 2.0}]
+            if {$previous ne "" && $begin < $previous} {
+                error [format "edges of %s overlap at %.1f ps" $pin $time]
+            }
+            set end [expr {$time + $ramp / 2.0}]
+            lappend points [format "%.4fp %s %.4fp %s" $begin [lindex $levels $level] $end [lindex $levels [expr {!$level}]]]
+            set level [expr {!$level}]
+            set previous $end
+        }
+        set node [string tolower $name]$suffix
+        lappend sources "v$node $node 0 pwl([join $points " "])"
+    }
+    return $sources
+}
+
+# the pair A, A_N
+proc arcs::sources {slew times} {
+    return [ramps A $slew $times]
+}
+
+# an input pair held at a level
+proc arcs::held {pin level} {
+    variable swing
+    set levels [list "{vdd-$swing}" "{vdd}"]
+    return [lmap name [pair $pin] value [list $level [expr {!$level}]] {
+        set node [string tolower $name]
+        format "v%s %s 0 %s" $node $node [lindex $levels $value]
+    }]
 }
 
 # edge times for a slew and load: the two 50 % points and the end
@@ -99,23 +141,166 @@ proc arcs::timeline {slew load} {
     return [list $first $second [expr {$second + $settle}] $ramp]
 }
 
-# one transient of a cell with a rise and a fall of its input pair, both outputs loaded alike
-proc arcs::deck {header netlist instance cell slew load} {
+# one run of a drive at a slew and load: its sources and start state, every edge of an input
+# pair, the 50 % points of the two measured input edges, the window of the output edges that each
+# makes, and the run's end.
+#   pair: the pair rises, then falls
+#   transparent: the same with CK held high (the latch open)
+#   holding: CK falls, then the pair rises and falls (the latch closed, its outputs still)
+#   latch: D is set while CK is low, then CK rises (twice, for each level of D)
+#   clocked: CK falls and rises with D held low, so the outputs stay
+#   divider: from the configured start (Q low, CK low) CK rises, falls and rises
+# kind works the drive in another of these ways than its own
+proc arcs::stimulus {cell drive slew load {kind ""}} {
+    variable quiet_ps
+    variable lead_ps
+    variable quick_ps
+    variable gap_ps
+    if {$kind eq ""} {
+        set kind [dict get [cell $cell] drives $drive]
+    }
+    lassign [timeline $slew $load] first second end ramp
+    set settle [expr {$second - $first}]
+    set quiet [expr {$quiet_ps + $ramp}]
+    set ic {}
+    set still {}
+    # the copy of the cell on which each measured edge is seen
+    set copy _b
+    set copies {"" ""}
+    # each moving pair: its pin, its level at the start, its slew and its edges' 50 % points
+    switch -- $kind {
+        pair - transparent {
+            set moves [list [list $drive 0 $slew [list $first $second]]]
+            if {$kind eq "transparent"} {
+                set still [held CK 1]
+            }
+        }
+        holding {
+            set close [expr {$lead_ps + $ramp}]
+            set first [expr {$close + $quiet}]
+            set second [expr {$first + $settle}]
+            set end [expr {$second + $settle}]
+            set moves [list [list $drive 0 $slew [list $first $second]] [list CK 1 $slew [list $close]]]
+        }
+        latch {
+            # as sign-off walks there from a power-up state: CK falls, D moves a vector later
+            # and CK rises a vector after that, for the data pair's emitter node drifts while
+            # CK is low. Each level of D has its own copy of the cell, started at its own
+            # operating point, and both copies are clocked at once
+            set close [expr {$lead_ps + $quick_ps / 0.6}]
+            set set [expr {$close + $gap_ps}]
+            set first [expr {$set + $gap_ps + $ramp}]
+            set second $first
+            set end [expr {$first + $settle}]
+            set moves [list [list CK 1 [list $quick_ps $slew] [list $close $first]] [list D 0 $quick_ps [list $set]] \
+                [list CK 1 [list $quick_ps $slew] [list $close $first] $copy] [list D 1 $quick_ps [list $set] $copy]]
+            set copies [list "" $copy]
+            set windows [lrepeat 2 [list [expr {$first - $ramp}] $end]]
+        }
+        clocked {
+            set moves [list [list CK 1 $slew [list $first $second]]]
+            set still [held D 0]
+        }
+        divider {
+            # CK high and low for a vector each before the second measured edge, as in sign-off
+            set fall [expr {$first + $gap_ps}]
+            set second [expr {$fall + $gap_ps + $ramp}]
+            set end [expr {$second + $settle}]
+            set moves [list [list CK 0 [list $slew $quick_ps $slew] [list $first $fall $second]]]
+            set ic [list ".ic v(q)={vdd-0.25} v(q_n)={vdd} v(xdut.qs)={vdd-0.25} v(xdut.qs_n)={vdd}"]
+        }
+        default {
+            error "no drive kind $kind"
+        }
+    }
+    set sources {}
+    set edges {}
+    foreach move $moves {
+        lassign $move pin start pace times suffix
+        lappend sources {*}[ramps $pin $pace $times $start $suffix]
+        if {$suffix ne ""} continue
+        set level $start
+        if {[llength $pace] == 1} {
+            set pace [lrepeat [llength $times] $pace]
+        }
+        foreach time $times each $pace {
+            set level [expr {!$level}]
+            lappend edges [list $pin [expr {$level ? "rise" : "fall"}] $time $each]
+        }
+    }
+    lappend sources {*}$still
+    if {![info exists windows]} {
+        set windows [list [list [expr {$first - $ramp}] [expr {$second - $ramp}]] [list [expr {$second - $ramp}] $end]]
+    }
+    return [dict create kind $kind sources $sources ic $ic edges [lsort -real -index 2 $edges] \
+        events [list $first $second] windows $windows end $end copies $copies]
+}
+
+# a cell's drive: the first unless named
+proc arcs::drive {cell drive} {
+    set drives [dict get [cell $cell] drives]
+    if {$drive eq ""} {
+        return [lindex $drives 0]
+    }
+    if {![dict exists $drives $drive]} {
+        error "$cell has no drive $drive"
+    }
+    return $drive
+}
+
+# the columns of a run: time, the driven pair, each output, the supply current, the current of
+# each input's source and, with a second copy of the cell, each of its outputs
+proc arcs::columns {cell {copies {"" ""}}} {
+    set description [cell $cell]
+    set outputs [llength [dict get $description outputs]]
+    set second [expr {[llength [lsearch -all -inline -not -exact $copies ""]] > 0}]
+    return [expr {1 + 2 + $outputs + 1 + [llength [dict get $description inputs]] + $second * $outputs}]
+}
+
+# the instance line of a second copy of the cell: its signals carry the suffix, and it has a
+# supply and bias cell of its own
+proc arcs::copy {instance suffix} {
+    set words [lassign $instance name]
+    set nodes [lrange $words 0 end-1]
+    set renamed [lmap node $nodes {expr {$node eq "vee" ? $node : "$node$suffix"}}]
+    return [list "vvcc$suffix vcc$suffix 0 {vdd}" "ebias$suffix vccb$suffix 0 vcc$suffix 0 1" \
+        "xbias$suffix vb$suffix vccb$suffix vee cml_bias_1" "$name$suffix [join $renamed] [lindex $words end]"]
+}
+
+# one transient of a cell with two measured edges of a drive (worked as kind, if given), both
+# outputs loaded alike
+proc arcs::deck {header netlist instance cell slew load {drive ""} {kind ""}} {
+    variable long_step_ps
     variable step_ps
     variable step_ps_per_ff
     variable options
-    set outputs [dict keys [dict get [cell $cell] outputs]]
-    lassign [timeline $slew $load] first second end
+    set drive [drive $cell $drive]
+    set description [cell $cell]
+    set stimulus [stimulus $cell $drive $slew $load $kind]
+    set outputs [dict get $description outputs]
+    set end [dict get $stimulus end]
     set lines [list "* $cell at [format %g $slew] ps and [format %g $load] fF" \
         ".include $header" ".include $netlist" \
         "vvcc vcc 0 {vdd}" "vvee vee 0 0" "ebias vccb 0 vcc 0 1" "xbias vb vccb vee cml_bias_1" \
-        $instance {*}[sources $slew [list $first $second]]]
-    foreach output $outputs {
-        set node [string tolower $output]
-        lappend lines [format "c%s %s 0 %.6gf" $node $node $load]
+        $instance {*}[dict get $stimulus sources] {*}[dict get $stimulus ic]]
+    set suffix [lindex [lsearch -all -inline -not -exact [dict get $stimulus copies] ""] 0]
+    if {$suffix ne ""} {
+        lappend lines {*}[copy $instance $suffix]
     }
-    set probes [concat {v(a) v(a_n)} [lmap output $outputs {format "v(%s)" [string tolower $output]}] {i(vvcc) i(va) i(va_n)}]
-    set step [expr {$step_ps + $step_ps_per_ff * $load}]
+    foreach copy [lsort -unique [list "" $suffix]] {
+        foreach output $outputs {
+            set node [string tolower $output]$copy
+            lappend lines [format "c%s %s 0 %.6gf" $node $node $load]
+        }
+    }
+    set probes [lmap pin [pair $drive] {format "v(%s)" [string tolower $pin]}]
+    lappend probes {*}[lmap output $outputs {format "v(%s)" [string tolower $output]}] "i(vvcc)"
+    lappend probes {*}[lmap pin [dict get $description inputs] {format "i(v%s)" [string tolower $pin]}]
+    if {$suffix ne ""} {
+        lappend probes {*}[lmap output $outputs {format "v(%s%s)" [string tolower $output] $suffix}]
+    }
+    set least [expr {[dict get $stimulus kind] in {latch divider} ? $long_step_ps : $step_ps}]
+    set step [expr {$least + $step_ps_per_ff * $load}]
     lappend lines ".option $options" ".control" "set wr_singlescale" "set wr_vecnames" \
         [format "tran %.4fp %.4fp 0 %.4fp" $step $end $step] "wrdata wave.txt [join $probes]" ".endc" ".end"
     return [join $lines \n]\n
@@ -129,22 +314,25 @@ proc arcs::run {folder deck columns} {
     return [divider::read_wave $wave $columns]
 }
 
-# the four edges of a run: for each output, its rise and fall, checked against the sense of
-# its function (it follows A up at the first edge)
-proc arcs::edges {rows cell slew load} {
+# the four edges of a run: each output's rise and fall, checked against the drive (the first
+# output rises at the first measured edge)
+proc arcs::edges {rows cell slew load {drive ""}} {
+    set drive [drive $cell $drive]
+    set stimulus [stimulus $cell $drive $slew $load]
     set outputs [dict get [cell $cell] outputs]
-    lassign [timeline $slew $load] first second end ramp
     set result [dict create]
     set column 3
-    foreach {output follows} $outputs {
-        set up [measure::edge $rows $column [expr {$first - $ramp}] [expr {$second - $ramp}] $first]
-        set down [measure::edge $rows $column [expr {$second - $ramp}] $end $second]
-        set expected [expr {$follows eq "A" ? "rise" : "fall"}]
-        if {[dict get $up direction] ne $expected} {
-            error "$cell $output [dict get $up direction]s as A rises, and its function is $follows"
+    foreach output $outputs expected {{rise fall} {fall rise}} {
+        foreach event [dict get $stimulus events] window [dict get $stimulus windows] direction $expected \
+                which {first second} copy [dict get $stimulus copies] {
+            # a second copy's outputs follow every column of the first
+            set index [expr {$copy eq "" ? $column : [columns $cell {"" ""}] + $column - 3}]
+            set edge [measure::edge $rows $index {*}$window $event]
+            if {[dict get $edge direction] ne $direction} {
+                error "$cell $output [dict get $edge direction]s at the $which edge of $drive, where it should $direction"
+            }
+            dict set result $output $direction $edge
         }
-        dict set result $output [dict get $up direction] $up
-        dict set result $output [dict get $down direction] $down
         incr column
     }
     return $result
@@ -163,11 +351,11 @@ proc arcs::axis {low high count} {
 }
 
 # one characterisation run of a cell at a slew and a load, in its own folder
-proc arcs::simulate {folder corner cell slew load} {
+proc arcs::simulate {folder corner cell slew load {drive ""} {kind ""}} {
     set folder [file normalize $folder]
     lassign [prepare $folder $corner $cell] header path instance
-    set columns [expr {3 + [llength [dict keys [dict get [cell $cell] outputs]]] + 3}]
-    return [run $folder [deck $header $path $instance $cell $slew $load] $columns]
+    set copies [dict get [stimulus $cell [drive $cell $drive] $slew $load $kind] copies]
+    return [run $folder [deck $header $path $instance $cell $slew $load $drive $kind] [columns $cell $copies]]
 }
 
 # the slowest output slew of a cell at a slew and load
@@ -280,13 +468,18 @@ proc arcs::fastest {folder corner} {
 
 # the heaviest load at which the slowest output edge, driven by the library's clock edge, stays
 # within max_transition; a follower's output edge is as slow as its input's, so the drive is not
-# max_transition itself
+# max_transition itself. The divider's is its stated load, on which its rate was found
 proc arcs::heavy {folder corner cell} {
+    variable root
     variable heavy_from
     variable heavy_to
     variable heavy_steps
     variable fastest_from_ps
     set limit [max_transition $corner]
+    if {$cell eq "cml_div2_1"} {
+        set row [divider::committed [file join $root doc datasheet.csv] [dict get $corner name]]
+        return [dict create max_transition_ps $limit max_capacitance_ff [format %.3f [dict get $row load_ff]]]
+    }
     set exponent [divider::bisect $heavy_from $heavy_to $heavy_steps [list arcs::within $folder $corner $cell $fastest_from_ps $limit]]
     return [dict create max_transition_ps $limit max_capacitance_ff [format %.3f [expr {2.0 ** $exponent}]]]
 }
@@ -302,17 +495,17 @@ proc arcs::axes {limits cell} {
     return [list $slews $loads]
 }
 
-# delays and slews of every output edge at one point of the tables
-proc arcs::point {folder corner cell limits slew_index load_index} {
+# delays and slews of every output edge of a drive at one point of the tables
+proc arcs::point {folder corner cell limits slew_index load_index {drive ""}} {
     lassign [axes $limits $cell] slews loads
     set slew [lindex $slews $slew_index]
     set load [lindex $loads $load_index]
     if {$slew eq "" || $load eq ""} {
         error "no table point $slew_index $load_index"
     }
-    set rows [simulate $folder $corner $cell $slew $load]
+    set rows [simulate $folder $corner $cell $slew $load $drive]
     set figures [dict create slew_ps $slew load_ff $load]
-    dict for {output both} [edges $rows $cell $slew $load] {
+    dict for {output both} [edges $rows $cell $slew $load $drive] {
         dict for {direction edge} $both {
             dict set figures ${output}_${direction}_delay_ps [format %.4f [dict get $edge delay_ps]]
             dict set figures ${output}_${direction}_slew_ps [format %.4f [dict get $edge slew_ps]]
@@ -321,18 +514,49 @@ proc arcs::point {folder corner cell limits slew_index load_index} {
     return $figures
 }
 
+# for each edge of a pair in a run, from the start of its ramp to the start of the next edge
+# of any input (or the run's end): the charge that the pin's source gives, over the swing, in fF,
+# and the energy from the supply, in fJ; a list of {pin direction fF fJ}
+proc arcs::charges {rows cell stimulus vdd drive} {
+    variable swing
+    set description [cell $cell]
+    set supply [expr {3 + [llength [dict get $description outputs]]}]
+    set edges [dict get $stimulus edges]
+    set found {}
+    foreach edge $edges next [lrange $edges 1 end] {
+        lassign $edge pin direction time pace
+        if {$pin ne $drive} continue
+        set start [expr {$time - $pace / 0.6 / 2.0}]
+        set stop [expr {$next eq "" ? [dict get $stimulus end] : [lindex $next 2] - [lindex $next 3] / 0.6 / 2.0}]
+        # the supply's current is negative as it delivers
+        set joules [expr {-[measure::charge $rows $supply $start $stop] * $vdd * 1e15}]
+        foreach name [pair $pin] sense [list $direction [expr {$direction eq "rise" ? "fall" : "rise"}]] {
+            set index [lsearch -exact [dict get $description inputs] $name]
+            if {$index < 0} {
+                error "$cell has no input $name"
+            }
+            set coulombs [measure::charge $rows [expr {$supply + 1 + $index}] $start $stop]
+            lappend found [list $name $sense [expr {abs($coulombs) / $swing * 1e15}] $joules]
+        }
+    }
+    return $found
+}
+
 # input capacitance (charge over swing) and the energy of each edge of the input pair, with
 # sign-off's quick edge and the lightest load, and the supply current in each state
 proc arcs::pins {folder corner cell} {
     variable quick_ps
     variable light_ff
     variable swing
+    if {[dict get [cell $cell] inputs] ne {A A_N}} {
+        return [clocked_pins $folder $corner $cell]
+    }
     set rows [simulate $folder $corner $cell $quick_ps $light_ff]
-    lassign [timeline $quick_ps $light_ff] first second end ramp
     set vdd [dict get $corner vdd]
     set figures [dict create]
-    set supply [expr {3 + [llength [dict keys [dict get [cell $cell] outputs]]]}]
-    foreach {name start stop} [list rise [expr {$first - $ramp}] [expr {$second - $ramp}] fall [expr {$second - $ramp}] $end] {
+    set supply [expr {3 + [llength [dict get [cell $cell] outputs]]}]
+    foreach name {rise fall} window [dict get [stimulus $cell A $quick_ps $light_ff] windows] {
+        lassign $window start stop
         foreach pin {A A_N} column [list [expr {$supply + 1}] [expr {$supply + 2}]] {
             set coulombs [measure::charge $rows $column $start $stop]
             dict set figures cap_${pin}_${name}_ff [format %.4f [expr {abs($coulombs) / $swing * 1e15}]]
@@ -348,8 +572,65 @@ proc arcs::pins {folder corner cell} {
     return $figures
 }
 
+# the pins of the latch and the divider, from runs at sign-off's quick edge and the lightest
+# load. Each input's capacitance at each edge is the mean over every such edge of the runs, with
+# the outputs switching and still. Sign-off compares an input's energy where the outputs stay, so
+# each pair's energy is the mean of such edges (the latch closed for D, D equal to Q for CK);
+# where the outputs never stay at one of its edges (the divider's CK rises), it is that of all
+# its edges. The supply current is taken, settled, before the first measured edge
+proc arcs::clocked_pins {folder corner cell} {
+    variable quick_ps
+    variable light_ff
+    set vdd [dict get $corner vdd]
+    if {$cell eq "cml_latch_1"} {
+        set runs {D transparent D holding CK latch CK clocked}
+        set quiet {D holding CK clocked}
+    } elseif {$cell eq "cml_div2_1"} {
+        set runs {CK divider}
+        set quiet {CK divider}
+    } else {
+        error "no pin runs for $cell"
+    }
+    set caps [dict create]
+    set energies [dict create]
+    set supply ""
+    foreach {drive kind} $runs {
+        set rows [simulate [file join $folder $kind] $corner $cell $quick_ps $light_ff $drive $kind]
+        set stimulus [stimulus $cell $drive $quick_ps $light_ff $kind]
+        foreach entry [charges $rows $cell $stimulus $vdd $drive] {
+            lassign $entry pin sense farads joules
+            dict lappend caps $pin $sense $farads
+            if {$pin eq $drive && [dict get $quiet $drive] eq $kind} {
+                dict lappend energies $drive $sense $joules
+            }
+        }
+        if {$supply eq ""} {
+            set column [expr {3 + [llength [dict get [cell $cell] outputs]]}]
+            set supply [expr {-[measure::at $rows $column [lindex [dict get $stimulus windows] 0 0]] * 1000.0}]
+        }
+    }
+    set figures [dict create]
+    dict for {pin both} $caps {
+        foreach sense {rise fall} {
+            set values [dict get $both $sense]
+            dict set figures cap_${pin}_${sense}_ff [format %.4f [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]]
+        }
+    }
+    # each pin of a pair carries half of each edge's energy; the complement falls as the pin rises
+    dict for {drive both} $energies {
+        foreach sense {rise fall} other {fall rise} {
+            set values [dict get $both $sense]
+            set half [expr {[tcl::mathop::+ {*}$values] / [llength $values] / 2.0}]
+            dict set figures energy_${drive}_${sense}_fj [format %.5f $half]
+            dict set figures energy_${drive}_N_${other}_fj [format %.5f $half]
+        }
+    }
+    dict set figures supply_ma [format %.5f $supply]
+    return $figures
+}
+
 # tclsh char/arcs.tcl limits CORNER/NAME OUT: NAME fastest, or the max_capacitance of a cell
-# tclsh char/arcs.tcl point CELL/CORNER/I_J OUT, or pins CELL/CORNER OUT
+# tclsh char/arcs.tcl point CELL/CORNER/DRIVE/I_J OUT, or pins CELL/CORNER OUT
 proc arcs::main {kind stem out} {
     variable root
     set corners [divider::corners [file join $root signoff escml.limits.toml]]
@@ -368,12 +649,13 @@ proc arcs::main {kind stem out} {
             }
         }
         point {
-            lassign $parts cell corner point
-            if {![regexp {^(\d+)_(\d+)$} $point -> slew_index load_index]} {
-                error "no table point '$point'"
+            lassign $parts cell corner drive point
+            if {[llength $parts] != 4 || ![regexp {^(\d+)_(\d+)$} $point -> slew_index load_index]} {
+                error "no table point '$stem'"
             }
+            drive $cell $drive
             set limits [file join $root build char limits $corner]
-            set figures [point $folder [dict get $corners $corner] $cell $limits $slew_index $load_index]
+            set figures [point $folder [dict get $corners $corner] $cell $limits $slew_index $load_index $drive]
         }
         pins {
             lassign $parts cell corner

@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] rate.tcl]
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
+source [file join [file dirname [file normalize [info script]]] constraint.tcl]
 
 namespace eval datasheet {
     variable header cell,corner,figure,value
@@ -353,8 +354,49 @@ proc datasheet::render {table} {
     }
 
     lappend page {*}[divider_section $table]
+    lappend page {*}[timing_section]
     lappend page {*}[kit_section $table]
     return [join [lrange $page 0 end-1] \n]\n
+}
+
+# how the Liberty files' setup, hold and pulse widths are found (char/constraint.tcl)
+proc datasheet::timing_section {} {
+    set share [format %g [expr {100 * $constraint::share}]]
+    set settle [format %g $constraint::settle_ps]
+    set load [format %g $constraint::load_ff]
+    set margin [format %g $constraint::margin_ps]
+    set shortest [format %g [expr {100 * $constraint::shortest_share}]]
+    set resolution [format %g $constraint::resolution_ps]
+    set page [heading "Setup, hold and pulse width" -]
+    lappend page {*}[paragraph "The Liberty files give the setup and hold of cml_latch_1's D against\
+        the falling CK, and the least widths of cml_div2_1's CK pulses, high and low. Each is searched\
+        in ngspice on the extracted cell with an extracted cml_bias_1 and $load fF on Q and on Q_N, the\
+        lightest load of the tables, at $constraint::points slews of each input, from the fastest edge\
+        of a library cell to max_transition. The inputs are straight ramps of the library's swing,\
+        each pair's wires in antiphase, and an edge's time is its 50 % point. Where the two ramps of\
+        a short pulse overlap, the pin follows their sum."]
+    lappend page {*}[paragraph "The latch starts at its operating point with CK high and D at its old\
+        level. For setup, D moves and CK falls the gap later. The latch captures when Q and Q_N end,\
+        $settle ps after the last edge, within $share % of their swing of the new levels, and the\
+        setup is the least gap at which it captures. For hold, CK falls and D moves the gap later.\
+        The latch holds when Q and Q_N end within $share % of their swing of the old levels and\
+        neither passes the middle of its settled levels on the way, and the hold is the least gap at\
+        which it holds. A negative gap puts the second edge first."]
+    lappend page {*}[paragraph "The divider starts from its configured state, Q low with CK low. A high\
+        pulse must make Q and Q_N each pass their middle exactly once and end toggled, $settle ps\
+        after the pulse. A low pulse, given once Q has toggled high, must toggle it back in the same\
+        way. The least width that does so is the figure. The end alone is not enough: with a slow\
+        clock edge a longer pulse can leave both latches half open and the divider toggling several\
+        times, and with the fastest edge Q can pass its middle three times just above the least\
+        width."]
+    lappend page {*}[paragraph "Each search runs both ends of its bracket first. The passing end must\
+        pass and the failing end fail, or the search fails and no figure is written. For setup and\
+        hold the bracket is half the two ramps' sum plus $margin ps on either side of zero. For a\
+        pulse it runs from the ramp plus $margin ps down to $shortest % of the ramp. From the\
+        passing end the search walks down in $constraint::walk equal steps to the first failure,\
+        then halves that step until it is no longer than $resolution ps, and gives the passing end.\
+        A figure therefore errs to the safe side by less than $resolution ps."]
+    return $page
 }
 
 # the divider's rate finder, its figures and conditions

@@ -5,6 +5,11 @@ source [file join [file dirname [file normalize [info script]]] pulldown.tcl]
 namespace eval libcheck {
     variable root $arcs::root
 
+    # the divider's CK to Q rise from its start state, at sign-off's grid point: a second run that
+    # ngspice measures itself, with a finer time step, thresholds on Q's settled levels
+    variable rise_point {3 2}
+    variable rise_step_ps 0.05
+
     # energy: a second run whose integrals ngspice takes itself, with half the time step
     variable energy_share 0.25
     variable energy_floor_fj 0.05
@@ -96,6 +101,7 @@ proc libcheck::check {corner path} {
     puts [format "%s vb: voltage_map %.4f V, hand %.4f V, %s" $name $stated $hand [expr {$ok ? "ok" : "miss"}]]
 
     foreach cell [dict keys $arcs::timed] {
+        if {[dict get [arcs::cell $cell] drives] ne {A pair}} continue
         set folder [file join $root build char check $name $cell]
         file delete -force $folder
 
@@ -124,7 +130,116 @@ proc libcheck::check {corner path} {
             $name $cell $heaviest [expr {$inside ? "within" : "past"}] $limit [expr {$beyond ? "still within" : "past"}] \
             [expr {$ok ? "ok" : "miss"}]]
     }
+
+    # the divider: its stated load, and its committed rate against its own pulse width limits
+    set row [divider::committed [file join $root doc datasheet.csv] $name]
+    set cell [kit::cell $library cml_div2_1]
+    foreach pin {Q Q_N} {
+        set stated [kit::number [kit::only_child $cell pin $pin] max_capacitance]
+        set ok [expr {abs($stated - [dict get $row load_ff]) <= 1e-3}]
+        incr misses [expr {!$ok}]
+        puts [format "%s cml_div2_1 max_capacitance of %s %.3f fF, stated load %.3f fF, %s" \
+            $name $pin $stated [dict get $row load_ff] [expr {$ok ? "ok" : "miss"}]]
+    }
+    lassign [divider_rise [file join $root build char check $name cml_div2_1] $corner \
+        [file join $root build char limits $name]] slew_ps load_ff second
+    set stated [rise_entry $library $slew_ps $load_ff]
+    set ok [arc_within $stated $second]
+    incr misses [expr {!$ok}]
+    puts [format "%s cml_div2_1 CK to Q rise from the start state at %.2f ps and %.2f fF: Liberty %.3f ps, second run %.3f ps, %s" \
+        $name $slew_ps $load_ff $stated $second [expr {$ok ? "ok" : "miss"}]]
+
+    set slew [sine_slew [dict get $row rate_ghz]]
+    set widths [pulse_widths $library $slew]
+    puts [format "%s cml_div2_1 clock slew at the committed rate (a sine) %.3f ps" $name $slew]
+    foreach line [story [dict get $row rate_ghz] $widths] {
+        incr misses [string match *miss $line]
+        puts "$name cml_div2_1 $line"
+    }
     return $misses
+}
+
+# a Liberty delay against a second run, within sign-off's bound of the configuration: 5 % or
+# 0.5 ps, whichever is more
+proc libcheck::arc_within {stated second} {
+    return [expr {abs($stated - $second) <= max(0.05 * abs($second), 0.5)}]
+}
+
+# the divider's CK to Q rise delay of Liberty at a slew and load, in ps
+proc libcheck::rise_entry {library slew load} {
+    set time [expr {[dict get [kit::units $library] time] * 1e12}]
+    set pin [kit::only_child [kit::cell $library cml_div2_1] pin Q]
+    set table [kit::table $library [kit::only_child [kit::arc $pin CK rising_edge] cell_rise]]
+    return [expr {[kit::lookup $table [dict create input_net_transition [expr {$slew / $time}] \
+        total_output_net_capacitance $load]] * $time}]
+}
+
+# the divider's first CK to Q rise from its configured start state, at the grid point of
+# rise_point: ngspice finds Q's settled levels and its crossing of their middle itself; {slew load
+# delay} in ps and fF
+proc libcheck::divider_rise {folder corner limits} {
+    variable rise_point
+    variable rise_step_ps
+    set folder [file normalize $folder]
+    file delete -force $folder
+    lassign [arcs::axes $limits cml_div2_1] slews loads
+    lassign $rise_point i j
+    set slew [lindex $slews $i]
+    set load [lindex $loads $j]
+    lassign [arcs::prepare $folder $corner cml_div2_1] header path instance
+    set stimulus [arcs::stimulus cml_div2_1 CK $slew $load]
+    lassign [dict get $stimulus events] first
+    lassign [lindex [dict get $stimulus windows] 0] from to
+    set deck [arcs::deck $header $path $instance cml_div2_1 $slew $load]
+    set lines [list [format "meas tran q_low find v(q) at=%.4fp" $from] [format "meas tran q_high find v(q) at=%.4fp" $to] \
+        "let middle = (q_low + q_high) / 2" \
+        [format "meas tran q_half when v(q)=\$&middle rise=1 from=%.4fp to=%.4fp" $from $to] \
+        [format "let delay = (q_half - %.4fp) * 1e12" $first] "echo \"delay_ps = \$&delay\""]
+    regsub {tran \S+ (\S+) 0 \S+} $deck [format "tran %.4fp \\1 0 %.4fp" $rise_step_ps $rise_step_ps] deck
+    regsub {wrdata [^\n]*} $deck [string map {& \\& \\ \\\\} [join $lines \n]] deck
+    set deck [string map [list "{vdd}" [dict get $corner vdd] "{vdd-0.25}" [expr {[dict get $corner vdd] - 0.25}]] $deck]
+    divider::ngspice $folder $deck
+    return [list $slew $load [dict get [arcs::values [file join $folder run.log] {delay_ps}] delay_ps]]
+}
+
+# the divider's least high and low pulse widths of CK, in ps, at a CK slew in ps, from their
+# tables (linear, and extended past the ends as OpenSTA does)
+proc libcheck::pulse_widths {library slew} {
+    set time [expr {[dict get [kit::units $library] time] * 1e12}]
+    set found {}
+    foreach timing [kit::children [kit::only_child [kit::cell $library cml_div2_1] pin CK] timing] {
+        if {![kit::has $timing timing_type] || [kit::text $timing timing_type] ne "min_pulse_width"} continue
+        foreach level {high low} kind {rise_constraint fall_constraint} {
+            set table [kit::table $library [kit::only_child $timing $kind]]
+            dict set found $level [expr {[kit::lookup $table [dict create related_pin_transition [expr {$slew / $time}]]] * $time}]
+        }
+    }
+    if {[dict size $found] != 2} {
+        error "cml_div2_1 CK has no min_pulse_width timing group"
+    }
+    return $found
+}
+
+# the 20 % to 80 % time of a sine of the clock, as the rate finder drives it above 20 GHz
+proc libcheck::sine_slew {rate_ghz} {
+    return [expr {1000.0 / $rate_ghz * 2.0 * asin(0.6) / (2.0 * acos(-1))}]
+}
+
+# each half of the clock period at the committed rate must be no shorter than the least pulse
+# width of that level at the clock's own slew, or the Liberty forbids the rate that the datasheet
+# claims
+proc libcheck::story {rate_ghz widths} {
+    if {![string is double -strict $rate_ghz] || !($rate_ghz > 0)} {
+        error "no committed rate '$rate_ghz'"
+    }
+    set half [expr {500.0 / $rate_ghz}]
+    set lines {}
+    foreach level {high low} {
+        set width [dict get $widths $level]
+        lappend lines [format "%s pulse width %.3f ps, half period %.3f ps at the committed %s GHz, %s" \
+            $level $width $half $rate_ghz [expr {$width <= $half ? "ok" : "miss"}]]
+    }
+    return $lines
 }
 
 # tclsh char/libcheck.tcl CORNER LIB

@@ -5,7 +5,10 @@ namespace eval liberty {
     variable root $arcs::root
 
     # cells with no arc, in library order among the timed ones
-    variable cells {cml_buf_1 cml_ef_1 cml_bias_1 cml_fill_1 cml_fill_2 cml_fill_4}
+    variable cells {cml_buf_1 cml_ef_1 cml_latch_1 cml_div2_1 cml_bias_1 cml_fill_1 cml_fill_2 cml_fill_4}
+
+    # the constraint tables: points of each axis, from the fastest edge to max_transition
+    variable constraint_points 3
 }
 
 proc liberty::numbers {values} {
@@ -26,13 +29,13 @@ proc liberty::table {kind template slews loads grid indent} {
     return $lines
 }
 
-# every table point of a cell at a corner: a grid of result dicts, rows by slew
-proc liberty::points {folder cell corner} {
+# every table point of a cell's drive at a corner: a grid of result dicts, rows by slew
+proc liberty::points {folder cell corner drive} {
     set grid {}
     for {set slew 0} {$slew < $arcs::points} {incr slew} {
         set row {}
         for {set load 0} {$load < $arcs::points} {incr load} {
-            lappend row [arcs::read_result [file join $folder $cell $corner ${slew}_$load.txt]]
+            lappend row [arcs::read_result [file join $folder $cell $corner $drive ${slew}_$load.txt]]
         }
         lappend grid $row
     }
@@ -54,74 +57,238 @@ proc liberty::pg_pins {} {
         "    pg_pin (VB) \{" "      pg_type : internal_power;" "      voltage_name : VB;" "    \}"]
 }
 
+# the timing groups of an output from one drive: positive_unate from the pin that it follows and
+# negative_unate from its complement, or, from a clock, rising_edge from CK and falling_edge from
+# CK_N; the tables are the same for each pin of the pair
+proc liberty::arcs {pin follows drive kind template slews loads grid} {
+    if {$kind in {pair transparent}} {
+        set other [expr {$follows eq $drive ? "${drive}_N" : $drive}]
+        set groups [list $follows {timing_sense : positive_unate;} {timing_type : combinational;} \
+            $other {timing_sense : negative_unate;} {timing_type : combinational;}]
+    } else {
+        set groups [list $drive {timing_type : rising_edge;} {} ${drive}_N {timing_type : falling_edge;} {}]
+    }
+    set lines {}
+    foreach {related first second} $groups {
+        lappend lines "      timing () \{" "        related_pin : \"$related\";"
+        foreach line [list $first $second] {
+            if {$line ne ""} {
+                lappend lines "        $line"
+            }
+        }
+        foreach kind {cell_rise rise_transition cell_fall fall_transition} \
+                name [list ${pin}_rise_delay_ps ${pin}_rise_slew_ps ${pin}_fall_delay_ps ${pin}_fall_slew_ps] {
+            lappend lines {*}[table $kind $template $slews $loads [figure $grid $name] 8]
+        }
+        lappend lines "      \}"
+    }
+    return $lines
+}
+
+# a one-dimensional or two-dimensional constraint table
+proc liberty::constraint {kind template axes grid indent} {
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$kind ($template) \{"]
+    set index 0
+    foreach axis $axes {
+        lappend lines "$pad  index_[incr index] (\"[numbers $axis]\");"
+    }
+    if {[llength $axes] == 1} {
+        lappend lines "$pad  values (\"[numbers $grid]\");" "$pad\}"
+        return $lines
+    }
+    set rows [lmap row $grid {format {"%s"} [numbers $row]}]
+    lappend lines "$pad  values ( \\"
+    foreach row [lrange $rows 0 end-1] {
+        lappend lines "$pad    $row, \\"
+    }
+    lappend lines "$pad    [lindex $rows end] );" "$pad\}"
+    return $lines
+}
+
+# the constraint axis of a corner: the slews from the fastest edge to max_transition
+proc liberty::constraint_axis {limits cell} {
+    variable constraint_points
+    set fastest [dict get [arcs::read_result [file join $limits fastest.txt]] fastest_ps]
+    set own [arcs::read_result [file join $limits $cell.txt]]
+    return [lmap value [arcs::axis $fastest [dict get $own max_transition_ps] $constraint_points] {format %.4f $value}]
+}
+
+# one figure of a search's result file, whose slews must be the axes' at that point
+proc liberty::searched {path slews} {
+    set found [arcs::read_result $path]
+    foreach key {related_slew_ps constrained_slew_ps} slew $slews {
+        if {$slew eq ""} continue
+        if {![dict exists $found $key] || abs([dict get $found $key] - $slew) > 1e-3} {
+            error "$path is not at the axis slew $slew ps ($key)"
+        }
+    }
+    if {![dict exists $found value_ps]} {
+        error "$path has no value_ps"
+    }
+    return [dict get $found value_ps]
+}
+
+# setup and hold of D against the falling CK: rows by CK slew, columns by D slew
+proc liberty::latch_checks {folder corner axis} {
+    set template constraint_cml_latch_1
+    set lines {}
+    foreach kind {setup hold} {
+        lappend lines "      timing () \{" "        related_pin : \"CK\";" "        timing_type : ${kind}_falling;"
+        foreach edge {rise fall} {
+            set grid {}
+            for {set i 0} {$i < [llength $axis]} {incr i} {
+                set row {}
+                for {set j 0} {$j < [llength $axis]} {incr j} {
+                    lappend row [searched [file join $folder constraint $kind $corner $edge ${i}_$j.txt] [list [lindex $axis $i] [lindex $axis $j]]]
+                }
+                lappend grid $row
+            }
+            lappend lines {*}[constraint ${edge}_constraint $template [list $axis $axis] $grid 8]
+        }
+        lappend lines "      \}"
+    }
+    return $lines
+}
+
+# the divider's least pulse widths of CK, high (rise_constraint) and low, by the CK slew
+proc liberty::pulse_checks {folder corner axis} {
+    set lines [list "      timing () \{" "        related_pin : \"CK\";" "        timing_type : min_pulse_width;"]
+    foreach edge {rise fall} level {high low} {
+        set values {}
+        for {set i 0} {$i < [llength $axis]} {incr i} {
+            lappend values [searched [file join $folder constraint pulse $corner $level $i.txt] [list [lindex $axis $i]]]
+        }
+        lappend lines {*}[constraint ${edge}_constraint pulse_cml_div2_1 [list $axis] $values 8]
+    }
+    lappend lines "      \}"
+    return $lines
+}
+
 # a cell with arcs
 proc liberty::timed {cell corner area limits points pins} {
     set description [arcs::cell $cell]
     lassign [arcs::axes $limits $cell] slews loads
     set own [arcs::read_result [file join $limits $cell.txt]]
     set figures [arcs::read_result $pins]
-    set grid [points $points $cell [dict get $corner name]]
     set vdd [dict get $corner vdd]
+    set name [dict get $corner name]
     set template delay_$cell
+    set folder [file dirname $points]
 
     # the slews and loads of each point must be the axes
-    foreach row $grid slew $slews {
-        foreach point $row load $loads {
-            if {abs([dict get $point slew_ps] - $slew) > 1e-3 || abs([dict get $point load_ff] - $load) > 1e-3} {
-                error "$cell: a table point at [dict get $point slew_ps] ps and [dict get $point load_ff] fF lies off the axes"
+    set grids [dict create]
+    dict for {drive kind} [dict get $description drives] {
+        set grid [points $points $cell $name $drive]
+        foreach row $grid slew $slews {
+            foreach point $row load $loads {
+                if {abs([dict get $point slew_ps] - $slew) > 1e-3 || abs([dict get $point load_ff] - $load) > 1e-3} {
+                    error "$cell: a table point of $drive at [dict get $point slew_ps] ps and [dict get $point load_ff] fF lies off the axes"
+                }
             }
+        }
+        dict set grids $drive $grid
+    }
+
+    set lines [list "  cell ($cell) \{" "    area : [format %.4f $area];"]
+    set pair [expr {[dict get $description inputs] eq {A A_N}}]
+    if {$pair} {
+        set states {}
+        foreach state {A A_N} {
+            lappend states $state [expr {$vdd * [dict get $figures supply_ma_$state]}]
+        }
+        set mean [expr {([lindex $states 1] + [lindex $states 3]) / 2.0}]
+        lappend lines "    cell_leakage_power : [format %.5f $mean];"
+        foreach {state watts} $states when {"A & !A_N" "!A & A_N"} {
+            lappend lines "    leakage_power () \{" "      when : \"$when\";" "      value : [format %.5f $watts];" "    \}"
+        }
+    } else {
+        # the supply current of CML does not depend on the state
+        lappend lines "    cell_leakage_power : [format %.5f [expr {$vdd * [dict get $figures supply_ma]}]];"
+    }
+    lappend lines {*}[pg_pins]
+    switch -- $cell {
+        cml_latch_1 {
+            lappend lines "    latch (IQ, IQN) \{" "      enable : \"CK\";" "      data_in : \"D\";" "    \}"
+        }
+        cml_div2_1 {
+            lappend lines "    ff (IQ, IQN) \{" "      clocked_on : \"CK\";" "      next_state : \"IQN\";" "    \}"
         }
     }
 
-    set states {}
-    foreach state {A A_N} {
-        lappend states $state [expr {$vdd * [dict get $figures supply_ma_$state]}]
+    # inputs: both of a pair move together, so each carries half of an edge's energy
+    if {$pair} {
+        set energy [dict create A [list [dict get $figures energy_rise_fj] [dict get $figures energy_fall_fj]] \
+            A_N [list [dict get $figures energy_fall_fj] [dict get $figures energy_rise_fj]]]
+        dict for {pin both} $energy {
+            dict set energy $pin [lmap value $both {expr {$value / 2.0}}]
+        }
+    } else {
+        set energy [dict create]
+        foreach pin [dict get $description inputs] {
+            dict set energy $pin [list [dict get $figures energy_${pin}_rise_fj] [dict get $figures energy_${pin}_fall_fj]]
+        }
     }
-    set mean [expr {([lindex $states 1] + [lindex $states 3]) / 2.0}]
-    set lines [list "  cell ($cell) \{" "    area : [format %.4f $area];" \
-        "    cell_leakage_power : [format %.5f $mean];"]
-    foreach {state watts} $states when {"A & !A_N" "!A & A_N"} {
-        lappend lines "    leakage_power () \{" "      when : \"$when\";" "      value : [format %.5f $watts];" "    \}"
-    }
-    lappend lines {*}[pg_pins]
-
-    # inputs: both move together, so each carries half of an edge's energy
-    set energy [dict create A [list [dict get $figures energy_rise_fj] [dict get $figures energy_fall_fj]] \
-        A_N [list [dict get $figures energy_fall_fj] [dict get $figures energy_rise_fj]]]
+    set axis [constraint_axis $limits $cell]
     foreach pin [dict get $description inputs] {
         set rise [dict get $figures cap_${pin}_rise_ff]
         set fall [dict get $figures cap_${pin}_fall_ff]
         lassign [dict get $energy $pin] rising falling
-        lappend lines "    pin ($pin) \{" "      direction : input;" \
-            "      capacitance : [format %.4f [expr {($rise + $fall) / 2.0}]];" \
+        lappend lines "    pin ($pin) \{" "      direction : input;"
+        if {$pin in {CK CK_N}} {
+            lappend lines "      clock : true;"
+        }
+        lappend lines "      capacitance : [format %.4f [expr {($rise + $fall) / 2.0}]];" \
             "      rise_capacitance : [format %.4f $rise];" "      fall_capacitance : [format %.4f $fall];" \
             "      max_transition : [format %.4f [dict get $own max_transition_ps]];" \
             "      related_power_pin : VCC;" "      related_ground_pin : VEE;" \
             "      internal_power () \{" \
-            "        rise_power (scalar) \{" "          values (\"[format %.5f [expr {$rising / 2.0}]]\");" "        \}" \
-            "        fall_power (scalar) \{" "          values (\"[format %.5f [expr {$falling / 2.0}]]\");" "        \}" \
-            "      \}" "    \}"
+            "        rise_power (scalar) \{" "          values (\"[format %.5f $rising]\");" "        \}" \
+            "        fall_power (scalar) \{" "          values (\"[format %.5f $falling]\");" "        \}" \
+            "      \}"
+        if {$cell eq "cml_latch_1" && $pin eq "D"} {
+            lappend lines {*}[latch_checks $folder $name $axis]
+        }
+        if {$cell eq "cml_div2_1" && $pin eq "CK"} {
+            lappend lines {*}[pulse_checks $folder $name $axis]
+        }
+        lappend lines "    \}"
     }
 
-    # outputs: positive_unate from the input they follow, negative_unate from its complement
-    foreach {pin follows} [dict get $description outputs] {
-        set other [expr {$follows eq "A" ? "A_N" : "A"}]
-        lappend lines "    pin ($pin) \{" "      direction : output;" "      function : \"$follows\";" \
+    # outputs: the first follows the first pin of each drive, the second its complement
+    foreach pin [dict get $description outputs] function [storage_functions $cell] {
+        lappend lines "    pin ($pin) \{" "      direction : output;" "      function : \"$function\";" \
             "      max_capacitance : [format %.4f [dict get $own max_capacitance_ff]];" \
             "      related_power_pin : VCC;" "      related_ground_pin : VEE;"
-        foreach related [list $follows $other] sense {positive_unate negative_unate} {
-            lappend lines "      timing () \{" "        related_pin : \"$related\";" \
-                "        timing_sense : $sense;" "        timing_type : combinational;"
-            foreach kind {cell_rise rise_transition cell_fall fall_transition} \
-                    name [list ${pin}_rise_delay_ps ${pin}_rise_slew_ps ${pin}_fall_delay_ps ${pin}_fall_slew_ps] {
-                lappend lines {*}[table $kind $template $slews $loads [figure $grid $name] 8]
-            }
-            lappend lines "      \}"
+        set index [lsearch -exact [dict get $description outputs] $pin]
+        dict for {drive kind} [dict get $description drives] {
+            set follows [expr {$index == 0 ? $drive : "${drive}_N"}]
+            lappend lines {*}[arcs $pin $follows $drive $kind $template $slews $loads [dict get $grids $drive]]
         }
         lappend lines "    \}"
     }
     lappend lines "  \}"
-    return [list [template $template $slews $loads] $lines]
+    set templates [template $template $slews $loads]
+    switch -- $cell {
+        cml_latch_1 {
+            lappend templates "  lu_table_template (constraint_cml_latch_1) \{" "    variable_1 : related_pin_transition;" \
+                "    variable_2 : constrained_pin_transition;" "    index_1 (\"[numbers $axis]\");" \
+                "    index_2 (\"[numbers $axis]\");" "  \}"
+        }
+        cml_div2_1 {
+            lappend templates "  lu_table_template (pulse_cml_div2_1) \{" "    variable_1 : related_pin_transition;" \
+                "    index_1 (\"[numbers $axis]\");" "  \}"
+        }
+    }
+    return [list $templates $lines]
+}
+
+# the functions of a cell's two outputs
+proc liberty::storage_functions {cell} {
+    if {$cell in {cml_latch_1 cml_div2_1}} {
+        return {IQ IQN}
+    }
+    return [dict get [arcs::cell $cell] inputs]
 }
 
 proc liberty::template {name slews loads} {

@@ -92,11 +92,113 @@ Signals are routed on Metal2 to Metal5. The pins are the cells' Metal3 tracks, w
 reaches with Via3 from Metal4. The abstracts obstruct Metal1 and Metal2 whole (template
 document, Pins).
 
-The routed wires are extracted by OpenRCX with the installed flow's SG13G2 rules. The largest
-routed capacitance of a net from a divider's Q to a CK must not be above the divider's stated
-wire load, divider_cw_ff in signoff/escml.toml, or the build stops (block::divider_loads,
-block::check_load). The stated load is raised, never lowered, to the largest such net, and the
-rate is then found again with ``make char``.
+The routed wires are extracted by OpenRCX with the installed flow's SG13G2 rules and a coupling
+threshold of 0, so that no coupling is grounded (OpenRCX grounds every coupling below 0.1 fF by
+default). For each net from a divider's Q or Q_N to a CK or CK_N, block::divider_couplings takes
+from the SPEF its coupling Cc to its complement, the net on the same divider's other output, and
+the rest of its capacitance, Cg. Q and Q_N swing in antiphase, so the divider drives Cg + 2 Cc,
+while OpenSTA grounds the coupling and counts it once. The build stops when the largest
+Cg + 2 Cc is above the divider's stated wire load, divider_cw_ff in signoff/escml.toml
+(block::divider_loads, block::check_load). Each net's Cg, Cc and Cg + 2 Cc are printed by
+``make block`` and written to build/block/loads.txt. The stated load is raised, never lowered, to
+the largest Cg + 2 Cc, and the rate is then found again with ``make char``.
+
+OpenRCX lists a coupling under both of its nets and includes it in both totals. The check counts
+it once, and stops when the capacitances listed under a net do not add up to its total, when the
+two nets give a coupling different values, or when a coupling ends on a node of no net. On the
+signal layers, Metal2 to Metal5, the installed rules give a coupling only between wires at minimum
+spacing (0.21 um between edges on Metal4). Every entry beyond it has a coupling of 0 and puts the
+neighbour's share into the ground capacitance instead. Two parallel Metal4 wires of 100 um between two dividers extract as
+Cg 7.74 fF and Cc 7.55 fF on adjacent tracks of the flow's 0.48 um pitch (Cg + 2 Cc 22.84 fF,
+where OpenSTA sees 15.29 fF), and as Cg 9.72 fF without coupling two tracks apart
+(tests/test_block.tcl, OpenROAD 26Q2).
+
+Timing
+------
+
+block/sta.tcl times the routed block with OpenSTA inside OpenROAD, once for each corner, after
+routing and extraction. It reads the routed database (build/block/cml_demo.odb), the corner's
+Liberty file in lib/ and the SPEF of the routed wires (build/block/cml_demo.spef), and OpenSTA
+grounds each coupling of the SPEF at its full value.
+
+================== ===============================================================
+Constraint         Value
+================== ===============================================================
+clock on CK        the divider's committed rate (doc/datasheet.csv), 53.125 GHz at tt
+                   and 40.625 GHz at ss
+divider outputs    a generated clock on every Q, its CK divided by 2, and on every
+                   Q_N, the same inverted, each named after its net
+clock latency      propagated
+input transition   10 ps on every input, the library's clock edge
+output load        50 fF on every output, cml_ef_1's stated load
+input delay        0 ps on D and D_N from the rising edge of CK
+================== ===============================================================
+
+The input delay is the script's own choice, made so that u_retime has a timed data path. Each
+generated clock names its master: without it, the OpenSTA of OpenROAD 26Q2 did not return from its
+own search for one within 10 minutes, and the min_pulse_width arc of the divider's CK, which ends
+on CK itself, is where that search loops.
+
+The script writes build/block/timing_tt.txt and build/block/timing_ss.txt. Each report gives the
+SPEF with the number of nets it annotates, the slew and max_transition of CK and CK_N of every
+cml_div2_1, the load and max_capacitance of its Q and Q_N, the worst setup path into u_retime and
+the CK to Q arc of u_div0. block::check_timing reads the report back and stops the build when a
+divider clock pin's slew is above its max_transition, when a divider output's load is above its
+max_capacitance, when the SPEF is missing, cannot be read or leaves a driver without parasitics,
+or when a line cannot be read or a part of the report is missing. The setup slack is reported but
+not judged, because it rests on the chosen input delay. tests/test_block.tcl runs the check on
+reports with a slew and a load 0.01 past and 0.01 inside their limits, the slowest pin first and
+last, a missing SPEF, a garbled number and a missing part.
+
+From ``make block`` of 2026-12-23:
+
+================================= ================================ ================================
+Figure                            tt                               ss
+================================= ================================ ================================
+clock period                      18.824 ps                        24.615 ps
+divider clock slews               10.51 ps to 17.41 ps             12.11 ps to 20.71 ps
+slowest divider clock pin         u_div2/CK_N, 17.41 ps of         u_div2/CK_N, 20.71 ps of
+                                  83.90 ps                         74.40 ps
+divider output loads              27.38 fF to 39.28 fF             27.64 fF to 40.26 fF
+heaviest divider output           u_div1/Q_N, 39.28 fF of          u_div1/Q_N, 40.26 fF of
+                                  52.60 fF                         53.70 fF
+setup slack of u_retime           0.000 ps                         0.000 ps
+time borrowed by u_retime         9.33 ps of 74.71 ps              18.64 ps of 98.94 ps
+nets annotated from the SPEF      22 of 22 drivers                 22 of 22 drivers
+================================= ================================ ================================
+
+The worst setup path into u_retime runs from D_N on the clock eighth. Its data reaches the latch
+while the latch is open, so the latch borrows time and OpenSTA's slack is 0. The margin to the
+closing edge is the borrow that is left, 65.38 ps at tt and 80.30 ps at ss. A divider output's
+load is the receiving pin's Liberty capacitance and its routed wire with the coupling counted
+once. The coupling counted twice is held by the load check (Routing).
+
+``make stacheck`` (block/stacheck.tcl) compares OpenSTA's CK to Q delay of u_div0, the arc's
+delay with its routed load, with ngspice on the extracted cml_div2_1 and cml_bias_1. The deck
+drives CK and CK_N from the start state with ramps of the slew that OpenSTA gives at u_div0/CK,
+and loads Q and Q_N with each net's capacitance from the SPEF plus the receiving pin's Liberty
+capacitance. OpenSTA's delay over ngspice's must lie between 0.9 and 1.1, so a factor of 2
+either way fails, and tests/test_block.tcl runs the comparison just past and just inside each
+bound. ``make stacheck`` of 2026-12-23, on the ``make block`` of the same day:
+
+====== ================= ========== =================== ========== ========== ======
+Corner CK slew           Q load     Q_N load            Edge of Q  OpenSTA    ngspice
+====== ================= ========== =================== ========== ========== ======
+tt     10.51 ps          36.39 fF   34.87 fF            rise       11.48 ps   11.72 ps
+tt     10.51 ps          36.39 fF   34.87 fF            fall       11.69 ps   11.80 ps
+ss     12.11 ps          37.40 fF   35.86 fF            rise       13.70 ps   13.99 ps
+ss     12.11 ps          37.40 fF   35.86 fF            fall       14.54 ps   14.71 ps
+====== ================= ========== =================== ========== ========== ======
+
+The ratios are 0.980 and 0.991 at tt and 0.980 and 0.988 at ss.
+
+Pulse widths are not judged. OpenSTA reads the divider's min_pulse_width groups, but its pulse
+width check at u_div0/CK asks for a high pulse of 0 ps at tt, where it finds 8.71 ps, so it does
+not use them. By the Liberty table, at u_div0/CK's slew of 10.51 ps the least high pulse is
+12.12 ps (between 9.57 ps at 4.35 ps and 15.67 ps at 19.10 ps), above both the 8.71 ps and the
+half period of 9.41 ps at the committed rate. The divider's committed rate holds for the sine of
+the rate finder, whose 20 % to 80 % time is 3.86 ps, and ``make libcheck`` checks that story; the
+block's first divider, behind cml_buf_1, is not shown to divide at that rate (plan:block:pulse_width).
 
 Results
 -------
@@ -114,16 +216,15 @@ cell area                           17,882.7 um2, 73 % of the core
 signal wire                         787 um Metal3, 1,012 um Metal4, 26 um Metal5
 router's rule violations            0
 routed check                        DRC clean, 148 devices match in LVS
-largest Q to CK net                 quarter_n, 6.46 fF (stated load 20 fF)
+largest Q to CK net, Cg + 2 Cc      quarter_n, 6.46 fF, Cc 0 (stated load 20 fF)
 =================================== ==========================================
 
 The routed Q to CK nets are quarter_n (6.46 fF), quarter (6.36 fF), half (3.84 fF) and half_n
-(2.05 fF). quarter_n is a Metal4 wire of 60.48 um and 0.96 um of Metal3, which the area and edge
-capacitances of the kit's technology LEF (Metal4 8.94e-6 pF/um2 over its 0.20 um width and
-4.50e-5 pF/um on each edge) put at 5.64 fF in a hand calculation, 13 % under OpenRCX. The stated load stays at
-20 fF, and the divider's rate is unchanged.
-
-The block's timing is not checked yet. OpenSTA's max_transition on the divider clock nets and
-max_capacitance on the divider outputs need the Liberty views of cml_div2_1 and cml_latch_1, which
-come with the sequential Liberty (plan:block:sta_limits). The Liberty files hold cml_buf_1,
-cml_ef_1, cml_bias_1 and the fillers so far.
+(2.05 fF), and the SPEF gives each of them a Cc of 0. quarter and quarter_n run side by side for
+58.38 um two Metal4 tracks apart (0.76 um between edges), so their coupling lies within Cg under
+the installed rules, while half and half_n are 7.68 um apart. Whatever the split of quarter_n's
+6.46 fF, its Cg + 2 Cc is at most twice that, 12.9 fF, under the stated 20 fF. quarter_n is a
+Metal4 wire of 60.48 um and 0.96 um of Metal3, which the area and edge capacitances of the kit's
+technology LEF (Metal4 8.94e-6 pF/um2 over its 0.20 um width and 4.50e-5 pF/um on each edge) put
+at 5.64 fF in a hand calculation, 13 % under OpenRCX. The stated load stays at 20 fF, and the
+divider's rate is unchanged.

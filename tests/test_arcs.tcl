@@ -199,7 +199,7 @@ test arcs-6.4 {a missing table point fails the library} -setup {
     set folder [scratch]
     file delete -force [file join $folder arcs]
 } -body {
-    liberty::points [file join $folder arcs] cml_buf_1 tt
-} -returnCodes error -match glob -result {cannot read *cml_buf_1/tt/0_0.txt}
+    liberty::points [file join $folder arcs] cml_buf_1 tt A
+} -returnCodes error -match glob -result {cannot read *cml_buf_1/tt/A/0_0.txt}
 
 cleanupTests

@@ -278,5 +278,303 @@ test block-4.4 {a wrong argument count is a usage error} -body {
     list $code [string match {usage: *} $errors]
 } -result {2 1}
 
+# divider loads with the coupling to the complement counted twice
+
+proc couplings {name} {
+    return [lmap item [block::divider_couplings [case $name]] {lrange $item 0 3}]
+}
+
+# quarter_n has Cg = 4.0 + 5.0 + 1.0 = 10.0 fF and Cc = 5.0001 fF to quarter, so OpenSTA reads
+# Cg + Cc = 15.0001 fF, but the divider drives Cg + 2 Cc = 20.0002 fF when both swing
+
+test block-5.1 {a coupling that takes Cg + 2 Cc just past the stated load stops the build, where Cg + Cc is below it} -body {
+    set found [couplings block_coupling_past.txt]
+    lassign [lindex $found 0] net ground coupling
+    list $found [expr {$ground + $coupling}] \
+        [catch {block::check_load [block::divider_loads [case block_coupling_past.txt]] 20} message] $message
+} -result {{{quarter_n 10.0 5.0001 quarter} {quarter 8.0 5.0001 quarter_n}} 15.0001 1 {the routed net quarter_n from a divider's Q to a CK loads it with 20.00 fF (Cg + 2 Cc), above the divider's stated wire load of 20 fF: raise divider_cw_ff and find the rate again}}
+
+test block-5.2 {a coupling that leaves Cg + 2 Cc just inside the stated load passes} -body {
+    set loads [block::divider_loads [case block_coupling_inside.txt]]
+    list [lmap load $loads {lrange $load 0 1}] [block::check_load $loads 20]
+} -result {{{quarter_n 19.9998} {quarter 17.9998}} {largest Q to CK net quarter_n loads the divider with 20.00 fF (Cg + 2 Cc) of the stated 20 fF}}
+
+# half has Cg 4.0 and Cc 1.6 (total 5.6, Cg + 2 Cc 7.2), quarter Cg 6.0 and Cc 0.5 (total 6.5,
+# Cg + 2 Cc 7.0): by the total quarter would be the largest
+
+test block-5.3 {the largest Cg + 2 Cc is picked when its pair comes first} -body {
+    set loads [block::divider_loads [case block_coupling_first.txt]]
+    list [lmap load $loads {lrange $load 0 1}] [catch {block::check_load $loads 7.1} message] $message
+} -result {{{half 7.2} {quarter 7.0} {quarter_n 6.5} {half_n 6.2}} 1 {the routed net half from a divider's Q to a CK loads it with 7.20 fF (Cg + 2 Cc), above the divider's stated wire load of 7.1 fF: raise divider_cw_ff and find the rate again}}
+
+test block-5.4 {the largest Cg + 2 Cc is picked when its pair comes last} -body {
+    set loads [block::divider_loads [case block_coupling_last.txt]]
+    list [lmap load $loads {lrange $load 0 1}] [catch {block::check_load $loads 7.1} message] $message
+} -result {{{half 7.2} {quarter 7.0} {quarter_n 6.5} {half_n 6.2}} 1 {the routed net half from a divider's Q to a CK loads it with 7.20 fF (Cg + 2 Cc), above the divider's stated wire load of 7.1 fF: raise divider_cw_ff and find the rate again}}
+
+test block-5.5 {a capacitance that is not a number fails} -body {
+    couplings block_coupling_cap.txt
+} -returnCodes error -match glob -result {*block_coupling_cap.txt line 29: can't read the capacitance '2 \*34:Q 0.00x25'}
+
+test block-5.6 {a coupling to a node on no net fails} -body {
+    couplings block_coupling_node.txt
+} -returnCodes error -match glob -result {*block_coupling_node.txt line 32: the node \*77:3 of a coupling is on no net}
+
+test block-5.7 {a coupling that the two nets give with two values fails} -body {
+    couplings block_coupling_values.txt
+} -returnCodes error -match glob -result {*block_coupling_values.txt line 45: the coupling of quarter:6 and quarter_n:6 is 0.0006 here and 0.0005 on line 31}
+
+test block-5.8 {a total that leaves out the coupling fails} -body {
+    couplings block_coupling_total.txt
+} -returnCodes error -match glob -result {*block_coupling_total.txt line 23: the capacitances of quarter add up to 0.0065, not to its total 0.006}
+
+# Two dividers, the first's Q and Q_N wired to the second's CK and CK_N by vertical Metal4 wires
+# of 100 um side by side, extracted by OpenRCX with the flow's rules and threshold. On adjacent
+# tracks of the flow's 0.48 um pitch OpenRCX gave Cg 7.74 fF and Cc 7.55 fF (OpenROAD 26Q2):
+# 15.29 fF as OpenSTA counts it and 22.84 fF for the divider. Two tracks apart the rules give no
+# coupling, and the neighbour's share is in Cg (9.72 fF).
+
+proc metal3_rects {path pin} {
+    if {![regexp "\n\\s*PIN $pin\n(.*?)\n\\s*END $pin\n" [slurp $path] -> body]} {
+        error "no pin $pin in $path"
+    }
+    set rects {}
+    set layer ""
+    foreach line [split $body \n] {
+        regexp {LAYER\s+(\S+)} $line -> layer
+        if {$layer eq "Metal3" && [regexp {RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> x1 y1 x2 y2]} {
+            lappend rects [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return $rects
+}
+
+# the centre line of the pin's strap that covers x, or "" where none does
+proc strap_at {rects x} {
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        if {$x1 + 0.3 <= $x && $x + 0.3 <= $x2 && $y2 - $y1 < 0.5} {
+            return [expr {($y1 + $y2) / 2.0}]
+        }
+    }
+    return ""
+}
+
+proc extract_pair {tracks} {
+    foreach name {PDK_ROOT FLOW_HOME} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set tech [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    set rules [file join $::env(FLOW_HOME) platforms ihp-sg13g2 IHP_rcx_patterns.rules]
+    set site [file join $::root build lef escml_site.lef]
+    set cell [file join $::root build lef cml_div2_1.lef]
+    foreach path [list $tech $rules $site $cell] {
+        if {![file isfile $path]} {
+            error "missing $path"
+        }
+    }
+
+    # the first track from the left where every strap lies under both wires
+    set pitch 0.48
+    set length 100.0
+    set rects [dict create]
+    foreach pin {Q Q_N CK CK_N} {
+        dict set rects $pin [metal3_rects $cell $pin]
+    }
+    set found ""
+    for {set index 1} {$index < 200 && $found eq ""} {incr index} {
+        set x [expr {$index * $pitch}]
+        set x_n [expr {$x + $tracks * $pitch}]
+        set ys [list [strap_at [dict get $rects Q] $x] [strap_at [dict get $rects CK] $x] \
+            [strap_at [dict get $rects Q_N] $x_n] [strap_at [dict get $rects CK_N] $x_n]]
+        if {"" ni $ys} {
+            set found [list $x $x_n {*}$ys]
+        }
+    }
+    if {$found eq ""} {
+        error "no track where the Q, Q_N, CK and CK_N straps of cml_div2_1 all lie"
+    }
+    lassign [lmap value $found {expr {round($value * 1000)}}] x x_n q ck q_n ck_n
+    set second [expr {$q + round($length * 1000) - $ck}]
+
+    set def [file join $::work pair_$tracks.def]
+    set channel [open $def w]
+    puts $channel [join [list \
+        {VERSION 5.8 ;} {DIVIDERCHAR "/" ;} {BUSBITCHARS "[]" ;} {DESIGN coupled_pair ;} \
+        {UNITS DISTANCE MICRONS 1000 ;} "DIEAREA ( 0 0 ) ( 80000 [expr {$second + 45000}] ) ;" \
+        {COMPONENTS 2 ;} \
+        {- u_first cml_div2_1 + PLACED ( 0 0 ) N ;} \
+        "- u_second cml_div2_1 + PLACED ( 0 $second ) N ;" \
+        {END COMPONENTS} {NETS 2 ;} \
+        {- wire ( u_first Q ) ( u_second CK )} \
+        "  + ROUTED Metal3 ( $x $q ) Via3_XY" \
+        "    NEW Metal4 ( $x $q ) ( * [expr {$second + $ck}] ) Via3_XY ;" \
+        {- wire_n ( u_first Q_N ) ( u_second CK_N )} \
+        "  + ROUTED Metal3 ( $x_n $q_n ) Via3_XY" \
+        "    NEW Metal4 ( $x_n $q_n ) ( * [expr {$second + $ck_n}] ) Via3_XY ;" \
+        {END NETS} {END DESIGN}] \n]
+    close $channel
+
+    set spef [file join $::work pair_$tracks.spef]
+    set script [file join $::work pair_$tracks.tcl]
+    set channel [open $script w]
+    foreach path [list $tech $site $cell] {
+        puts $channel [list read_lef $path]
+    }
+    puts $channel [list read_def $def]
+    puts $channel {define_process_corner -ext_model_index 0 typical}
+    puts $channel [list extract_parasitics -ext_model_file $rules -coupling_threshold 0]
+    puts $channel [list write_spef $spef]
+    close $channel
+    exec openroad -exit -no_init $script >& [file join $::work pair_$tracks.txt]
+    return [block::divider_couplings $spef]
+}
+
+test block-5.9 {OpenRCX's coupling of wires on adjacent tracks is read, and counted twice it passes 20 fF where OpenSTA's count does not} -body {
+    set found [extract_pair 1]
+    if {[llength $found] != 2} {
+        error "[llength $found] Q to CK nets"
+    }
+    lassign [lindex $found 0] net ground coupling complement
+    list [lsort [list $net $complement]] [expr {$coupling > 1.0}] [expr {$ground + $coupling < 20}] [expr {$ground + 2 * $coupling > 20}]
+} -result {{wire wire_n} 1 1 1}
+
+test block-5.10 {two tracks apart the installed rules give no coupling} -body {
+    lmap item [extract_pair 2] {list [lindex $item 0] [lindex $item 2]}
+} -result {{wire 0.0} {wire_n 0.0}}
+
+# the timing report of a corner
+
+test block-6.1 {a report within every limit passes, with the least margins and the setup slack} -body {
+    block::check_timing [case sta_pass.txt]
+} -result {{ss: slowest divider clock edge u_div2/CK_N 26.73 ps of 74.40 ps} {ss: largest divider load u_div1/Q_N 41.06 fF of 53.70 fF} {ss: setup slack of u_retime 0.000 ps from D_N on clock eighth, 18.641 ps borrowed of 98.943 ps, 80.302 ps before it closes} {ss: /work/main/build/block/cml_demo.spef annotates 22 nets}}
+
+test block-6.2 {a divider clock slew just past max_transition fails and names the pin} -body {
+    block::check_timing [case sta_slew_past.txt]
+} -returnCodes error -result {ss: slew of u_div1/CK is 74.41 ps, past its max_transition of 74.40 ps}
+
+test block-6.3 {a divider clock slew just inside max_transition passes} -body {
+    lindex [block::check_timing [case sta_slew_inside.txt]] 0
+} -result {ss: slowest divider clock edge u_div1/CK 74.39 ps of 74.40 ps}
+
+test block-6.4 {a divider output load just past max_capacitance fails and names the pin} -body {
+    block::check_timing [case sta_load_past.txt]
+} -returnCodes error -result {ss: load of u_div1/Q_N is 53.71 fF, past its max_capacitance of 53.70 fF}
+
+test block-6.5 {a divider output load just inside max_capacitance passes} -body {
+    lindex [block::check_timing [case sta_load_inside.txt]] 1
+} -result {ss: largest divider load u_div1/Q_N 53.69 fF of 53.70 fF}
+
+test block-6.6 {a missing SPEF fails} -body {
+    block::check_timing [case sta_spef_missing.txt]
+} -returnCodes error -result {ss: the SPEF /work/main/build/block/cml_demo.spef is missing, so the divider nets carry no wire load}
+
+test block-6.7 {a SPEF that leaves drivers unannotated fails} -body {
+    block::check_timing [case sta_spef_unannotated.txt]
+} -returnCodes error -result {ss: the SPEF /work/main/build/block/cml_demo.spef annotates 20 nets and leaves 2 drivers unannotated and 0 in part}
+
+test block-6.8 {a garbled number fails} -body {
+    block::check_timing [case sta_garbled.txt]
+} -returnCodes error -match glob -result {*sta_garbled.txt line 11: '26.7.1' is not a number}
+
+test block-6.9 {a report without the setup line fails} -body {
+    block::check_timing [case sta_no_setup.txt]
+} -returnCodes error -match glob -result {*sta_no_setup.txt has no setup}
+
+test block-6.10 {a divider clock pin without max_transition fails} -body {
+    block::check_timing [case sta_no_limit.txt]
+} -returnCodes error -result {ss: u_div0/CK_N has no max_transition}
+
+test block-6.11 {a report that leaves out one divider output fails} -body {
+    block::check_timing [case sta_no_pin.txt]
+} -returnCodes error -match glob -result {*sta_no_pin.txt has no load of u_div2/Q_N}
+
+test block-6.12 {a pin given twice fails} -body {
+    block::check_timing [case sta_twice.txt]
+} -returnCodes error -match glob -result {*sta_twice.txt line 9: slew of u_div0/CK_N again}
+
+test block-6.13 {a missing report fails} -body {
+    block::check_timing [case sta_absent.txt]
+} -returnCodes error -match glob -result {can't read the timing file *sta_absent.txt}
+
+test block-6.14 {the slowest clock pin and the heaviest output are found when they come first} -body {
+    lrange [block::check_timing [case sta_worst_first.txt]] 0 1
+} -result {{ss: slowest divider clock edge u_div0/CK 30.00 ps of 74.40 ps} {ss: largest divider load u_div0/Q 45.00 fF of 53.70 fF}}
+
+test block-6.15 {the slowest clock pin and the heaviest output are found when they come last} -body {
+    lrange [block::check_timing [case sta_worst_last.txt]] 0 1
+} -result {{ss: slowest divider clock edge u_div2/CK_N 30.00 ps of 74.40 ps} {ss: largest divider load u_div2/Q_N 45.00 fF of 53.70 fF}}
+
+test block-6.16 {a datasheet figure is read once, and one given twice or garbled fails} -body {
+    list [block::datasheet_figure [case sta_datasheet.csv] cml_ef_1 ss load_ff] \
+        [catch {block::datasheet_figure [case sta_datasheet_twice.csv] cml_ef_1 tt load_ff} twice] $twice \
+        [catch {block::datasheet_figure [case sta_datasheet_garbled.csv] cml_ef_1 tt load_ff} garbled] $garbled
+} -match glob -result {50.0 1 {*sta_datasheet_twice.csv gives load_ff of cml_ef_1 at tt 2 times} 1 {*sta_datasheet_garbled.csv: load_ff of cml_ef_1 at tt is '5O.0', not a positive number}}
+
+# OpenSTA against ngspice
+
+source [file join $root block stacheck.tcl]
+
+test block-7.1 {a delay ratio just past the upper bound fails} -body {
+    stacheck::compare rise 11.0011 10.0
+} -returnCodes error -result {rise: OpenSTA 11.00 ps, ngspice 10.00 ps, ratio 1.100, outside 0.9 to 1.1}
+
+test block-7.2 {a delay ratio just inside the upper bound passes} -body {
+    stacheck::compare rise 10.9989 10.0
+} -result {rise: OpenSTA 11.00 ps, ngspice 10.00 ps, ratio 1.100, within 0.9 to 1.1}
+
+test block-7.3 {a delay ratio just past the lower bound fails} -body {
+    stacheck::compare fall 8.9989 10.0
+} -returnCodes error -result {fall: OpenSTA 9.00 ps, ngspice 10.00 ps, ratio 0.900, outside 0.9 to 1.1}
+
+test block-7.4 {a delay ratio just inside the lower bound passes} -body {
+    stacheck::compare fall 9.0011 10.0
+} -result {fall: OpenSTA 9.00 ps, ngspice 10.00 ps, ratio 0.900, within 0.9 to 1.1}
+
+test block-7.5 {a factor of 2 either way fails, and so does a delay that is not one} -body {
+    lmap pair {{20.0 10.0} {5.0 10.0} {nan 10.0} {10.0 0} {10.0 -1}} {
+        catch {stacheck::compare rise {*}$pair}
+    }
+} -result {1 1 1 1 1}
+
+# Q from 2.75 V to 3.0 V and back in 10 ps ramps, with its 50 % points 12 ps after the first
+# rising CK and 13 ps after the second
+proc divider_wave {rise_ps fall_ps} {
+    lassign [stacheck::edges 10.0] first fall second end
+    set rows {}
+    for {set time 0} {$time <= ceil($end)} {incr time} {
+        set q 2.75
+        set up [expr {$first + $rise_ps}]
+        set down [expr {$fall_ps eq "" ? Inf : $second + $fall_ps}]
+        if {$time >= $up + 5} {
+            set q 3.0
+        } elseif {$time > $up - 5} {
+            set q [expr {2.75 + 0.25 * ($time - $up + 5) / 10.0}]
+        }
+        if {$time >= $down + 5} {
+            set q 2.75
+        } elseif {$time > $down - 5} {
+            set q [expr {3.0 - 0.25 * ($time - $down + 5) / 10.0}]
+        }
+        lappend rows [list $time 2.875 $q [expr {5.75 - $q}]]
+    }
+    return $rows
+}
+
+test block-7.6 {the delays of Q at the two rising CK edges} -body {
+    lmap value [stacheck::delays [divider_wave 12.0 13.0] 10.0] {format %.4f $value}
+} -result {12.0000 13.0000}
+
+test block-7.7 {a Q that stays high at the second rising CK fails} -body {
+    stacheck::delays [divider_wave 12.0 ""] 10.0
+} -returnCodes error -result {the output moves 0.00 mV, no edge}
+
+test block-7.8 {the arc of a report is read once the report has passed} -body {
+    set arc [stacheck::read_arc [case sta_pass.txt]]
+    list [dict get $arc from] [dict get $arc ck_slew_ps] [dict get $arc rise_ps] [catch {stacheck::read_arc [case sta_load_past.txt]}]
+} -result {u_div0/CK 11.840 18.080 1}
+
 file delete -force $work
 cleanupTests

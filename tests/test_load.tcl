@@ -43,21 +43,21 @@ test load-1.3 {the same total in PF is 1000 times the one in FF} -body {
 
 test load-2.1 {a stated load just above the largest net passes} -body {
     block::check_load [loads block_load_largest_first.txt] 7.1001
-} -result {largest Q to CK net quarter_n carries 7.10 fF of the stated 7.1001 fF}
+} -result {largest Q to CK net quarter_n loads the divider with 7.10 fF (Cg + 2 Cc) of the stated 7.1001 fF}
 
 # 0.0071 pF times 1000 is 7.1000000000000005 in doubles, so this fails unless the load is rounded
 
 test load-2.2 {a stated load equal to the largest net passes} -body {
     block::check_load [loads block_load_largest_last.txt] 7.1
-} -result {largest Q to CK net quarter_n carries 7.10 fF of the stated 7.1 fF}
+} -result {largest Q to CK net quarter_n loads the divider with 7.10 fF (Cg + 2 Cc) of the stated 7.1 fF}
 
 test load-2.3 {a stated load just below the largest net fails and names it} -body {
     block::check_load [loads block_load_largest_first.txt] 7.0999
-} -returnCodes error -result {the routed net quarter_n from a divider's Q to a CK carries 7.10 fF, above the divider's stated wire load of 7.0999 fF: raise divider_cw_ff and find the rate again}
+} -returnCodes error -result {the routed net quarter_n from a divider's Q to a CK loads it with 7.10 fF (Cg + 2 Cc), above the divider's stated wire load of 7.0999 fF: raise divider_cw_ff and find the rate again}
 
 test load-2.4 {the largest net is named when it comes last in the file} -body {
     block::check_load [loads block_load_largest_last.txt] 7.0999
-} -returnCodes error -match glob -result {the routed net quarter_n from a divider's Q to a CK carries 7.10 fF, above *}
+} -returnCodes error -match glob -result {the routed net quarter_n from a divider's Q to a CK loads it with 7.10 fF (Cg + 2 Cc), above *}
 
 test load-2.5 {a block without a Q to CK net fails the check} -body {
     set loads [loads block_load_unclocked.txt]

@@ -1,3 +1,4 @@
+`timescale 1ps / 1fs
 // cml_div2_1: static divide-by-2, Q toggles at every rising CK. It has no reset: it powers up
 // with Q low, the state given to sign-off by the start key of the configuration.
 module cml_div2_1 (CK, CK_N, Q, Q_N, VB);
@@ -13,4 +14,11 @@ module cml_div2_1 (CK, CK_N, Q, Q_N, VB);
     Q <= ~Q;
 
   assign Q_N = ~Q;
+  // delays from the typical corner's Liberty, written by char/specify.tcl (make char)
+  specify
+    (posedge CK => (Q -: Q)) = (10.716, 11.007);
+    (negedge CK_N => (Q -: Q)) = (10.716, 11.007);
+    (posedge CK => (Q_N +: Q)) = (10.134, 11.439);
+    (negedge CK_N => (Q_N +: Q)) = (10.134, 11.439);
+  endspecify
 endmodule

@@ -60,49 +60,90 @@ routes it (block/flow.tcl), fills every gap in a row with the fillers, and lays 
 every cell rail, fed by TopMetal1 straps and joined to the cell rail by via stacks every 7.2 um.
 The build stops when a row's VB is not one net with exactly one driver, when a span of a cell rail
 between two stacks carries more than 3.0 mA at 3.15 V and 85 C, or when a routed net from a
-divider's Q to a CK is above the divider's stated wire load of 20 fF. KLayout merges the routed
-DEF with the cells' GDS, and the routed check of `signoff run` passes on it: DRC clean and 148
-devices matched in LVS. Its timing waits for the Liberty views of the latch and the divider.
+divider's Q to a CK loads the divider with more than its stated wire load of 20 fF, counting the
+coupling to its complement twice (Cg + 2 Cc), since the two swing in antiphase. KLayout merges
+the routed DEF with the cells' GDS, and the routed check of `signoff run` passes on it: DRC clean
+and 148 devices matched in LVS.
+
+OpenSTA then times the routed block with each corner's Liberty and OpenRCX's SPEF, with CK at the
+divider's committed rate (block/sta.tcl), and the build stops on a divider clock pin slower than
+max_transition or a divider output above max_capacitance. In `make block` of 2026-12-23 the
+slowest divider clock pin is 17.4 ps against 83.9 ps at tt (20.7 ps against 74.4 ps at ss), the
+heaviest divider output 39.3 fF against 52.6 fF (40.3 fF against 53.7 fF), and the retiming latch
+u_retime has a setup slack of 0 ps with 65 ps (80 ps) left to its closing edge. `make stacheck`
+puts OpenSTA's CK to Q delay of the first divider within 2 % of ngspice on the extracted divider
+with that net's load. OpenSTA does not apply the divider's pulse width limits, and by its Liberty
+table the first divider, behind a cml_buf_1, is not shown to divide at the committed rate
+(doc/block.rst, Timing; plan:block:pulse_width).
 
 ## Liberty and models
 
-lib/escml_tt.lib and lib/escml_ss.lib hold every cell that has a Liberty view so far:
-cml_buf_1 and cml_ef_1 with their arcs, cml_bias_1 and the fillers with their pins alone. The
+lib/escml_tt.lib and lib/escml_ss.lib hold every cell of the library: cml_buf_1, cml_ef_1,
+cml_latch_1 and cml_div2_1 with their arcs, cml_bias_1 and the fillers with their pins alone. The
 units are ps, V, mA, fF and mW. VCC and VEE are pg_pins, and so is VB, with pg_type
 internal_power, so that OpenSTA does not time it and the block flow does not route it
-(doc/template.rst, Pins). Each output pair has
-four arcs, A to Y and A_N to Y_N positive_unate and A to Y_N and A_N to Y negative_unate, because
-A and A_N always switch together. Thresholds are 50 % for delays and 20 % and 80 % for slews, each
-taken on the pin's own settled swing, and the tables are NLDM, 5 by 5.
+(doc/template.rst, Pins). A and A_N always switch together, so each output of a pair has an arc
+from both: A to Y and A_N to Y_N positive_unate, A to Y_N and A_N to Y negative_unate, with the
+same tables. Thresholds are 50 % for delays and 20 % and 80 % for slews, each taken on the pin's
+own settled swing, and the delay tables are NLDM, 5 by 5.
+
+cml_latch_1 is a latch group (enable CK, data_in D, Q = IQ, Q_N = IQN). Its outputs have
+combinational arcs from D and D_N and rising_edge arcs from CK (falling_edge from CK_N), and D has
+setup_falling and hold_falling against CK, 3 by 3 by the CK and D transitions. cml_div2_1 is an
+ff group (clocked_on CK, next_state IQN) that powers up with Q low, as the configuration's start
+key states. Its outputs have rising_edge arcs from CK and falling_edge arcs from CK_N, its
+max_capacitance on Q and Q_N is its stated load (the CK of a second divider and 20 fF), and CK
+has min_pulse_width groups, high and low, by the CK transition.
 
 | Index end | tt | ss | Made by |
 |---|---|---|---|
 | fastest edge (first input transition) | 4.35 ps | 4.84 ps | the fastest output edge of cml_buf_1 into 2 fF, driven by a 10 ps edge |
-| max_transition (last input transition) | 83.9 ps | 74.4 ps | two thirds of the divider's slowest dividing clock edge (doc/datasheet.csv) |
+| max_transition (last input transition), every input | 83.9 ps | 74.4 ps | two thirds of the divider's slowest dividing clock edge (doc/datasheet.csv) |
 | max_capacitance of cml_buf_1 (last load) | 573.7 fF | 474.6 fF | bisection: the slowest output edge, driven by a 10 ps edge, stays within max_transition |
-| max_capacitance of cml_ef_1 (last load) | 656.8 fF | 487.6 fF | the same |
+| max_capacitance of cml_ef_1 | 656.8 fF | 487.6 fF | the same |
+| max_capacitance of cml_latch_1 | 543.4 fF | 437.6 fF | the same, D to Q with CK high |
+| max_capacitance of cml_div2_1 | 52.6 fF | 53.7 fF | its stated load, from doc/datasheet.csv |
 
-The characteriser runs one ngspice job a table point (char/arcs.tcl), each with a rise and a fall
-of the input pair as a straight ramp between the level-0 levels and both outputs loaded alike. A
-second job a cell and corner takes the input capacitance as charge over swing, the energy of each
-edge of the pair from the cell's own VCC with sign-off's 50 ps edge and 2 fF, and the supply
-current in both states, from which cell_leakage_power is VCC times that current. The fixture
-feeds cml_bias_1 from a voltage-controlled copy of VCC, in the characteriser and in
-signoff/escml.toml alike, so that the VCC source carries the cell's own current alone.
+The characteriser runs one ngspice job a table point (char/arcs.tcl), with both outputs loaded
+alike and straight ramps between the level-0 levels. A buffer or follower's job has a rise and a
+fall of its input pair; the latch's D jobs do the same with CK held high. The latch's CK jobs and
+the divider's follow the way that sign-off walks to the state before the edge, a vector every
+2 ns from a power-up state: CK falls, D moves and CK rises, or CK rises and falls before the
+measured rise. The wait matters: the emitter node of the latch's data pair floats while CK is
+low, and its CK to Q delay at 40 ps and 134 fF grew from 15.7 ps after 0.3 ns of CK low to
+16.8 ps after 2 ns and 17.5 ps after 4 ns (probe of 2026-12-23). Each level of D therefore has its
+own copy of the latch in the run, started at its own operating point. A second job a cell and
+corner takes each input's capacitance as charge over swing, the energy of each edge of a pair
+from the cell's own VCC with sign-off's 50 ps edge and 2 fF, and the supply current, from which
+cell_leakage_power is VCC times that current. The fixture feeds cml_bias_1 from a
+voltage-controlled copy of VCC, in the characteriser and in signoff/escml.toml alike.
+
+char/constraint.tcl searches the latch's setup and hold and the divider's least pulse widths,
+one job a table point. Its criteria (the latch captures or holds, the divider toggles exactly
+once) and the search are written in the datasheet document (Setup, hold and pulse width). At tt,
+with CK and D both at 19.1 ps, setup is -0.85 ps and hold 1.21 ps for a rising D; the least
+pulse widths at the fastest edge are 9.57 ps high and 5.50 ps low.
+
 char/liberty.tcl writes build/lib/ from the jobs, and char/specify.tcl fills the specify block of
-each model in build/verilog/ from the typical Liberty, with the table entry at the middle input
-transition and load. The specify paths are part of each model's source in verilog/, and the
-generator fills only their delays: it fails when a Liberty arc has no path or a path has no arc.
+each model in build/verilog/ from the typical Liberty: each path delay is the table entry at the
+middle input transition and load, and the latch's $setuphold the larger of the rise and fall
+constraints at the middle of its table. The paths and checks are part of each model's source in
+verilog/, edge paths as (posedge CK => (Q : D)), and the generator fills only their figures: it
+fails when a Liberty arc has no path, a path has no arc or another edge, or a setup and hold has
+no $setuphold.
 
-`signoff run` passes the liberty and arcs checks on cml_buf_1, cml_ef_1, cml_bias_1 and the
-fillers at both corners with arc_error_ps = 0.5: 228 of 232 arcs items, the other 4 being the
-latch and the divider, which are not in the files yet (run of 2026-12-23). The energy items are
-not simulated by sign-off, because every allowed change of the input pair switches the outputs.
-`make libcheck` compares them instead with a second ngspice run whose integrals ngspice takes
-itself (cml_buf_1 at tt: 0.697 fJ against 0.689 fJ for the edge with A rising), checks each
-max_capacitance by a run at it and one bisection step heavier, and compares the VB of each
-corner's voltage_map with a hand calculation from VBE and the bias cell's resistor ratio
-(1.1400 V against 1.1479 V at tt).
+`make libcheck` covers what sign-off does not simulate. It compares the energies of cml_buf_1
+and cml_ef_1 with a second ngspice run whose integrals ngspice takes itself (cml_buf_1 at tt:
+0.697 fJ against 0.689 fJ for the edge with A rising), checks each max_capacitance by a run at
+it and one bisection step heavier, and compares the VB of each corner's voltage_map with a hand
+calculation from VBE and the bias cell's resistor ratio (1.1400 V against 1.1479 V at tt). For
+the divider it checks that max_capacitance is the stated load, and that the committed rate and
+the Liberty tell the same story: each half of the clock period at the committed rate is no
+shorter than the least pulse width of that level at the slew of the rate finder's sine
+(3.86 ps at 53.125 GHz). At tt that is 9.37 ps high against a half period of 9.41 ps, at ss
+11.63 ps against 12.31 ps. It also times the divider's first CK to Q rise from its start state in
+a second run, on Q's settled levels, which stands in for the one arcs item that sign-off cannot
+judge (below).
 
 ## Building and testing
 
@@ -110,7 +151,8 @@ corner's voltage_map with a hand calculation from VBE and the bias cell's resist
     make block    # the cells' landing currents, then the demo block, in build/block/
     make -j2 char # the divider's rate, Liberty, the models' delays and the datasheet, in a pool of jobs
     make test     # unit tests, signoff run signoff/escml.toml, then the checks of emitter and pull-down
-                  # currents, of Liberty (make libcheck) and of the datasheet (make crosscheck)
+                  # currents, of Liberty (make libcheck), of the datasheet (make crosscheck) and of
+                  # the block's timing against ngspice (make stacheck)
 
 `make` writes only under build/. The committed abstracts in lef/, the Liberty files in lib/, the
 models in verilog/, the datasheet and the cells' landing currents (doc/landings.csv) are compared
