@@ -67,7 +67,7 @@ proc stacheck::deck {header netlist arc} {
         lappend sources "v$node $node 0 pwl([join $points { }])"
     }
     set q [expr {[dict get $arc q_wire_ff] + [dict get $arc q_pin_ff]}]
-    set q_n [expr {[dict get $arc q_n_wire_ff] + [dict get $arc q_pin_ff]}]
+    set q_n [expr {[dict get $arc q_n_wire_ff] + [dict get $arc q_n_pin_ff]}]
     set lines [list "* cml_div2_1 CK to Q against OpenSTA" ".include $header" ".include $netlist" \
         "vcc vcc 0 {vdd}" {*}$sources \
         "xbias vb vcc 0 cml_bias_1" \

@@ -184,9 +184,9 @@ bound. ``make stacheck`` of 2026-12-23, on the ``make block`` of the same day:
 ====== ================= ========== =================== ========== ========== ======
 Corner CK slew           Q load     Q_N load            Edge of Q  OpenSTA    ngspice
 ====== ================= ========== =================== ========== ========== ======
-tt     10.51 ps          36.39 fF   34.87 fF            rise       11.48 ps   11.72 ps
+tt     10.51 ps          36.39 fF   34.87 fF            rise       11.48 ps   11.71 ps
 tt     10.51 ps          36.39 fF   34.87 fF            fall       11.69 ps   11.80 ps
-ss     12.11 ps          37.40 fF   35.86 fF            rise       13.70 ps   13.99 ps
+ss     12.11 ps          37.40 fF   35.86 fF            rise       13.70 ps   13.98 ps
 ss     12.11 ps          37.40 fF   35.86 fF            fall       14.54 ps   14.71 ps
 ====== ================= ========== =================== ========== ========== ======
 
