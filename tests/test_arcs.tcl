@@ -202,4 +202,61 @@ test arcs-6.4 {a missing table point fails the library} -setup {
     liberty::points [file join $folder arcs] cml_buf_1 tt A
 } -returnCodes error -match glob -result {cannot read *cml_buf_1/tt/A/0_0.txt}
 
+# the runs of the latch and the divider
+
+test arcs-7.1 {the latch's CK run has a copy for each level of D, both clocked at once} -body {
+    # 20 ps slew: a 33.3 ps ramp; CK falls at 100 + 83.3 ps, D moves 2 ns later and CK rises 2 ns
+    # and a ramp after that
+    set stimulus [arcs::stimulus cml_latch_1 CK 20 2]
+    set event [format %.4f [lindex [dict get $stimulus events] 0]]
+    list [dict get $stimulus copies] $event [format %.4f [lindex [dict get $stimulus events] 1]] \
+        [expr {[lindex [dict get $stimulus windows] 0] eq [lindex [dict get $stimulus windows] 1]}] \
+        [lsearch -all -inline -glob [dict get $stimulus sources] {vd_b *}]
+} -result {{{} _b} 4216.6667 4216.6667 1 {{vd_b d_b 0 pwl(0 {vdd} 2141.6667p {vdd} 2225.0000p {vdd-0.25})}}}
+
+test arcs-7.2 {the divider's second rise follows a vector high and a vector low, as sign-off walks} -body {
+    set stimulus [arcs::stimulus cml_div2_1 CK 20 2]
+    lassign [dict get $stimulus events] first second
+    list [format %.4f $first] [format %.4f $second] [dict get $stimulus ic]
+} -result {133.3333 4166.6667 {{.ic v(q)={vdd-0.25} v(q_n)={vdd} v(xdut.qs)={vdd-0.25} v(xdut.qs_n)={vdd}}}}
+
+test arcs-7.3 {a second copy adds its outputs' columns} -body {
+    list [arcs::columns cml_latch_1] [arcs::columns cml_latch_1 {{} _b}] [arcs::columns cml_div2_1]
+} -result {10 12 8}
+
+test arcs-7.4 {a second copy has its own supply and bias cell, and shares VEE} -body {
+    arcs::copy "xdut d d_n ck ck_n q q_n vb vcc vee cml_latch_1" _b
+} -result {{vvcc_b vcc_b 0 {vdd}} {ebias_b vccb_b 0 vcc_b 0 1} {xbias_b vb_b vccb_b vee cml_bias_1} {xdut_b d_b d_n_b ck_b ck_n_b q_b q_n_b vb_b vcc_b vee cml_latch_1}}
+
+test arcs-7.5 {edges of one pin that overlap fail} -body {
+    arcs::ramps CK 60 {100 150}
+} -returnCodes error -result {edges of CK overlap at 150.0 ps}
+
+test arcs-7.6 {an unknown drive fails} -body {
+    arcs::drive cml_latch_1 A
+} -returnCodes error -result {cml_latch_1 has no drive A}
+
+test arcs-7.7 {a one-dimensional constraint table has one index and one row of values} -body {
+    liberty::constraint rise_constraint pulse_x {{4 20 80}} {7.5 9 30} 0
+} -result [list "rise_constraint (pulse_x) \{" {  index_1 ("4.0000, 20.0000, 80.0000");} \
+    {  values ("7.5000, 9.0000, 30.0000");} "\}"]
+
+test arcs-7.8 {a search result off the axis fails the library} -setup {
+    set folder [scratch]
+    arcs::write_result [file join $folder off.txt] {related_slew_ps 4.35 constrained_slew_ps 19.2 value_ps 1.0}
+} -body {
+    liberty::searched [file join $folder off.txt] {4.3492 19.1023}
+} -returnCodes error -match glob -result {*off.txt is not at the axis slew 19.1023 ps (constrained_slew_ps)}
+
+test arcs-7.9 {a search result without a figure fails the library} -setup {
+    set folder [scratch]
+    arcs::write_result [file join $folder bare.txt] {related_slew_ps 4.3492}
+} -body {
+    liberty::searched [file join $folder bare.txt] {4.3492}
+} -returnCodes error -match glob -result {*bare.txt has no value_ps}
+
+test arcs-7.10 {the latch's and divider's outputs are the stored state, a pair cell's its inputs} -body {
+    list [liberty::storage_functions cml_latch_1] [liberty::storage_functions cml_div2_1] [liberty::storage_functions cml_buf_1]
+} -result {{IQ IQN} {IQ IQN} {A A_N}}
+
 cleanupTests

@@ -100,4 +100,57 @@ test specify-2.3 {a missing Liberty file fails} -body {
     list $status $output $written
 } -match glob -result {1 {specify: can't read the Liberty file *specify_absent.lib} {}}
 
+# the latch: an edge path and a timing check
+
+proc latch {} {
+    return [kit::read_liberty [case specify_latch.lib] {cml_latch_1}]
+}
+
+test specify-3.1 {an edge arc is read with its edge, and a combinational one with none} -body {
+    lmap arc [specify::arcs [latch] cml_latch_1] {
+        lassign $arc input output rise fall edge
+        list $input $output [format %.1f $rise] [format %.1f $fall] $edge
+    }
+} -result {{D Q 9.0 9.5 {}} {CK Q 11.0 12.0 posedge}}
+
+test specify-3.2 {setup and hold are the larger of rise and fall at the middle of their tables} -body {
+    # setup: 2.5 and 3.5; hold: -1.25 and -0.75
+    specify::checks [latch] cml_latch_1
+} -result {{negedge CK D 3.5 -0.75}}
+
+test specify-3.3 {the model's edge path keeps its data source, and $setuphold is filled} -body {
+    set library [latch]
+    specify::model [slurp [case specify_latch.v]] [specify::arcs $library cml_latch_1] latch [specify::checks $library cml_latch_1]
+} -result "`timescale 1ps / 1fs
+module cml_latch_1 (D, CK, Q);
+  input D;
+  input CK;
+  output reg Q;
+
+  always @(*)
+    if (CK) Q = D;
+  // delays from the typical corner's Liberty, written by char/specify.tcl (make char)
+  specify
+    (D => Q) = (9.000, 9.500);
+    (posedge CK => (Q : D)) = (11.000, 12.000);
+    \$setuphold(negedge CK, D, 3.500, -0.750);
+  endspecify
+endmodule
+"
+
+test specify-3.4 {a path without the edge of its Liberty arc fails} -body {
+    set library [latch]
+    specify::model [slurp [case specify_latch_no_edge.v]] [specify::arcs $library cml_latch_1] latch [specify::checks $library cml_latch_1]
+} -returnCodes error -result {latch: the specify path (CK => Q) has another edge than the Liberty arc (posedge)}
+
+test specify-3.5 {a Liberty setup and hold with no $setuphold fails} -body {
+    set library [latch]
+    specify::model [slurp [case specify_latch_no_check.v]] [specify::arcs $library cml_latch_1] latch [specify::checks $library cml_latch_1]
+} -returnCodes error -result {latch: the Liberty setup and hold of D against negedge CK have no $setuphold}
+
+test specify-3.6 {a $setuphold with no Liberty setup and hold fails} -body {
+    set library [latch]
+    specify::model [slurp [case specify_latch.v]] [specify::arcs $library cml_latch_1] latch {}
+} -returnCodes error -result {latch: the $setuphold of D against negedge CK has no Liberty setup and hold}
+
 cleanupTests

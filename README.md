@@ -132,6 +132,17 @@ verilog/, edge paths as (posedge CK => (Q : D)), and the generator fills only th
 fails when a Liberty arc has no path, a path has no arc or another edge, or a setup and hold has
 no $setuphold.
 
+`signoff run` passes the liberty check on every cell at both corners (76 of 76 items) and the
+arcs check on 502 of 503 items with arc_error_ps = 0.5 (clean-clone CI of 2026-12-23 at
+b6440ee). Among them are the latch's 160 delay and slew items, its setup and hold, each worked
+0.5 ps beyond the table and disturbed 2 ps short of it, the divider's 79 delay and slew items and
+its pulse widths, and the latch's input energies, which sign-off compares where the outputs stay.
+The one item left is the divider's first CK to Q rise at ss from its start state. Sign-off takes
+that trial's thresholds from its first sample, which is the start state's forced value of
+vdd - 0.25 V, 17 mV below the level where Q settles at ss, and so measures the delay 0.6 ps short.
+It stays open as escml:arcs:cml_div2_1/ss/delay/CK-Q/rise with a reason that starts 'tool:', and
+`make libcheck` times the same rise on Q's settled levels in its place (12.83 ps, as the table).
+
 `make libcheck` covers what sign-off does not simulate. It compares the energies of cml_buf_1
 and cml_ef_1 with a second ngspice run whose integrals ngspice takes itself (cml_buf_1 at tt:
 0.697 fJ against 0.689 fJ for the edge with A rising), checks each max_capacitance by a run at
@@ -334,31 +345,43 @@ div_sweep, about 220 s for div_edge, 4 s for div_rate and 1 s to 2 s for each of
 samples; the two faults, each a re-synthesis and its one row, took 106 s. Before the divider the
 whole run took 33 s.
 
-`make block` takes 117 s on this machine and 106 s with `taskset -c 0,1` (2026-12-23), of which
-the landing currents take 13 s and OpenROAD about 95 s, most of it the detailed router's pin
-access to the cells' wide Metal3 pins. The router runs on one thread.
+`make block` took 51 s in the clean-clone CI on 8 cores and 49 s with `taskset -c 0,1`
+(2026-12-23): the landing currents, OpenROAD's placement, routing and extraction, and one
+OpenSTA run for each corner. The router runs on one thread. It took 117 s on this machine before
+(2026-12-23, at commit 650027f), most of it the detailed router's pin access to the cells' wide
+Metal3 pins.
 
-A clean clone runs .ci/run, package installation included, in 827 s on 8 cores (run of
-2026-12-23 at commit 257db94) and in 1,057 s with `taskset -c 0,1` (run of 2026-12-23 at commit
-650027f), both with the demo block, Liberty and the datasheet of every cell.
+A clean clone runs .ci/run, package installation included, in 1,528 s on 8 cores (run of
+2026-12-23 at commit b6440ee) and in 1,677 s with `taskset -c 0,1` (run of 2026-12-23 at commit
+d0ea96a), both with the latch and the divider in Liberty and the block timed by OpenSTA. The
+stages run in the order that the plan asks for: the central cells and the routed block, judged by
+`signoff run --only drawn` (the drawn group, the routed check included); then characterisation,
+judged by `signoff run --only logic,liberty,arcs`; then the unit tests, the whole `signoff run`
+and the project's own checks. .ci/run stops at the first stage that fails. Every cell built so
+far is a central cell, and the liberty check wants every cell of a Liberty file in the
+configuration, so both verdicts run on signoff/escml.toml itself.
 
 | Stage | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| install | 3 s | 3 s |
-| cells | 12 s | 14 s |
-| extract | 2 s | 3 s |
-| block | 58 s | 72 s |
-| char (the divider's rate finder, Liberty, models, datasheet) | 370 s | 381 s |
-| unit tests | 75 s | 99 s |
-| `signoff run` | 265 s | 452 s |
-| `make libcheck` | 35 s | 26 s |
-| `make crosscheck` | 7 s | 6 s |
+| install | 3 s | 2 s |
+| cells | 10 s | 10 s |
+| extract | 1 s | 2 s |
+| block (place and route, two OpenSTA runs) | 51 s | 49 s |
+| verdict: central cells and block (`--only drawn`) | 27 s | 40 s |
+| char (rate finder, Liberty with its searches, models, datasheet) | 1,038 s | 1,012 s |
+| verdict: sequential cells (`--only logic,liberty,arcs`) | 16 s | 27 s |
+| unit tests | 68 s | 68 s |
+| `signoff run` | 223 s | 381 s |
+| `make libcheck` | 79 s | 75 s |
+| `make crosscheck` | 4 s | 4 s |
+| `make stacheck` | 8 s | 7 s |
 
-The divider's rate finder sets the char stage's time: its ss job alone takes about 230 s of one
-core, and the 100 jobs of the Liberty tables, the pins and cells jobs and the kit comparison run
-on the other core beside it. Against the run before Liberty (1,108 s on two cores, at commit
-6e6f19f), the char stage grew by 60 s on two cores. In `signoff run` the new liberty and arcs
-checks took 4 s and 79 s on two cores (1 s and 25 s on 8), run beside the other checks.
+The char stage runs with `make -j2` on either machine, so its time hardly changes. It grew by
+about 650 s with the sequential Liberty: the 84 searches of the latch's setup and hold and the
+divider's pulse widths take 13 to 16 ngspice runs each, and the latch's and divider's CK tables
+follow sign-off's 2 ns vectors. That is above the plan's 15 minutes for characterisation, which
+was meant for twelve cells (plan:ci:char_budget). The two verdicts together take 43 s on 8 cores
+and 67 s on two, inside their 4 minutes.
 
 ## Studies
 
