@@ -26,6 +26,10 @@ namespace eval constraint {
     variable shortest_share 0.1
     variable walk 8
     variable resolution_ps 0.1
+
+    # the time step's bound: against 0.104 ps it halves a search's time, and of the 84 figures 8
+    # moved, by 0.097 ps at most, less than one final step (2026-12-23)
+    variable step_ps 0.25
 }
 
 # one pin's share of the swing at every ramp end: the sum of its ramps' shares from its start
@@ -74,7 +78,8 @@ proc constraint::sources {pin start ramps} {
 # divider starts with Q low, as configured
 proc constraint::deck {title header netlist instance cell sources end} {
     variable load_ff
-    set step [expr {$arcs::step_ps + $arcs::step_ps_per_ff * $load_ff}]
+    variable step_ps
+    set step [expr {$step_ps + $arcs::step_ps_per_ff * $load_ff}]
     set lines [list "* $title" ".include $header" ".include $netlist" \
         "vvcc vcc 0 {vdd}" "vvee vee 0 0" "ebias vccb 0 vcc 0 1" "xbias vb vccb vee cml_bias_1" \
         $instance {*}$sources]
