@@ -449,7 +449,7 @@ test block-5.10 {two tracks apart the installed rules give no coupling} -body {
 
 test block-6.1 {a report within every limit passes, with the least margins and the setup slack} -body {
     block::check_timing [case sta_pass.txt]
-} -result {{ss: slowest divider clock edge u_div2/CK_N 26.73 ps of 74.40 ps} {ss: largest divider load u_div1/Q_N 41.06 fF of 53.70 fF} {ss: setup slack of u_retime 0.000 ps from D_N on clock eighth, 18.641 ps borrowed of 98.943 ps, 80.302 ps before it closes} {ss: /work/main/build/block/cml_demo.spef annotates 22 nets}}
+} -result {{ss: slowest divider clock edge u_div2/CK_N 26.73 ps of 74.40 ps} {ss: largest divider load u_div1/Q_N 41.06 fF of 53.70 fF} {ss: setup slack of u_retime 0.000 ps from D_N on clock eighth, 18.641 ps borrowed of 98.943 ps, 80.302 ps before it closes} {ss: build/block/cml_demo.spef annotates 22 nets}}
 
 test block-6.2 {a divider clock slew just past max_transition fails and names the pin} -body {
     block::check_timing [case sta_slew_past.txt]
@@ -469,11 +469,11 @@ test block-6.5 {a divider output load just inside max_capacitance passes} -body 
 
 test block-6.6 {a missing SPEF fails} -body {
     block::check_timing [case sta_spef_missing.txt]
-} -returnCodes error -result {ss: the SPEF /work/main/build/block/cml_demo.spef is missing, so the divider nets carry no wire load}
+} -returnCodes error -result {ss: the SPEF build/block/cml_demo.spef is missing, so the divider nets carry no wire load}
 
 test block-6.7 {a SPEF that leaves drivers unannotated fails} -body {
     block::check_timing [case sta_spef_unannotated.txt]
-} -returnCodes error -result {ss: the SPEF /work/main/build/block/cml_demo.spef annotates 20 nets and leaves 2 drivers unannotated and 0 in part}
+} -returnCodes error -result {ss: the SPEF build/block/cml_demo.spef annotates 20 nets and leaves 2 drivers unannotated and 0 in part}
 
 test block-6.8 {a garbled number fails} -body {
     block::check_timing [case sta_garbled.txt]
