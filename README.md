@@ -352,8 +352,8 @@ OpenSTA run for each corner. The router runs on one thread. It took 117 s on thi
 Metal3 pins.
 
 A clean clone runs .ci/run, package installation included, in 1,461 s on 8 cores (run of
-2026-12-23 at commit 3e73e8a) and in 1,677 s with `taskset -c 0,1` (run of 2026-12-23 at commit
-d0ea96a, before the searches' time step was raised to 0.25 ps), both with the latch and the divider in Liberty and the block timed by OpenSTA. The
+2026-12-23 at commit 3e73e8a) and in 1,485 s with `taskset -c 0,1` (run of 2026-12-23 at commit
+ef80197), both with the latch and the divider in Liberty and the block timed by OpenSTA. The
 stages run in the order that the plan asks for: the central cells and the routed block, judged by
 `signoff run --only drawn` (the drawn group, the routed check included); then characterisation,
 judged by `signoff run --only logic,liberty,arcs`; then the unit tests, the whole `signoff run`
@@ -363,26 +363,27 @@ configuration, so both verdicts run on signoff/escml.toml itself.
 
 | Stage | 8 cores | `taskset -c 0,1` |
 |---|---|---|
-| install | 3 s | 2 s |
-| cells | 10 s | 10 s |
+| install | 3 s | 3 s |
+| cells | 10 s | 11 s |
 | extract | 1 s | 2 s |
-| block (place and route, two OpenSTA runs) | 59 s | 49 s |
-| verdict: central cells and block (`--only drawn`) | 28 s | 40 s |
-| char (rate finder, Liberty with its searches, models, datasheet) | 950 s | 1,012 s |
+| block (place and route, two OpenSTA runs) | 59 s | 50 s |
+| verdict: central cells and block (`--only drawn`) | 28 s | 41 s |
+| char (rate finder, Liberty with its searches, models, datasheet) | 950 s | 808 s |
 | verdict: sequential cells (`--only logic,liberty,arcs`) | 17 s | 27 s |
-| unit tests | 73 s | 68 s |
-| `signoff run` | 226 s | 381 s |
-| `make libcheck` | 81 s | 75 s |
-| `make crosscheck` | 5 s | 4 s |
-| `make stacheck` | 8 s | 7 s |
+| unit tests | 73 s | 75 s |
+| `signoff run` | 226 s | 377 s |
+| `make libcheck` | 81 s | 78 s |
+| `make crosscheck` | 5 s | 5 s |
+| `make stacheck` | 8 s | 8 s |
 
-The char stage runs with `make -j2` on either machine, so its time hardly changes. It grew by
-about 580 s with the sequential Liberty: the 84 searches of the latch's setup and hold and the
+The char stage runs with `make -j2` on either machine, so its time hardly changes; the 8-core
+run shared the machine with other work. Against the run before the sequential Liberty (381 s on
+two cores), it grew by about 430 s: the 84 searches of the latch's setup and hold and the
 divider's pulse widths take 13 to 16 ngspice runs each (about 400 s of one core in all with a
 0.25 ps step, 2026-12-23), and the latch's and divider's CK tables follow sign-off's 2 ns
-vectors. That is above the plan's 15 minutes for characterisation, which was meant for twelve
-cells (plan:ci:char_budget). The two verdicts together take 45 s on 8 cores and 67 s on two,
-inside their 4 minutes.
+vectors. On two cores that is 808 s of the 15 minutes that the plan gives characterisation, with
+five of its twelve cells built, so the next cells' tables must come cheaper. The two verdicts
+together take 45 s on 8 cores and 68 s on two, inside their 4 minutes.
 
 ## Studies
 
