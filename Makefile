@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CORNERS := tt ss
 
-.PHONY: all cells extract char crosscheck lib verilog block unit signoff emitter followers libcheck test update clean
+.PHONY: all cells extract char crosscheck lib verilog block unit coupling signoff emitter followers libcheck test update clean
 .DELETE_ON_ERROR:
 
 all: cells extract block char
@@ -46,16 +46,21 @@ build/doc/kit.csv: build/doc/cells_cml_buf_1_tt.csv char/kit.tcl
 	load=$$(awk -F, '$$1 == "cml_buf_1" && $$3 == "load_ff" {print $$4}' $<); \
 	tclsh char/kit.tcl $@ --slew-ps "$$slew" --load-ff "$$load"
 
-build/doc/datasheet.csv: $(CORNERS:%=build/doc/rate_%.csv) $(CELL_JOBS) build/doc/kit.csv
+# the reference schematic's fmax and supply at the rate of this build
+build/doc/ref_%.csv: build/doc/rate_%.csv build/extracted/cml_div2_1.spice build/extracted/cml_bias_1.spice \
+		char/divider.tcl char/rate.tcl char/reference.tcl benches/reference/div2_reference.spice cells/cml_bias_1.spice
+	tclsh char/reference.tcl $* $@ build/doc/rate_$*.csv
+
+build/doc/datasheet.csv: $(CORNERS:%=build/doc/rate_%.csv) $(CORNERS:%=build/doc/ref_%.csv) $(CELL_JOBS) build/doc/kit.csv
 	@for file in $^; do head -n 1 $$file | grep -qx 'cell,corner,figure,value' || { echo "$$file: no datasheet header"; exit 1; }; done
 	{ echo cell,corner,figure,value; \
 	for cell in $(DATASHEET_CELLS); do for corner in $(CORNERS); do \
-		if [ $$cell = cml_div2_1 ]; then tail -n +2 build/doc/rate_$$corner.csv; fi; \
+		if [ $$cell = cml_div2_1 ]; then tail -n +2 build/doc/rate_$$corner.csv; tail -n +2 build/doc/ref_$$corner.csv; fi; \
 		tail -n +2 build/doc/cells_$${cell}_$$corner.csv; \
 	done; done; \
 	tail -n +2 build/doc/kit.csv; } > $@
 
-build/doc/datasheet.rst: build/doc/datasheet.csv char/datasheet.tcl char/cells.tcl char/rate.tcl char/divider.tcl \
+build/doc/datasheet.rst: build/doc/datasheet.csv char/datasheet.tcl char/cells.tcl char/rate.tcl char/divider.tcl char/reference.tcl \
 		char/constraint.tcl char/arcs.tcl
 	tclsh char/datasheet.tcl $< $@
 
@@ -161,11 +166,17 @@ libcheck: $(LIBS)
 
 # stage times are printed for CI's budget
 test: all
-	@for step in unit signoff emitter followers libcheck crosscheck stacheck; do \
+	@for step in unit coupling signoff emitter followers libcheck crosscheck stacheck; do \
 		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "== $$step took $$(( $$(date +%s) - begin )) s"; \
 	done
+
+# the coupling between the two wires of every pair of every built cell, against the row
+# template's limit, and the divider's collector budget
+coupling: $(EXTRACTED) char/coupling.tcl doc/template.rst
+	tclsh char/coupling.tcl check -template doc/template.rst $(EXTRACTED)
+	tclsh char/coupling.tcl budget build/extracted/cml_div2_1.spice
 
 clean:
 	rm -rf build

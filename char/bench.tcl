@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] divider.tcl]
 source [file join [file dirname [file normalize [info script]]] rate.tcl]
+source [file join [file dirname [file normalize [info script]]] reference.tcl]
 
 namespace eval bench {}
 
@@ -123,6 +124,16 @@ proc bench::main {which} {
             puts "q_slew_ps = [format %.2f $q_slew]"
             puts "buffer_slew_ps = [format %.2f $buffer_slew]"
             puts "slew_ratio = [format %.4f [expr {max($q_slew, $buffer_slew) / $limit}]]"
+        }
+        ref {
+            set committed [reference::committed [file join $root doc datasheet.csv] $::env(SIGNOFF_CORNER)]
+            set reference [reference::netlist [file join $folder reference_cells.spice] $netlist]
+            set figures [reference::verify $committed \
+                [list reference::simulate $folder $header $netlist cml_div2_1] \
+                [list reference::simulate $folder $header $reference $reference::cell]]
+            foreach {name digits} {fmax_ghz 3 ref_fmax_ghz 3 fmax_ratio 4 power_clock_ghz 3 supply_ma 3 ref_supply_ma 3 power_ratio 4} {
+                puts "$name = [format %.${digits}f [dict get $figures $name]]"
+            }
         }
         default {
             error "no divider bench $which"

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] rate.tcl]
+source [file join [file dirname [file normalize [info script]]] reference.tcl]
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
 source [file join [file dirname [file normalize [info script]]] constraint.tcl]
 
@@ -45,6 +46,8 @@ namespace eval datasheet {
         toggle_ghz "Highest toggle clock (GHz)"
         setup_ps "Setup time (ps)"
         power_mw "Power at the highest toggle clock (mW)"
+        ref_fmax_ghz "fmax of the reference schematic (GHz)"
+        ref_supply_ma "Supply current of the reference schematic at the reported rate (mA)"
     }
 
     # labels that differ by cell
@@ -67,7 +70,7 @@ namespace eval datasheet {
 proc datasheet::expected {cell} {
     variable kit
     if {$cell eq "cml_div2_1"} {
-        return [concat $rate::fields [dict get $cells::figures $cell]]
+        return [concat $rate::fields $reference::fields [dict get $cells::figures $cell]]
     }
     if {[dict exists $cells::figures $cell]} {
         return [dict get $cells::figures $cell]
@@ -435,7 +438,7 @@ proc datasheet::divider_section {table} {
         below -$threshold mV to above +$threshold mV or back."]
 
     lappend page {*}[heading "Divider figures" ~]
-    lappend page {*}[figure_table $table cml_div2_1 [lsearch -all -inline -not -exact $rate::fields load]]
+    lappend page {*}[figure_table $table cml_div2_1 [concat [lsearch -all -inline -not -exact $rate::fields load] $reference::fields]]
 
     lappend page {*}[paragraph "The reported rate is the highest clock at which the divider divides\
         and the collector current of every clock follower (XQ4A and XQ4B of both latches) stays at or\
@@ -451,6 +454,13 @@ proc datasheet::divider_section {table} {
         latch is that power times half a clock period at fmax. Both include the clock followers.\
         The reference paper, *$paper*, gives 90.5 fJ per latch at 60.0 GHz with the currents used\
         here, and 113.0 fJ at its highest clock of 61.2 GHz with raised currents (Table III)."]
+    lappend page {*}[paragraph "The reference schematic (benches/reference/div2_reference.spice) is the\
+        divider of the same paper's Fig. 1 written by hand as one flat netlist, with the devices,\
+        tails, emitter resistors and Q4 pull-downs of cml_div2_1 and a cml_bias_1 schematic on its\
+        tails, so that only its wiring is ideal. Its fmax is bisected from the reported rate upward\
+        as the extracted divider's, on the same load and drive, and its supply current is taken at the\
+        reported rate. The bench div_ref runs both dividers at their fmax and one step above it\
+        under sign-off and judges their ratios."]
     lappend page {*}[paragraph "The lowest dividing clock is the lowest of the listed clocks, three\
         to an octave from [format %g $rate::lowest_from_ghz] GHz to the reported rate, that divides\
         with the trapezoid."]

@@ -203,17 +203,83 @@ A track is drawn as wide as each stretch between two neighbouring terminals need
 of a stretch is at most the smaller of the sums of the terminal currents on either side of it,
 at 2 mA per um of Metal3, and each column has a pad of the widest stretch beside it under its
 Via2. The space searched for a track is that of its widest stretch along its whole length. A
-port's track runs the whole width of the cell at the least width beyond its outer terminals, so
-that a block can reach the pin anywhere along the cell.
+port's track is as long as pin access needs and no longer: it spans its terminals, and a port
+whose terminals lie closer together than the pin length is drawn to that length, 0.78 um, so
+that two Metal4 tracks (0.48 um apart) cross it, each with room for its via's landing (0.20 um
+and 0.05 um of enclosure at each end). The ports of the first drawing ran the whole width of
+the cell, so that a block could reach them anywhere; that doubled the length of the divider's
+collector tracks and made every input pin a wire as long as the cell (3.9 fF on cml_buf_1's A,
+0.8 fF now).
+
+Shields
+-------
+
+The two wires of a differential pair (a net and its complement NET_N, ports and inner nets
+alike) swing in antiphase, so the capacitance between them is charged by twice the swing. The
+synthesiser therefore never draws them as neighbours along a run. When a net's complement has a
+track already, a candidate track that overlaps it along the cell is taken only where a shield
+fits between the two: a Metal3 track of VCC or VEE, of the least width with a via landing
+(0.30 um), over the whole overlap, two Metal3 spaces (0.42 um) from each of them. The shield
+is joined to its supply by a Metal2 column of the least width, up to the first VCC Metal2 that
+spans it or to the VCC rail, or down to VEE likewise, whichever column is shorter and clear of
+every other net. A tail or any other signal net is no shield, because it moves with the clock.
+Where the two wires must cross, one is a Metal2 column and the other a Metal3 track. The jog
+slots of a junction (below) take the true wires first and then the complements, so the jogs of
+a pair are never in neighbouring slots.
+
+A shield only turns the coupling into capacitance to a supply, so the divider's collector runs
+also had to get shorter. The trade-off, measured on cml_div2_1 at tt with its stated load (probe
+of 2026-12-23: each drawing synthesised and extracted by ``signoff extract``, its fmax bisected
+from 40 GHz to 100 GHz in 6 steps with the rate finder's drive and criterion; the antiphase
+weighted capacitance Cg + 2 Cc of its four collector nets from ``tclsh char/coupling.tcl``):
+
+=============================================== ========== ======================= =========
+Drawing                                         fmax (GHz) Cg + 2 Cc, Q Q_N qs qs_n Largest
+=============================================== ========== ======================= =========
+first: ports across the cell, pairs side by side 55.0      34.6 33.2 28.4 31.3     34.6
+ports as long as pin access, master mirrored     64.4      19.8 22.4 22.7 22.2     22.7
+and shields at one Metal3 space                  66.3      17.2 23.5 19.7 21.8     23.5
+and shields at two Metal3 spaces (as built)      69.1      15.6 20.1 17.8 18.6     20.1
+and shields at three Metal3 spaces               68.1
+shields at two spaces, master not mirrored       66.3
+=============================================== ========== ======================= =========
+
+The shield at one space still carries most of the coupling, now to VCC; two spaces take it out
+of reach of the widest collector stretches (1.80 um of Metal3 for the load's 3.6 mA), and three
+spaces push the tracks further from their columns for no gain, so the template keeps two. The
+budget of the shared review (about half of the first drawing's 34.6 fF on Q, for a ratio of 0.8
+to the reference) is met on Q, qs and qs_n and missed by 2.8 fF on Q_N, whose master track still
+runs from the mirrored master's far hold pair to the junction; the bench div_ref judges the
+result.
+
+The coupling that is left between the two wires of a pair comes from the columns and device
+terminals that lie side by side where they leave a pair. ``make coupling`` lists every pair of
+every built cell from its extracted netlist (``tclsh char/coupling.tcl``) and fails when one
+couples more than the limit below. After this drawing the largest is 1.52 fF, between Q and Q_N
+of cml_div2_1; the first drawing had 9.96 fF between CK and CK_N.
+
+:pair coupling limit: 2.0 fF
+
+Cells drawn from instances
+--------------------------
 
 A cell drawn from instances of other cells (cml_div2_1 from two cml_latch_1) places each
 instance as that cell alone would be placed, from left to right, and routes its nets in that
-cell's order. Between two instances a junction has one jog slot (the least Metal2 width and its
-space, 0.51 um) for each net that joins them and one more, rounded up to whole sites. Such a net
-has a track in each instance: the left one runs to its own slot, a Metal2 jog there goes to the
-height of the right track, and a Metal1 strap at that height goes on to the last slot, where the
-right track begins on a Metal2 pad with Via1 and Via2. So the two instances' tracks never meet in
-the junction, whatever heights each gives its nets.
+cell's order. An instance may be drawn mirrored left to right as a whole: its devices land where
+their mirror images would, each keeping its own orientation, and each follower then moves to the
+middle of the channel nearest its image, because the base landings of the upper devices are on
+their left. Every placement is tried with every instance mirrored or not, and of the narrowest
+that route the one whose tracks between instances are shortest is kept. In cml_div2_1 the master
+XM is mirrored, which brings its data pair, driven by the slave's collectors, next to the
+junction: the tracks of the six nets between the latches come to 251.6 um, against 277.2 um
+unmirrored.
+
+Between two instances a junction has one jog slot (the least Metal2 width and its space,
+0.51 um) for each net that joins them and one more, rounded up to whole sites. Such a net has a
+track in each instance: the left one runs to its own slot, a Metal2 jog there goes to the height
+of the right track, and a Metal1 strap at that height goes on to the last slot, where the right
+track begins on a Metal2 pad with Via1 and Via2. So the two instances' tracks never meet in the
+junction, whatever heights each gives its nets. Shield columns keep out of the junctions.
 
 Each supply landing (a column into the VCC or VEE rail with its Via1 and Via2) may carry at
 most one unit current, two emitters at 1.8 mA (3.6 mA), so that a block can bound the current

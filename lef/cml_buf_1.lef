@@ -13,11 +13,11 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.825 22.960 2.860 23.260 ;
+        RECT 2.470 22.960 2.860 23.260 ;
       LAYER Metal3 ;
         RECT 2.710 22.960 3.010 23.260 ;
       LAYER Metal3 ;
-        RECT 2.860 22.960 18.375 23.260 ;
+        RECT 2.860 22.960 3.250 23.260 ;
     END
   END A
   PIN A_N
@@ -25,11 +25,11 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.825 23.590 11.410 23.890 ;
+        RECT 11.020 22.960 11.410 23.260 ;
       LAYER Metal3 ;
-        RECT 11.260 23.590 11.560 23.890 ;
+        RECT 11.260 22.960 11.560 23.260 ;
       LAYER Metal3 ;
-        RECT 11.410 23.590 18.375 23.890 ;
+        RECT 11.410 22.960 11.800 23.260 ;
     END
   END A_N
   PIN Y
@@ -37,11 +37,11 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.825 28.315 7.025 28.615 ;
-      LAYER Metal3 ;
         RECT 12.750 28.315 14.550 30.115 ;
       LAYER Metal3 ;
-        RECT 13.650 28.315 18.375 28.615 ;
+        RECT 13.650 28.315 14.550 28.615 ;
+      LAYER Metal3 ;
+        RECT 6.125 28.315 7.025 28.615 ;
       LAYER Metal3 ;
         RECT 6.125 28.315 7.925 30.115 ;
       LAYER Metal3 ;
@@ -53,7 +53,7 @@ MACRO cml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.825 26.215 4.915 26.515 ;
+        RECT 4.015 26.215 4.915 26.515 ;
       LAYER Metal3 ;
         RECT 4.015 26.215 5.815 28.015 ;
       LAYER Metal3 ;
@@ -61,7 +61,7 @@ MACRO cml_buf_1
       LAYER Metal3 ;
         RECT 4.915 26.215 5.100 28.015 ;
       LAYER Metal3 ;
-        RECT 5.100 26.215 18.375 26.515 ;
+        RECT 5.100 26.215 6.000 26.515 ;
     END
   END Y_N
   PIN VB

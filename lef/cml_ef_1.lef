@@ -13,11 +13,11 @@ MACRO cml_ef_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.825 32.515 2.860 32.815 ;
+        RECT 2.470 32.515 2.860 32.815 ;
       LAYER Metal3 ;
         RECT 2.710 32.515 3.010 32.815 ;
       LAYER Metal3 ;
-        RECT 2.860 32.515 18.375 32.815 ;
+        RECT 2.860 32.515 3.250 32.815 ;
     END
   END A
   PIN A_N
@@ -25,11 +25,11 @@ MACRO cml_ef_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.825 33.145 11.410 33.445 ;
+        RECT 11.020 32.515 11.410 32.815 ;
       LAYER Metal3 ;
-        RECT 11.260 33.145 11.560 33.445 ;
+        RECT 11.260 32.515 11.560 32.815 ;
       LAYER Metal3 ;
-        RECT 11.410 33.145 18.375 33.445 ;
+        RECT 11.410 32.515 11.800 32.815 ;
     END
   END A_N
   PIN Y
@@ -37,7 +37,7 @@ MACRO cml_ef_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.825 4.165 1.630 4.465 ;
+        RECT 1.065 4.165 1.630 4.465 ;
       LAYER Metal3 ;
         RECT 1.065 4.165 2.190 5.495 ;
       LAYER Metal3 ;
@@ -45,7 +45,7 @@ MACRO cml_ef_1
       LAYER Metal3 ;
         RECT 4.200 4.165 6.000 5.495 ;
       LAYER Metal3 ;
-        RECT 5.100 4.165 18.375 4.465 ;
+        RECT 5.100 4.165 6.000 4.465 ;
     END
   END Y
   PIN Y_N
@@ -53,15 +53,15 @@ MACRO cml_ef_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.825 8.995 3.065 9.295 ;
+        RECT 12.750 7.210 14.550 8.540 ;
       LAYER Metal3 ;
-        RECT 12.750 8.995 14.550 10.325 ;
+        RECT 13.650 7.210 14.550 7.510 ;
       LAYER Metal3 ;
-        RECT 13.650 8.995 18.375 9.295 ;
+        RECT 2.500 7.210 3.065 7.510 ;
       LAYER Metal3 ;
-        RECT 2.500 8.995 3.625 10.325 ;
+        RECT 2.500 7.210 3.625 8.540 ;
       LAYER Metal3 ;
-        RECT 3.065 8.995 13.650 10.120 ;
+        RECT 3.065 7.210 13.650 8.335 ;
     END
   END Y_N
   PIN VB
@@ -99,6 +99,8 @@ MACRO cml_ef_1
         RECT 0.000 1.680 19.200 39.900 ;
       LAYER Metal2 ;
         RECT 0.000 0.000 19.200 41.580 ;
+      LAYER Metal3 ;
+        RECT 2.500 6.430 6.000 6.730 ;
   END
 END cml_ef_1
 

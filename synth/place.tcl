@@ -411,20 +411,23 @@ proc place::links {netlist} {
                 [list [part $device]]]]
         }
     }
-    return [lsort [dict keys [dict filter $seen script {net parts} {expr {[llength $parts] > 1}}]]]
+    set nets [lsort [dict keys [dict filter $seen script {net parts} {expr {[llength $parts] > 1}}]]]
+    # in the junction's slots the two wires of a pair are never neighbours: true wires first
+    set true [lsearch -all -inline -not -regexp $nets {_N$}]
+    return [concat $true [lsearch -all -inline -regexp $nets {_N$}]]
 }
 
 # an instance of another cell is a part, placed as that cell alone would be, and the parts follow
 # each other from left to right in the order of the schematic; devices outside any instance are
 # one more part. Between two parts a junction of one jog slot for each net that joins parts,
 # and one more, holds the jogs that join each net's tracks (route::jobs)
-proc place::run {netlist pins_of currents strategy} {
+proc place::run {netlist pins_of currents strategy {mirrored {}}} {
     set groups {}
     dict for {name device} [dict get $netlist devices] {
         dict lappend groups [part $device] $name
     }
     if {[dict size $groups] == 1} {
-        set result [run_part $netlist $pins_of $currents $strategy]
+        set result [run_part $netlist $pins_of $currents $strategy [expr {[lindex $mirrored 0] eq "1"}]]
         return [dict replace $result parts [list [list [lindex [dict keys $groups] 0] 0.000 [dict get $result width]]]]
     }
     set site $::template::site
@@ -433,11 +436,12 @@ proc place::run {netlist pins_of currents strategy} {
     set parts {}
     set offset 0.0
     dict for {part names} $groups {
+        set mirror [expr {[lindex $mirrored [llength $parts]] eq "1"}]
         if {[llength $parts]} {
             set offset [expr {$offset + $junction}]
         }
         set devices [dict filter [dict get $netlist devices] script {name device} {expr {$name in $names}}]
-        set result [run_part [dict replace $netlist devices $devices] $pins_of $currents $strategy]
+        set result [run_part [dict replace $netlist devices $devices] $pins_of $currents $strategy $mirror]
         dict for {name at} [dict get $result placed] {
             dict set placed $name [dict replace $at x [format %.3f [expr {[dict get $at x] + $offset}]]]
         }
@@ -448,7 +452,39 @@ proc place::run {netlist pins_of currents strategy} {
     return [dict create placed $placed width [format %.3f $offset] frame [dict get $result frame] parts $parts]
 }
 
-proc place::run_part {netlist pins_of currents strategy} {
+# a part drawn mirrored is placed as it would be and then turned over left to right as a whole:
+# each device's box lands where its mirror image would be, while the device keeps its own
+# orientation
+proc place::run_part {netlist pins_of currents strategy {mirror 0}} {
+    set result [place_part $netlist $pins_of $currents $strategy]
+    if {!$mirror} {
+        return $result
+    }
+    set width [dict get $result width]
+    set devices [dict get $netlist devices]
+    set roles [roles $netlist]
+    set members {}
+    set placed {}
+    dict for {name at} [dict get $result placed] {
+        lassign [dict get $pins_of $name bbox] bx1 by1 bx2 by2
+        dict set placed $name [dict replace $at x [geometry::snap [expr {$width - [dict get $at x] - $bx1 - $bx2}]]]
+        dict lappend members [dict get $roles $name] $name
+    }
+    # a follower's emitter column passes between two upper devices, whose base landings are on
+    # their left: it moves to the middle of the channel nearest its mirror image
+    dict for {name at} $placed {
+        if {[dict get $at band] ne "top" || [dict get $devices $name model] ne "npn13G2"} continue
+        set current [dict get $currents $name C]
+        set feet [dict create $name [footprint [dict get $devices $name] [dict get $pins_of $name] 0]]
+        lassign [dict get $feet $name] fx1 fy1 fx2 fy2
+        set centre [expr {[dict get $at x] + ($fx1 + $fx2) / 2.0}]
+        set target [over_channel $centre [dict get $pins_of $name] $feet $name $members $placed $pins_of]
+        dict set placed $name x [geometry::snap [expr {$target - ($fx1 + $fx2) / 2.0}]]
+    }
+    return [dict replace $result placed $placed]
+}
+
+proc place::place_part {netlist pins_of currents strategy} {
     set roles [roles $netlist]
     set frame [frame]
     set inner [dict get $frame side]

@@ -156,6 +156,38 @@ proc route::need_cuts {via rect current where} {
     }
 }
 
+# a port's track is as long as pin access needs: two Metal4 tracks cross it, each with room for
+# its via's landing
+proc route::pin_length {} {
+    return [geometry::snap_up [expr {[rules::get pitch_Metal4] + [geometry::via_side via2] + 2 * [geometry::enclosure via2]}]]
+}
+
+# the ends to which a port's track is drawn beyond its terminals, within low to high: none when
+# the terminals already span the pin length, else both ends alike
+proc route::pin_reach {exits low high} {
+    set xs {}
+    foreach exit $exits {
+        lappend xs [dict get $exit x1] [dict get $exit x2]
+    }
+    set left [tcl::mathfunc::min {*}$xs]
+    set right [tcl::mathfunc::max {*}$xs]
+    set short [expr {[pin_length] - ($right - $left)}]
+    if {$short <= 0} {
+        return {}
+    }
+    set left [expr {$left - $short / 2.0}]
+    set right [expr {$right + $short / 2.0}]
+    if {$left < $low} {
+        set right [expr {$right + $low - $left}]
+        set left $low
+    }
+    if {$right > $high} {
+        set left [expr {max($low, $left - ($right - $high))}]
+        set right $high
+    }
+    return [list [geometry::snap_down $left] [geometry::snap_up $right]]
+}
+
 # the slot of one net in a junction between parts: a jog of the least width and its space
 proc route::jog_pitch {} {
     return [geometry::snap_up [expr {[route::width metal2 0.0] + [rules::get Mn_e]}]]
@@ -203,7 +235,7 @@ proc route::jobs {netlist parts width frame} {
     foreach net [lsort [dict keys $exits]] {
         set list [dict get $exits $net]
         if {$net ni $links || [llength $parts] < 2} {
-            set reach [expr {$net in $ports ? [list $inner [expr {$width - $inner}]] : {}}]
+            set reach [expr {$net in $ports ? [pin_reach $list $inner [expr {$width - $inner}]] : {}}]
             set part [dict get [lindex $list 0] part]
             dict set jobs $net [dict create net $net exits $list reach $reach \
                 order [list [lsearch -exact $names $part] [dict get $own $part $net]]]
@@ -257,7 +289,7 @@ proc route::jobs {netlist parts width frame} {
                 lappend mine [dict create current [dict get $jog current] x1 [dict get $jog ${end}1] x2 [dict get $jog ${end}2] \
                     y1 "" y2 "" where "the jog from [dict get $jog from]" part $part]
             }
-            set reach [expr {$net in $ports ? [list [expr {$left + $inner}] [expr {$right - $inner}]] : {}}]
+            set reach [expr {$net in $ports ? [pin_reach $mine [expr {$left + $inner}] [expr {$right - $inner}]] : {}}]
             set local [expr {[dict exists $own $part $net] ? [dict get $own $part $net] : $net}]
             dict set jobs "$net@$part" [dict create net $net exits $mine reach $reach order [list $index $local]]
         }
@@ -311,6 +343,146 @@ proc route::filler_rails {netlist width frame} {
     return $tracks
 }
 
+# the length of the Metal3 tracks of the nets that join parts: the x extent that each net's
+# drawn pieces cover, summed
+proc route::link_length {netlist tracks} {
+    set total 0.0
+    foreach net [place::links $netlist] {
+        if {![dict exists $tracks $net]} continue
+        set end -Inf
+        foreach piece [lsort -real -index 0 [dict get $tracks $net]] {
+            lassign $piece x1 y1 x2 y2
+            set total [expr {$total + max(0.0, $x2 - max($x1, $end))}]
+            set end [expr {max($end, $x2)}]
+        }
+    }
+    return [format %.3f $total]
+}
+
+# the other wire of a differential pair, or ""
+proc route::partner {net nets} {
+    if {[regexp {^(.*)_N$} $net -> true] && $true in $nets} {
+        return $true
+    }
+    if {"${net}_N" in $nets} {
+        return "${net}_N"
+    }
+    return ""
+}
+
+# the shields that keep a track from being the neighbour of its partner's drawn tracks: over each
+# stretch where the two run side by side, a Metal3 track of VCC or VEE between them, joined to its
+# rail by a Metal2 column. Gives the shapes to draw, or "" when a shield or its column does not fit.
+# columns are the new track's own Metal2, not drawn yet
+proc route::shields {track others columns junctions} {
+    lassign $track left bottom right top
+    set space [rules::get Mn_e]
+    set wide [route::width metal3 0.0]
+    set column_width [route::width metal2 0.0]
+    set e2 [geometry::enclosure via2]
+    set height $::template::height
+    set rail [place::rail_width]
+    set margin [geometry::snap_up [expr {$space / 2.0}]]
+    # the partner's drawn pieces, joined into the boxes of its tracks
+    set boxes {}
+    foreach piece [lsort -real -index 0 $others] {
+        lassign $piece px1 py1 px2 py2
+        lassign [lindex $boxes end] bx1 by1 bx2 by2
+        if {[llength $boxes] && $px1 <= $bx2 + 1e-9} {
+            lset boxes end [list $bx1 [expr {min($by1, $py1)}] [expr {max($bx2, $px2)}] [expr {max($by2, $py2)}]]
+        } else {
+            lappend boxes $piece
+        }
+    }
+    set shapes {}
+    foreach piece $boxes {
+        lassign $piece px1 py1 px2 py2
+        set x1 [expr {max($left, $px1)}]
+        set x2 [expr {min($right, $px2)}]
+        if {$x2 <= $x1 + 1e-9} continue
+        set gap [expr {$space * $::template::shield_spaces}]
+        if {$bottom >= $py2} {
+            set y1 [geometry::snap_down [expr {$bottom - $gap - $wide}]]
+            if {$y1 < $py2 + $gap - 1e-9} { return "" }
+        } elseif {$top <= $py1} {
+            set y1 [geometry::snap_up [expr {$top + $gap}]]
+            if {$y1 + $wide > $py1 - $gap + 1e-9} { return "" }
+        } else {
+            return ""
+        }
+        set y2 [geometry::snap [expr {$y1 + $wide}]]
+        # at least one column wide and of the least Metal3 area
+        set length [expr {max($column_width, [rules::get Mn_d] / $wide, $x2 - $x1)}]
+        set middle [expr {($x1 + $x2) / 2.0}]
+        set x1 [geometry::snap_down [expr {$middle - $length / 2.0}]]
+        set x2 [geometry::snap_up [expr {$middle + $length / 2.0}]]
+        # the shortest column up to VCC or down to VEE: to the rail, or to the nearest Metal2 of
+        # that net in its way
+        set rect [list $x1 $y1 $x2 $y2]
+        set found ""
+        set shortest Inf
+        set step [expr {([rules::get Vn_a] + [rules::get Vn_b]) / 2.0}]
+        foreach net {VCC VEE} {
+            set hit [geometry::clash metal3 $net $rect]
+            if {[info exists ::env(ESCML_TRACE)]} { puts stderr "shield $net $rect: $hit" }
+            if {$hit ne ""} continue
+            for {set cx $x1} {$cx + $column_width <= $x2 + 1e-9} {set cx [geometry::snap [expr {$cx + $step}]]} {
+                set cx2 [geometry::snap [expr {$cx + $column_width}]]
+                # the junctions between parts are kept for the jogs
+                set inside 0
+                foreach junction $junctions {
+                    if {$cx2 > [lindex $junction 0] - $space && $cx < [lindex $junction 1] + $space} { set inside 1 }
+                }
+                if {$inside} continue
+                if {$net eq "VCC"} {
+                    set low $y1
+                    set high [expr {$height - $margin}]
+                    set landing [list [expr {$height - $rail}] $high]
+                } else {
+                    set low $margin
+                    set high $y2
+                    set landing [list $low $rail]
+                }
+                # it ends a column's width inside a shape that spans it, so that the two leave no
+                # narrow neck; a shape that spans it only in part is passed
+                foreach shape [concat $geometry::fixed $geometry::shapes] {
+                    lassign $shape layer owner sx1 sy1 sx2 sy2
+                    if {$layer ne "metal2" || $owner ne $net || $sx1 > $cx + 1e-9 || $sx2 < $cx2 - 1e-9} continue
+                    if {$net eq "VCC" && $sy1 >= $y2 && $sy1 < $high} {
+                        set high [expr {min($sy2, $sy1 + $column_width)}]
+                        set landing ""
+                    } elseif {$net eq "VEE" && $sy2 <= $y1 && $sy2 > $low} {
+                        set low [expr {max($sy1, $sy2 - $column_width)}]
+                        set landing ""
+                    }
+                }
+                if {$high - $low >= $shortest} continue
+                set column [list $cx $low $cx2 $high]
+                set hit [geometry::clash metal2 $net $column]
+                if {[info exists ::env(ESCML_TRACE)]} { puts stderr "shield $net $rect column $column: $hit" }
+                if {$hit ne ""} continue
+                set near 0
+                foreach own $columns {
+                    if {[geometry::gap $own $column] < $space - 1e-6} { set near 1 }
+                }
+                if {$near} continue
+                set shortest [expr {$high - $low}]
+                set found [list metal3 $net $rect metal2 $net $column \
+                    via2 $net [list [expr {$cx + $e2}] [expr {$y1 + $e2}] [expr {$cx2 - $e2}] [expr {$y2 - $e2}]]]
+                if {$landing ne ""} {
+                    lappend found via2 $net [list [expr {$cx + $e2}] [expr {[lindex $landing 0] + $e2}] \
+                        [expr {$cx2 - $e2}] [expr {[lindex $landing 1] - $e2}]]
+                }
+            }
+        }
+        if {$found eq ""} {
+            return ""
+        }
+        lappend shapes {*}$found
+    }
+    return [list $shapes]
+}
+
 # Metal2 columns to Metal3 tracks, one for each net in each part that it is in
 proc route::nets {netlist width frame {parts {}}} {
     variable exits
@@ -353,6 +525,11 @@ proc route::nets {netlist width frame {parts {}}} {
         set parts [list [list "" 0.000 $width]]
     }
     lassign [jobs $netlist $parts $width $frame] jobs jogs
+    set pair_nets [lsort -unique [lmap key [dict keys $jobs] {dict get $jobs $key net}]]
+    set junctions {}
+    foreach before [lrange $parts 0 end-1] after [lrange $parts 1 end] {
+        lappend junctions [list [lindex $before 2] [lindex $after 1]]
+    }
 
     # a job that finds no track is routed first on the next attempt, once per job
     set saved $geometry::shapes
@@ -489,8 +666,18 @@ proc route::nets {netlist width frame {parts {}}} {
                         }
                         lappend drawn $rect
                     }
+                    # the two wires of a pair are never neighbours along a run
+                    set shielding {}
+                    set other [partner $net $pair_nets]
+                    if {$fits && $other ne "" && [dict exists $tracks $other]} {
+                        set shielding [shields $track [dict get $tracks $other] $drawn $junctions]
+                        if {$shielding eq ""} {
+                            lappend why "$bottom: no shield from $other fits"
+                            set fits 0
+                        }
+                    }
                     if {$fits} {
-                        set best [list $track $drawn]
+                        set best [list $track $drawn [lindex $shielding 0]]
                         break
                     }
                 }
@@ -501,8 +688,11 @@ proc route::nets {netlist width frame {parts {}}} {
                     error "net $net cannot be routed: no Metal3 track reaches all of [join $reached {, }]" {} {SYNTH ROUTE}
                 }
 
-                lassign $best track drawn
+                lassign $best track drawn shielding
                 lassign $track tx1 ty1 tx2 ty2
+                foreach {layer owner rect} $shielding {
+                    geometry::add $layer $owner {*}$rect
+                }
                 # the track as drawn: each stretch at its own width, a pad of the full width under
                 # each column and jog, and both ends of the track at the least width
                 set pieces {}

@@ -82,12 +82,27 @@ proc synth::run {root cell} {
         }
     }
 
-    # every placement is tried and the narrowest that routes is kept, the first of equals
+    # every placement is tried, with each part of a cell drawn from instances also mirrored, and
+    # the narrowest that routes is kept; of equal widths the one whose tracks between parts are
+    # shortest, the first of equals
+    set parts [lsort -unique [lmap device [dict values [dict get $netlist devices]] {place::part $device}]]
+    set choices {{}}
+    if {[llength $parts] > 1} {
+        foreach part $parts {
+            set choices [concat [lmap choice $choices {linsert $choice end 0}] [lmap choice $choices {linsert $choice end 1}]]
+        }
+    }
     set failures {}
     set best ""
+    set tries {}
     foreach strategy {centred packed spread channel} {
+        foreach mirrored $choices {
+            lappend tries $strategy $mirrored
+        }
+    }
+    foreach {strategy mirrored} $tries {
         geometry::reset
-        set placement [place::run $netlist $pins_of $currents $strategy]
+        set placement [place::run $netlist $pins_of $currents $strategy $mirrored]
         set placed [dict get $placement placed]
         set width [dict get $placement width]
         set frame [dict get $placement frame]
@@ -108,9 +123,12 @@ proc synth::run {root cell} {
             }
             continue
         }
-        if {$best eq "" || $width < [dict get $best width] - 1e-6} {
-            set best [dict create strategy $strategy placed $placed width $width frame $frame tracks $result \
-                shapes $geometry::shapes landings $route::landings]
+        set links [route::link_length $netlist $result]
+        if {[info exists ::env(ESCML_TRACE)]} { puts stderr "tried $strategy {$mirrored}: $width um, tracks between parts $links um" }
+        if {$best eq "" || $width < [dict get $best width] - 1e-6
+                || ($width < [dict get $best width] + 1e-6 && $links < [dict get $best links] - 1e-6)} {
+            set best [dict create strategy $strategy mirrored $mirrored placed $placed width $width frame $frame tracks $result \
+                shapes $geometry::shapes landings $route::landings links $links]
         }
     }
     if {$best eq ""} {
@@ -126,8 +144,10 @@ proc synth::run {root cell} {
     views::write_gds $cell $gds
     views::write_lef $cell $netlist $width $tracks $pins_of $placed $lef
     views::write_site [file join [file dirname $lef] $::template::site_name.lef]
-    views::write_report $cell $netlist $placed $width $strategy $frame $landings $report
-    puts "synth: $cell [format %.2f $width] x $::template::height um, [dict size [dict get $netlist devices]] devices, $strategy placement"
+    set turned [lmap part $parts choice $mirrored {expr {$choice eq "1" ? $part : [continue]}}]
+    views::write_report $cell $netlist $placed $width $strategy $frame $landings $report $turned
+    puts "synth: $cell [format %.2f $width] x $::template::height um, [dict size [dict get $netlist devices]] devices,\
+        $strategy placement[expr {[llength $turned] ? ", [join $turned {, }] mirrored" : ""}]"
 }
 
 # a cell with no device is a filler as many sites wide as its name's last number: rails, bias track

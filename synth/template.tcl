@@ -13,6 +13,9 @@ namespace eval template {
     variable vcc_max 3.15
     variable vb_max 1.4
 
+    # the gap between a pair's track and the shield beside it, in Metal3 spaces
+    variable shield_spaces 2
+
     variable bands {source lower upper top}
     variable supplies {VCC VEE}
     variable bias VB

@@ -247,11 +247,14 @@ proc views::direction {netlist port} {
 }
 
 # placement and widths, for tests and the template document
-proc views::write_report {cell netlist placed width strategy frame landings path} {
+proc views::write_report {cell netlist placed width strategy frame landings path {mirrored {}}} {
     set handle [open $path w]
     puts $handle "cell $cell"
     puts $handle [format "size %.3f %.3f" $width $::template::height]
     puts $handle "placement $strategy"
+    foreach part $mirrored {
+        puts $handle "mirrored $part"
+    }
     dict for {key value} $frame {
         puts $handle "frame $key $value"
     }

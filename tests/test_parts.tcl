@@ -46,9 +46,9 @@ test parts-1.5 {an instance given a parameter stops} -body {
     set message
 } -result {parts_parameter.spice line 4: XM: an instance of cml_latch_1 takes no parameters}
 
-test parts-1.6 {the nets that join the two latches} -body {
+test parts-1.6 {the nets that join the two latches, true wires first, so no pair has neighbouring jog slots} -body {
     place::links [netlist::read [file join $root cells cml_div2_1.spice] cml_div2_1]
-} -result {CK CK_N Q QS QS_N Q_N}
+} -result {CK Q QS CK_N QS_N Q_N}
 
 # the current through a cut is the smaller side's: 3.6 mA on the left, 7.2 mA on the right
 
@@ -68,13 +68,16 @@ test parts-2.3 {cut current, bases only on one side} -body {
 # the latches, so the junction holds 7 x 0.51 = 3.57 um, 8 sites of 0.48 um = 3.84 um; the
 # slave sits 36.00 + 3.84 = 39.84 um right of the master
 
-test parts-3.1 {hand calculation: the divider is two latches and a junction of 3.84 um} -body {
+# the master is mirrored: its XQ1, at 4.175 um in a latch of 36.00 um, lands at
+# 36.00 - 4.175 - (-3.350 + 5.200) = 29.975 um, the two ends of the device's box about its origin;
+# the slave's XQ1 lies where the latch's would, 36.00 + 3.84 = 39.84 um further right
+test parts-3.1 {hand calculation: the divider is two latches, the master mirrored, and a junction of 3.84 um} -body {
     lassign [synth divider [file join $root cells cml_div2_1.spice] ESCML_CELL=cml_div2_1] status message
     set master [lindex [report_lines divider cml_div2_1 {device XM/XQ1 *}] 0]
     set slave [lindex [report_lines divider cml_div2_1 {device XS/XQ1 *}] 0]
-    list $status [lindex [report_lines divider cml_div2_1 {size *}] 0] \
-        [format %.3f [expr {[lindex $slave 4] - [lindex $master 4]}]] [expr {[lindex $slave 5] - [lindex $master 5]}]
-} -result {0 {size 75.840 41.580} 39.840 0.0}
+    list $status [lindex [report_lines divider cml_div2_1 {size *}] 0] [report_lines divider cml_div2_1 {mirrored *}] \
+        [lindex $master 4] [format %.3f [expr {[lindex $slave 4] - 4.175}]] [expr {[lindex $slave 5] - [lindex $master 5]}]
+} -result {0 {size 75.840 41.580} {{mirrored XM}} 29.975 39.840 0.0}
 
 test parts-3.2 {every net that joins the latches has a Metal2 jog in the junction} -body {
     set found {}

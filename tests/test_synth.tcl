@@ -201,5 +201,102 @@ test synth-4.2 {a deck copy without Cnt_a stops and names the rule} -body {
     list $status $message [left_outputs no_cnt_a]
 } -match glob -result {1 {synth: cml_buf_1: *Cnt_a*} {}}
 
+# the two wires of a pair: their Metal3 tracks as drawn, each net's pieces joined into boxes
+proc track_boxes {report net} {
+    set pieces {}
+    foreach line [split [read_bytes $report] \n] {
+        if {[lindex $line 0] eq "wire" && [lindex $line 1] eq "metal3" && [lindex $line 2] eq $net} {
+            lappend pieces [lrange $line 3 6]
+        }
+    }
+    set boxes {}
+    foreach piece [lsort -real -index 0 $pieces] {
+        lassign $piece x1 y1 x2 y2
+        if {[llength $boxes] && $x1 <= [lindex $boxes end 2] + 1e-9} {
+            lassign [lindex $boxes end] bx1 by1 bx2 by2
+            lset boxes end [list $bx1 [expr {min($by1, $y1)}] [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
+        } else {
+            lappend boxes $piece
+        }
+    }
+    return $boxes
+}
+
+# every stretch where two boxes of a pair run side by side, and whether a Metal3 wire of VCC or
+# VEE lies between them along all of it
+proc shielded_runs {report true complement} {
+    set supplies {}
+    foreach line [split [read_bytes $report] \n] {
+        if {[lindex $line 0] eq "wire" && [lindex $line 1] eq "metal3" && [lindex $line 2] in {VCC VEE}} {
+            lappend supplies [lrange $line 3 6]
+        }
+    }
+    set runs {}
+    foreach a [track_boxes $report $true] {
+        foreach b [track_boxes $report $complement] {
+            set x1 [expr {max([lindex $a 0], [lindex $b 0])}]
+            set x2 [expr {min([lindex $a 2], [lindex $b 2])}]
+            if {$x2 <= $x1} continue
+            set low [expr {min([lindex $a 3], [lindex $b 3])}]
+            set high [expr {max([lindex $a 1], [lindex $b 1])}]
+            set shielded 0
+            foreach shield $supplies {
+                lassign $shield sx1 sy1 sx2 sy2
+                if {$sx1 <= $x1 + 1e-9 && $sx2 >= $x2 - 1e-9 && $sy1 >= $low - 1e-9 && $sy2 <= $high + 1e-9} {
+                    set shielded 1
+                }
+            }
+            lappend runs [list [format %.3f [expr {$x2 - $x1}]] $shielded]
+        }
+    }
+    return $runs
+}
+
+# the latch's collectors Q and Q_N reach both pairs, so their tracks overlap along the cell, and
+# as first drawn they ran side by side (5.0 fF between them)
+test synth-7.1 {the latch's Q and Q_N tracks overlap, and a VCC or VEE track lies between them along the whole overlap} -body {
+    lassign [synth latch [file join $root cells cml_latch_1.spice] ESCML_CELL=cml_latch_1] status message
+    set runs [shielded_runs [build_file latch synth cml_latch_1.txt] Q Q_N]
+    list $status [expr {[llength $runs] > 0}] [lsort -unique [lmap run $runs {lindex $run 1}]] \
+        [expr {[tcl::mathop::+ 0 {*}[lmap run $runs {lindex $run 0}]] > 10.0}]
+} -result {0 1 1 1}
+
+test synth-7.2 {the reader of shields: two tracks side by side with nothing between are a run without a shield} -body {
+    set path [file join $work unshielded.txt]
+    set handle [open $path w]
+    puts $handle "wire metal3 Q 1.000 20.000 9.000 20.300"
+    puts $handle "wire metal3 Q_N 3.000 20.600 12.000 20.900"
+    puts $handle "wire metal3 VCC 3.000 25.000 9.000 25.300"
+    close $handle
+    shielded_runs $path Q Q_N
+} -result {{6.000 0}}
+
+# a port with one terminal gets a track of the pin length alone: two Metal4 tracks (0.48 um
+# apart) each with the landing of one via, 0.19 um and two grid steps, and 0.05 um of enclosure
+# on each side: 0.48 + 0.20 + 0.10 = 0.78 um
+test synth-7.3 {the latch's D, on one base alone, is a pin of 0.78 um, not a track across the cell} -body {
+    set boxes [track_boxes [build_file latch synth cml_latch_1.txt] D]
+    list [llength $boxes] [format %.3f [expr {[lindex $boxes 0 2] - [lindex $boxes 0 0]}]]
+} -result {1 0.780}
+
+# the divider: the master turned over brings its data pair, which the slave's collectors drive,
+# next to the junction; two runs still give the same bytes
+test synth-7.4 {the divider is drawn with its master mirrored, twice byte for byte the same} -body {
+    set schematic_div [file join $root cells cml_div2_1.spice]
+    lassign [synth div_a $schematic_div ESCML_CELL=cml_div2_1] status_a
+    lassign [synth div_b $schematic_div ESCML_CELL=cml_div2_1] status_b
+    set report [build_file div_a synth cml_div2_1.txt]
+    set mirrored [lmap line [split [read_bytes $report] \n] {expr {[lindex $line 0] eq "mirrored" ? [lindex $line 1] : [continue]}}]
+    set same {}
+    foreach part {{gds cml_div2_1.gds} {lef cml_div2_1.lef} {synth cml_div2_1.txt}} {
+        lappend same [expr {[read_bytes [build_file div_a {*}$part]] eq [read_bytes [build_file div_b {*}$part]]}]
+    }
+    set runs {}
+    foreach {true complement} {Q Q_N QS QS_N CK CK_N} {
+        lappend runs {*}[lmap run [shielded_runs $report $true $complement] {lindex $run 1}]
+    }
+    list $status_a $status_b $mirrored $same [lsort -unique $runs]
+} -result {0 0 XM {1 1 1} 1}
+
 file delete -force $work
 cleanupTests
