@@ -461,6 +461,13 @@ proc datasheet::divider_section {table} {
         as the extracted divider's, on the same load and drive, and its supply current is taken at the\
         reported rate. The bench div_ref runs both dividers at their fmax and one step above it\
         under sign-off and judges their ratios."]
+    lappend page {*}[paragraph "As first drawn, with the two wires of each pair side by side and\
+        every port track across the cell (``make char`` of 2026-12-22, and the bench div_ref run on\
+        that build on 2026-12-23), the divider's reported rate was 53.125 GHz at tt and 40.625 GHz\
+        at ss, its fmax 55.69 GHz and 42.48 GHz, its power-delay product per latch 136.5 fJ and\
+        147.1 fJ, and its fmax 0.682 and 0.707 of the reference's. The figures above are those of\
+        the redrawn divider (template document, Shields), on a stated load that the redrawing\
+        lightened too."]
     lappend page {*}[paragraph "The lowest dividing clock is the lowest of the listed clocks, three\
         to an octave from [format %g $rate::lowest_from_ghz] GHz to the reported rate, that divides\
         with the trapezoid."]

@@ -70,20 +70,21 @@ with its own landings summed state by state, because the two loads of a pair nev
 tail together. doc/landings.csv keeps the largest figure of each landing.
 
 The largest single landings are a tail's emitter resistor (2.59 mA) and a load (2.57 mA). Two
-landings of one cell that must never share a span are the divider's XM/XQ4B collector and
-XM/XRL2 load, 5.42 um apart and 4.04 mA together. With stacks 2.21 um wide, a pitch below
+landings of one cell that must never share a span are the divider's XS/XQ4B collector and
+XS/XRL2 load, 5.42 um apart and 4.03 mA together. With stacks 2.21 um wide, a pitch below
 5.42 + 2.21 um always puts a stack between them. tests/test_block.tcl checks the divider's row
-with stacks at a pitch of 9.16 um, where one span holds both and the build stops with that span
-named, and at 9.15 um, where the load lands on the next stack.
+with its landings from before the master latch was mirrored, when the master's XM/XQ4B collector
+and XM/XRL2 load lay the same 5.42 um apart. At a stack pitch of 9.16 um one span holds both and
+the build stops with that span named, and at 9.15 um the load lands on the next stack.
 
-In ``make block`` of 2026-12-23 the largest spans carry 2.58 mA (VCC) and 2.78 mA (VEE, the two
-pull-downs of u_q_out), against 3.0 mA.
+In ``make block`` of 2026-12-23 on the redrawn cells the largest spans carry 2.57 mA (VCC) and
+2.78 mA (VEE, the two pull-downs of u_ck8_out), against 3.0 mA.
 
-The script does not check the grid above the stacks. By hand, from the spans that ``make block``
-wrote (build/block/spans.txt), the most that the spans between two straps of one net add up to
-on one Metal5 rail, with both rows beside it, is 6.61 mA, against 10.08 mA for 5.04 um of Metal5
-at 2 mA/um even if it all flowed one way. The most that the spans on both sides of one strap add
-up to is 9.18 mA, against 21 mA for 15 TopVia1 cuts at 1.4 mA.
+The script does not check the grid above the stacks. By hand, from the spans that the same
+``make block`` wrote (build/block/spans.txt), the most that the spans between two straps of one
+net add up to on one Metal5 rail, with both rows beside it, is 6.61 mA, against 10.08 mA for
+5.04 um of Metal5 at 2 mA/um even if it all flowed one way. The most that the spans on both
+sides of one strap add up to is 10.65 mA, against 21 mA for 15 TopVia1 cuts at 1.4 mA.
 
 Routing
 -------
@@ -124,8 +125,8 @@ grounds each coupling of the SPEF at its full value.
 ================== ===============================================================
 Constraint         Value
 ================== ===============================================================
-clock on CK        the divider's committed rate (doc/datasheet.csv), 53.125 GHz at tt
-                   and 40.625 GHz at ss
+clock on CK        the divider's committed rate (doc/datasheet.csv), 63.750 GHz at tt
+                   and 47.500 GHz at ss
 divider outputs    a generated clock on every Q, its CK divided by 2, and on every
                    Q_N, the same inverted, each named after its net
 clock latency      propagated
@@ -150,28 +151,29 @@ not judged, because it rests on the chosen input delay. tests/test_block.tcl run
 reports with a slew and a load 0.01 past and 0.01 inside their limits, the slowest pin first and
 last, a missing SPEF, a garbled number and a missing part.
 
-From ``make block`` of 2026-12-23:
+From ``make block`` of 2026-12-23 on the redrawn cells:
 
 ================================= ================================ ================================
 Figure                            tt                               ss
 ================================= ================================ ================================
-clock period                      18.824 ps                        24.615 ps
-divider clock slews               10.51 ps to 17.41 ps             12.11 ps to 20.71 ps
-slowest divider clock pin         u_div2/CK_N, 17.41 ps of         u_div2/CK_N, 20.71 ps of
-                                  83.90 ps                         74.40 ps
-divider output loads              27.38 fF to 39.28 fF             27.64 fF to 40.26 fF
-heaviest divider output           u_div1/Q_N, 39.28 fF of          u_div1/Q_N, 40.26 fF of
-                                  52.60 fF                         53.70 fF
+clock period                      15.686 ps                        21.053 ps
+divider clock slews               8.49 ps to 13.01 ps              10.06 ps to 16.14 ps
+slowest divider clock pin         u_div2/CK_N, 13.01 ps of         u_div2/CK_N, 16.14 ps of
+                                  63.50 ps                         58.10 ps
+divider output loads              15.79 fF to 19.35 fF             16.79 fF to 20.34 fF
+heaviest divider output           u_div1/Q_N, 19.35 fF of          u_div1/Q_N, 20.34 fF of
+                                  33.80 fF                         35.00 fF
 setup slack of u_retime           0.000 ps                         0.000 ps
-time borrowed by u_retime         9.33 ps of 74.71 ps              18.64 ps of 98.94 ps
+time borrowed by u_retime         15.86 ps of 62.99 ps             22.96 ps of 83.18 ps
 nets annotated from the SPEF      22 of 22 drivers                 22 of 22 drivers
 ================================= ================================ ================================
 
-The worst setup path into u_retime runs from D_N on the clock eighth. Its data reaches the latch
-while the latch is open, so the latch borrows time and OpenSTA's slack is 0. The margin to the
-closing edge is the borrow that is left, 65.38 ps at tt and 80.30 ps at ss. A divider output's
-load is the receiving pin's Liberty capacitance and its routed wire with the coupling counted
-once. The coupling counted twice is held by the load check (Routing).
+The worst setup path into u_retime runs from D_N, on the clock eighth at tt and on eighth_n at
+ss. Its data reaches the latch while the latch is open, so the latch borrows time and OpenSTA's
+slack is 0. The margin to the closing edge is the borrow that is left, 47.14 ps at tt and
+60.22 ps at ss. A divider output's load is the receiving pin's Liberty capacitance and its routed
+wire with the coupling counted once. The coupling counted twice is held by the load check
+(Routing).
 
 ``make stacheck`` (block/stacheck.tcl) compares OpenSTA's CK to Q delay of u_div0, the arc's
 delay with its routed load, with ngspice on the extracted cml_div2_1 and cml_bias_1. The deck
@@ -179,52 +181,55 @@ drives CK and CK_N from the start state with ramps of the slew that OpenSTA give
 and loads Q and Q_N with each net's capacitance from the SPEF plus the receiving pin's Liberty
 capacitance. OpenSTA's delay over ngspice's must lie between 0.9 and 1.1, so a factor of 2
 either way fails, and tests/test_block.tcl runs the comparison just past and just inside each
-bound. ``make stacheck`` of 2026-12-23, on the ``make block`` of the same day:
+bound. ``make stacheck`` of 2026-12-23, on the ``make block`` of the same day on the redrawn
+cells:
 
 ====== ================= ========== =================== ========== ========== ======
 Corner CK slew           Q load     Q_N load            Edge of Q  OpenSTA    ngspice
 ====== ================= ========== =================== ========== ========== ======
-tt     10.51 ps          36.39 fF   34.87 fF            rise       11.48 ps   11.71 ps
-tt     10.51 ps          36.39 fF   34.87 fF            fall       11.69 ps   11.80 ps
-ss     12.11 ps          37.40 fF   35.86 fF            rise       13.70 ps   13.98 ps
-ss     12.11 ps          37.40 fF   35.86 fF            fall       14.54 ps   14.71 ps
+tt     8.49 ps           16.35 fF   15.79 fF            rise       8.50 ps    8.56 ps
+tt     8.49 ps           16.35 fF   15.79 fF            fall       9.47 ps    9.48 ps
+ss     10.06 ps          17.38 fF   16.79 fF            rise       10.38 ps   10.48 ps
+ss     10.06 ps          17.38 fF   16.79 fF            fall       12.11 ps   12.21 ps
 ====== ================= ========== =================== ========== ========== ======
 
-The ratios are 0.980 and 0.991 at tt and 0.980 and 0.988 at ss.
+The ratios are 0.993 and 0.998 at tt and 0.990 and 0.991 at ss.
 
 Pulse widths are not judged. OpenSTA reads the divider's min_pulse_width groups, but its pulse
-width check at u_div0/CK asks for a high pulse of 0 ps at tt, where it finds 8.71 ps, so it does
-not use them. By the Liberty table, at u_div0/CK's slew of 10.51 ps the least high pulse is
-12.12 ps (between 9.57 ps at 4.35 ps and 15.67 ps at 19.10 ps), above both the 8.71 ps and the
-half period of 9.41 ps at the committed rate. The divider's committed rate holds for the sine of
-the rate finder, whose 20 % to 80 % time is 3.86 ps, and ``make libcheck`` checks that story; the
+width check at u_div0/CK asks for a high pulse of 0 ps at tt, where it finds 7.24 ps
+(``report_check_types -min_pulse_width`` after block/sta.tcl's setup, on the redrawn cells), so
+it does not use them. By the tt Liberty table of the redrawn cells, at u_div0/CK's slew of 8.49 ps the
+least high pulse is 9.48 ps (between 7.39 ps at 4.27 ps and 13.43 ps at 16.46 ps), above the
+half period of 7.84 ps at the committed rate. The divider's committed rate holds for the sine
+of the rate finder, whose 20 % to 80 % time is 3.21 ps, and ``make libcheck`` checks that story; the
 block's first divider, behind cml_buf_1, is not shown to divide at that rate (plan:block:pulse_width).
 
 Results
 -------
 
-From ``make block`` of 2026-12-23 and the routed check of ``signoff run`` on it.
+From ``make block`` of 2026-12-23 on the redrawn cells and the routed check of ``signoff run`` on
+it.
 
 =================================== ==========================================
 Figure                              Value
 =================================== ==========================================
 die                                 220.32 um x 148.74 um
 core                                196.32 um x 124.74 um, 3 rows of 409 sites
-cells                               12 cells and 86 fillers (81 cml_fill_4,
-                                    2 cml_fill_2, 3 cml_fill_1)
+cells                               12 cells and 85 fillers (81 cml_fill_4,
+                                    3 cml_fill_2, 1 cml_fill_1)
 cell area                           17,882.7 um2, 73 % of the core
-signal wire                         787 um Metal3, 1,012 um Metal4, 26 um Metal5
+signal wire                         824 um Metal3, 1,013 um Metal4, 77 um Metal5
 router's rule violations            0
 routed check                        DRC clean, 148 devices match in LVS
-largest Q to CK net, Cg + 2 Cc      quarter_n, 6.46 fF, Cc 0 (stated load 20 fF)
+largest Q to CK net, Cg + 2 Cc      quarter_n, 5.40 fF, Cc 0 (stated load 20 fF)
 =================================== ==========================================
 
-The routed Q to CK nets are quarter_n (6.46 fF), quarter (6.36 fF), half (3.84 fF) and half_n
-(2.05 fF), and the SPEF gives each of them a Cc of 0. quarter and quarter_n run side by side for
-58.38 um two Metal4 tracks apart (0.76 um between edges), so their coupling lies within Cg under
-the installed rules, while half and half_n are 7.68 um apart. Whatever the split of quarter_n's
-6.46 fF, its Cg + 2 Cc is at most twice that, 12.9 fF, under the stated 20 fF. quarter_n is a
-Metal4 wire of 60.48 um and 0.96 um of Metal3, which the area and edge capacitances of the kit's
+The routed Q to CK nets are quarter_n (5.40 fF), quarter (5.00 fF), half (2.71 fF) and half_n
+(1.84 fF), and the SPEF gives each of them a Cc of 0. quarter and quarter_n run side by side for
+58.38 um on Metal4 tracks 7.20 um apart, and half and half_n come no closer than 24.96 um, so
+what coupling they have lies within Cg under the installed rules. Whatever the split of
+quarter_n's 5.40 fF, its Cg + 2 Cc is at most twice that, 10.8 fF, under the stated 20 fF.
+quarter_n is a Metal4 wire of 63.00 um, which the area and edge capacitances of the kit's
 technology LEF (Metal4 8.94e-6 pF/um2 over its 0.20 um width and 4.50e-5 pF/um on each edge) put
-at 5.64 fF in a hand calculation, 13 % under OpenRCX. The stated load stays at 20 fF, and the
-divider's rate is unchanged.
+at 5.78 fF in a hand calculation, 7 % above OpenRCX. The stated load stays at 20 fF, and the load
+check calls for no new rate.

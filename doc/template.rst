@@ -230,27 +230,28 @@ a pair are never in neighbouring slots.
 A shield only turns the coupling into capacitance to a supply, so the divider's collector runs
 also had to get shorter. The trade-off, measured on cml_div2_1 at tt with its stated load (probe
 of 2026-12-23: each drawing synthesised and extracted by ``signoff extract``, its fmax bisected
-from 40 GHz to 100 GHz in 6 steps with the rate finder's drive and criterion; the antiphase
-weighted capacitance Cg + 2 Cc of its four collector nets from ``tclsh char/coupling.tcl``):
+from 50 GHz to 82 GHz in 7 steps of 0.25 GHz with the rate finder's drive and criterion, on a
+load divider of the same drawing; the antiphase weighted capacitance Cg + 2 Cc of its four
+collector nets from ``tclsh char/coupling.tcl budget``):
 
-=============================================== ========== ======================= =========
-Drawing                                         fmax (GHz) Cg + 2 Cc, Q Q_N qs qs_n Largest
-=============================================== ========== ======================= =========
-first: ports across the cell, pairs side by side 55.0      34.6 33.2 28.4 31.3     34.6
-ports as long as pin access, master mirrored     64.4      19.8 22.4 22.7 22.2     22.7
-and shields at one Metal3 space                  66.3      17.2 23.5 19.7 21.8     23.5
-and shields at two Metal3 spaces (as built)      69.1      15.6 20.1 17.8 18.6     20.1
-and shields at three Metal3 spaces               68.1
-shields at two spaces, master not mirrored       66.3
-=============================================== ========== ======================= =========
+=================================================== ========== ===========================
+Drawing                                             fmax (GHz) Cg + 2 Cc (fF), Q Q_N qs qs_n
+=================================================== ========== ===========================
+first: ports across the cell, pairs side by side    55.75      34.6 33.2 28.4 31.3
+ports as long as pin access, master mirrored        65.25      19.8 22.4 22.7 22.2
+and shields at one Metal3 space                     67.00      17.2 23.5 19.7 21.8
+and shields at two Metal3 spaces (as built)         69.00      15.6 20.1 17.8 18.6
+and shields at three Metal3 spaces                  68.50      16.4 20.3 19.4 17.7
+shields at two spaces, master not mirrored          67.00      15.7 18.7 19.9 23.8
+=================================================== ========== ===========================
 
-The shield at one space still carries most of the coupling, now to VCC; two spaces take it out
-of reach of the widest collector stretches (1.80 um of Metal3 for the load's 3.6 mA), and three
-spaces push the tracks further from their columns for no gain, so the template keeps two. The
-budget of the shared review (about half of the first drawing's 34.6 fF on Q, for a ratio of 0.8
-to the reference) is met on Q, qs and qs_n and missed by 2.8 fF on Q_N, whose master track still
-runs from the mirrored master's far hold pair to the junction; the bench div_ref judges the
-result.
+At one space the shield takes nearly all the capacitance that the coupling had (Q_N 23.5 fF
+against 22.4 fF unshielded), at two spaces Q_N falls to 20.1 fF, and at three the tracks move
+further from their columns with no gain in fmax, so the template keeps two. The budget of the
+shared review (about half of the first drawing's 34.6 fF on Q, 17.3 fF, for a ratio of 0.8 to the
+reference) is met on Q (15.6 fF), nearly met on qs and qs_n (17.8 fF and 18.6 fF) and missed by
+2.8 fF on Q_N, whose master track runs from the mirrored master's far hold pair to the junction.
+The bench div_ref judges the result (README, The divider).
 
 The coupling that is left between the two wires of a pair comes from the columns and device
 terminals that lie side by side where they leave a pair. ``make coupling`` lists every pair of

@@ -42,14 +42,21 @@ are the master's own collectors and close the loop, so every divider bench and t
 rate use one stated load on them: the CK input of a second cml_div2_1 and 20 fF of wire on each
 of Q and Q_N. The datasheet, doc/datasheet.rst, states it.
 
+The two wires of every pair are drawn apart (doc/template.rst, Shields). A port's track is as long
+as pin access needs, and where the tracks of a net and its complement overlap, a VCC or VEE track
+lies between them. In the divider the master latch is drawn mirrored, so that its data pair lies
+next to the slave's collectors that drive it. As first drawn, the divider's Q and Q_N ran side by
+side across the cell with 9.9 fF between them; now the largest coupling of any pair in the
+library is 1.52 fF (``make coupling``), and the divider's fmax at tt went from 55.7 GHz to
+69.1 GHz (below, The divider).
+
 | Area (um2, `signoff run`) | escml | Plan |
 |---|---|---|
 | cml_latch_1 | 1,496.9 | no figure |
 | cml_ef_1 | 798.3 | no figure |
 | cml_div2_1 | 3,153.4 | goal of 3,900 |
 
-The Liberty views of cml_latch_1 and cml_div2_1 and the other cells of the plan are on the
-pending list, signoff/pending.
+The other cells of the plan are on the pending list, signoff/pending.
 
 ## The demo block
 
@@ -67,10 +74,11 @@ and 148 devices matched in LVS.
 
 OpenSTA then times the routed block with each corner's Liberty and OpenRCX's SPEF, with CK at the
 divider's committed rate (block/sta.tcl), and the build stops on a divider clock pin slower than
-max_transition or a divider output above max_capacitance. In `make block` of 2026-12-23 the
-slowest divider clock pin is 17.4 ps against 83.9 ps at tt (20.7 ps against 74.4 ps at ss), the
-heaviest divider output 39.3 fF against 52.6 fF (40.3 fF against 53.7 fF), and the retiming latch
-u_retime has a setup slack of 0 ps with 65 ps (80 ps) left to its closing edge. `make stacheck`
+max_transition or a divider output above max_capacitance. In `make block` of 2026-12-23 on the
+redrawn cells the slowest divider clock pin is 13.0 ps against 63.5 ps at tt (16.1 ps against
+58.1 ps at ss), the heaviest divider output 19.4 fF against 33.8 fF (20.3 fF against 35.0 fF), and
+the retiming latch u_retime has a setup slack of 0 ps with 47 ps (60 ps) left to its closing
+edge. `make stacheck`
 puts OpenSTA's CK to Q delay of the first divider within 2 % of ngspice on the extracted divider
 with that net's load. OpenSTA does not apply the divider's pulse width limits, and by its Liberty
 table the first divider, behind a cml_buf_1, is not shown to divide at the committed rate
@@ -97,12 +105,16 @@ has min_pulse_width groups, high and low, by the CK transition.
 
 | Index end | tt | ss | Made by |
 |---|---|---|---|
-| fastest edge (first input transition) | 4.35 ps | 4.84 ps | the fastest output edge of cml_buf_1 into 2 fF, driven by a 10 ps edge |
-| max_transition (last input transition), every input | 83.9 ps | 74.4 ps | two thirds of the divider's slowest dividing clock edge (doc/datasheet.csv) |
-| max_capacitance of cml_buf_1 (last load) | 573.7 fF | 474.6 fF | bisection: the slowest output edge, driven by a 10 ps edge, stays within max_transition |
-| max_capacitance of cml_ef_1 | 656.8 fF | 487.6 fF | the same |
-| max_capacitance of cml_latch_1 | 543.4 fF | 437.6 fF | the same, D to Q with CK high |
-| max_capacitance of cml_div2_1 | 52.6 fF | 53.7 fF | its stated load, from doc/datasheet.csv |
+| fastest edge (first input transition) | 4.27 ps | 4.77 ps | the fastest output edge of cml_buf_1 into 2 fF, driven by a 10 ps edge |
+| max_transition (last input transition), every input | 63.5 ps | 58.1 ps | two thirds of the divider's slowest dividing clock edge (doc/datasheet.csv) |
+| max_capacitance of cml_buf_1 (last load) | 437.6 fF | 372.0 fF | bisection: the slowest output edge, driven by a 10 ps edge, stays within max_transition |
+| max_capacitance of cml_ef_1 | 501.0 fF | 372.0 fF | the same |
+| max_capacitance of cml_latch_1 | 414.5 fF | 343.0 fF | the same, D to Q with CK high |
+| max_capacitance of cml_div2_1 | 33.8 fF | 35.0 fF | its stated load, from doc/datasheet.csv |
+
+These are the views of the redrawn cells (`make char` of 2026-12-23). The slowest dividing clock
+edge fell from 125.8 ps to 95.3 ps at tt when the divider's clock input lost most of its wiring
+(32.6 fF to 13.8 fF), so max_transition and with it every max_capacitance came down.
 
 The characteriser runs one ngspice job a table point (char/arcs.tcl), with both outputs loaded
 alike and straight ramps between the level-0 levels. A buffer or follower's job has a rise and a
@@ -121,8 +133,8 @@ voltage-controlled copy of VCC, in the characteriser and in signoff/escml.toml a
 char/constraint.tcl searches the latch's setup and hold and the divider's least pulse widths,
 one job a table point. Its criteria (the latch captures or holds, the divider toggles exactly
 once) and the search are written in the datasheet document (Setup, hold and pulse width). At tt,
-with CK and D both at 19.1 ps, setup is -0.85 ps and hold 1.21 ps for a rising D; the least
-pulse widths at the fastest edge are 9.57 ps high and 5.50 ps low.
+with CK and D both at 16.5 ps, setup is -1.07 ps and hold 1.46 ps for a rising D; the least
+pulse widths at the fastest edge are 7.39 ps high and 5.05 ps low.
 
 char/liberty.tcl writes build/lib/ from the jobs, and char/specify.tcl fills the specify block of
 each model in build/verilog/ from the typical Liberty: each path delay is the table entry at the
@@ -133,37 +145,38 @@ fails when a Liberty arc has no path, a path has no arc or another edge, or a se
 no $setuphold.
 
 `signoff run` passes the liberty check on every cell at both corners (76 of 76 items) and the
-arcs check on 502 of 503 items with arc_error_ps = 0.5 (clean-clone CI of 2026-12-23 at
-b6440ee). Among them are the latch's 160 delay and slew items, its setup and hold, each worked
-0.5 ps beyond the table and disturbed 2 ps short of it, the divider's 79 delay and slew items and
-its pulse widths, and the latch's input energies, which sign-off compares where the outputs stay.
-The one item left is the divider's first CK to Q rise at ss from its start state. Sign-off takes
-that trial's thresholds from its first sample, which is the start state's forced value of
-vdd - 0.25 V, 17 mV below the level where Q settles at ss, and so measures the delay 0.6 ps short.
-It stays open as escml:arcs:cml_div2_1/ss/delay/CK-Q/rise with a reason that starts 'tool:', and
-`make libcheck` times the same rise on Q's settled levels in its place (12.83 ps, as the table).
+arcs check on 431 of 431 items with arc_error_ps = 0.5 (`signoff run` of 2026-12-23 on the
+redrawn cells). Among them are the latch's 88 delay and slew items, its setup and hold, each
+worked 0.5 ps beyond the table and disturbed 2 ps short of it, the divider's 80 delay and slew
+items and its pulse widths, and the latch's input energies, which sign-off compares where the
+outputs stay. Sign-off adds three items about the sharpest bend of a table where it finds one,
+which is why the count moves from build to build (503 items before the redrawing). The
+divider's first CK to Q rise at ss from its start state, which sign-off had measured 0.6 ps
+short from its first sample (the start state's forced value, 17 mV off Q's settled level), now
+passes, and its 'tool:' row has left the pending list. `make libcheck` still times that rise in
+a second run on Q's settled levels: 10.928 ps against 10.933 ps in the table.
 
 `make libcheck` covers what sign-off does not simulate. It compares the energies of cml_buf_1
 and cml_ef_1 with a second ngspice run whose integrals ngspice takes itself (cml_buf_1 at tt:
-0.697 fJ against 0.689 fJ for the edge with A rising), checks each max_capacitance by a run at
+0.699 fJ against 0.699 fJ for the edge with A rising), checks each max_capacitance by a run at
 it and one bisection step heavier, and compares the VB of each corner's voltage_map with a hand
 calculation from VBE and the bias cell's resistor ratio (1.1400 V against 1.1479 V at tt). For
 the divider it checks that max_capacitance is the stated load, and that the committed rate and
 the Liberty tell the same story: each half of the clock period at the committed rate is no
 shorter than the least pulse width of that level at the slew of the rate finder's sine
-(3.86 ps at 53.125 GHz). At tt that is 9.37 ps high against a half period of 9.41 ps, at ss
-11.63 ps against 12.31 ps. It also times the divider's first CK to Q rise from its start state in
-a second run, on Q's settled levels, which stands in for the one arcs item that sign-off cannot
-judge (below).
+(3.21 ps at 63.75 GHz). At tt that is 6.87 ps high against a half period of 7.84 ps, at ss
+9.05 ps against 10.53 ps. It also times the divider's first CK to Q rise from its start state in
+a second run, on Q's settled levels.
 
 ## Building and testing
 
     make          # every cell's GDS and LEF, its extracted netlist, the demo block, Liberty, models and datasheet
     make block    # the cells' landing currents, then the demo block, in build/block/
     make -j2 char # the divider's rate, Liberty, the models' delays and the datasheet, in a pool of jobs
-    make test     # unit tests, signoff run signoff/escml.toml, then the checks of emitter and pull-down
-                  # currents, of Liberty (make libcheck), of the datasheet (make crosscheck) and of
-                  # the block's timing against ngspice (make stacheck)
+    make test     # unit tests, the pair coupling of every built cell (make coupling), signoff run
+                  # signoff/escml.toml, then the checks of emitter and pull-down currents, of Liberty
+                  # (make libcheck), of the datasheet (make crosscheck) and of the block's timing
+                  # against ngspice (make stacheck)
 
 `make` writes only under build/. The committed abstracts in lef/, the Liberty files in lib/, the
 models in verilog/, the datasheet and the cells' landing currents (doc/landings.csv) are compared
@@ -177,9 +190,17 @@ of its mean current, at the corner and in 20 mismatch samples of its own seeds (
 also finds the highest clock that divides, the supply current there, the lowest listed clock that
 divides, and the slowest clock edge that still divides at 0.5, 1 and 2 GHz. char/cells.tcl
 measures every other cell at each corner, one job a cell and corner, and char/kit.tcl reads the
-kit's Liberty for the comparison. The rows of all three make build/doc/datasheet.csv, one figure a
-row, and char/datasheet.tcl writes build/doc/datasheet.rst from it. The sign-off benches div_sweep, div_rate and div_edge (char/bench.tcl) run the same decks, from
-char/divider.tcl, at the committed rate of doc/datasheet.csv.
+kit's Liberty for the comparison. char/reference.tcl bisects the fmax of the reference schematic,
+benches/reference/div2_reference.spice, from the rate of the same build upward, on the divider's
+load and drive, and takes its supply current at that rate. The rows of all of them make
+build/doc/datasheet.csv, one figure a row, and char/datasheet.tcl writes build/doc/datasheet.rst
+from it. The sign-off benches div_sweep, div_rate, div_edge and div_ref (char/bench.tcl) run the
+same decks, from char/divider.tcl, at the committed figures of doc/datasheet.csv.
+
+`make coupling` (char/coupling.tcl) reads every extracted netlist in build/extracted/ and lists,
+for each pair of nets X and X_N, the coupling Cc between them and each wire's Cg + 2 Cc. It fails
+when a pair couples more than the row template's limit of 2.0 fF (doc/template.rst, Shields),
+and prints the divider's four collector nets against their budget.
 
 The synthesiser alone runs as
 
@@ -194,8 +215,11 @@ A schematic may instance other library cells, as cml_div2_1 instances cml_latch_
 is placed as that cell alone would be, from left to right, and its nets are routed in that cell's
 order. A net that joins two instances has a Metal3 track in each, and a junction between them
 holds one Metal2 jog per such net and a Metal1 strap, so neither instance's tracks meet the
-other's. Every track is as wide as the current of each stretch between two terminals needs (the
-smaller side's sum), and every port's track spans its instance's width.
+other's. An instance may be drawn mirrored, and of the narrowest placements that route the one
+with the shortest tracks between instances is kept. Every track is as wide as the current of each
+stretch between two terminals needs (the smaller side's sum), a port's track is as long as pin
+access needs (0.78 um at least, crossed by two Metal4 tracks), and the two tracks of a pair are
+never neighbours: a VCC or VEE shield lies between them where they overlap.
 
 ## Tools
 
@@ -206,7 +230,7 @@ smaller side's sum), and every port's track spans its instance's width.
 | KLayout 0.30 with the kit's PCells | device generation (synth/devices.py), merging the routed block with the cells (block/merge.py) |
 | OpenROAD 26Q2 | the demo block: placement, fillers, pdngen, global and detailed routing, OpenRCX |
 | OpenRCX rules of the installed flow ($FLOW_HOME/platforms/ihp-sg13g2/IHP_rcx_patterns.rules) | extraction of the block's routed wires; the kit has no OpenRCX rules |
-| OpenSTA 3.1.0, Yosys 0.69+post | read the Liberty files in `signoff run`; the block's timing checks wait for the sequential Liberty |
+| OpenSTA 3.1.0, Yosys 0.69+post | read the Liberty files in `signoff run`; OpenSTA in OpenROAD times the demo block (block/sta.tcl) |
 | ngspice 45 | the benches, run by `signoff` |
 | tclsh 8.6 and tcllib | rules stage, tests, per-device current check |
 | pdftotext (poppler-utils) | reading the current limits from the SG13G2 Process Specification |
@@ -225,90 +249,122 @@ divider's rows at tt (3.0 V, 27 C) and ss (2.85 V, 85 C).
 
 | Row | Figure | Limit | Measured |
 |---|---|---|---|
-| stack_vce | largest VCE of any npn13G2, 10 GHz transient | at most 1.4 V | 1.287 V (cml_bias_1 XQF) |
-| stack_vbc | largest VBC of a conducting npn13G2 | at most 0.4 V | 0.292 V (cml_latch_1 XQ1) |
+| stack_vce | largest VCE of any npn13G2, 10 GHz transient | at most 1.4 V | 1.292 V (cml_bias_1 XQF) |
+| stack_vbc | largest VBC of a conducting npn13G2 | at most 0.4 V | 0.297 V (XQ2 of the cml_buf_1 that loads the buffer) |
 | bias_swing | swing of a unit tail biased by cml_bias_1 | 200 mV to 320 mV | 234.7 mV to 261.7 mV |
 | swing_min | smallest output swing of every logic cell | at least 200 mV | 225.8 mV (cml_ef_1 Y) |
-| ef_swing | output swing of cml_ef_1 into 50 fF, 10 Gb/s | at least 200 mV | 235.5 mV (ss) |
+| ef_swing | output swing of cml_ef_1 into 50 fF, 10 Gb/s | at least 200 mV | 237.7 mV (ss) |
 | div_static | listed clocks from 0.5 GHz to the committed rate that do not divide | none | none of 22 (tt) and 21 (ss) |
-| div_fmax, div_fmax_tt | highest clock that divides | at least 40 GHz, 50 GHz at tt | 42.48 GHz (ss), 55.69 GHz (tt) |
-| div_rate_floor, div_rate_floor_tt | committed reported rate | at least 40 GHz, 50 GHz at tt | 40.625 GHz (ss), 53.125 GHz (tt) |
+| div_fmax, div_fmax_tt | highest clock that divides | at least 40 GHz, 50 GHz at tt | 52.01 GHz (ss), 69.13 GHz (tt) |
+| div_rate_floor, div_rate_floor_tt | committed reported rate | at least 40 GHz, 50 GHz at tt | 47.5 GHz (ss), 63.75 GHz (tt) |
 | div_rate | divides at the committed rate | yes | yes at both corners |
-| div_q4 | least Q4 current over its mean at the committed rate | at least 0.1 | 0.320 (tt), 0.363 (ss) |
+| div_q4 | least Q4 current over its mean at the committed rate | at least 0.1 | 0.204 (tt), 0.265 (ss) |
 | div_rate_mismatch | divides at the committed rate in 10 mismatch samples (tt) | all | all 10 |
-| div_clock_slew | slower of the Q and cml_buf_1 slews over the divider's max_transition | at most 1 | 0.33 (ss), 0.25 (tt) |
+| div_ref_fmax | fmax of the extracted divider over its reference schematic's | 0.6 to 1.05 | 0.785 (tt), 0.799 (ss) |
+| div_ref_power | supply power of the extracted divider over its reference schematic's | 0.95 to 1.05 | 1.001 (tt), 1.001 (ss) |
+| div_ref_fmax_layout (project) | the same fmax ratio at tt | at least 0.8 | 0.785, missed (signoff/pending) |
+| div_clock_slew | slower of the Q and cml_buf_1 slews over the divider's max_transition | at most 1 | 0.31 (ss), 0.24 (tt) |
 
 The stack bench covers cml_buf_1, cml_bias_1, a clocked cml_latch_1, a second latch held at the
 clock crossing (CK and CK_N both 125 mV below VCC), cml_ef_1 into 50 fF and a clocked cml_div2_1
-on its stated load, all on one VB. The crossing latch's tail has VBC = 0.220 V at ss, 2.85 V and
-0 C, and the divider's largest VCE is 1.242 V (master tail, tt, 3.15 V, 85 C). At ss, 2.85 V and
+on its stated load, all on one VB. The crossing latch's tail has VBC = 0.223 V at ss, 2.85 V and
+0 C, and the divider's largest VCE is 1.243 V (master tail, tt, 3.15 V, 85 C). At ss, 2.85 V and
 85 C the swings are 232.2 mV (cml_buf_1), 231.6 mV (cml_latch_1), 225.8 mV (cml_ef_1) and
-229.1 mV (cml_div2_1, settled levels at a 1 GHz clock). The bench ef gives a delay of 2.53 ps (tt)
-and 3.14 ps (ss) from cml_ef_1's input to its output into 50 fF, driven by cml_buf_1.
+229.1 mV (cml_div2_1, settled levels at a 1 GHz clock). The bench ef gives a delay of 2.43 ps (tt)
+and 3.01 ps (ss) from cml_ef_1's input to its output into 50 fF, driven by cml_buf_1.
 
 ### Datasheet of every cell
 
-`make char` of 2026-12-23 gives these figures in doc/datasheet.csv and doc/datasheet.rst, where
+`make char` of 2026-12-23 on the redrawn cells gives these figures in doc/datasheet.csv and doc/datasheet.rst, where
 the conditions are stated. Each cell is driven by and drives a cell of its own kind, with 20 fF
 of wire on each output (cml_ef_1: driven by cml_buf_1, into 50 fF), and the maximum rate is the
 highest 1010 rate at which both outputs still swing 200 mV, bisected in 7 steps.
 
 | Cell | Swing (mV), tt / ss | Supply (mA), tt / ss | Delay (ps), tt / ss | Maximum rate, tt / ss |
 |---|---|---|---|---|
-| cml_buf_1 | 249.4 / 232.4 | 2.501 / 2.193 | 4.94 / 5.91 | 62.5 / 43.75 Gb/s |
-| cml_latch_1, D to Q | 249.3 / 231.7 | 5.065 / 4.378 | 8.39 / 10.15 | 36.25 / 24.375 GHz clock |
-| cml_ef_1 | 243.7 / 227.3 | 2.561 / 2.191 | 3.25 / 3.96 | 63.75 / 47.5 Gb/s |
+| cml_buf_1 | 249.4 / 232.4 | 2.501 / 2.193 | 4.40 / 5.30 | 71.25 / 50.0 Gb/s |
+| cml_latch_1, D to Q | 249.4 / 231.8 | 5.065 / 4.378 | 6.66 / 8.15 | 42.5 / 27.5 GHz clock |
+| cml_ef_1 | 243.7 / 227.3 | 2.561 / 2.191 | 3.18 / 3.87 | 71.25 / 52.5 Gb/s |
 | cml_bias_1 | 250.1 / 234.7 (unit tail) | 1.816 / 1.566 | | VB 1.140 / 1.091 V |
-| cml_div2_1, CK to Q | 249.2 / 231.1 | 10.14 / 8.77 at fmax | 12.74 / 15.74 | 53.125 / 40.625 GHz clock |
+| cml_div2_1, CK to Q | 249.3 / 231.1 | 10.15 / 8.78 at fmax | 10.98 / 13.74 | 63.75 / 47.5 GHz clock |
+
+With the input wiring gone from the pins, cml_buf_1's input capacitance fell from 21.8 fF to
+16.5 fF at tt, so its stated load fell from 41.8 fF to 36.5 fF and its delay from 4.94 ps to
+4.40 ps.
 
 The latch's highest clock lies below the divider's reported rate because the two ask for
 different things: the latch must pass new data to a loaded latch with 200 mV on each wire, while
 the divider need only toggle with the output crossing ±50 mV differentially. The input
-capacitance in these loads is the large-signal charge over swing, 21.8 fF for cml_buf_1 at tt.
+capacitance in these loads is the large-signal charge over swing, 16.5 fF for cml_buf_1 at tt.
 
 `make crosscheck` compares cml_buf_1's figures at both corners with a second value: the swing with
 RL from the kit's rppd card times the tail current at the operating point (ratio 0.996 at tt and
 0.986 at ss), the supply current with the operating point (1.000), the delay with the differential
-zero crossings of a separate run (1.014 and 1.009), and the maximum rate with the small-signal
-bandwidth of the chain, as π f3dB / atanh(200 mV / swing) for a single-pole stage (0.948 and 0.860
+zero crossings of a separate run (1.018 and 1.010), and the maximum rate with the small-signal
+bandwidth of the chain, as π f3dB / atanh(200 mV / swing) for a single-pole stage (0.970 and 0.885
 against a limit of 30 %).
 
 Against the kit's standard cells at 1.2 V and 25 C (char/kit.tcl, from the kit's typical
-Liberty), at cml_buf_1's input transition of 10.19 ps and stated load of 41.8 fF, sg13g2_buf_1
-takes 163.0 ps where cml_buf_1 takes 4.94 ps, and sg13g2_dfrbp_1 wired as a toggle reaches a
-2.16 GHz clock where cml_div2_1 reaches 53.125 GHz. The CML cells pay in power and area:
-cml_buf_1 draws 7.50 mW at any rate against 0.036 mW for the kit's buffer at 1 Gb/s, and is
-798.3 um2 against 7.26 um2. cml_div2_1 draws 30.42 mW against 0.485 mW and is 3,153.4 um2
+Liberty), at cml_buf_1's input transition of 9.46 ps and stated load of 36.5 fF, sg13g2_buf_1
+takes 147.9 ps where cml_buf_1 takes 4.40 ps, and sg13g2_dfrbp_1 wired as a toggle reaches a
+2.26 GHz clock where cml_div2_1 reaches 63.75 GHz. The CML cells pay in power and area:
+cml_buf_1 draws 7.50 mW at any rate against 0.032 mW for the kit's buffer at 1 Gb/s, and is
+798.3 um2 against 7.26 um2. cml_div2_1 draws 30.45 mW against 0.473 mW and is 3,153.4 um2
 against 52.6 um2.
 
 ### The divider
 
-`make char` of 2026-12-22 committed these figures to doc/datasheet.csv, and the `signoff run`
-of the same day gave the same fmax and power in div_sweep. Every figure is on the stated load.
+`make char` of 2026-12-23 on the redrawn divider committed these figures to doc/datasheet.csv,
+and the `signoff run` of the same day gave the same fmax and power in div_sweep. Every figure is on
+the stated load.
 
 | Figure | tt, 3.0 V, 27 C | ss, 2.85 V, 85 C |
 |---|---|---|
-| reported rate (corner and 20 mismatch samples) | 53.125 GHz | 40.625 GHz |
-| fmax, highest clock that divides | 55.69 GHz | 42.48 GHz |
-| supply current at fmax | 10.14 mA | 8.77 mA |
-| power per latch, Q4 included | 15.20 mW | 12.50 mW |
-| power-delay product per latch at fmax | 136.5 fJ | 147.1 fJ |
+| reported rate (corner and 20 mismatch samples) | 63.75 GHz | 47.5 GHz |
+| fmax, highest clock that divides | 69.13 GHz | 52.01 GHz |
+| supply current at fmax | 10.15 mA | 8.78 mA |
+| power per latch, Q4 included | 15.22 mW | 12.51 mW |
+| power-delay product per latch at fmax | 110.1 fJ | 120.3 fJ |
 | lowest listed clock that divides | 0.5 GHz | 0.5 GHz |
-| slowest clock edge (20 % to 80 %) that divides at 0.5, 1 and 2 GHz | 125.8 ps | 111.6 ps |
-| max_transition on CK and CK_N, two thirds of it | 83.9 ps | 74.4 ps |
-| slew of Q into the stated load (2 GHz clock) | 21.0 ps | 24.5 ps |
-| slew of cml_buf_1 into the stated load | 11.7 ps | 13.1 ps |
+| slowest clock edge (20 % to 80 %) that divides at 0.5, 1 and 2 GHz | 95.3 ps | 87.2 ps |
+| max_transition on CK and CK_N, two thirds of it | 63.5 ps | 58.1 ps |
+| slew of Q into the stated load (2 GHz clock) | 15.1 ps | 18.0 ps |
+| slew of cml_buf_1 into the stated load | 9.7 ps | 10.8 ps |
+| fmax of the reference schematic | 88.11 GHz | 65.14 GHz |
+| fmax over the reference's (div_ref) | 0.785 | 0.799 |
+| supply power over the reference's at the rate (div_ref) | 1.001 | 1.001 |
+
+Before and after the pairs were drawn apart:
+
+| Figure, tt / ss | First drawing | Redrawn |
+|---|---|---|
+| reported rate | 53.125 / 40.625 GHz | 63.75 / 47.5 GHz |
+| fmax | 55.69 / 42.48 GHz | 69.13 / 52.01 GHz |
+| power-delay product per latch at fmax | 136.5 / 147.1 fJ | 110.1 / 120.3 fJ |
+| fmax of the reference schematic on the stated load | 81.69 / 60.11 GHz | 88.11 / 65.14 GHz |
+| fmax over the reference's | 0.682 / 0.707 | 0.785 / 0.799 |
+| largest Cg + 2 Cc of the four collector nets | 34.6 fF (Q) | 20.1 fF (Q_N) |
+| coupling between Q and Q_N | 9.92 fF | 1.52 fF |
+
+The first drawing's figures are from `make char` of 2026-12-22 and, for the reference, from the
+bench div_ref run on that build on 2026-12-23 (char/bench.tcl ref, outside sign-off); the
+redrawn ones from `make char` and `signoff run` of 2026-12-23. The stated load is the CK input of
+a second cml_div2_1 as drawn, so the redrawing lightened it too (32.6 fF to 13.8 fF of input
+capacitance at tt), and the reference, on the same load, got faster as well: its fmax rose from
+81.7 GHz to 88.1 GHz. The ratio therefore rose less than fmax did, and the project's row
+div_ref_fmax_layout (0.8 at tt) is missed at 0.785 and stays on the pending list with its figure.
 
 The ultra low-power reference paper (Table III) gives 113 fJ per latch at its best and 90.5 fJ at
-the same currents as escml (60.0 GHz, 10.9 mW per latch). At 15.2 mW per latch escml would match
-113 fJ at 67 GHz and 90.5 fJ at 84 GHz; with an fmax of 55.7 GHz it reaches 136.5 fJ, and the
-stretch rows div_fmax_goal, div_pdp_paper and div_pdp_goal are not met (signoff/pending). The
-reported rate sits close to the floors: 6 % above 50 GHz at tt and 1.6 % above 40 GHz at ss.
+the same currents as escml (60.0 GHz, 10.9 mW per latch). At 15.2 mW per latch escml matches
+113 fJ at 67 GHz and would match 90.5 fJ at 84 GHz; with an fmax of 69.1 GHz it reaches 110.1 fJ
+at tt, so the stretch row div_pdp_paper is met, while div_fmax_goal and div_pdp_goal are not
+(signoff/pending). The reported rate lies 27.5 % above the floor of 50 GHz at tt and 18.8 % above
+40 GHz at ss.
 
 Both planted faults are caught in the same run. With every Q4 pull-down doubled
 (half_follower_current) the divider still divides at its committed rate, but its least Q4 current
-falls to 0.057 (tt) and 0.098 (ss) of its mean, under the floor of 0.1 (spec:div_q4). With the
-slave's clock the wrong way round (crossed_clock_pair) 21 of 22 listed clocks at tt and 20 of 21
+falls to 0.019 (tt) and 0.053 (ss) of its mean, under the floor of 0.1 (spec:div_q4). With the
+slave's clock the wrong way round (crossed_clock_pair) 21 of 22 listed clocks at tt and 19 of 21
 at ss fail to divide (spec:div_static).
 
 `make followers` (char/pulldown.tcl) compares the follower pull-down currents of the stack bench
@@ -319,71 +375,72 @@ separately.
 
 The per-emitter collector current of every npn13G2 in the stack bench is compared with the
 PCell's rating at its VCE by `make emitter` (char/emitter_current.tcl), which `make test` runs
-after sign-off. The highest is 1.704 mA in cml_bias_1's XQM (tt, 85 C, 3.15 V) against a rating of
-2.02 mA at its VCE of 1.02 V, and the divider's clock followers peak at 1.015 mA per emitter.
+after sign-off. The highest is 1.728 mA in cml_ef_1's XQ2 (tt, 0 C, 3.15 V) against a rating of
+1.99 mA at its VCE of 0.99 V, and the divider's clock followers peak at 1.03 mA per emitter.
 
-The swing follows VCC by about 69 mV/V (234.6 mV at 2.85 V and 255.3 mV at 3.15 V, tt and 85 C),
+The swing follows VCC by about 68 mV/V (236.2 mV at 2.85 V and 256.6 mV at 3.15 V, tt and 85 C),
 because the bias cell's reference current flows through XRF from VCC.
 
 ## Run times
 
-Measured on the development machine (8 cores) on 2026-12-22. The synthesiser draws and routes
-four placements of each cell and keeps the narrowest.
+Measured on the development machine (8 cores) on 2026-12-23, on the redrawn cells. The
+synthesiser draws and routes four placements of each cell, and of a cell drawn from instances
+each with every instance mirrored or not, and keeps the narrowest.
 
 | Step | Time |
 |---|---|
-| synthesiser, cml_buf_1 (one Magic run, device generation included) | 5.6 s |
-| synthesiser, cml_bias_1 | 4.0 s |
-| synthesiser, cml_latch_1 | 5.6 s |
-| synthesiser, cml_ef_1 | 3.8 s |
-| synthesiser, cml_div2_1 | 8.1 s |
-| `make -j2 char`, the divider's rate finder, one process a corner | 354 s |
-| `signoff run signoff/escml.toml`, 8 cores | 373 s |
+| synthesiser, cml_buf_1 (one Magic run, device generation included) | 3.0 s |
+| synthesiser, cml_bias_1 | 2.8 s |
+| synthesiser, cml_latch_1 | 4.6 s |
+| synthesiser, cml_ef_1 | 4.5 s |
+| synthesiser, cml_div2_1 (16 placements) | 11.8 s |
+| `make -j6` of the datasheet: rate finder, reference and every cell | 338 s |
+| `signoff run signoff/escml.toml`, 8 cores | 268 s |
 
-In that `signoff run`, the divider's benches took, for each corner, 72 s (tt) and 116 s (ss) for
-div_sweep, about 220 s for div_edge, 4 s for div_rate and 1 s to 2 s for each of its 10 mismatch
-samples; the two faults, each a re-synthesis and its one row, took 106 s. Before the divider the
-whole run took 33 s.
+In that `signoff run` the spec check took 193 s, every bench at both corners, and the two faults,
+each a re-synthesis and its one row, 75 s.
 
-`make block` took 51 s in the clean-clone CI on 8 cores and 49 s with `taskset -c 0,1`
-(2026-12-23): the landing currents, OpenROAD's placement, routing and extraction, and one
-OpenSTA run for each corner. The router runs on one thread. It took 117 s on this machine before
+`make block` took 24 s in the clean-clone CI on six cores at 0a51cb8, with the short pins of the
+redrawn cells, and 50 s with `taskset -c 0,1` before (2026-12-23): the landing currents,
+OpenROAD's placement, routing and extraction, and one OpenSTA run for each corner. The router runs on one thread. It took 117 s on this machine before
 (2026-12-23, at commit 650027f), most of it the detailed router's pin access to the cells' wide
 Metal3 pins.
 
-A clean clone runs .ci/run, package installation included, in 1,461 s on 8 cores (run of
-2026-12-23 at commit 3e73e8a) and in 1,485 s with `taskset -c 0,1` (run of 2026-12-23 at commit
-ef80197), both with the latch and the divider in Liberty and the block timed by OpenSTA. The
-stages run in the order that the plan asks for: the central cells and the routed block, judged by
-`signoff run --only drawn` (the drawn group, the routed check included); then characterisation,
-judged by `signoff run --only logic,liberty,arcs`; then the unit tests, the whole `signoff run`
-and the project's own checks. .ci/run stops at the first stage that fails. Every cell built so
-far is a central cell, and the liberty check wants every cell of a Liberty file in the
-configuration, so both verdicts run on signoff/escml.toml itself.
+A clean clone runs .ci/run, package installation included, in 1,426 s with `taskset -c 2-7`
+(six cores; run of 2026-12-23 at commit 0a51cb8, the redrawn cells with the divider's reference),
+and took 1,485 s with `taskset -c 0,1` before the redrawing (run of 2026-12-23 at commit
+ef80197). The stages run in the order that the plan asks for: the central cells and the routed
+block, judged by `signoff run --only drawn` (the drawn group, the routed check included); then
+characterisation, judged by `signoff run --only logic,liberty,arcs`; then the unit tests, the
+pair coupling of every cell, the whole `signoff run` and the project's own checks. .ci/run stops
+at the first stage that fails. Every cell built so far is a central cell, and the liberty check
+wants every cell of a Liberty file in the configuration, so both verdicts run on
+signoff/escml.toml itself.
 
-| Stage | 8 cores | `taskset -c 0,1` |
+| Stage | six cores, 0a51cb8 | `taskset -c 0,1`, ef80197 |
 |---|---|---|
-| install | 3 s | 3 s |
-| cells | 10 s | 11 s |
+| install | 2 s | 3 s |
+| cells | 18 s | 11 s |
 | extract | 1 s | 2 s |
-| block (place and route, two OpenSTA runs) | 59 s | 50 s |
-| verdict: central cells and block (`--only drawn`) | 28 s | 41 s |
-| char (rate finder, Liberty with its searches, models, datasheet) | 950 s | 808 s |
-| verdict: sequential cells (`--only logic,liberty,arcs`) | 17 s | 27 s |
-| unit tests | 73 s | 75 s |
-| `signoff run` | 226 s | 377 s |
-| `make libcheck` | 81 s | 78 s |
-| `make crosscheck` | 5 s | 5 s |
-| `make stacheck` | 8 s | 8 s |
+| block (place and route, two OpenSTA runs) | 24 s | 50 s |
+| verdict: central cells and block (`--only drawn`) | 27 s | 41 s |
+| char (rate finder, reference, Liberty with its searches, models, datasheet) | 881 s | 808 s |
+| verdict: sequential cells (`--only logic,liberty,arcs`) | 16 s | 27 s |
+| unit tests | 103 s | 75 s |
+| `make coupling` | 0 s | |
+| `signoff run` | 269 s | 377 s |
+| `make libcheck` | 74 s | 78 s |
+| `make crosscheck` | 4 s | 5 s |
+| `make stacheck` | 7 s | 8 s |
 
-The char stage runs with `make -j2` on either machine, so its time hardly changes; the 8-core
-run shared the machine with other work. Against the run before the sequential Liberty (381 s on
-two cores), it grew by about 430 s: the 84 searches of the latch's setup and hold and the
-divider's pulse widths take 13 to 16 ngspice runs each (about 400 s of one core in all with a
-0.25 ps step, 2026-12-23), and the latch's and divider's CK tables follow sign-off's 2 ns
-vectors. On two cores that is 808 s of the 15 minutes that the plan gives characterisation, with
-five of its twelve cells built, so the next cells' tables must come cheaper. The two verdicts
-together take 45 s on 8 cores and 68 s on two, inside their 4 minutes.
+The char stage runs with `make -j2` on either machine, so its time hardly changes with the number
+of cores. The searches of the latch's setup and hold and the divider's pulse widths take most of
+it (84 searches of 13 to 16 ngspice runs each). The reference schematic's fmax adds two jobs of
+6 s (tt) and 15 s (ss) on one core, and the bench div_ref in `signoff run` about 4 s (tt) and
+10 s (ss) a corner. The synthesiser now draws each divider placement with each latch mirrored or
+not, 16 placements in all, and takes about 12 s for cml_div2_1. The unit tests grew by the
+synthesiser's runs of the latch and twice of the divider (50 s for tests/test_synth.tcl). The two
+verdicts together take 43 s on six cores.
 
 ## Studies
 
