@@ -455,7 +455,8 @@ proc datasheet::divider_section {table} {
         The reference paper, *$paper*, gives 90.5 fJ per latch at 60.0 GHz with the currents used\
         here, and 113.0 fJ at its highest clock of 61.2 GHz with raised currents (Table III)."]
     lappend page {*}[paragraph "The reference schematic (benches/reference/div2_reference.spice) is the\
-        divider of the same paper's Fig. 1 written by hand as one flat netlist, with the devices,\
+        divider of the same paper's Fig. 1 written from the circuit as one flat netlist, never\
+        derived from the layout, with the devices,\
         tails, emitter resistors and Q4 pull-downs of cml_div2_1 and a cml_bias_1 schematic on its\
         tails, so that only its wiring is ideal. Its fmax is bisected from the reported rate upward\
         as the extracted divider's, on the same load and drive, and its supply current is taken at the\

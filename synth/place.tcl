@@ -471,17 +471,43 @@ proc place::run_part {netlist pins_of currents strategy {mirror 0}} {
         dict lappend members [dict get $roles $name] $name
     }
     # a follower's emitter column passes between two upper devices, whose base landings are on
-    # their left: it moves to the middle of the channel nearest its mirror image
+    # their left: it moves to the middle of the channel nearest its mirror image, unless that
+    # brings it closer to another device of its band than their spacing allows
+    set feet {}
+    dict for {name device} $devices {
+        set current [expr {[dict get $device model] eq "npn13G2" ? 0 : [dict get $currents $name 1]}]
+        dict set feet $name [footprint $device [dict get $pins_of $name] $current]
+    }
     dict for {name at} $placed {
         if {[dict get $at band] ne "top" || [dict get $devices $name model] ne "npn13G2"} continue
-        set current [dict get $currents $name C]
-        set feet [dict create $name [footprint [dict get $devices $name] [dict get $pins_of $name] 0]]
         lassign [dict get $feet $name] fx1 fy1 fx2 fy2
         set centre [expr {[dict get $at x] + ($fx1 + $fx2) / 2.0}]
         set target [over_channel $centre [dict get $pins_of $name] $feet $name $members $placed $pins_of]
-        dict set placed $name x [geometry::snap [expr {$target - ($fx1 + $fx2) / 2.0}]]
+        set moved $placed
+        dict set moved $name x [geometry::snap [expr {$target - ($fx1 + $fx2) / 2.0}]]
+        if {[spaced $moved [dict get $members top] $pins_of]} {
+            set placed $moved
+        }
     }
     return [dict replace $result placed $placed]
+}
+
+# whether the devices of one band keep the kit's Activ and NBL spacing between their drawn boxes;
+# their straps are the router's to check
+proc place::spaced {placed names pins_of} {
+    foreach a $names {
+        foreach b $names {
+            if {$a eq $b} continue
+            set a_left [expr {[dict get $placed $a x] + [lindex [dict get $pins_of $a bbox] 0]}]
+            set b_left [expr {[dict get $placed $b x] + [lindex [dict get $pins_of $b bbox] 0]}]
+            if {$a_left > $b_left || ($a_left == $b_left && $a > $b)} continue
+            set a_right [expr {[dict get $placed $a x] + [lindex [dict get $pins_of $a bbox] 2]}]
+            if {$b_left < $a_right + [device_gap [dict get $pins_of $a] [dict get $pins_of $b]] - 1e-6} {
+                return 0
+            }
+        }
+    }
+    return 1
 }
 
 proc place::place_part {netlist pins_of currents strategy} {

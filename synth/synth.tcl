@@ -85,7 +85,10 @@ proc synth::run {root cell} {
     # every placement is tried, with each part of a cell drawn from instances also mirrored, and
     # the narrowest that routes is kept; of equal widths the one whose tracks between parts are
     # shortest, the first of equals
-    set parts [lsort -unique [lmap device [dict values [dict get $netlist devices]] {place::part $device}]]
+    set parts {}
+    foreach device [dict values [dict get $netlist devices]] {
+        if {[place::part $device] ni $parts} { lappend parts [place::part $device] }
+    }
     set choices {{}}
     if {[llength $parts] > 1} {
         foreach part $parts {

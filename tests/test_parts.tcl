@@ -109,5 +109,24 @@ test parts-3.3 {hand calculation: the latch's Q track is 1.8 um at most and 0.3 
         [lindex $heights 0 1] [lindex $heights end 1]
 } -result {0 1.800 0.300 0.300}
 
+# two devices of a band, each with 0.50 um of box outside its Activ and NBL: NBL_b (1.5 um) asks
+# for 1.5 - 0.5 - 0.5 = 0.5 um between their boxes, Act_b (0.21 um) for less
+set spaced_pins [dict create bbox {0 0 2 2} activ {0.5 0.5 1.5 1.5} nbl {0.5 0.5 1.5 1.5}]
+
+test parts-4.1 {spacing of a band: boxes 0.50 um apart keep NBL_b, 0.495 um do not} -body {
+    set pins [dict create A $spaced_pins B $spaced_pins]
+    list [place::spaced {A {x 0} B {x 2.5}} {A B} $pins] [place::spaced {A {x 0} B {x 2.495}} {A B} $pins]
+} -result {1 0}
+
+test parts-4.2 {spacing of a band is judged whichever device comes first in the list or lies left} -body {
+    set pins [dict create A $spaced_pins B $spaced_pins]
+    list [place::spaced {A {x 2.495} B {x 0}} {B A} $pins] [place::spaced {A {x 2.495} B {x 0}} {A B} $pins] \
+        [place::spaced {A {x 2.5} B {x 0}} {A B} $pins]
+} -result {0 0 1}
+
+test parts-4.3 {a device of the band with no placement fails} -body {
+    place::spaced {A {x 0}} {A B} [dict create A $spaced_pins B $spaced_pins]
+} -returnCodes error -match glob -result {*B*}
+
 file delete -force $work
 cleanupTests
