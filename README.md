@@ -400,38 +400,39 @@ each with every instance mirrored or not, and keeps the narrowest.
 In that `signoff run` the spec check took 193 s, every bench at both corners, and the two faults,
 each a re-synthesis and its one row, 75 s.
 
-`make block` took 24 s in the clean-clone CI on six cores at 0a51cb8, with the short pins of the
-redrawn cells, and 50 s with `taskset -c 0,1` before (2026-12-23): the landing currents,
+`make block` took 24 s in the clean-clone CI on six cores and on two (2026-12-23, with the short
+pins of the redrawn cells; 50 s on two cores before): the landing currents,
 OpenROAD's placement, routing and extraction, and one OpenSTA run for each corner. The router runs on one thread. It took 117 s on this machine before
 (2026-12-23, at commit 650027f), most of it the detailed router's pin access to the cells' wide
 Metal3 pins.
 
-A clean clone runs .ci/run, package installation included, in 1,426 s with `taskset -c 2-7`
-(six cores; run of 2026-12-23 at commit 0a51cb8, the redrawn cells with the divider's reference),
-and took 1,485 s with `taskset -c 0,1` before the redrawing (run of 2026-12-23 at commit
-ef80197). The stages run in the order that the plan asks for: the central cells and the routed
-block, judged by `signoff run --only drawn` (the drawn group, the routed check included); then
-characterisation, judged by `signoff run --only logic,liberty,arcs`; then the unit tests, the
-pair coupling of every cell, the whole `signoff run` and the project's own checks. .ci/run stops
-at the first stage that fails. Every cell built so far is a central cell, and the liberty check
-wants every cell of a Liberty file in the configuration, so both verdicts run on
-signoff/escml.toml itself.
+A clean clone runs .ci/run, package installation included, in 1,428 s with `taskset -c 2-7`
+(six cores; run of 2026-12-23 at commit 54973bf) and in 1,598 s with `taskset -c 0,1` (run of
+2026-12-23 at commit 382d36f, which differs from 54973bf in the follower spacing check of a
+mirrored part and one sentence of the datasheet, and draws the same bytes), both on the redrawn
+cells with the divider's reference. The stages run in the order that the plan asks for: the
+central cells and the routed block, judged by `signoff run --only drawn` (the drawn group, the
+routed check included); then characterisation, judged by `signoff run --only
+logic,liberty,arcs`; then the unit tests, the pair coupling of every cell, the whole `signoff
+run` and the project's own checks. .ci/run stops at the first stage that fails. Every cell built
+so far is a central cell, and the liberty check wants every cell of a Liberty file in the
+configuration, so both verdicts run on signoff/escml.toml itself.
 
-| Stage | six cores, 0a51cb8 | `taskset -c 0,1`, ef80197 |
+| Stage | six cores, 54973bf | `taskset -c 0,1`, 382d36f |
 |---|---|---|
-| install | 2 s | 3 s |
-| cells | 18 s | 11 s |
+| install | 2 s | 2 s |
+| cells | 18 s | 19 s |
 | extract | 1 s | 2 s |
-| block (place and route, two OpenSTA runs) | 24 s | 50 s |
-| verdict: central cells and block (`--only drawn`) | 27 s | 41 s |
-| char (rate finder, reference, Liberty with its searches, models, datasheet) | 881 s | 808 s |
-| verdict: sequential cells (`--only logic,liberty,arcs`) | 16 s | 27 s |
-| unit tests | 103 s | 75 s |
-| `make coupling` | 0 s | |
-| `signoff run` | 269 s | 377 s |
-| `make libcheck` | 74 s | 78 s |
-| `make crosscheck` | 4 s | 5 s |
-| `make stacheck` | 7 s | 8 s |
+| block (place and route, two OpenSTA runs) | 24 s | 24 s |
+| verdict: central cells and block (`--only drawn`) | 27 s | 44 s |
+| char (rate finder, reference, Liberty with its searches, models, datasheet) | 861 s | 840 s |
+| verdict: sequential cells (`--only logic,liberty,arcs`) | 16 s | 29 s |
+| unit tests | 108 s | 104 s |
+| `make coupling` | 0 s | 0 s |
+| `signoff run` | 283 s | 447 s |
+| `make libcheck` | 76 s | 76 s |
+| `make crosscheck` | 4 s | 4 s |
+| `make stacheck` | 8 s | 7 s |
 
 The char stage runs with `make -j2` on either machine, so its time hardly changes with the number
 of cores. The searches of the latch's setup and hold and the divider's pulse widths take most of
@@ -440,7 +441,7 @@ it (84 searches of 13 to 16 ngspice runs each). The reference schematic's fmax a
 10 s (ss) a corner. The synthesiser now draws each divider placement with each latch mirrored or
 not, 16 placements in all, and takes about 12 s for cml_div2_1. The unit tests grew by the
 synthesiser's runs of the latch and twice of the divider (50 s for tests/test_synth.tcl). The two
-verdicts together take 43 s on six cores.
+verdicts together take 43 s on six cores and 73 s on two, inside their 4 minutes.
 
 ## Studies
 
