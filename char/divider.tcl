@@ -118,8 +118,9 @@ proc divider::setting {path key} {
 }
 
 # the divider under test on its own supply, with the stated load on Q and Q_N: the clock input
-# of a second cml_div2_1 and wire_ff on each wire. Both start with Q low, as configured. With
-# cml_buf_1 under test, driving the same load, the Q4 columns are the load's
+# of a second cml_div2_1 and wire_ff on each wire. Both start with Q low, as configured. Any
+# divider may be under test (the extracted cml_div2_1 or the reference schematic), named alike
+# inside; with cml_buf_1 under test, driving the same load, the Q4 columns are the load's
 proc divider::deck {header netlist clock_ghz edge_ps wave {under cml_div2_1}} {
     variable wire_ff
     variable followers
@@ -129,9 +130,10 @@ proc divider::deck {header netlist clock_ghz edge_ps wave {under cml_div2_1}} {
     }
     set period [expr {1000.0 / $clock_ghz}]
     set stop [span_ps $clock_ghz]
-    set probed [expr {$under eq "cml_div2_1" ? "xdut" : "xload"}]
+    set divider [expr {$under ne "cml_buf_1"}]
+    set probed [expr {$divider ? "xdut" : "xload"}]
     set probes [lmap name $followers {format "@q.%s.%s.qnpn13g2\[ic\]" $probed $name}]
-    set start [expr {$under eq "cml_div2_1" ? ".ic v(q)={vdd-0.25} v(q_n)={vdd} v(xdut.qs)={vdd-0.25} v(xdut.qs_n)={vdd}" : ""}]
+    set start [expr {$divider ? ".ic v(q)={vdd-0.25} v(q_n)={vdd} v(xdut.qs)={vdd-0.25} v(xdut.qs_n)={vdd}" : ""}]
     set lines [list "* divider at $clock_ghz GHz" \
         ".include $header" ".include $netlist" \
         "vcc vcc 0 {vdd}" "vcc_dut vcc_dut 0 {vdd}" \

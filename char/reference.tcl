@@ -77,33 +77,11 @@ proc reference::netlist {path base} {
     return $path
 }
 
-# the extracted divider's deck with the reference in its place. divider::deck probes the Q4 of
-# the load and gives no start state for any cell under test but cml_div2_1, so the reference
-# takes the cml_div2_1 deck with that one instance changed, and both start and are probed alike.
-proc reference::deck {header netlist clock edge wave under} {
-    set deck [divider::deck $header $netlist $clock $edge $wave]
-    if {$under eq "cml_div2_1"} {
-        return $deck
-    }
-    set pattern {^(xdut ck ck_n q q_n vb vcc_dut 0 )cml_div2_1$}
-    if {[regsub -all -line $pattern $deck "\\1$under" deck] != 1} {
-        error "no single divider under test in the divider deck"
-    }
-    return $deck
-}
-
-# one run of the reference or of the extracted divider, judged, in a folder of its own; any
-# error or a missing waveform fails
+# one run of the reference or of the extracted divider, judged, in a folder of its own; both
+# start and are probed alike by divider::deck, and any error or a missing waveform fails
 proc reference::simulate {folder header netlist under clock edge} {
     set run [file join $folder [format "%s_%s" $under [string map {. p} [format %g $clock]]]]
-    file mkdir $run
-    set wave [file join $run wave.txt]
-    file delete -force $wave
-    set deck [deck [file normalize $header] [file normalize $netlist] $clock $edge wave.txt $under]
-    if {[catch {divider::ngspice $run $deck} message]} {
-        error [string map [list "ngspice failed in" "ngspice failed at $clock GHz in"] $message]
-    }
-    return [divider::judge [divider::read_wave $wave] $clock]
+    return [divider::judge [divider::simulate $run $header $netlist $clock $edge $under] $clock]
 }
 
 # the reference's datasheet figures: its fmax by the bisection of the extracted divider's, and

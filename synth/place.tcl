@@ -427,7 +427,7 @@ proc place::run {netlist pins_of currents strategy {mirrored {}}} {
         dict lappend groups [part $device] $name
     }
     if {[dict size $groups] == 1} {
-        set result [run_part $netlist $pins_of $currents $strategy [expr {[lindex $mirrored 0] eq "1"}]]
+        set result [run_part $netlist $pins_of $currents $strategy]
         return [dict replace $result parts [list [list [lindex [dict keys $groups] 0] 0.000 [dict get $result width]]]]
     }
     set site $::template::site

@@ -291,21 +291,18 @@ test reference-6.6 {a bias file without cml_bias_1, or with two, fails} -body {
 } -result {{1 {reference_bias_none.spice holds no single .subckt cml_bias_1}} {1 {reference_bias_twice.spice holds no single .subckt cml_bias_1}}}
 
 test reference-6.8 {the reference's deck is the extracted divider's with the one instance changed} -body {
-    set extracted [split [reference::deck header.spice cells.spice 50 10 wave.txt cml_div2_1] \n]
-    set own [split [reference::deck header.spice cells.spice 50 10 wave.txt div2_reference] \n]
+    set extracted [split [divider::deck header.spice cells.spice 50 10 wave.txt cml_div2_1] \n]
+    set own [split [divider::deck header.spice cells.spice 50 10 wave.txt div2_reference] \n]
     set differ [lmap one $extracted other $own { expr {$one eq $other ? [continue] : [list $one $other]} }]
     list $differ [llength [lsearch -all -regexp $own {^\.ic .*v\(xdut\.qs\)=}]] \
         [llength [regexp -all -inline {@q\.xdut\.x[ms]_xq4[ab]\.qnpn13g2} [join $own \n]]]
 } -result {{{{xdut ck ck_n q q_n vb vcc_dut 0 cml_div2_1} {xdut ck ck_n q q_n vb vcc_dut 0 div2_reference}}} 1 8}
 
-test reference-6.9 {a divider deck without its instance under test fails} -body {
-    rename divider::deck saved_deck
-    proc divider::deck {args} { return "* no divider here\n.end\n" }
-    set status [catch {reference::deck header.spice cells.spice 50 10 wave.txt div2_reference} message]
-    rename divider::deck {}
-    rename saved_deck divider::deck
-    list $status $message
-} -result {1 {no single divider under test in the divider deck}}
+test reference-6.9 {a buffer under test keeps the load divider's probes and no start state of its own} -body {
+    set deck [divider::deck header.spice cells.spice 50 10 wave.txt cml_buf_1]
+    list [llength [regexp -all -inline {@q\.xload\.x[ms]_xq4[ab]\.qnpn13g2} $deck]] \
+        [llength [regexp -all -inline {@q\.xdut\.} $deck]] [llength [regexp -all -inline {v\(xdut\.qs\)} $deck]]
+} -result {8 0 0}
 
 test reference-6.7 {the divider deck runs the reference unchanged: it divides at 40 GHz, Q4 probed} -body {
     # the schematic cells stand in for the extracted load and bias
