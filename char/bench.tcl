@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] divider.tcl]
 source [file join [file dirname [file normalize [info script]]] rate.tcl]
 source [file join [file dirname [file normalize [info script]]] reference.tcl]
+source [file join [file dirname [file normalize [info script]]] sens.tcl]
 
 namespace eval bench {}
 
@@ -99,19 +100,10 @@ proc bench::main {which} {
             puts "supply_ma = [format %.3f [dict get $result supply_ma]]"
         }
         edge {
-            set edges {}
-            foreach clock $rate::edge_clocks {
-                if {[rate::edge_divides $run $clock $rate::edge_high_ps]} {
-                    set edge $rate::edge_high_ps
-                } else {
-                    set edge [divider::bisect $rate::edge_low_ps $rate::edge_high_ps $rate::edge_steps \
-                        [list rate::edge_divides $run $clock]]
-                }
-                puts "edge_[string map {. p} $clock]ghz_ps = [format %.1f $edge]"
-                lappend edges $edge
-            }
-            set edge [divider::slowest_edge $edges]
+            set edge [dict get $committed edge_ps]
+            set failed [rate::edge_verify $run $edge]
             set limit [expr {$edge * 2.0 / 3.0}]
+            puts "slower_fails_at_ghz = $failed"
 
             # output slews into the stated load, with the divider's own clock drive at 2 GHz
             set clock 2.0
@@ -124,6 +116,18 @@ proc bench::main {which} {
             puts "q_slew_ps = [format %.2f $q_slew]"
             puts "buffer_slew_ps = [format %.2f $buffer_slew]"
             puts "slew_ratio = [format %.4f [expr {max($q_slew, $buffer_slew) / $limit}]]"
+        }
+        sens {
+            set curve [sens::check_curve [sens::committed [file join $root doc sensitivity.csv] $::env(SIGNOFF_CORNER)] $rate]
+            lassign [sens::verify $curve [list sens::simulate $folder $header $netlist]] worst_clock worst_mv
+            foreach point $curve {
+                puts "least_[string map {. p} [lindex $point 0]]_ghz_mv = [lindex $point 1]"
+            }
+            set oscillation [sens::oscillation [sens::osc_rows $folder $header $netlist] $sens::osc_from_ps]
+            puts "worst_mv = $worst_mv"
+            puts "worst_ghz = $worst_clock"
+            puts "fosc_ghz = [format %.3f [dict get $oscillation fosc_ghz]]"
+            puts "fosc_periods = [dict get $oscillation periods]"
         }
         ref {
             set committed [reference::committed [file join $root doc datasheet.csv] $::env(SIGNOFF_CORNER)]
@@ -141,7 +145,7 @@ proc bench::main {which} {
     }
 }
 
-# tclsh char/bench.tcl sweep|rate|edge, as a command bench of signoff
+# tclsh char/bench.tcl sweep|rate|edge|sens|ref, as a command bench of signoff
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {bench::main [lindex $argv 0]} message]} {
         puts stderr "divider bench: $message"

@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
 source [file join [file dirname [file normalize [info script]]] pulldown.tcl]
+source [file join [file dirname [file normalize [info script]]] sens.tcl]
 
 namespace eval crosscheck {
     # the points checked
@@ -11,6 +12,13 @@ namespace eval crosscheck {
 
     # the edge pair of the delay run that is timed, in the judged periods of the datasheet's run
     variable timed_edge 6
+
+    # the divider's free-running frequency, at one corner: against the peak of the spectrum of a
+    # second run, and twice it against the clock of the sensitivity curve's least amplitude, which
+    # lies on a grid of three clocks an octave
+    variable osc_corner tt
+    variable osc_tolerance 0.01
+    variable osc_curve_tolerance [expr {2 ** (1 / 3.0) - 1}]
 }
 
 # the ratio of a datasheet figure to its second value, and whether it lies within the tolerance
@@ -136,6 +144,44 @@ proc crosscheck::judge {figures second rl_ohm} {
     return $results
 }
 
+# the clock of a curve's least amplitude, the first of equals
+proc crosscheck::best_clock {curve} {
+    return [lindex [sens::extreme $curve smallest] 0]
+}
+
+# the datasheet's fosc_ghz against the spectrum's peak and against half the curve's best clock
+proc crosscheck::oscillation_judge {fosc peak best_clock} {
+    variable osc_tolerance
+    variable osc_curve_tolerance
+    set results {}
+    foreach {value how tolerance} [list \
+            $peak [format "the peak of the spectrum of Q - Q_N, %.3f GHz" $peak] $osc_tolerance \
+            [expr {$best_clock / 2.0}] [format "half the clock of the least sine amplitude, %s GHz" $best_clock] \
+            $osc_curve_tolerance] {
+        set result [compare $fosc $value $tolerance]
+        set ok [dict get $result ok]
+        lappend results [list fosc_ghz $ok [format "fosc_ghz %s against %.4g from %s, ratio %.3f, limit %.3g %%: %s" \
+            $fosc $value $how [dict get $result ratio] [expr {$tolerance * 100}] [expr {$ok ? "ok" : "miss"}]]]
+    }
+    return $results
+}
+
+# the divider's free-running run again, read by its spectrum
+proc crosscheck::oscillation {root table spec curve} {
+    set corner [dict get $spec name]
+    if {![dict exists $table cml_div2_1 $corner fosc_ghz]} {
+        error "the datasheet has no fosc_ghz of cml_div2_1 at $corner"
+    }
+    set folder [file join $root build char crosscheck oscillation_$corner]
+    file delete -force $folder
+    file mkdir $folder
+    set header [divider::header_file $folder $spec]
+    set netlist [divider::netlist [file join $folder cells.spice] {cml_bias_1 cml_div2_1}]
+    set rows [sens::osc_rows $folder $header $netlist]
+    return [oscillation_judge [dict get $table cml_div2_1 $corner fosc_ghz] \
+        [sens::spectrum_peak $rows $sens::osc_from_ps] [best_clock $curve]]
+}
+
 # the results of one corner
 proc crosscheck::point {root table spec} {
     variable cell
@@ -155,8 +201,8 @@ proc crosscheck::point {root table spec} {
     return [judge [dict get $table $cell $corner] [simulate $folder $header $netlist] $rl]
 }
 
-# tclsh char/crosscheck.tcl DATASHEET.csv: one line a figure and corner; a miss or a failure to
-# run exits with 1
+# tclsh char/crosscheck.tcl DATASHEET.csv: one line a figure and corner, the divider's curve read
+# from sensitivity.csv beside it; a miss or a failure to run exits with 1
 proc crosscheck::main {path} {
     variable cell
     variable corners
@@ -169,20 +215,29 @@ proc crosscheck::main {path} {
         puts stderr "crosscheck: $message"
         return 1
     }
-    foreach corner $corners {
+    variable osc_corner
+    set points [lmap corner $corners {list $cell $corner}]
+    lappend points [list cml_div2_1 $osc_corner]
+    foreach point $points {
+        lassign $point name corner
         if {[catch {
             if {![dict exists $specification $corner]} {
                 error "no corner $corner in the specification"
             }
-            set results [point $root $table [dict get $specification $corner]]
+            if {$name eq "cml_div2_1"} {
+                set curve [sens::committed [file join [file dirname $path] sensitivity.csv] $corner]
+                set results [oscillation $root $table [dict get $specification $corner] $curve]
+            } else {
+                set results [point $root $table [dict get $specification $corner]]
+            }
         } message]} {
-            puts stderr "crosscheck: $cell $corner: $message"
+            puts stderr "crosscheck: $name $corner: $message"
             set status 1
             continue
         }
         foreach result $results {
             lassign $result figure ok line
-            puts "crosscheck: $cell $corner $line"
+            puts "crosscheck: $name $corner $line"
             if {!$ok} {
                 set status 1
             }

@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] rate.tcl]
 source [file join [file dirname [file normalize [info script]]] reference.tcl]
+source [file join [file dirname [file normalize [info script]]] sens.tcl]
 source [file join [file dirname [file normalize [info script]]] cells.tcl]
 source [file join [file dirname [file normalize [info script]]] constraint.tcl]
 
@@ -48,6 +49,9 @@ namespace eval datasheet {
         power_mw "Power at the highest toggle clock (mW)"
         ref_fmax_ghz "fmax of the reference schematic (GHz)"
         ref_supply_ma "Supply current of the reference schematic at the reported rate (mA)"
+        sens_worst_mv "Largest least sine amplitude from 4 GHz to the reported rate, peak to peak on each wire (mV)"
+        sens_worst_ghz "Clock of the largest least sine amplitude (GHz)"
+        fosc_ghz "Self-oscillation frequency of Q with CK and CK_N held (GHz)"
     }
 
     # labels that differ by cell
@@ -70,7 +74,7 @@ namespace eval datasheet {
 proc datasheet::expected {cell} {
     variable kit
     if {$cell eq "cml_div2_1"} {
-        return [concat $rate::fields $reference::fields [dict get $cells::figures $cell]]
+        return [concat $rate::fields $reference::fields $sens::fields [dict get $cells::figures $cell]]
     }
     if {[dict exists $cells::figures $cell]} {
         return [dict get $cells::figures $cell]
@@ -438,7 +442,8 @@ proc datasheet::divider_section {table} {
         below -$threshold mV to above +$threshold mV or back."]
 
     lappend page {*}[heading "Divider figures" ~]
-    lappend page {*}[figure_table $table cml_div2_1 [concat [lsearch -all -inline -not -exact $rate::fields load] $reference::fields]]
+    lappend page {*}[figure_table $table cml_div2_1 [concat [lsearch -all -inline -not -exact $rate::fields load] \
+        $reference::fields $sens::fields]]
 
     lappend page {*}[paragraph "The reported rate is the highest clock at which the divider divides\
         and the collector current of every clock follower (XQ4A and XQ4B of both latches) stays at or\
@@ -479,6 +484,17 @@ proc datasheet::divider_section {table} {
         is the shortest of the results. An edge of [format %g $rate::edge_high_ps] ps means that the\
         longest edge tried still divides. max_transition on CK and CK_N is two thirds of the slowest\
         dividing edge."]
+    lappend page {*}[paragraph "The sine sensitivity is the least amplitude of antiphase sines about\
+        the clock's common level at which the divider divides, at the listed clocks three to an octave\
+        from [format %g $sens::low_ghz] GHz to the reported rate. char/sens.tcl bisects it from 0 mV\
+        to [format %g $sens::high_mv] mV in $sens::steps halvings, to a resolution of [format %g [sens::step_mv]] mV,\
+        and doc/sensitivity.csv holds the curve. Such a run divides when it passes the\
+        judgement above over its last $sens::judged_cycles clock periods, after at least\
+        [format %g $sens::settle_ps] ps, and the rising crossings of Q - Q_N also keep to a grid of\
+        two clock periods within [format %g [expr {$sens::lock_share * 100}]] % of it. The\
+        self-oscillation frequency is that of Q - Q_N with CK and CK_N held at their common level,\
+        the divider started at its configured state, measured from [format %g $sens::osc_from_ps] ps\
+        to [format %g $sens::osc_stop_ps] ps. The divider study (doc/divider.rst) gives the curve as a plot."]
     return $page
 }
 

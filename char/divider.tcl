@@ -63,11 +63,13 @@ proc divider::drive {clock_ghz edge_ps} {
         "vck_n ck_n 0 pulse({vdd} {vdd-$swing} $timing)"]
 }
 
-# the time simulated: settle, then the judged cycles
-proc divider::span_ps {clock_ghz} {
-    variable settle_cycles
-    variable settle_ps
-    variable judged_cycles
+# the time simulated: settle, then the judged cycles; another run's settling and cycles may be given
+proc divider::span_ps {clock_ghz {settle_cycles ""} {settle_ps ""} {judged_cycles ""}} {
+    foreach name {settle_cycles settle_ps judged_cycles} {
+        if {[set $name] eq ""} {
+            set $name [set divider::$name]
+        }
+    }
     set period [expr {1000.0 / $clock_ghz}]
     return [expr {max($settle_cycles * $period, $settle_ps) + $period / 2.0 + $judged_cycles * $period}]
 }
@@ -120,8 +122,9 @@ proc divider::setting {path key} {
 # the divider under test on its own supply, with the stated load on Q and Q_N: the clock input
 # of a second cml_div2_1 and wire_ff on each wire. Both start with Q low, as configured. Any
 # divider may be under test (the extracted cml_div2_1 or the reference schematic), named alike
-# inside; with cml_buf_1 under test, driving the same load, the Q4 columns are the load's
-proc divider::deck {header netlist clock_ghz edge_ps wave {under cml_div2_1}} {
+# inside; with cml_buf_1 under test, driving the same load, the Q4 columns are the load's. The
+# clock sources and the time simulated may be given instead of the rate finder's.
+proc divider::deck {header netlist clock_ghz edge_ps wave {under cml_div2_1} {sources ""} {stop ""}} {
     variable wire_ff
     variable followers
     variable max_step_ps
@@ -129,7 +132,12 @@ proc divider::deck {header netlist clock_ghz edge_ps wave {under cml_div2_1}} {
         error "no stated wire load: divider_cw_ff is '$wire_ff'"
     }
     set period [expr {1000.0 / $clock_ghz}]
-    set stop [span_ps $clock_ghz]
+    if {$stop eq ""} {
+        set stop [span_ps $clock_ghz]
+    }
+    if {$sources eq ""} {
+        set sources [drive $clock_ghz $edge_ps]
+    }
     set divider [expr {$under ne "cml_buf_1"}]
     set probed [expr {$divider ? "xdut" : "xload"}]
     set probes [lmap name $followers {format "@q.%s.%s.qnpn13g2\[ic\]" $probed $name}]
@@ -137,7 +145,7 @@ proc divider::deck {header netlist clock_ghz edge_ps wave {under cml_div2_1}} {
     set lines [list "* divider at $clock_ghz GHz" \
         ".include $header" ".include $netlist" \
         "vcc vcc 0 {vdd}" "vcc_dut vcc_dut 0 {vdd}" \
-        {*}[drive $clock_ghz $edge_ps] \
+        {*}$sources \
         "xbias vb vcc 0 cml_bias_1" \
         "xdut ck ck_n q q_n vb vcc_dut 0 $under" \
         "xload q q_n load_q load_q_n vb vcc 0 cml_div2_1" \
@@ -224,8 +232,10 @@ proc divider::toggles {rows from} {
 # periods after the last but one within spread, and one after the last within half_spread, so
 # that a skewed duty cycle still divides; the smallest Q4 current over its mean; the mean supply
 # current of the divider under test
-proc divider::judge {rows clock_ghz} {
-    variable judged_cycles
+proc divider::judge {rows clock_ghz {judged_cycles ""}} {
+    if {$judged_cycles eq ""} {
+        set judged_cycles $divider::judged_cycles
+    }
     variable spread
     variable half_spread
     set period [expr {1000.0 / $clock_ghz}]
@@ -361,11 +371,11 @@ proc divider::pdp_fj {supply_ma vdd clock_ghz} {
 
 # one ngspice run in its own folder, which reads the kit's start-up file unless sign-off gives
 # one; any error or a missing waveform fails
-proc divider::simulate {folder header netlist clock_ghz edge_ps {under cml_div2_1}} {
+proc divider::simulate {folder header netlist clock_ghz edge_ps {under cml_div2_1} {sources ""} {stop ""}} {
     file mkdir $folder
     set wave [file join $folder wave.txt]
     file delete -force $wave
-    set deck [deck [file normalize $header] [file normalize $netlist] $clock_ghz $edge_ps wave.txt $under]
+    set deck [deck [file normalize $header] [file normalize $netlist] $clock_ghz $edge_ps wave.txt $under $sources $stop]
     if {[catch {ngspice $folder $deck} message]} {
         error [string map [list "ngspice failed in" "ngspice failed at $clock_ghz GHz in"] $message]
     }

@@ -39,6 +39,49 @@ proc rate::edge_divides {run clock edge} {
     return [dict get [{*}$run $clock $edge] divides]
 }
 
+proc rate::edge_step {} {
+    variable edge_low_ps
+    variable edge_high_ps
+    variable edge_steps
+    return [expr {($edge_high_ps - $edge_low_ps) / 2.0 ** $edge_steps}]
+}
+
+# the point of the edge search that a committed edge, written to 0.1 ps, stands for
+proc rate::edge_on_grid {edge} {
+    variable edge_low_ps
+    variable edge_steps
+    if {![string is double -strict $edge]} {
+        error "no edge '$edge'"
+    }
+    set step [edge_step]
+    set index [expr {round(($edge - $edge_low_ps) / $step)}]
+    if {abs($edge - $edge_low_ps - $index * $step) > 0.05 || $index < 0 || $index > 2 ** $edge_steps} {
+        error [format "an edge of %s ps is no point of the edge search from %g ps in steps of %g ps" \
+            $edge $edge_low_ps $step]
+    }
+    return [expr {$edge_low_ps + $index * $step}]
+}
+
+# the committed slowest edge divides at every edge clock, and one step slower fails at one of
+# them; the clock at which it fails
+proc rate::edge_verify {run edge} {
+    variable edge_clocks
+    set exact [edge_on_grid $edge]
+    foreach clock $edge_clocks {
+        if {![edge_divides $run $clock $exact]} {
+            error "the committed edge of $edge ps does not divide at $clock GHz"
+        }
+    }
+    set slower [expr {$exact + [edge_step]}]
+    foreach clock $edge_clocks {
+        if {![edge_divides $run $clock $slower]} {
+            return $clock
+        }
+    }
+    error [format "an edge of %.2f ps, one step slower than the committed %s ps, still divides at %s GHz" \
+        $slower $edge [join $edge_clocks ", "]]
+}
+
 # every figure of the datasheet for one corner
 proc rate::characterise {corner run} {
     variable low_ghz

@@ -208,11 +208,11 @@ test divider-4.5 {a corner absent from a well-formed datasheet fails} -body {
 
 test divider-4.6 {a figure given twice fails} -body {
     divider::committed [case divider_datasheet_twice.csv] tt
-} -returnCodes error -match glob -result {*divider_datasheet_twice.csv line 130: cml_div2_1 ss rate_ghz given twice}
+} -returnCodes error -match glob -result {*divider_datasheet_twice.csv line 133: cml_div2_1 ss rate_ghz given twice}
 
 test divider-4.7 {a short row fails even for another corner} -body {
     divider::committed [case divider_datasheet_short.csv] tt
-} -returnCodes error -match glob -result {*divider_datasheet_short.csv line 129: 3 fields in 'cml_div2_1,ss,40.625', 4 expected}
+} -returnCodes error -match glob -result {*divider_datasheet_short.csv line 132: 3 fields in 'cml_div2_1,ss,40.625', 4 expected}
 
 test divider-4.8 {a garbled figure of another cell fails} -body {
     divider::committed [case divider_datasheet_garbled.csv] tt
@@ -226,7 +226,7 @@ test divider-4.10 {the whole datasheet gives the divider's figures of a corner a
     set figures [divider::committed [case datasheet_good.csv] ss]
     list [dict get $figures rate_ghz] [dict get $figures max_transition_ps] [dict get $figures load] \
         [dict get $figures swing_mv] [dict size $figures]
-} -result {40.625 74.4 {cml_div2_1 CK + 20 fF} 231.0 22}
+} -result {40.625 74.4 {cml_div2_1 CK + 20 fF} 231.0 25}
 
 test divider-4.11 {the rate finder's rows are one a figure, and a value with a comma fails} -body {
     set row [rate::characterise $tt {stub_run 61.3 61.3}]

@@ -172,16 +172,18 @@ a second run, on Q's settled levels.
 
     make          # every cell's GDS and LEF, its extracted netlist, the demo block, Liberty, models and datasheet
     make block    # the cells' landing currents, then the demo block, in build/block/
-    make -j2 char # the divider's rate, Liberty, the models' delays and the datasheet, in a pool of jobs
+    make -j2 char # the divider's rate and sensitivity, Liberty, the models' delays, the datasheet and
+                  # the divider study's plots, in a pool of jobs
     make test     # unit tests, the pair coupling of every built cell (make coupling), signoff run
                   # signoff/escml.toml, then the checks of emitter and pull-down currents, of Liberty
                   # (make libcheck), of the datasheet (make crosscheck) and of the block's timing
                   # against ngspice (make stacheck)
 
 `make` writes only under build/. The committed abstracts in lef/, the Liberty files in lib/, the
-models in verilog/, the datasheet and the cells' landing currents (doc/landings.csv) are compared
-with the rebuilt ones by sign-off. After a change to a cell, `make update` copies them into lef/,
-lib/, verilog/ and doc/.
+models in verilog/, the datasheet, the divider's sensitivity curve (doc/sensitivity.csv) and the
+plots of the divider study (doc/divider_*.svg), and the cells' landing currents
+(doc/landings.csv) are compared with the rebuilt ones by sign-off. After a change to a cell,
+`make update` copies them into lef/, lib/, verilog/ and doc/.
 
 `make char` runs the divider's rate finder, char/rate.tcl, once for each corner of the
 specification on the extracted divider and bias cell. It bisects, in 7 fixed steps between 20 GHz
@@ -194,8 +196,14 @@ kit's Liberty for the comparison. char/reference.tcl bisects the fmax of the ref
 benches/reference/div2_reference.spice, from the rate of the same build upward, on the divider's
 load and drive, and takes its supply current at that rate. The rows of all of them make
 build/doc/datasheet.csv, one figure a row, and char/datasheet.tcl writes build/doc/datasheet.rst
-from it. The sign-off benches div_sweep, div_rate, div_edge and div_ref (char/bench.tcl) run the
-same decks, from char/divider.tcl, at the committed figures of doc/datasheet.csv.
+from it. char/sens.tcl bisects the divider's least sine amplitude at every listed clock from
+4 GHz to the rate of the same build, one job a clock and corner, measures its self-oscillation
+frequency and records its Q4 currents at the rate; gnuplot draws the divider study's two plots
+from them (char/plots/). The sign-off benches div_sweep, div_rate, div_edge, div_sens and div_ref
+(char/bench.tcl) run the same decks, from char/divider.tcl and char/sens.tcl, at the committed
+figures of doc/datasheet.csv and doc/sensitivity.csv. Where a figure is a boundary that the
+characteriser searched (the rate, the slowest edge, each least amplitude), the bench also runs one
+search step beyond it, which must fail.
 
 `make coupling` (char/coupling.tcl) reads every extracted netlist in build/extracted/ and lists,
 for each pair of nets X and X_N, the coupling Cc between them and each wire's Cg + 2 Cc. It fails
@@ -234,6 +242,7 @@ never neighbours: a VCC or VEE shield lies between them where they overlap.
 | ngspice 45 | the benches, run by `signoff` |
 | tclsh 8.6 and tcllib | rules stage, tests, per-device current check |
 | pdftotext (poppler-utils) | reading the current limits from the SG13G2 Process Specification |
+| gnuplot 6.0 (gnuplot-nox) | the plots of the divider study (char/plots/) |
 | IHP SG13G2 0.3.0 in $PDK_ROOT | rule deck, technology LEF, PCells, models |
 
 `signoff` is a tool that the project needs and does not contain. Only a run whose last line is
@@ -264,6 +273,8 @@ divider's rows at tt (3.0 V, 27 C) and ss (2.85 V, 85 C).
 | div_ref_power | supply power of the extracted divider over its reference schematic's | 0.95 to 1.05 | 1.001 (tt), 1.001 (ss) |
 | div_ref_fmax_layout (project) | the same fmax ratio at tt | at least 0.8 | 0.785, missed (signoff/pending) |
 | div_clock_slew | slower of the Q and cml_buf_1 slews over the divider's max_transition | at most 1 | 0.31 (ss), 0.24 (tt) |
+| div_sens | largest least sine amplitude, 4 GHz to the committed rate, peak to peak on each wire | at most 250 mV | 122 mV (tt), 136 mV (ss), both at 4 GHz |
+| div_fosc | self-oscillation frequency with CK and CK_N held | at least 1 GHz | 20.308 GHz (tt), 16.475 GHz (ss) |
 
 The stack bench covers cml_buf_1, cml_bias_1, a clocked cml_latch_1, a second latch held at the
 clock crossing (CK and CK_N both 125 mV below VCC), cml_ef_1 into 50 fF and a clocked cml_div2_1
@@ -333,6 +344,16 @@ the stated load.
 | fmax of the reference schematic | 88.11 GHz | 65.14 GHz |
 | fmax over the reference's (div_ref) | 0.785 | 0.799 |
 | supply power over the reference's at the rate (div_ref) | 1.001 | 1.001 |
+| largest least sine amplitude, 4 GHz to the rate (div_sens) | 122 mV at 4 GHz | 136 mV at 4 GHz |
+| least sine amplitude at the curve's minimum | 2 mV at 40.3 GHz | 6 mV at 32.0 GHz |
+| self-oscillation frequency of Q, CK and CK_N held (div_sens) | 20.31 GHz | 16.48 GHz |
+
+The divider study, doc/divider.rst, gives the sensitivity curve as a table and a plot, the
+self-oscillation frequency against the curve's minimum, the Q4 currents at the reported rate as a
+plot and the comparison with the ultra low-power reference paper at equal currents. The curve's
+minimum lies at the listed clock nearest twice the self-oscillation frequency at both corners, and
+`make crosscheck` reads the free-running run a second way, from the peak of its spectrum (20.31 GHz
+against 20.308 GHz at tt).
 
 Before and after the pairs were drawn apart:
 
