@@ -45,7 +45,7 @@ Static range
 ------------
 
 With the trapezoid the divider divides at every listed clock from 0.5 GHz to its reported rate,
-22 clocks at tt and 21 at ss (bench div_sweep). The highest clock that divides is 69.13 GHz at
+22 clocks at tt and 21 at ss (bench div_sweep, ``signoff run`` of 2026-12-23). The highest clock that divides is 69.13 GHz at
 tt and 52.01 GHz at ss, and the reported rate, at which every Q4 also keeps 10 % of its mean
 current at the corner and in 20 mismatch samples, is 63.75 GHz and 47.5 GHz.
 
@@ -79,8 +79,9 @@ for at least 1 ns and 8 clock periods and is judged over the next 16. It divides
 finder's judgement holds over those periods and the rising zero crossings of Q - Q_N also keep to
 a grid of two clock periods within 2 % of it. The second condition matters near twice the
 free-running frequency, where the loop runs within the judgement's 20 % of the expected period
-with no drive at all. At 40.3 GHz and tt the free-running output is 0.7 % fast, which passes the
-judgement and drifts 0.06 of its period over 8 output periods.
+with no drive at all. At 40.3 GHz and tt the free-running output is 0.7 % fast. With the clock
+at 0 mV it passes the judgement and drifts 0.062 of its period against the clock over the judged
+periods (bench div_sens, ``signoff run`` of 2026-12-23).
 
 .. image:: divider_sensitivity.svg
    :alt: least sine amplitude against clock, tt and ss
@@ -110,7 +111,7 @@ drawn in dBm. The clock inputs of cml_div2_1 are follower bases and take far les
 power.
 
 The worst point of the curve is its lowest clock at both corners, 122 mV at tt and 136 mV at ss,
-against the specification's 250 mV (row div_sens). Below the minimum the curve rises as the sine's
+against the specification's 250 mV (row div_sens, ``signoff run`` of 2026-12-23). Below the minimum the curve rises as the sine's
 crossing slows, and above it as the loop runs out of speed. Under sign-off the bench div_sens
 runs each committed amplitude, which must divide, and one step (2 mV) below it, which must not.
 At 40.317 GHz and tt one step below is 0 mV, no clock at all, and the run fails the locking
@@ -139,7 +140,7 @@ swing of Q - Q_N while free-running, low and high           -120, 128 mV -104, 1
 
 The curve's minimum lies at the listed clock nearest twice the self-oscillation frequency at
 both corners, because the divider there needs only to be pulled into step with a loop that
-already runs at half the clock. ``make crosscheck`` runs the tt point again and reads it a second
+already runs at half the clock. ``make crosscheck`` of 2026-12-23 runs the tt point again and reads it a second
 way, from the peak of the output's spectrum under a Hann window (20.31 GHz against 20.308 GHz,
 limit 1 %), and compares it with half the clock of the curve's minimum (limit a third of an
 octave). Either would show a factor of 2.
@@ -151,15 +152,16 @@ The clock followers XQ4A and XQ4B of each latch charge and discharge the clock p
 paper's divider was limited by them: near its highest clock they were cut off for half of each
 period. The reported rate therefore asks that the current of every Q4 stays at or above 10 % of
 its mean over the judged cycles. The plot shows the four Q4 collector currents over the last four
-clock periods of a run at the reported rate of each corner (char/sens.tcl, drawn by
-char/plots/q4.gp).
+clock periods of a run at the reported rate of each corner. char/sens.tcl keeps them under
+build/doc/ and char/plots/q4.gp draws them, and sign-off compares the drawing with the committed
+one.
 
 .. image:: divider_q4.svg
    :alt: Q4 collector currents over four clock periods at the reported rate, tt and ss
 
 Each follower swings between about 0.3 mA and 2.6 mA at tt. The bench div_rate measures the
 least Q4 current over its mean at the committed rate, 0.204 at tt and 0.265 at ss (row div_q4, at
-least 0.1).
+least 0.1, ``signoff run`` of 2026-12-23).
 
 Against the reference paper
 ---------------------------
@@ -191,5 +193,5 @@ at low clocks and towards the highest clock, with a minimum between.
 The divider's own wiring costs a fifth of its speed. The reference schematic
 (benches/reference/div2_reference.spice), the same circuit with ideal wiring on the same load and
 drive, reaches 88.11 GHz at tt and 65.14 GHz at ss, so the extracted divider reaches 0.785 and
-0.799 of it (bench div_ref). The project's goal of 0.8 at tt is missed and stays on the pending
+0.799 of it (bench div_ref, ``signoff run`` of 2026-12-23). The project's goal of 0.8 at tt is missed and stays on the pending
 list (escml:spec:div_ref_fmax_layout).

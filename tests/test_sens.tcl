@@ -349,6 +349,16 @@ test sens-11.3 {the free-running deck holds the clock at its common level from t
         [regexp {uic} $deck] [regexp -line {^tran \S+ 3000.0000p } $deck]
 } -result {1 1 0 1}
 
+# the Q4 currents for the plot
+
+test sens-13.1 {the last cycles of the Q4 columns, in mA from their start} -body {
+    set rows {}
+    for {set time 0} {$time <= 100} {incr time 10} {
+        lappend rows [list $time 0.0 0.0 2.875 [expr {$time * 1e-5}] 1e-3 2e-3 3e-3 10e-3]
+    }
+    split [string trim [sens::q4_trace $rows 50 2]] \n
+} -result {{time_ps q4a_m_ma q4b_m_ma q4a_s_ma q4b_s_ma} {0.000 0.6000 1.0000 2.0000 3.0000} {10.000 0.7000 1.0000 2.0000 3.0000} {20.000 0.8000 1.0000 2.0000 3.0000} {30.000 0.9000 1.0000 2.0000 3.0000} {40.000 1.0000 1.0000 2.0000 3.0000}}
+
 # the slowest edge in its verify form: a committed edge of 95.3 ps is the search's 95.3125 ps
 
 test sens-12.1 {a committed edge written to 0.1 ps is its point of the search} -body {

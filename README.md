@@ -416,10 +416,25 @@ each with every instance mirrored or not, and keeps the narrowest.
 | synthesiser, cml_ef_1 | 4.5 s |
 | synthesiser, cml_div2_1 (16 placements) | 11.8 s |
 | `make -j6` of the datasheet: rate finder, reference and every cell | 338 s |
-| `signoff run signoff/escml.toml`, 8 cores | 268 s |
+| `signoff run signoff/escml.toml`, 8 cores (2026-12-23, with div_sens and div_edge in its verify form) | 194 s |
 
-In that `signoff run` the spec check took 193 s, every bench at both corners, and the two faults,
-each a re-synthesis and its one row, 75 s.
+In that `signoff run` the spec check took 110 s, every bench at both corners, and the two faults,
+each a re-synthesis and its one row, 83 s. Before div_edge ran in its verify form the spec check
+took 193 s.
+
+Each divider bench that searches nothing itself runs a few decks. Run alone on one core of this
+machine with sign-off's header and netlist (char/bench.tcl, 2026-12-23), they took:
+
+| Bench | tt | ss |
+|---|---|---|
+| div_sens: two runs at each of 13 (tt) or 12 (ss) clocks, and the free-running run | 50.3 s | 87.2 s |
+| div_edge, verify form: the committed edge at three clocks, one step slower until one fails, two slew runs | 30.6 s | 49.9 s |
+| div_edge as it was at 1ad5645, bisecting the edge at each of the three clocks | 98.9 s | 188.4 s |
+
+The verify form takes 207 s of one core off `signoff run`, and div_sens adds 138 s. The searches
+stay in `make char`: the sensitivity search is one job a clock and corner, 195 s of one core at
+tt and 349 s at ss (`make -j6 char` of 2026-12-23), and the edge search is part of the rate
+finder's job as before.
 
 `make block` took 24 s in the clean-clone CI on six cores and on two (2026-12-23, with the short
 pins of the redrawn cells; 50 s on two cores before): the landing currents,
