@@ -499,6 +499,11 @@ proc divider::bisect {low high steps test} {
     if {[{*}$test $high]} {
         error "passes at the upper bound $high"
     }
+    return [lindex [halve $low $high $steps $test] 0]
+}
+
+# the interval after steps halvings, the low end moving up where test passes at the middle
+proc divider::halve {low high steps test} {
     for {set step 0} {$step < $steps} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
         if {[{*}$test $middle]} {
@@ -507,7 +512,7 @@ proc divider::bisect {low high steps test} {
             set high $middle
         }
     }
-    return $low
+    return [list $low $high]
 }
 
 # the slowest of the edges: the least of the slowest edges that divide at each clock

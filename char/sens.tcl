@@ -142,17 +142,11 @@ proc sens::least {test} {
     if {![{*}$test $high_mv]} {
         error "does not divide at the upper bound of $high_mv mV"
     }
-    set low 0.0
-    set high $high_mv
-    for {set step 0} {$step < $steps} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[{*}$test $middle]} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return $high
+    return [lindex [divider::halve 0.0 $high_mv $steps [list sens::fails $test]] 1]
+}
+
+proc sens::fails {test amplitude} {
+    return [expr {![{*}$test $amplitude]}]
 }
 
 proc sens::divides {run clock amplitude} {
