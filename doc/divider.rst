@@ -81,7 +81,10 @@ a grid of two clock periods within 2 % of it. The second condition matters near 
 free-running frequency, where the loop runs within the judgement's 20 % of the expected period
 with no drive at all. At 40.3 GHz and tt the free-running output is 0.7 % fast. With the clock
 at 0 mV it passes the judgement and drifts 0.062 of its period against the clock over the judged
-periods (bench div_sens, ``signoff run`` of 2026-12-23).
+periods (bench div_sens, ``signoff run`` of 2026-12-23). Over 16 judged clock periods the
+condition cannot tell a loop that runs free within about 0.3 % of half the clock from a locked
+one (a listed miss of tests/test_sens.tcl, sens-4.6). The listed clock nearest twice the
+self-oscillation frequency lies 0.7 % from it at tt and 2.9 % at ss.
 
 .. image:: divider_sensitivity.svg
    :alt: least sine amplitude against clock, tt and ss

@@ -161,6 +161,12 @@ test sens-4.4 {a rising crossing 0.84 ps off the grid, 0.021 of the output perio
     list [dict get $result divides] [format %.4f [dict get $result lock_spread]]
 } -result {0 0.0210}
 
+# a listed miss: over 16 judged clocks the locking condition cannot tell a loop that runs free
+# within 0.3 % of half the clock from a locked one; run with -constraints knownBug to see it fail
+test sens-4.6 {a free-running output 0.2 % slow is not locked} -constraints knownBug -body {
+    dict get [sens::judge [toggle_rows [toggles 13.0 20.04 19] 380.0] 50] divides
+} -result 0
+
 test sens-4.5 {an output that does not move has no crossing and is not locked} -body {
     set result [sens::judge [toggle_rows {} 380.0] 50]
     list [dict get $result divides] [dict get $result lock_spread]
