@@ -523,21 +523,13 @@ proc divider::slowest_edge {edges} {
     return [tcl::mathfunc::min {*}$edges]
 }
 
-# the divider's figures of one corner in a datasheet file, as a dict by figure; the whole file
-# is read, so a garbled line or a figure given twice fails whichever cell it belongs to
-proc divider::committed {path corner} {
-    if {![file readable $path]} {
-        error "cannot read $path"
+# the rows of a file of four fields with this header line, each {line_number line field...}
+proc divider::csv_rows {path header} {
+    set lines [split [string trimright [slurp $path] \n] \n]
+    if {[lindex $lines 0] ne $header} {
+        error "$path begins with '[lindex $lines 0]', not $header"
     }
-    set handle [open $path]
-    set lines [split [string trimright [read $handle] \n] \n]
-    close $handle
-    if {[lindex $lines 0] ne "cell,corner,figure,value"} {
-        error "$path begins with '[lindex $lines 0]', not cell,corner,figure,value"
-    }
-    set number {^[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$}
-    set seen [dict create]
-    set found [dict create]
+    set rows {}
     set line_number 1
     foreach line [lrange $lines 1 end] {
         incr line_number
@@ -545,7 +537,19 @@ proc divider::committed {path corner} {
         if {[llength $values] != 4} {
             error "$path line $line_number: [llength $values] fields in '$line', 4 expected"
         }
-        lassign $values cell name figure value
+        lappend rows [concat [list $line_number $line] $values]
+    }
+    return $rows
+}
+
+# the divider's figures of one corner in a datasheet file, as a dict by figure; the whole file
+# is read, so a garbled line or a figure given twice fails whichever cell it belongs to
+proc divider::committed {path corner} {
+    set number {^[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$}
+    set seen [dict create]
+    set found [dict create]
+    foreach row [csv_rows $path cell,corner,figure,value] {
+        lassign $row line_number line cell name figure value
         if {![regexp {^\w+$} $cell] || ![regexp {^\w+$} $name] || ![regexp {^[a-z0-9_]+$} $figure]} {
             error "$path line $line_number: cannot read '$line'"
         }

@@ -210,22 +210,11 @@ proc sens::worst {curve} {
 # whole file is read, so any garbled line fails
 proc sens::committed {path corner} {
     variable header
-    set text [divider::slurp $path]
-    set lines [split [string trimright $text \n] \n]
-    if {[lindex $lines 0] ne $header} {
-        error "$path begins with '[lindex $lines 0]', not $header"
-    }
     set number {^[0-9]+(?:\.[0-9]+)?$}
     set curve {}
     set seen [dict create]
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set values [split $line ,]
-        if {[llength $values] != 4} {
-            error "$path line $line_number: [llength $values] fields in '$line', 4 expected"
-        }
-        lassign $values cell name clock least
+    foreach row [divider::csv_rows $path $header] {
+        lassign $row line_number line cell name clock least
         if {$cell ne "cml_div2_1" || ![regexp {^\w+$} $name] || ![regexp $number $clock] || ![regexp $number $least]} {
             error "$path line $line_number: cannot read '$line'"
         }
