@@ -442,54 +442,54 @@ OpenROAD's placement, routing and extraction, and one OpenSTA run for each corne
 (2026-12-23, at commit 650027f), most of it the detailed router's pin access to the cells' wide
 Metal3 pins.
 
-A clean clone runs .ci/run, package installation included, in 1,996 s with `taskset -c 0,1`
-(run of 2026-12-23 at commit 8e2c551, the first with the divider's sensitivity) and in 1,840 s
-with `taskset -c 2-7` (six cores, run of the same day at 0a26a89, which differs from 8e2c551 in
-the documents, one test and the sharing of the bisection loop). The two ran at the same time on
-this machine. The stages run in the order that the plan asks for: the central cells and the
-routed block, judged by `signoff run --only drawn` (the drawn group, the routed check included);
-then characterisation, judged by `signoff run --only logic,liberty,arcs`; then the unit tests,
-the pair coupling of every cell, the whole `signoff run` and the project's own checks. .ci/run
-stops at the first stage that fails. Every cell built so far is a central cell, and the liberty
-check wants every cell of a Liberty file in the configuration, so both verdicts run on
-signoff/escml.toml itself.
+A clean clone runs .ci/run, package installation included, in 1,878 s with `taskset -c 0,1`
+(run of 2026-12-23 at commit 93d0682, alone on the machine) and in 1,840 s with `taskset -c 2-7`
+(six cores, run of the same day at 0a26a89, which differs from 93d0682 in one test, the documents
+and the sharing of the bisection loop and the CSV reader). The six-core run shared the machine
+with a two-core run of 8e2c551 (1,996 s, char 1,228 s). The stages run in the order that the plan
+asks for: the central cells and the routed block, judged by `signoff run --only drawn` (the drawn
+group, the routed check included); then characterisation, judged by `signoff run --only
+logic,liberty,arcs`; then the unit tests, the pair coupling of every cell, the whole `signoff run`
+and the project's own checks. .ci/run stops at the first stage that fails. Every cell built so far
+is a central cell, and the liberty check wants every cell of a Liberty file in the configuration,
+so both verdicts run on signoff/escml.toml itself.
 
-| Stage | `taskset -c 0,1`, 8e2c551 | six cores, 0a26a89 | `taskset -c 0,1`, 382d36f, before the sensitivity | Budget line, 12 cells, 2 cores |
+| Stage | `taskset -c 0,1`, 93d0682 | six cores, 0a26a89 | `taskset -c 0,1`, 382d36f, before the sensitivity | Budget line, 12 cells, 2 cores |
 |---|---|---|---|---|
-| install, cells, extract | 26 s | 24 s | 23 s | 2 min |
-| block (place and route, two OpenSTA runs) | 30 s | 26 s | 24 s | 2 min |
-| verdict: central cells and block (`--only drawn`) | 44 s | 30 s | 44 s | 2 min |
-| char (rate finder, sensitivity, reference, Liberty with its searches, models, datasheet, plots) | 1,228 s | 1,305 s | 840 s | 20 min |
-| verdict: sequential cells (`--only logic,liberty,arcs`) | 32 s | 18 s | 29 s | 2 min |
-| unit tests | 139 s | 138 s | 104 s | 3 min |
-| `signoff run` | 399 s | 202 s | 447 s | 14 min |
-| own checks (coupling, emitter, followers, libcheck, crosscheck, stacheck) | 98 s | 97 s | 87 s | 4 min |
-| total | 1,996 s | 1,840 s | 1,598 s | 49 min |
+| install, cells, extract | 29 s | 24 s | 23 s | 2 min |
+| block (place and route, two OpenSTA runs) | 28 s | 26 s | 24 s | 2 min |
+| verdict: central cells and block (`--only drawn`) | 42 s | 30 s | 44 s | 2 min |
+| char (rate finder, sensitivity, reference, Liberty with its searches, models, datasheet, plots) | 1,158 s | 1,305 s | 840 s | 20 min |
+| verdict: sequential cells (`--only logic,liberty,arcs`) | 26 s | 18 s | 29 s | 2 min |
+| unit tests | 119 s | 138 s | 104 s | 3 min |
+| `signoff run` | 380 s | 202 s | 447 s | 14 min |
+| own checks (coupling, emitter, followers, libcheck, crosscheck, stacheck) | 95 s | 97 s | 87 s | 4 min |
+| total | 1,878 s | 1,840 s | 1,598 s | 49 min |
 
 The char stage runs with `make -j2` on either machine, so its time hardly changes with the number
 of cores. The searches of the latch's setup and hold and the divider's pulse widths take most of
 it (84 searches of 13 to 16 ngspice runs each). The sensitivity search adds 25 jobs, one a listed
 clock and corner, of 9 runs each (about 545 s of one core in all), and the free-running and Q4
-runs of each corner. With them the char stage is over its line for twelve cells already, and
-stays on the pending list (plan:budget:char) until the warm-started searches of the plan make it
-cheaper. In `signoff run` the verify form of div_edge saves more than div_sens costs, so the whole
-run got shorter on two cores.
+runs of each corner. With them the char stage of five cells takes 1,158 s of the 1,200 s that the
+plan allows for twelve, so the next cells need the plan's cheaper searches (warm-started
+constraint searches). In `signoff run` the verify form of div_edge saves more than div_sens costs,
+so the whole run got shorter on two cores.
 
-The benches' own wall times in the `taskset -c 0,1` run (from each bench folder of its
+The benches' own wall times in the `taskset -c 0,1` run of 93d0682 (from each bench folder of its
 `signoff run`, two benches at a time):
 
 | Bench | tt | ss |
 |---|---|---|
-| div_sweep | 40 s | 89 s |
-| div_edge, verify form | 21 s | 43 s |
-| div_sens | 43 s | 78 s |
-| div_ref | 5 s | 10 s |
-| div_rate | 1 s | 2 s |
+| div_sweep | 38 s | 81 s |
+| div_edge, verify form | 25 s | 44 s |
+| div_sens | 37 s | 79 s |
+| div_ref | 4 s | 9 s |
+| div_rate | 1 s | 1 s |
 
 The reference schematic's fmax adds two jobs of 6 s (tt) and 15 s (ss) to `make char` on one
 core. The synthesiser draws each divider placement with each latch mirrored or not, 16 placements
 in all, and takes about 12 s for cml_div2_1. The two verdicts together take 48 s on six cores and
-76 s on two, inside their 4 minutes.
+68 s on two, inside their 4 minutes.
 
 ## Studies
 
