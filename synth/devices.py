@@ -15,6 +15,7 @@ VIA1 = (19, 0)
 TEXT = (63, 0)
 ACTIV = (1, 0)
 NBL = (32, 0)
+PSD = (14, 0)
 
 
 def fail(message):
@@ -56,7 +57,7 @@ def um(box, dbu):
 def describe(layout, cell, device):
     dbu = layout.dbu
     lines = [f"bbox {um(cell.bbox(), dbu)}"]
-    for spec, name in ((ACTIV, "activ"), (NBL, "nbl")):
+    for spec, name in ((ACTIV, "activ"), (NBL, "nbl"), (PSD, "psd")):
         found = boxes(layout, cell, spec)
         if found:
             total = pya.Box()

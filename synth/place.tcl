@@ -150,27 +150,78 @@ proc place::currents {netlist} {
         if {[dict get $device model] eq "npn13G2"} continue
         dict set ohms $name [chain_current $netlist $name $on_net]
     }
+    # resistors in parallel carry the current through them together, shared by conductance
+    set groups [parallel $netlist]
     dict for {name device} $devices {
         if {[dict get $device model] eq "npn13G2"} continue
-        set current [expr {min([dict get $ohms $name], [through $netlist $name $ohms])}]
+        set members [dict get $groups $name]
+        set bound 0.0
+        set conductance 0.0
+        foreach member $members {
+            set bound [expr {$bound + [dict get $ohms $member]}]
+            set conductance [expr {$conductance + 1.0 / [least_ohms [dict get $devices $member]]}]
+        }
+        set total [expr {min($bound, [through $netlist $members $ohms])}]
+        if {[llength $members] == 1} {
+            set current $total
+        } else {
+            set current [expr {$total / [least_ohms $device] / $conductance}]
+        }
         dict set terminal $name 1 $current
         dict set terminal $name 2 $current
     }
     return $terminal
 }
 
-# the most that the other devices can feed through a resistor: transistors pass current from
+# the resistors in parallel with each resistor, itself included: those between the same two nets,
+# in the order of the schematic
+proc place::parallel {netlist} {
+    set on {}
+    dict for {name device} [dict get $netlist devices] {
+        if {[dict get $device model] eq "npn13G2"} continue
+        dict lappend on [lsort [lrange [dict get $device nodes] 0 1]] $name
+    }
+    set groups {}
+    dict for {nets names} $on {
+        foreach name $names {
+            dict set groups $name $names
+        }
+    }
+    return $groups
+}
+
+# how a resistor's current is reached, for a message: its share of the current that it carries
+# with the resistors in parallel with it, or nothing for a resistor alone
+proc place::share_note {netlist name current} {
+    set members [dict get [parallel $netlist] $name]
+    if {[llength $members] < 2} {
+        return ""
+    }
+    set devices [dict get $netlist devices]
+    set conductance 0.0
+    foreach member $members {
+        set conductance [expr {$conductance + 1.0 / [least_ohms [dict get $devices $member]]}]
+    }
+    set total [expr {$current * [least_ohms [dict get $devices $name]] * $conductance}]
+    lassign [lsort [lrange [dict get $devices $name nodes] 0 1]] a b
+    return "its share by conductance of the [format %.4f $total] mA that [llength $members] resistors in parallel\
+        between $a and $b carry ([join $members {, }])"
+}
+
+# the most that the other devices can feed through a resistor, or through resistors in parallel
+# between the same two nets, the first of which is named: transistors pass current from
 # collector to emitter at Nx times the emitter figure, resistors either way at their Ohm bound.
 # Current enters at VCC and VB and leaves at VEE. A signal port carries only base current, unless
 # only resistors touch it (a termination input), when it may carry any current either way
-proc place::through {netlist name ohms} {
+proc place::through {netlist names ohms} {
     set devices [dict get $netlist devices]
     set ports [dict get $netlist ports]
     set huge 1e9
     set edges {}
     set on_transistor {}
+    set name [lindex $names 0]
     dict for {other device} $devices {
-        if {$other eq $name} continue
+        if {$other in $names} continue
         set nodes [dict get $device nodes]
         if {[dict get $device model] eq "npn13G2"} {
             lassign $nodes c b e
@@ -301,13 +352,14 @@ proc place::chain_current {netlist name on_net} {
 }
 
 # a resistor must carry its current in its body and in its head contacts
-proc place::check_resistor {name device current pins} {
+proc place::check_resistor {name device current pins {note ""}} {
     set model [dict get $device model]
     set width [dict get $device w]
+    set share [expr {$note eq "" ? "" : ", $note"}]
     if {$model eq "rppd"} {
         set limit [expr {[rules::get IMRPPD] * $width}]
         if {$limit < $current - 1e-9} {
-            error "rppd $name (line [dict get $device line]) is too narrow: w=$width um carries [format %.4f $limit] mA at IMRPPD, it needs [format %.4f $current] mA"
+            error "rppd $name (line [dict get $device line]) is too narrow: w=$width um carries [format %.4f $limit] mA at IMRPPD, it needs [format %.4f $current] mA$share"
         }
     }
     set side [rules::get Cnt_a]
@@ -316,7 +368,7 @@ proc place::check_resistor {name device current pins} {
         set equivalent [expr {int(floor(($x2 - $x1) * ($y2 - $y1) / ($side * $side) + 1e-6))}]
         set limit [expr {$equivalent * [rules::get JMAXCNT]}]
         if {$limit < $current - 1e-9} {
-            error "$model $name (line [dict get $device line]) has head contacts for [format %.4f $limit] mA at JMAXCNT, it needs [format %.4f $current] mA"
+            error "$model $name (line [dict get $device line]) has head contacts for [format %.4f $limit] mA at JMAXCNT, it needs [format %.4f $current] mA$share"
         }
     }
 }
@@ -327,7 +379,7 @@ proc place::read_pins {path} {
     foreach line [split [read $handle] \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
-            bbox - activ - nbl { dict set pins [lindex $words 0] [lrange $words 1 4] }
+            bbox - activ - nbl - psd { dict set pins [lindex $words 0] [lrange $words 1 4] }
             metal { dict lappend pins metal [lrange $words 1 5] }
             cont { dict lappend pins cont [lrange $words 1 4] }
             cuts { dict set pins cuts [lindex $words 1] [lindex $words 3] }
@@ -607,6 +659,13 @@ proc place::place_part {netlist pins_of currents strategy} {
             if {$target ne ""} {
                 set left [expr {max($cursor, $target - ($fx2 - $fx1) / 2.0)}]
             }
+            # two p+ implants closer than pSD_b leave a notch that the kit refuses: they touch or keep the space
+            if {$previous ne ""} {
+                set gap [implant_gap $previous [dict get $placed $previous x] $name [expr {$left - $fx1}] $pins_of]
+                if {$gap ne "" && $gap > 1e-6 && $gap < [rules::get pSD_b] - 1e-6} {
+                    set left [expr {$left + [rules::get pSD_b] - $gap}]
+                }
+            }
             set ox [geometry::snap_up [expr {$left - $fx1}]]
             set oy [geometry::snap [expr {$band_y + ($band_height - ($by2 - $by1)) / 2.0 - $by1}]]
             if {[dict exists $riders $name]} {
@@ -740,6 +799,44 @@ proc place::neighbour_centre {netlist name placed feet {which mean}} {
 }
 
 # room between two device boxes for the kit's Activ and NBL spacing
+# the space between the p+ implants of two devices of a band, the first left of the second, or ""
+# where either has none
+proc place::implant_gap {left left_x right right_x pins_of} {
+    if {![dict exists $pins_of $left psd] || ![dict exists $pins_of $right psd]} {
+        return ""
+    }
+    return [expr {($right_x + [lindex [dict get $pins_of $right psd] 0]) - ($left_x + [lindex [dict get $pins_of $left psd] 2])}]
+}
+
+# devices of a band whose p+ implants neither touch nor keep pSD_b apart, corners measured across
+proc place::implant_faults {placed pins_of} {
+    set boxes {}
+    dict for {name at} $placed {
+        if {![dict exists $pins_of $name psd]} continue
+        lassign [dict get $pins_of $name psd] x1 y1 x2 y2
+        set x [dict get $at x]
+        set y [expr {[dict exists $at y] ? [dict get $at y] : 0.0}]
+        dict lappend boxes [dict get $at band] [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}] $name]
+    }
+    set faults {}
+    dict for {band list} $boxes {
+        set list [lsort -real -index 0 $list]
+        for {set i 0} {$i < [llength $list]} {incr i} {
+            lassign [lindex $list $i] ax1 ay1 ax2 ay2 a
+            for {set j [expr {$i + 1}]} {$j < [llength $list]} {incr j} {
+                lassign [lindex $list $j] bx1 by1 bx2 by2 b
+                set dx [expr {max(0.0, $bx1 - $ax2, $ax1 - $bx2)}]
+                set dy [expr {max(0.0, $by1 - $ay2, $ay1 - $by2)}]
+                set gap [expr {hypot($dx, $dy)}]
+                if {$gap > 1e-6 && $gap < [rules::get pSD_b] - 1e-6} {
+                    lappend faults "the p+ implants of $a and $b are [format %.3f $gap] um apart, under pSD_b"
+                }
+            }
+        }
+    }
+    return $faults
+}
+
 proc place::device_gap {left right} {
     set gap 0.0
     foreach {layer rule} {activ Act_b nbl NBL_b} {

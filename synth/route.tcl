@@ -21,10 +21,12 @@ proc route::strap_height {} {
     return [geometry::snap_up [expr {2 * $size + [rules::get V1_b] + 2 * $::template::grid + 2 * [geometry::enclosure via1]}]]
 }
 
-proc route::add_exit {net current x1 x2 y1 y2 where {part ""}} {
+# kind is C, E or B for a transistor's terminal, R for a resistor's, whose share is its part by
+# conductance of the resistors in parallel with it (1 alone) and whose group names them
+proc route::add_exit {net current x1 x2 y1 y2 where {part ""} {kind ""} {share 1.0} {group ""}} {
     variable exits
     dict lappend exits $net [dict create current $current x1 [geometry::snap $x1] x2 [geometry::snap $x2] y1 $y1 y2 $y2 \
-        where $where part $part]
+        where $where part $part kind $kind share $share group $group]
 }
 
 proc route::check_m1 {net rect where} {
@@ -40,6 +42,8 @@ proc route::terminals {netlist placed pins_of currents} {
     set exits {}
     set e1 [geometry::enclosure via1]
     set space2 [rules::get Mn_e]
+
+    set parallel [place::parallel $netlist]
 
     # device metal first, so every strap is checked against it
     dict for {name device} [dict get $netlist devices] {
@@ -91,7 +95,8 @@ proc route::terminals {netlist placed pins_of currents} {
             geometry::add via1 $net {*}$via
             set column [route::width metal2 $current]
             set middle [expr {($x1 + $x2) / 2.0}]
-            add_exit $net $current [expr {$middle - $column / 2.0}] [expr {$middle + $column / 2.0}] $bottom $top "$name.C" [place::part $device]
+            add_exit $net $current [expr {$middle - $column / 2.0}] [expr {$middle + $column / 2.0}] $bottom $top "$name.C" \
+                [place::part $device] C
 
             # emitter: the device's own Metal2 and Via1
             set net [dict get $nets E]
@@ -103,7 +108,8 @@ proc route::terminals {netlist placed pins_of currents} {
             set column [route::width metal2 $current]
             set middle [expr {($ex1 + $ex2) / 2.0}]
             set column [expr {min($column, $ex2 - $ex1)}]
-            add_exit $net $current [expr {$middle - $column / 2.0}] [expr {$middle + $column / 2.0}] $ey1 $ey2 "$name.E" [place::part $device]
+            add_exit $net $current [expr {$middle - $column / 2.0}] [expr {$middle + $column / 2.0}] $ey1 $ey2 "$name.E" \
+                [place::part $device] E
 
             # base: Metal1 out to a landing left of the emitter and collector metal
             lassign [dict get $box B] bx1 by1 bx2 by2
@@ -119,10 +125,19 @@ proc route::terminals {netlist placed pins_of currents} {
             geometry::add metal1 $net $left $low $right $high
             geometry::add metal2 $net $left $low $right $high
             geometry::add via1 $net [expr {$left + $e1}] [expr {$low + $e1}] [expr {$right - $e1}] [expr {$high - $e1}]
-            add_exit $net 0.0 $left $right $low $high "$name.B" [place::part $device]
+            add_exit $net 0.0 $left $right $low $high "$name.B" [place::part $device] B
         } else {
             # heads: strap outward, away from the body
             set current [dict get $currents $name 1]
+            set group [dict get $parallel $name]
+            set share 1.0
+            if {[llength $group] > 1} {
+                set conductance 0.0
+                foreach member $group {
+                    set conductance [expr {$conductance + 1.0 / [place::least_ohms [dict get $netlist devices $member]]}]
+                }
+                set share [expr {1.0 / [place::least_ohms $device] / $conductance}]
+            }
             set across [expr {max([strap_height], [route::width metal2 $current])}]
             foreach terminal {1 2} {
                 lassign [dict get $box $terminal] x1 y1 x2 y2
@@ -141,7 +156,7 @@ proc route::terminals {netlist placed pins_of currents} {
                 set via [list [expr {$left + $e1}] [expr {$y1 + $e1}] [expr {$right - $e1}] [expr {$y2 - $e1}]]
                 need_cuts via1 $via $current "$name head $terminal"
                 geometry::add via1 $net {*}$via
-                add_exit $net $current $left $right $y1 $y2 "$name.$terminal" [place::part $device]
+                add_exit $net $current $left $right $y1 $y2 "$name.$terminal" [place::part $device] R $share $group
             }
         }
     }
@@ -193,7 +208,12 @@ proc route::jog_pitch {} {
     return [geometry::snap_up [expr {[route::width metal2 0.0] + [rules::get Mn_e]}]]
 }
 
-# the current through a cut between two groups of a net's terminals: no more than either side gives
+# the current through a cut between two groups of a net's terminals: no more than either side
+# gives. Where every resistor on the net is one of a group in parallel and every other terminal
+# that carries current is a collector, the resistors share the collectors' current by conductance,
+# as place::currents sizes them; with collectors that draw up to S_L and S_R on the two sides and
+# the share g_L of the group on the left, the cut carries the difference between what the
+# resistors give and the collectors take on one side, at most max(S_L (1 - g_L), S_R g_L)
 proc route::cut_current {left right} {
     set sums {}
     foreach side [list $left $right] {
@@ -203,7 +223,32 @@ proc route::cut_current {left right} {
         }
         lappend sums $sum
     }
-    return [tcl::mathfunc::min {*}$sums]
+    set bound [tcl::mathfunc::min {*}$sums]
+
+    set groups {}
+    set drawn {0.0 0.0}
+    set share 0.0
+    foreach side [list $left $right] index {0 1} {
+        foreach exit $side {
+            set kind [expr {[dict exists $exit kind] ? [dict get $exit kind] : ""}]
+            if {$kind eq "R"} {
+                lappend groups [dict get $exit group]
+                if {$index == 0} {
+                    set share [expr {$share + [dict get $exit share]}]
+                }
+            } elseif {$kind eq "C"} {
+                lset drawn $index [expr {[lindex $drawn $index] + [dict get $exit current]}]
+            } elseif {[dict get $exit current] != 0} {
+                return $bound
+            }
+        }
+    }
+    set groups [lsort -unique $groups]
+    if {[llength $groups] != 1 || [llength [lindex $groups 0]] < 2} {
+        return $bound
+    }
+    lassign $drawn left_ma right_ma
+    return [expr {min($bound, max($left_ma * (1.0 - $share), $right_ma * $share))}]
 }
 
 # what each net's Metal3 tracks must join: one job for a net within one part; a net that joins
@@ -560,19 +605,18 @@ proc route::nets {netlist width frame {parts {}}} {
                 # the rectangle searched for is the widest stretch along the whole track
                 set points {}
                 foreach exit $list {
-                    lappend points [list [expr {([dict get $exit x1] + [dict get $exit x2]) / 2.0}] [dict get $exit current]]
+                    lappend points [list [expr {([dict get $exit x1] + [dict get $exit x2]) / 2.0}] $exit]
                 }
                 foreach x [dict get $jobs $key reach] {
-                    lappend points [list $x 0.0]
+                    lappend points [list $x [dict create current 0.0]]
                 }
                 set points [lsort -real -index 0 $points]
-                set total [tcl::mathop::+ 0.0 {*}[lmap point $points {lindex $point 1}]]
-                set sum 0.0
                 set stretches {}
-                foreach point [lrange $points 0 end-1] next [lrange $points 1 end] {
-                    set sum [expr {$sum + [lindex $point 1]}]
-                    lappend stretches [list [lindex $point 0] [lindex $next 0] \
-                        [route::width metal3 [expr {min($sum, $total - $sum)}]]]
+                for {set index 0} {$index < [llength $points] - 1} {incr index} {
+                    set before [lmap point [lrange $points 0 $index] {lindex $point 1}]
+                    set beyond [lmap point [lrange $points [expr {$index + 1}] end] {lindex $point 1}]
+                    lappend stretches [list [lindex $points $index 0] [lindex $points [expr {$index + 1}] 0] \
+                        [route::width metal3 [cut_current $before $beyond]]]
                 }
                 set least [route::width metal3 0.0]
                 set most [route::width metal3 [tcl::mathfunc::max 0.0 {*}[lmap exit $list {dict get $exit current}]]]

@@ -78,7 +78,8 @@ proc synth::run {root cell} {
     set currents [place::currents $netlist]
     dict for {name device} [dict get $netlist devices] {
         if {[dict get $device model] ne "npn13G2"} {
-            place::check_resistor $name $device [dict get $currents $name 1] [dict get $pins_of $name]
+            set current [dict get $currents $name 1]
+            place::check_resistor $name $device $current [dict get $pins_of $name] [place::share_note $netlist $name $current]
         }
     }
 
@@ -114,6 +115,10 @@ proc synth::run {root cell} {
             dict for {name at} $placed { puts stderr "$strategy $name [dict get $at band] [dict get $at x] [dict get $at y]" }
         }
         if {[catch {
+            set faults [place::implant_faults $placed $pins_of]
+            if {[llength $faults]} {
+                error [join $faults "; "] {} {SYNTH ROUTE}
+            }
             route::terminals $netlist $placed $pins_of $currents
             route::nets $netlist $width $frame [dict get $placement parts]
         } result options]} {

@@ -216,10 +216,22 @@ proc views::write_lef {cell netlist width tracks pins_of placed path} {
         puts $handle "    END"
         puts $handle "  END $port"
     }
+    # an obstruction is spaced as if of least width unless it states its own, and the router then
+    # comes closer to a wide Metal3 line than the kit allows: Metal3's obstructions take the width
+    # of the widest among them. Metal1 and Metal2 are blankets over the devices, not lines
     puts $handle "  OBS"
     foreach layer {Metal1 Metal2 Metal3} {
         if {![dict exists $obstructions $layer]} continue
-        puts $handle "      LAYER $layer ;"
+        if {$layer ne "Metal3"} {
+            puts $handle "      LAYER $layer ;"
+        } else {
+            set widest 0.0
+            foreach rect [dict get $obstructions $layer] {
+                lassign $rect x1 y1 x2 y2
+                set widest [expr {max($widest, min($x2 - $x1, $y2 - $y1))}]
+            }
+            puts $handle [format "      LAYER %s DESIGNRULEWIDTH %.3f ;" $layer $widest]
+        }
         foreach rect [lsort -unique [dict get $obstructions $layer]] {
             puts $handle [rect_line $rect]
         }

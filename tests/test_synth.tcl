@@ -114,6 +114,48 @@ test synth-2.7 {a resistor from VB to VEE in a logic cell carries its Ohm bound,
     format %.4f [dict get [place::currents [netlist::read $path cell]] XRX 1]
 } -result {1.5489}
 
+# Loads in parallel share their net's current by conductance. Two slices of cml_buf_1 joined at
+# their outputs put two Nx=2 collectors on Y, 2 x 3.6 mA = 7.2 mA, fed through two loads between
+# VCC and Y. Equal loads take 3.6 mA each, which w = 3 um carries exactly at 1.2 mA/um (IMRPPD);
+# at w = 2.99 um a load carries 3.588 mA. With loads of 6 um and 3 um (the same length) the wider
+# takes two thirds, 4.8 mA, and the narrower 2.4 mA.
+
+proc share_currents {case} {
+    set currents [place::currents [netlist::read [file join $::cases $case.spice] cml_buf_1]]
+    lmap name {XRL2A XRL2B XRL1A XRL1B} {format %.4f [dict get $currents $name 1]}
+}
+
+test synth-2.8 {equal loads in parallel exactly as wide as their share draw} -body {
+    lassign [synth share_inside [file join $cases share_inside.spice]] status message
+    list $status $message [share_currents share_inside]
+} -match glob -result {0 {synth: cml_buf_1 * x 41.58 um, 14 devices, *} {3.6000 3.6000 3.6000 3.6000}}
+
+test synth-2.9 {equal loads in parallel 10 nm narrower than their share stop, naming the load and its share} -body {
+    synth share_past [file join $cases share_past.spice]
+} -result {1 {synth: cml_buf_1: rppd XRL2A (line 5) is too narrow: w=2.99 um carries 3.5880 mA at IMRPPD, it needs 3.6000 mA, its share by conductance of the 7.2000 mA that 2 resistors in parallel between VCC and Y carry (XRL2A, XRL2B)}}
+
+test synth-2.10 {unequal loads in parallel share by conductance, in either order} -body {
+    list [share_currents share_unequal] [share_currents share_unequal_swapped]
+} -result {{4.8000 2.4000 3.6000 3.6000} {2.4000 4.8000 3.6000 3.6000}}
+
+test synth-2.11 {a load with a garbled width stops with the line} -body {
+    synth share_garbled [file join $cases share_garbled.spice]
+} -result {1 {synth: cml_buf_1: share_garbled.spice line 5: cannot read w=3e-6x}}
+
+# p+ implants of two devices in a band: touching or at least pSD_b apart, never between
+test synth-2.12 {neighbours whose p+ implants are closer than pSD_b are named, in either order of placement} -body {
+    set pins_of {QA {psd {-3.35 -3.33 5.2 3.78}} QB {psd {-3.35 -3.33 5.2 3.78}} QC {psd {-3.35 -3.33 5.2 3.78}}}
+    set result {}
+    # QA to QB: 0.205 um apart; QB to QC: touching, then 0.310 um apart
+    foreach qc {17.1 17.41} {
+        set placed [dict create QA {band upper x 0.0} QB {band upper x 8.755} QC [list band upper x [expr {8.755 + 8.55 + $qc - 17.1}]]]
+        lappend result [place::implant_faults $placed $pins_of]
+        set placed [dict create QC [dict get $placed QC] QB {band upper x 8.755} QA {band upper x 0.0}]
+        lappend result [place::implant_faults $placed $pins_of]
+    }
+    set result
+} -result [lrepeat 4 {{the p+ implants of QA and QB are 0.205 um apart, under pSD_b}}]
+
 # roles from the netlist
 
 proc read_table {path} {
@@ -177,6 +219,13 @@ test synth-3.1 {two runs give byte-identical GDS, LEF and report} -body {
     }
     list $status_a $status_b $same
 } -result {0 0 {1 1 1 1}}
+
+# the router spaces an obstruction by its stated width: cml_buf_1's widest Metal3 obstruction is a
+# collector track of 3.6 mA at 2 mA/um (JMAXM3), 1.8 um, and Metal1 and Metal2 state none
+test synth-3.2 {the abstract's Metal3 obstructions state the width of the widest of them} -body {
+    set text [read_bytes [build_file first lef cml_buf_1.lef]]
+    list [regexp -all -inline {LAYER Metal\d[^;]*;} [string range $text [string first "  OBS" $text] end]]
+} -result {{{LAYER Metal1 ;} {LAYER Metal2 ;} {LAYER Metal3 DESIGNRULEWIDTH 1.800 ;}}}
 
 # rule values from a deck copy
 
