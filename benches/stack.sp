@@ -23,6 +23,16 @@ xlatch d d_n ck ck_n q q_n vb vcc 0 cml_latch_1
 xqload q q_n qz qz_n vb vcc 0 cml_buf_1
 xcross d d_n cross_ck cross_ck cross_q cross_q_n vb vcc 0 cml_latch_1
 xef z z_n ef_y ef_y_n vb vcc 0 cml_ef_1
+
+* the buffer drives, each on 20 fF. Their slices can be swapped for one another, so signoff extract
+* names none of their devices and inner nets after the schematic: the names below are those of
+* build/extracted/cml_buf_2.spice and cml_buf_4.spice, and a rebuild that renames them fails here
+xbuf2 a a_n y2 y2_n vb vcc 0 cml_buf_2
+xbuf4 a a_n y4 y4_n vb vcc 0 cml_buf_4
+cbuf2 y2 0 20f
+cbuf2_n y2_n 0 20f
+cbuf4 y4 0 20f
+cbuf4_n y4_n 0 20f
 cef ef_y 0 50f
 cef_n ef_y_n 0 50f
 
@@ -56,6 +66,12 @@ save @q.xdiv.xs_xqh1.qnpn13g2[ic] @q.xdiv.xs_xqh2.qnpn13g2[ic] @q.xdiv.xs_xq3a.q
 save @q.xlatch.xq4a.qnpn13g2[ie] @q.xlatch.xq4b.qnpn13g2[ie] @q.xlatch.xq3a.qnpn13g2[ib] @q.xlatch.xq3b.qnpn13g2[ib]
 save @q.xcross.xq4a.qnpn13g2[ie] @q.xcross.xq4b.qnpn13g2[ie] @q.xcross.xq3a.qnpn13g2[ib] @q.xcross.xq3b.qnpn13g2[ib]
 save @q.xef.xq1.qnpn13g2[ie] @q.xef.xq2.qnpn13g2[ie] @cef[i] @cef_n[i]
+save @q.xbuf2.x6.qnpn13g2[ic] @q.xbuf2.x7.qnpn13g2[ic] @q.xbuf2.x8.qnpn13g2[ic] @q.xbuf2.x9.qnpn13g2[ic]
+save @q.xbuf2.x10.qnpn13g2[ic] @q.xbuf2.x11.qnpn13g2[ic] @q.xbuf2.x12.qnpn13g2[ic] @q.xbuf2.x13.qnpn13g2[ic]
+save @q.xbuf4.x12.qnpn13g2[ic] @q.xbuf4.x13.qnpn13g2[ic] @q.xbuf4.x14.qnpn13g2[ic] @q.xbuf4.x15.qnpn13g2[ic]
+save @q.xbuf4.x16.qnpn13g2[ic] @q.xbuf4.x17.qnpn13g2[ic] @q.xbuf4.x18.qnpn13g2[ic] @q.xbuf4.x19.qnpn13g2[ic]
+save @q.xbuf4.x20.qnpn13g2[ic] @q.xbuf4.x21.qnpn13g2[ic] @q.xbuf4.x22.qnpn13g2[ic] @q.xbuf4.x23.qnpn13g2[ic]
+save @q.xbuf4.x24.qnpn13g2[ic] @q.xbuf4.x25.qnpn13g2[ic] @q.xbuf4.x26.qnpn13g2[ic] @q.xbuf4.x27.qnpn13g2[ic]
 tran 0.2p 650p
 
 * collector current per emitter in mA, and VCE and VBC at the terminals
@@ -113,6 +129,30 @@ let ic_div_s_qh2 = @q.xdiv.xs_xqh2.qnpn13g2[ic] * 1000 / 2
 let ic_div_s_q3a = @q.xdiv.xs_xq3a.qnpn13g2[ic] * 1000 / 2
 let ic_div_s_q3b = @q.xdiv.xs_xq3b.qnpn13g2[ic] * 1000 / 2
 let ic_div_s_qt = @q.xdiv.xs_xqt.qnpn13g2[ic] * 1000 / 2
+let ic_buf2_x6 = @q.xbuf2.x6.qnpn13g2[ic] * 1000 / 2
+let ic_buf2_x7 = @q.xbuf2.x7.qnpn13g2[ic] * 1000 / 2
+let ic_buf2_x8 = @q.xbuf2.x8.qnpn13g2[ic] * 1000 / 2
+let ic_buf2_x9 = @q.xbuf2.x9.qnpn13g2[ic] * 1000 / 2
+let ic_buf2_x10 = @q.xbuf2.x10.qnpn13g2[ic] * 1000 / 2
+let ic_buf2_x11 = @q.xbuf2.x11.qnpn13g2[ic] * 1000 / 2
+let ic_buf2_x12 = @q.xbuf2.x12.qnpn13g2[ic] * 1000 / 2
+let ic_buf2_x13 = @q.xbuf2.x13.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x12 = @q.xbuf4.x12.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x13 = @q.xbuf4.x13.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x14 = @q.xbuf4.x14.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x15 = @q.xbuf4.x15.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x16 = @q.xbuf4.x16.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x17 = @q.xbuf4.x17.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x18 = @q.xbuf4.x18.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x19 = @q.xbuf4.x19.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x20 = @q.xbuf4.x20.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x21 = @q.xbuf4.x21.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x22 = @q.xbuf4.x22.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x23 = @q.xbuf4.x23.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x24 = @q.xbuf4.x24.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x25 = @q.xbuf4.x25.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x26 = @q.xbuf4.x26.qnpn13g2[ic] * 1000 / 2
+let ic_buf4_x27 = @q.xbuf4.x27.qnpn13g2[ic] * 1000 / 2
 
 let vce_buf_q1 = v(y_n) - v(xbuf.com)
 let vce_buf_q2 = v(y) - v(xbuf.com)
@@ -168,6 +208,30 @@ let vce_div_s_qh2 = v(xdiv.qs) - v(xdiv.xs_hc)
 let vce_div_s_q3a = v(xdiv.xs_dc) - v(xdiv.xs_tail)
 let vce_div_s_q3b = v(xdiv.xs_hc) - v(xdiv.xs_tail)
 let vce_div_s_qt = v(xdiv.xs_tail) - v(xdiv.xs_re)
+let vce_buf2_x6 = v(y2_n) - v(xbuf2.emitter)
+let vce_buf2_x7 = v(xbuf2.emitter__) - v(xbuf2.emitter_)
+let vce_buf2_x8 = v(xbuf2.emitter_____) - v(xbuf2.emitter____)
+let vce_buf2_x9 = v(xbuf2.emitter) - v(xbuf2.emitter__)
+let vce_buf2_x10 = v(y2) - v(xbuf2.emitter___)
+let vce_buf2_x11 = v(xbuf2.emitter___) - v(xbuf2.emitter_____)
+let vce_buf2_x12 = v(y2) - v(xbuf2.emitter)
+let vce_buf2_x13 = v(y2_n) - v(xbuf2.emitter___)
+let vce_buf4_x12 = v(xbuf4.emitter__) - v(xbuf4.emitter)
+let vce_buf4_x13 = v(xbuf4.emitter________) - v(xbuf4.emitter__________)
+let vce_buf4_x14 = v(xbuf4.emitter_______) - v(xbuf4.emitter___)
+let vce_buf4_x15 = v(xbuf4.emitter__________) - v(xbuf4.emitter_________)
+let vce_buf4_x16 = v(xbuf4.emitter_) - v(xbuf4.emitter__)
+let vce_buf4_x17 = v(y4) - v(xbuf4.emitter____)
+let vce_buf4_x18 = v(y4_n) - v(xbuf4.emitter____)
+let vce_buf4_x19 = v(y4_n) - v(xbuf4.emitter________)
+let vce_buf4_x20 = v(y4) - v(xbuf4.emitter_)
+let vce_buf4_x21 = v(y4_n) - v(xbuf4.emitter_____)
+let vce_buf4_x22 = v(xbuf4.emitter_____) - v(xbuf4.emitter___________)
+let vce_buf4_x23 = v(xbuf4.emitter___________) - v(xbuf4.emitter______)
+let vce_buf4_x24 = v(y4) - v(xbuf4.emitter________)
+let vce_buf4_x25 = v(y4_n) - v(xbuf4.emitter_)
+let vce_buf4_x26 = v(y4) - v(xbuf4.emitter_____)
+let vce_buf4_x27 = v(xbuf4.emitter____) - v(xbuf4.emitter_______)
 
 let vbc_buf_q1 = v(a) - v(y_n)
 let vbc_buf_q2 = v(a_n) - v(y)
@@ -223,6 +287,30 @@ let vbc_div_s_qh2 = v(xdiv.qs_n) - v(xdiv.qs)
 let vbc_div_s_q3a = v(xdiv.xs_ckl) - v(xdiv.xs_dc)
 let vbc_div_s_q3b = v(xdiv.xs_ckl_n) - v(xdiv.xs_hc)
 let vbc_div_s_qt = v(vb) - v(xdiv.xs_tail)
+let vbc_buf2_x6 = v(a) - v(y2_n)
+let vbc_buf2_x7 = v(vb) - v(xbuf2.emitter__)
+let vbc_buf2_x8 = v(vb) - v(xbuf2.emitter_____)
+let vbc_buf2_x9 = v(xbuf2.emitter) - v(xbuf2.emitter)
+let vbc_buf2_x10 = v(a_n) - v(y2)
+let vbc_buf2_x11 = v(xbuf2.emitter___) - v(xbuf2.emitter___)
+let vbc_buf2_x12 = v(a_n) - v(y2)
+let vbc_buf2_x13 = v(a) - v(y2_n)
+let vbc_buf4_x12 = v(vb) - v(xbuf4.emitter__)
+let vbc_buf4_x13 = v(xbuf4.emitter________) - v(xbuf4.emitter________)
+let vbc_buf4_x14 = v(vb) - v(xbuf4.emitter_______)
+let vbc_buf4_x15 = v(vb) - v(xbuf4.emitter__________)
+let vbc_buf4_x16 = v(xbuf4.emitter_) - v(xbuf4.emitter_)
+let vbc_buf4_x17 = v(a_n) - v(y4)
+let vbc_buf4_x18 = v(a) - v(y4_n)
+let vbc_buf4_x19 = v(a) - v(y4_n)
+let vbc_buf4_x20 = v(a_n) - v(y4)
+let vbc_buf4_x21 = v(a) - v(y4_n)
+let vbc_buf4_x22 = v(xbuf4.emitter_____) - v(xbuf4.emitter_____)
+let vbc_buf4_x23 = v(vb) - v(xbuf4.emitter___________)
+let vbc_buf4_x24 = v(a_n) - v(y4)
+let vbc_buf4_x25 = v(a) - v(y4_n)
+let vbc_buf4_x26 = v(a_n) - v(y4)
+let vbc_buf4_x27 = v(xbuf4.emitter____) - v(xbuf4.emitter____)
 
 * an npn13G2 is conducting while its collector current is above 5 % of the unit 1.25 mA per emitter
 let on_current = 0.0625
@@ -235,6 +323,9 @@ set devices = ( $devices cross_q4a cross_q4b cross_q1 cross_q2 cross_qh1 cross_q
 set devices = ( $devices ef_q1 ef_q2 )
 set devices = ( $devices div_m_q4a div_m_q4b div_m_q1 div_m_q2 div_m_qh1 div_m_qh2 div_m_q3a div_m_q3b div_m_qt )
 set devices = ( $devices div_s_q4a div_s_q4b div_s_q1 div_s_q2 div_s_qh1 div_s_qh2 div_s_q3a div_s_q3b div_s_qt )
+set devices = ( $devices buf2_x6 buf2_x7 buf2_x8 buf2_x9 buf2_x10 buf2_x11 buf2_x12 buf2_x13 )
+set devices = ( $devices buf4_x12 buf4_x13 buf4_x14 buf4_x15 buf4_x16 buf4_x17 buf4_x18 buf4_x19 )
+set devices = ( $devices buf4_x20 buf4_x21 buf4_x22 buf4_x23 buf4_x24 buf4_x25 buf4_x26 buf4_x27 )
 foreach device $devices
   let ic = ic_$device
   let vce = vce_$device

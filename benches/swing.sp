@@ -13,6 +13,14 @@ xbuf_drive in in_n buf_a buf_a_n vb vcc 0 cml_buf_1
 xbuf buf_a buf_a_n buf_y buf_y_n vb vcc 0 cml_buf_1
 xbuf_load buf_y buf_y_n buf_z buf_z_n vb vcc 0 cml_buf_1
 
+* cml_buf_2 and cml_buf_4, each driven and loaded by its own kind
+xbuf2_drive in in_n buf2_a buf2_a_n vb vcc 0 cml_buf_2
+xbuf2 buf2_a buf2_a_n buf2_y buf2_y_n vb vcc 0 cml_buf_2
+xbuf2_load buf2_y buf2_y_n buf2_z buf2_z_n vb vcc 0 cml_buf_2
+xbuf4_drive in in_n buf4_a buf4_a_n vb vcc 0 cml_buf_4
+xbuf4 buf4_a buf4_a_n buf4_y buf4_y_n vb vcc 0 cml_buf_4
+xbuf4_load buf4_y buf4_y_n buf4_z buf4_z_n vb vcc 0 cml_buf_4
+
 * cml_latch_1, transparent with CK held high, driven by a buffer and loaded by its own kind
 bck_low ck_low 0 v = v(vcc) - 0.25
 xlatch_drive in in_n latch_d latch_d_n vb vcc 0 cml_buf_1
@@ -42,7 +50,7 @@ set num_threads=1
 dc vsel 0 1 1
 
 * every measured output wire, named CELL_PORT
-set wires = ( buf_y buf_y_n latch_q latch_q_n ef_y ef_y_n )
+set wires = ( buf_y buf_y_n buf2_y buf2_y_n buf4_y buf4_y_n latch_q latch_q_n ef_y ef_y_n )
 
 let min_mv = 1e6
 foreach wire $wires

@@ -373,12 +373,15 @@ proc block::span_index {spans centre} {
 }
 
 proc block::spans {placement_path landings_path landless} {
+    return [spans_of [read_placement $placement_path] [read_landings $landings_path] $landings_path $landless]
+}
+
+# the spans of a placement and the landings of its masters, as read from their files
+proc block::spans_of {placement landings landings_path landless} {
     variable rails
     variable mirrored
     variable tolerance
 
-    set placement [read_placement $placement_path]
-    set landings [read_landings $landings_path]
     set instances [dict get $placement instances]
 
     set faults {}
@@ -483,6 +486,71 @@ proc block::spans {placement_path landings_path landless} {
         fail CHECK [join $faults \n]
     }
     return $result
+}
+
+# each master alone in a row, at every offset of the site grid within the stack pitch and turned
+# both ways: the spans that its own landings load, whatever the placement. A cell whose landings
+# conduct together must keep them out of one span at every offset (review row 27). Stacks are
+# as wide as the narrowest of the block, at the block's pitch, and each row begins a pitch
+# before the cell
+proc block::sweep {landings_path widths pitch stack_width site limit_ma} {
+    variable tolerance
+    foreach {name value} [list pitch $pitch "stack width" $stack_width site $site] {
+        if {![string is double -strict $value] || $value <= 0} {
+            fail CHECK "the sweep's $name '$value' is not a length"
+        }
+    }
+    if {$stack_width >= $pitch} {
+        fail CHECK "stacks of [um $stack_width] um leave no span at a pitch of [um $pitch] um"
+    }
+    set landings [read_landings $landings_path]
+    set offsets [expr {int(ceil($pitch / $site - 1e-9))}]
+    if {[dict size $widths] == 0} {
+        fail CHECK "no cells to sweep"
+    }
+
+    set faults {}
+    set report {}
+    dict for {master width} $widths {
+        if {![dict exists $landings $master]} {
+            fail CHECK "$master has no landings in $landings_path"
+        }
+        set largest {}
+        for {set offset 0} {$offset < $offsets} {incr offset} {
+            set x [expr {$pitch + $offset * $site}]
+            set right [expr {(ceil(($x + $width) / $pitch - 1e-9) + 1) * $pitch}]
+            set stacks {}
+            for {set centre [expr {$pitch / 2.0}]} {$centre < $right} {set centre [expr {$centre + $pitch}]} {
+                foreach rail {VCC VEE} {
+                    lappend stacks [dict create row SWEEP net $rail x1 [expr {$centre - $stack_width / 2.0}] \
+                        x2 [expr {$centre + $stack_width / 2.0}]]
+                }
+            }
+            foreach orient {N FN} {
+                set placement [dict create rows [dict create SWEEP [dict create left 0.0 right $right]] \
+                    instances [dict create cell [dict create master $master row SWEEP x $x width $width orient $orient vb -]] \
+                    stacks $stacks]
+                foreach span [spans_of $placement [dict create $master [dict get $landings $master]] $landings_path {}] {
+                    lassign $span row rail x1 x2 current
+                    if {$current > $limit_ma} {
+                        lappend faults "$master at offset [um [expr {$offset * $site}]] um of the [um $pitch] um stack pitch, $orient:\
+                            $rail span from [um [expr {$x1 - $x}]] to [um [expr {$x2 - $x}]] um right of the cell's left edge carries\
+                            [format %.4f $current] mA, above $limit_ma mA"
+                    }
+                    if {$largest eq "" || $current > [lindex $largest 0]} {
+                        set largest [list $current $offset $orient $rail]
+                    }
+                }
+            }
+        }
+        lassign $largest current offset orient rail
+        lappend report "$master: $offsets offsets of the [um $pitch] um stack pitch, N and FN, largest $rail span\
+            [format %.4f $current] mA of $limit_ma mA at offset [um [expr {$offset * $site}]] um $orient"
+    }
+    if {[llength $faults] > 0} {
+        fail CHECK [join $faults \n]
+    }
+    return $report
 }
 
 proc block::check_spans {spans limit_ma} {

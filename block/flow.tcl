@@ -4,7 +4,7 @@ set root [pwd]
 set out [file join $root build block]
 file mkdir $out
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
-set cells {cml_buf_1 cml_bias_1 cml_latch_1 cml_ef_1 cml_div2_1 cml_fill_1 cml_fill_2 cml_fill_4}
+set cells {cml_buf_1 cml_buf_2 cml_buf_4 cml_bias_1 cml_latch_1 cml_ef_1 cml_div2_1 cml_fill_1 cml_fill_2 cml_fill_4}
 set landings [file join $out landings.csv]
 
 # supply grid: via stack pitch along the rows, Metal5 rail over a shared cell rail, TopMetal1 straps
@@ -271,6 +271,22 @@ foreach line [block::check_vb [file join $out placement.txt] $block::drivers] {
 set spans [block::spans [file join $out placement.txt] $landings $block::fillers]
 foreach line [block::check_spans $spans $template::rail_ma] {
     puts "rails: $line"
+}
+# each row cell alone at every offset of the stack pitch, so that no placement can put two of its
+# landings that conduct together in one span
+set sweep_widths {}
+set stack_width Inf
+set placement [block::read_placement [file join $out placement.txt]]
+dict for {name instance} [dict get $placement instances] {
+    if {[dict get $instance master] ni $block::fillers} {
+        dict set sweep_widths [dict get $instance master] [dict get $instance width]
+    }
+}
+foreach stack [dict get $placement stacks] {
+    set stack_width [expr {min($stack_width, [dict get $stack x2] - [dict get $stack x1])}]
+}
+foreach line [block::sweep $landings $sweep_widths $stack_pitch $stack_width $site_width $template::rail_ma] {
+    puts "sweep: $line"
 }
 set handle [open [file join $out spans.txt] w]
 foreach span $spans {

@@ -12,12 +12,14 @@ namespace eval landings {
     variable stimuli {
         cml_bias_1 {}
         cml_buf_1 {{A A_N 1 low}}
+        cml_buf_2 {{A A_N 1 low}}
+        cml_buf_4 {{A A_N 1 low}}
         cml_ef_1 {{A A_N 1 low}}
         cml_latch_1 {{CK CK_N 1 high} {D D_N 2 low}}
         cml_div2_1 {{CK CK_N 1 low}}
     }
     # holds simulated
-    variable holds {cml_bias_1 1 cml_buf_1 4 cml_ef_1 4 cml_latch_1 8 cml_div2_1 12}
+    variable holds {cml_bias_1 1 cml_buf_1 4 cml_buf_2 4 cml_buf_4 4 cml_ef_1 4 cml_latch_1 8 cml_div2_1 12}
 
     # a hold settles the circuit but is a fifth of the npn13G2's thermal time constant (about
     # 5 ns), so self-heating is left part way; a run with 25 ns holds gave figures within
@@ -139,9 +141,39 @@ proc landings::corners {path} {
     return $corners
 }
 
-# one [[cell]] table of the configuration, its values as written
+# a configuration and the files that it includes, whose paths are from the project's root
+proc landings::sources {path} {
+    set root [file dirname [file dirname [file normalize $path]]]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set paths [list $path]
+    foreach line [split $text \n] {
+        set line [string trim [regsub {(?:^|\s)#.*$} $line ""]]
+        if {[string match {\[*} $line]} break
+        if {![regexp {^include\s*=\s*(.+)$} $line -> value]} continue
+        set quoted {"([^"]+)"}
+        set list "^\\\[\\s*${quoted}(?:\\s*,\\s*${quoted})*\\s*\\\]\$"
+        if {[regexp "^${quoted}\$" $value -> single]} {
+            set names [list $single]
+        } elseif {[regexp $list $value]} {
+            set names [lmap {whole name} [regexp -all -inline $quoted $value] {set name}]
+        } else {
+            error "$path: cannot read the line $line"
+        }
+        foreach name $names {
+            lappend paths [file join $root $name]
+        }
+    }
+    return $paths
+}
+
+# one [[cell]] table of the configuration or a file that it includes, its values as written
 proc landings::cell_table {path cell} {
-    set tables [divider::tables $path {[[cell]]} 1]
+    set tables {}
+    foreach source [sources $path] {
+        lappend tables {*}[divider::tables $source {[[cell]]} 1]
+    }
     set found {}
     foreach table $tables {
         if {[dict exists $table name] && [dict get $table name] eq "\"$cell\""} {

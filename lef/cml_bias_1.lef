@@ -43,7 +43,7 @@ MACRO cml_bias_1
         RECT 0.000 1.680 23.520 39.900 ;
       LAYER Metal2 ;
         RECT 0.000 0.000 23.520 41.580 ;
-      LAYER Metal3 ;
+      LAYER Metal3 DESIGNRULEWIDTH 0.900 ;
         RECT 10.625 16.975 11.280 17.275 ;
         RECT 10.625 16.975 11.935 17.875 ;
         RECT 10.625 25.585 11.935 26.485 ;

@@ -99,7 +99,7 @@ MACRO cml_buf_1
         RECT 0.000 1.680 19.200 39.900 ;
       LAYER Metal2 ;
         RECT 0.000 0.000 19.200 41.580 ;
-      LAYER Metal3 ;
+      LAYER Metal3 DESIGNRULEWIDTH 1.800 ;
         RECT 10.515 3.010 11.415 3.310 ;
         RECT 12.750 16.660 14.550 18.460 ;
         RECT 13.650 16.660 14.550 16.960 ;

@@ -171,7 +171,7 @@ MACRO cml_div2_1
         RECT 0.000 1.680 75.840 39.900 ;
       LAYER Metal2 ;
         RECT 0.000 0.000 75.840 41.580 ;
-      LAYER Metal3 ;
+      LAYER Metal3 DESIGNRULEWIDTH 1.800 ;
         RECT 11.410 9.730 11.710 10.855 ;
         RECT 11.560 9.730 32.940 10.855 ;
         RECT 12.900 21.910 14.700 23.710 ;

@@ -99,7 +99,7 @@ MACRO cml_ef_1
         RECT 0.000 1.680 19.200 39.900 ;
       LAYER Metal2 ;
         RECT 0.000 0.000 19.200 41.580 ;
-      LAYER Metal3 ;
+      LAYER Metal3 DESIGNRULEWIDTH 0.300 ;
         RECT 2.500 6.430 6.000 6.730 ;
   END
 END cml_ef_1

@@ -139,7 +139,7 @@ MACRO cml_latch_1
         RECT 0.000 1.680 36.000 39.900 ;
       LAYER Metal2 ;
         RECT 0.000 0.000 36.000 41.580 ;
-      LAYER Metal3 ;
+      LAYER Metal3 DESIGNRULEWIDTH 1.800 ;
         RECT 1.065 12.355 1.630 12.655 ;
         RECT 1.065 12.355 2.190 13.685 ;
         RECT 1.630 12.355 2.860 13.480 ;

@@ -168,6 +168,63 @@ test block-2.18 {a stack pitch just inside passes the divider's row} -body {
     block::check_spans [block_spans block_pitch_inside.txt block_div2_landings.csv] $::template::rail_ma
 } -result {{row ROW_0: largest VCC span from 69.730 to 75.840 carries 2.5697 mA of 3.0 mA} {row ROW_0: largest VEE span from 23.980 to 30.920 carries 2.5921 mA of 3.0 mA}}
 
+# The sweep (review row 27): a made-up cml_pair_1, 19.2 um wide, with two VEE landings that conduct
+# together, centred at 2.9 and 5.9 um (block_sweep_close.csv). Stacks 2.21 um wide at a 7.2 um
+# pitch leave spans 4.99 um long, from 4.705 to 9.695 um past each multiple of the pitch. The
+# cell sits a pitch plus k sites from the row's start, so unturned both centres fall in one span
+# when 0.48 k lies between 1.805 and 3.795 um (k = 4 to 7), and turned (FN, centres at 13.3 and
+# 16.3 um) when 0.48 k + 6.1 um, less a pitch where it passes one, lies between 4.705 and
+# 6.695 um (k = 0, 1, 13 and 14).
+
+proc sweep {landings widths} {
+    block::sweep [case $landings] $widths 7.2 2.21 0.48 $::template::rail_ma
+}
+
+test block-2.30 {two landings that conduct together fail the sweep at exactly the offsets that put them in one span} -body {
+    sweep block_sweep_close.csv {cml_pair_1 19.2}
+} -returnCodes error -result [join {
+    {cml_pair_1 at offset 0.000 um of the 7.200 um stack pitch, FN: VEE span from 11.905 to 16.895 um right of the cell's left edge carries 4.0000 mA, above 3.0 mA}
+    {cml_pair_1 at offset 0.480 um of the 7.200 um stack pitch, FN: VEE span from 11.425 to 16.415 um right of the cell's left edge carries 4.0000 mA, above 3.0 mA}
+    {cml_pair_1 at offset 1.920 um of the 7.200 um stack pitch, N: VEE span from 2.785 to 7.775 um right of the cell's left edge carries 4.0000 mA, above 3.0 mA}
+    {cml_pair_1 at offset 2.400 um of the 7.200 um stack pitch, N: VEE span from 2.305 to 7.295 um right of the cell's left edge carries 4.0000 mA, above 3.0 mA}
+    {cml_pair_1 at offset 2.880 um of the 7.200 um stack pitch, N: VEE span from 1.825 to 6.815 um right of the cell's left edge carries 4.0000 mA, above 3.0 mA}
+    {cml_pair_1 at offset 3.360 um of the 7.200 um stack pitch, N: VEE span from 1.345 to 6.335 um right of the cell's left edge carries 4.0000 mA, above 3.0 mA}
+    {cml_pair_1 at offset 6.240 um of the 7.200 um stack pitch, FN: VEE span from 12.865 to 17.855 um right of the cell's left edge carries 4.0000 mA, above 3.0 mA}
+    {cml_pair_1 at offset 6.720 um of the 7.200 um stack pitch, FN: VEE span from 12.385 to 17.375 um right of the cell's left edge carries 4.0000 mA, above 3.0 mA}
+} \n]
+
+test block-2.31 {the same landings drawn 12 um apart pass the sweep at every offset} -body {
+    sweep block_sweep_apart.csv {cml_pair_1 19.2}
+} -result {{cml_pair_1: 15 offsets of the 7.200 um stack pitch, N and FN, largest VEE span 2.0000 mA of 3.0 mA at offset 0.000 um N}}
+
+test block-2.32 {landings at 3.15 V and 85 C adding up to just past 3.0 mA in one span fail, and at 3.0 mA pass} -body {
+    set past [catch {sweep block_sweep_past.csv {cml_pair_1 19.2}} message]
+    list $past [lindex [split $message \n] 0] [sweep block_sweep_at.csv {cml_pair_1 19.2}]
+} -result {1 {cml_pair_1 at offset 0.000 um of the 7.200 um stack pitch, FN: VEE span from 11.905 to 16.895 um right of the cell's left edge carries 3.0001 mA, above 3.0 mA} {{cml_pair_1: 15 offsets of the 7.200 um stack pitch, N and FN, largest VEE span 3.0000 mA of 3.0 mA at offset 0.000 um FN}}}
+
+test block-2.33 {the largest span is found with the larger landing first or last} -body {
+    list [sweep block_sweep_order.csv {cml_pair_1 19.2}] [sweep block_sweep_order_swapped.csv {cml_pair_1 19.2}]
+} -result {{{cml_pair_1: 15 offsets of the 7.200 um stack pitch, N and FN, largest VEE span 2.6000 mA of 3.0 mA at offset 0.000 um FN}} {{cml_pair_1: 15 offsets of the 7.200 um stack pitch, N and FN, largest VEE span 2.6000 mA of 3.0 mA at offset 0.000 um N}}}
+
+# block_buf4_landings.csv holds the cml_buf_4 rows of build/block/landings.csv, written by
+# char/landings.tcl (make block of 2026-12-24): its four Y loads, four Y_N loads and four emitter
+# resistors, each slice's about 17.5 um from the next
+test block-2.34 {cml_buf_4 passes the sweep through every offset of the stack pitch, both ways} -body {
+    sweep block_buf4_landings.csv {cml_buf_4 72.0}
+} -result {{cml_buf_4: 15 offsets of the 7.200 um stack pitch, N and FN, largest VEE span 2.5878 mA of 3.0 mA at offset 0.000 um N}}
+
+test block-2.35 {a sweep with stacks as wide as the pitch, a garbled site, no cells or a cell without landings fails} -body {
+    set result {}
+    foreach arguments [list [list 7.2 7.2 0.48] [list 7.2 2.21 x] ] {
+        catch {block::sweep [case block_sweep_apart.csv] {cml_pair_1 19.2} {*}$arguments 3.0} message
+        lappend result $message
+    }
+    catch {sweep block_sweep_apart.csv {}} message
+    lappend result $message
+    catch {sweep block_sweep_apart.csv {cml_buf_4 72.0}} message
+    lappend result [string map [list $::cases/ {}] $message]
+} -result {{stacks of 7.200 um leave no span at a pitch of 7.200 um} {the sweep's site 'x' is not a length} {no cells to sweep} {cml_buf_4 has no landings in block_sweep_apart.csv}}
+
 test block-2.9 {a row rail without a stack fails} -body {
     block_spans block_no_stack.txt
 } -returnCodes error -result {row ROW_0: no VEE stack}

@@ -1,10 +1,21 @@
-* logic-level stubs of cml_buf_1, cml_bias_1, cml_latch_1, cml_ef_1 and cml_div2_1, levels from .param buf_y_drop,
-* buf_y_n_drop, bias_vb, latch_q_drop, latch_q_n_drop, ef_vbe, ef_y_drop, ef_y_n_drop, div_q_drop, div_q_n_drop
+* logic-level stubs of cml_buf_1, cml_buf_2 and cml_buf_4 (at the levels of cml_buf_1), cml_bias_1,
+* cml_latch_1, cml_ef_1 and cml_div2_1, levels from .param buf_y_drop, buf_y_n_drop, bias_vb,
+* latch_q_drop, latch_q_n_drop, ef_vbe, ef_y_drop, ef_y_n_drop, div_q_drop, div_q_n_drop
 
 .subckt cml_buf_1 A A_N Y Y_N VB VCC VEE
 by Y VEE v = v(VCC) - {buf_y_drop} * u(v(A_N) - v(A))
 byn Y_N VEE v = v(VCC) - {buf_y_n_drop} * u(v(A) - v(A_N))
 .ends cml_buf_1
+
+.subckt cml_buf_2 A A_N Y Y_N VB VCC VEE
+by Y VEE v = v(VCC) - {buf_y_drop} * u(v(A_N) - v(A))
+byn Y_N VEE v = v(VCC) - {buf_y_n_drop} * u(v(A) - v(A_N))
+.ends cml_buf_2
+
+.subckt cml_buf_4 A A_N Y Y_N VB VCC VEE
+by Y VEE v = v(VCC) - {buf_y_drop} * u(v(A_N) - v(A))
+byn Y_N VEE v = v(VCC) - {buf_y_n_drop} * u(v(A) - v(A_N))
+.ends cml_buf_4
 
 .subckt cml_bias_1 VB VCC VEE
 vvb VB VEE {bias_vb}

@@ -5,6 +5,15 @@
 by Y VEE v = v(VCC) - {buf_y_drop} * u(v(VCC) - 0.1 - v(A))
 .ends cml_buf_1
 
+* the buffer's drives as cml_buf_1 here
+.subckt cml_buf_2 A A_N Y Y_N VB VCC VEE
+by Y VEE v = v(VCC) - {buf_y_drop} * u(v(VCC) - 0.1 - v(A))
+.ends cml_buf_2
+
+.subckt cml_buf_4 A A_N Y Y_N VB VCC VEE
+by Y VEE v = v(VCC) - {buf_y_drop} * u(v(VCC) - 0.1 - v(A))
+.ends cml_buf_4
+
 .subckt cml_bias_1 VB VCC VEE
 vvb VB VEE {bias_vb}
 .ends cml_bias_1

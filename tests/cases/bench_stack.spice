@@ -1,5 +1,5 @@
-* device-level stubs of cml_buf_1, cml_bias_1, cml_latch_1, cml_ef_1 and cml_div2_1 with the real
-* instance and net names
+* device-level stubs of cml_buf_1, cml_buf_2, cml_buf_4, cml_bias_1, cml_latch_1, cml_ef_1 and
+* cml_div2_1 with the real instance and net names
 
 .model npn_stub npn is=1e-16 bf=1e6
 
@@ -29,6 +29,64 @@ XQ2 Y A_N COM q2_ma npn13G2
 XQD COM COM TAIL qd_ma npn13G2
 XQT TAIL VB RE qt_ma npn13G2
 .ends cml_buf_1
+
+* cml_buf_2: its devices and inner nets as signoff extract names them, every slice at the levels of
+* cml_buf_1 and carrying no current
+.subckt cml_buf_2 A A_N Y Y_N VB VCC VEE
+by Y VEE v = v(VCC) - {buf_y_drop}
+byn Y_N VEE v = v(A_N) - {buf_y_n_drop}
+v0 emitter VEE {buf_com}
+v1 emitter_ VEE {buf_re}
+v2 emitter__ VEE {buf_tail}
+v3 emitter___ VEE {buf_com}
+v4 emitter____ VEE {buf_re}
+v5 emitter_____ VEE {buf_tail}
+vnone none VEE 0
+X6 Y_N A emitter none npn13G2
+X7 emitter__ VB emitter_ none npn13G2
+X8 emitter_____ VB emitter____ none npn13G2
+X9 emitter emitter emitter__ none npn13G2
+X10 Y A_N emitter___ none npn13G2
+X11 emitter___ emitter___ emitter_____ none npn13G2
+X12 Y A_N emitter none npn13G2
+X13 Y_N A emitter___ none npn13G2
+.ends cml_buf_2
+
+* cml_buf_4: its devices and inner nets as signoff extract names them, every slice at the levels of
+* cml_buf_1 and carrying no current
+.subckt cml_buf_4 A A_N Y Y_N VB VCC VEE
+by Y VEE v = v(VCC) - {buf_y_drop}
+byn Y_N VEE v = v(A_N) - {buf_y_n_drop}
+v0 emitter VEE {buf_re}
+v1 emitter_ VEE {buf_com}
+v2 emitter__ VEE {buf_tail}
+v3 emitter___ VEE {buf_re}
+v4 emitter____ VEE {buf_com}
+v5 emitter_____ VEE {buf_com}
+v6 emitter______ VEE {buf_re}
+v7 emitter_______ VEE {buf_tail}
+v8 emitter________ VEE {buf_com}
+v9 emitter_________ VEE {buf_re}
+v10 emitter__________ VEE {buf_tail}
+v11 emitter___________ VEE {buf_tail}
+vnone none VEE 0
+X12 emitter__ VB emitter none npn13G2
+X13 emitter________ emitter________ emitter__________ none npn13G2
+X14 emitter_______ VB emitter___ none npn13G2
+X15 emitter__________ VB emitter_________ none npn13G2
+X16 emitter_ emitter_ emitter__ none npn13G2
+X17 Y A_N emitter____ none npn13G2
+X18 Y_N A emitter____ none npn13G2
+X19 Y_N A emitter________ none npn13G2
+X20 Y A_N emitter_ none npn13G2
+X21 Y_N A emitter_____ none npn13G2
+X22 emitter_____ emitter_____ emitter___________ none npn13G2
+X23 emitter___________ VB emitter______ none npn13G2
+X24 Y A_N emitter________ none npn13G2
+X25 Y_N A emitter_ none npn13G2
+X26 Y A_N emitter_____ none npn13G2
+X27 emitter____ emitter____ emitter_______ none npn13G2
+.ends cml_buf_4
 
 .subckt cml_bias_1 VB VCC VEE
 vvb VB VEE {bias_vb}
