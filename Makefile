@@ -1,4 +1,4 @@
-CELLS := cml_buf_1 cml_bias_1 cml_latch_1 cml_ef_1 cml_div2_1 cml_fill_1 cml_fill_2 cml_fill_4
+CELLS := cml_buf_1 cml_buf_2 cml_buf_4 cml_bias_1 cml_latch_1 cml_ef_1 cml_div2_1 cml_fill_1 cml_fill_2 cml_fill_4
 CONFIG := signoff/escml.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SYNTH := $(wildcard synth/*.tcl synth/*.py)
@@ -28,28 +28,37 @@ extract: $(EXTRACTED)
 $(EXTRACTED) &: $(GDS)
 	signoff extract $(CONFIG) $(CELLS)
 
+# every characterisation job leaves its kind and its CPU time under build/char/cost/, in a file
+# named after its target or the given one
+record = bash char/cost.sh $1 $(or $2,$@)
+
 # the datasheet: the divider's rate one corner a job, every cell one cell and corner a job, then
-# the kit's cells at the input transition and load of cml_buf_1 at tt
-DATASHEET_CELLS := cml_buf_1 cml_latch_1 cml_ef_1 cml_bias_1 cml_div2_1
+# the kit's buffers at the input transition and loads of each drive at tt, and its flip-flop at the
+# transition and stated load of cml_buf_1
+DATASHEET_CELLS := cml_buf_1 cml_buf_2 cml_buf_4 cml_latch_1 cml_ef_1 cml_bias_1 cml_div2_1
 CELL_JOBS := $(foreach cell,$(DATASHEET_CELLS),$(CORNERS:%=build/doc/cells_$(cell)_%.csv))
 char: build/doc/datasheet.csv build/doc/datasheet.rst
 
 build/doc/rate_%.csv: build/extracted/cml_div2_1.spice build/extracted/cml_bias_1.spice char/divider.tcl char/rate.tcl
-	tclsh char/rate.tcl $* $@
+	$(call record,datasheet) tclsh char/rate.tcl $* $@
 
 $(CELL_JOBS): build/doc/cells_%.csv: char/cells.tcl char/divider.tcl $(DATASHEET_CELLS:%=build/extracted/%.spice) \
 		$(DATASHEET_CELLS:%=build/lef/%.lef)
-	tclsh char/cells.tcl $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) $(lastword $(subst _, ,$*)) $@
+	$(call record,datasheet) tclsh char/cells.tcl $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) $(lastword $(subst _, ,$*)) $@
 
-build/doc/kit.csv: build/doc/cells_cml_buf_1_tt.csv char/kit.tcl
-	slew=$$(awk -F, '$$1 == "cml_buf_1" && $$3 == "input_slew_ps" {print $$4}' $<); \
-	load=$$(awk -F, '$$1 == "cml_buf_1" && $$3 == "load_ff" {print $$4}' $<); \
-	tclsh char/kit.tcl $@ --slew-ps "$$slew" --load-ff "$$load"
+build/doc/kit.csv: build/doc/cells_cml_buf_1_tt.csv build/doc/cells_cml_buf_2_tt.csv build/doc/cells_cml_buf_4_tt.csv \
+		char/kit.tcl
+	figure() { awk -F, -v cell=cml_buf_$$1 -v figure=$$2 '$$1 == cell && $$3 == figure {print $$4}' \
+		build/doc/cells_cml_buf_$$1_tt.csv; }; \
+	$(call record,datasheet) tclsh char/kit.tcl $@ \
+		--slew-ps "$$(figure 1 input_slew_ps)" --load-ff "$$(figure 1 load_ff)" --load4-ff "$$(figure 1 load4_ff)" \
+		--slew-ps-2 "$$(figure 2 input_slew_ps)" --load-ff-2 "$$(figure 2 load_ff)" --load4-ff-2 "$$(figure 2 load4_ff)" \
+		--slew-ps-4 "$$(figure 4 input_slew_ps)" --load-ff-4 "$$(figure 4 load_ff)" --load4-ff-4 "$$(figure 4 load4_ff)"
 
 # the reference schematic's fmax and supply at the rate of this build
 build/doc/ref_%.csv: build/doc/rate_%.csv build/extracted/cml_div2_1.spice build/extracted/cml_bias_1.spice \
 		char/divider.tcl char/rate.tcl char/reference.tcl benches/reference/div2_reference.spice cells/cml_bias_1.spice
-	tclsh char/reference.tcl $* $@ build/doc/rate_$*.csv
+	$(call record,datasheet) tclsh char/reference.tcl $* $@ build/doc/rate_$*.csv
 
 build/doc/datasheet.csv: $(CORNERS:%=build/doc/rate_%.csv) $(CORNERS:%=build/doc/ref_%.csv) $(CORNERS:%=build/doc/sens_%.csv) \
 		$(CELL_JOBS) build/doc/kit.csv
@@ -73,8 +82,10 @@ crosscheck: build/doc/datasheet.csv build/doc/sensitivity.csv
 # Liberty: the index ends of each corner, then one job a table point of each drive of each cell
 # with arcs, the capacitance, energy and supply current of its pins, and one search a point of the
 # latch's setup and hold and of the divider's least pulse widths
-TIMED := cml_buf_1 cml_ef_1 cml_latch_1 cml_div2_1
+TIMED := cml_buf_1 cml_buf_2 cml_buf_4 cml_ef_1 cml_latch_1 cml_div2_1
 DRIVES_cml_buf_1 := A
+DRIVES_cml_buf_2 := A
+DRIVES_cml_buf_4 := A
 DRIVES_cml_ef_1 := A
 DRIVES_cml_latch_1 := D CK
 DRIVES_cml_div2_1 := CK
@@ -86,32 +97,38 @@ char: lib verilog
 lib: $(LIBS)
 
 build/char/limits/%.txt: $(ARCS) $(TIMED:%=build/extracted/%.spice) doc/datasheet.csv
-	tclsh char/arcs.tcl limits $* $@
+	$(call record,limits) tclsh char/arcs.tcl limits $* $@
 
 corner_of = $(word 2,$(subst /, ,$1))
+point_kind = $(if $(filter CK,$(word 3,$(subst /, ,$1))),ck_point,point)
 space := $(subst ,, )
 .SECONDEXPANSION:
 build/char/arcs/%.txt: $(ARCS) build/extracted/$$(firstword $$(subst /, ,$$*)).spice \
 		build/char/limits/$$(call corner_of,$$*)/fastest.txt \
 		build/char/limits/$$(call corner_of,$$*)/$$(firstword $$(subst /, ,$$*)).txt
-	tclsh char/arcs.tcl point $* $@
+	$(call record,$(call point_kind,$*)) tclsh char/arcs.tcl point $* $@
 
 build/char/pins/%.txt: $(ARCS) build/extracted/$$(firstword $$(subst /, ,$$*)).spice
-	tclsh char/arcs.tcl pins $* $@
+	$(call record,limits) tclsh char/arcs.tcl pins $* $@
 
 SEARCH := char/constraint.tcl $(ARCS) build/extracted/cml_latch_1.spice build/extracted/cml_div2_1.spice
 build/char/constraint/%.txt: $(SEARCH) build/char/limits/$$(call corner_of,$$*)/fastest.txt
-	tclsh char/constraint.tcl $(firstword $(subst /, ,$*)) $(subst $(space),/,$(wordlist 2,9,$(subst /, ,$*))) $@
+	$(call record,search) tclsh char/constraint.tcl $(firstword $(subst /, ,$*)) $(subst $(space),/,$(wordlist 2,9,$(subst /, ,$*))) $@
 
 points_of = $(foreach drive,$(DRIVES_$1),$(foreach slew,$(INDEX),$(foreach load,$(INDEX),build/char/arcs/$1/$2/$(drive)/$(slew)_$(load).txt)))
 searches_of = $(foreach kind,setup hold,$(foreach edge,rise fall,$(foreach related,$(CHECK_INDEX),$(foreach constrained,$(CHECK_INDEX),\
 	build/char/constraint/$(kind)/$1/$(edge)/$(related)_$(constrained).txt)))) \
 	$(foreach level,high low,$(foreach related,$(CHECK_INDEX),build/char/constraint/pulse/$1/$(level)/$(related).txt))
-build/lib/escml_%.lib: char/liberty.tcl $(ARCS) build/char/limits/%/fastest.txt \
+
+# the stage Liberty of each corner holds the central and sequential cells alone, for the verdict of
+# the sequential stage, and must hold exactly the cells of that stage's configuration
+STAGE_CONFIG := signoff/escml_stage.toml
+build/lib/escml_%.lib build/stage/escml_%.lib: char/liberty.tcl $(ARCS) build/char/limits/%/fastest.txt \
 		$$(foreach cell,$(TIMED),build/char/limits/$$*/$$(cell).txt build/char/pins/$$(cell)/$$*.txt \
 			$$(call points_of,$$(cell),$$*)) $$(call searches_of,$$*) \
-		$(CELLS:%=build/lef/%.lef)
-	tclsh char/liberty.tcl $* $@
+		$(CELLS:%=build/lef/%.lef) char/stagecheck.tcl $(STAGE_CONFIG)
+	tclsh char/liberty.tcl $* build/lib/escml_$*.lib build/stage/escml_$*.lib
+	tclsh char/stagecheck.tcl $(STAGE_CONFIG) build/stage/escml_$*.lib
 
 # the divider's sine sensitivity: one job a listed clock of this build's rate (a job past the
 # last clock writes only that), then each corner's curve, free-running frequency and Q4 currents
@@ -121,12 +138,12 @@ SENS := char/sens.tcl char/divider.tcl build/extracted/cml_div2_1.spice build/ex
 char: build/doc/sensitivity.csv build/doc/divider_sensitivity.svg build/doc/divider_q4.svg
 
 build/char/sens/%.txt: $(SENS) build/doc/rate_$$(firstword $$(subst /, ,$$*)).csv
-	tclsh char/sens.tcl point $(subst /, ,$*) build/doc/rate_$(firstword $(subst /, ,$*)).csv $@
+	$(call record,datasheet) tclsh char/sens.tcl point $(subst /, ,$*) build/doc/rate_$(firstword $(subst /, ,$*)).csv $@
 
 build/doc/sens_%.csv build/doc/sensitivity_%.csv build/doc/q4_%.txt: $(SENS) build/doc/rate_%.csv \
 		$$(addprefix build/char/sens/$$*/,$$(addsuffix .txt,$(SENS_POINTS)))
-	tclsh char/sens.tcl corner $* build/doc/rate_$*.csv build/doc/sens_$*.csv build/doc/sensitivity_$*.csv \
-		build/doc/q4_$*.txt $(filter build/char/sens/%,$^)
+	$(call record,datasheet,build/doc/sens_$*.csv) tclsh char/sens.tcl corner $* build/doc/rate_$*.csv \
+		build/doc/sens_$*.csv build/doc/sensitivity_$*.csv build/doc/q4_$*.txt $(filter build/char/sens/%,$^)
 
 build/doc/sensitivity.csv: $(CORNERS:%=build/doc/sensitivity_%.csv)
 	{ echo cell,corner,clock_ghz,least_mv; cat $^; } > $@
@@ -139,6 +156,16 @@ build/doc/divider_sensitivity.svg: build/doc/sensitivity.csv build/doc/datasheet
 build/doc/divider_q4.svg: $(CORNERS:%=build/doc/q4_%.txt) char/plots/q4.gp
 	gnuplot -e "typical='build/doc/q4_tt.txt'; slow='build/doc/q4_ss.txt'; out='$@'" char/plots/q4.gp
 	sed -i '1a <!-- generated by char/plots/q4.gp from the Q4 currents of char/sens.tcl at the reported rate: make char -->' $@
+
+# the cost of every characterisation job by kind, and its sum projected for the twelve cells of
+# the plan against the characterisation line
+CHAR_JOBS = $(foreach corner,$(CORNERS),build/char/limits/$(corner)/fastest.txt \
+	$(foreach cell,$(TIMED),build/char/limits/$(corner)/$(cell).txt build/char/pins/$(cell)/$(corner).txt \
+		$(call points_of,$(cell),$(corner))) $(call searches_of,$(corner)) \
+	build/doc/rate_$(corner).csv build/doc/ref_$(corner).csv build/doc/sens_$(corner).csv \
+	$(SENS_POINTS:%=build/char/sens/$(corner)/%.txt)) $(CELL_JOBS) build/doc/kit.csv
+char:
+	@tclsh char/cost.tcl $(CHAR_JOBS:build/%=build/char/cost/%.cost)
 
 # the models' specify delays from the typical corner's Liberty
 MODELS := $(wildcard verilog/*.v)
@@ -159,7 +186,7 @@ build/block/landings.csv build/doc/landings.csv &: $(GDS) char/landings.tcl char
 
 build/block/cml_demo.odb build/block/cml_demo.def build/block/cml_demo.spef &: block/cml_demo.v block/flow.tcl block/checks.tcl build/block/landings.csv $(GDS) char/divider.tcl signoff/escml.toml
 	openroad -exit -no_init block/flow.tcl > build/block/flow.txt 2>&1 || { tail -n 20 build/block/flow.txt; exit 1; }
-	@grep -a '^vb:\|^rails:\|^load:' build/block/flow.txt
+	@grep -a '^vb:\|^rails:\|^sweep:\|^load:' build/block/flow.txt
 
 build/block/cml_demo.gds: build/block/cml_demo.def block/merge.py $(GDS)
 	klayout -zz -r block/merge.py -rd routed=$< -rd out=$@ -rd gds_dir=build/gds \

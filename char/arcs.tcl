@@ -9,6 +9,8 @@ namespace eval arcs {
     # edge raises the first output, and its second lowers it again
     variable timed {
         cml_buf_1 {inputs {A A_N} outputs {Y Y_N} drives {A pair}}
+        cml_buf_2 {inputs {A A_N} outputs {Y Y_N} drives {A pair}}
+        cml_buf_4 {inputs {A A_N} outputs {Y Y_N} drives {A pair}}
         cml_ef_1 {inputs {A A_N} outputs {Y Y_N} drives {A pair}}
         cml_latch_1 {inputs {D D_N CK CK_N} outputs {Q Q_N} drives {D transparent CK latch}}
         cml_div2_1 {inputs {CK CK_N} outputs {Q Q_N} drives {CK divider}}

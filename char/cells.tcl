@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] divider.tcl]
 
 namespace eval cells {
-    variable order {cml_buf_1 cml_latch_1 cml_ef_1 cml_bias_1 cml_div2_1}
+    variable order {cml_buf_1 cml_buf_2 cml_buf_4 cml_latch_1 cml_ef_1 cml_bias_1 cml_div2_1}
 
     # levels, delays and supply come from a 1010 pattern at this clock, whose halves settle
     variable slow_ghz 2.0
@@ -11,10 +11,16 @@ namespace eval cells {
     # for the buffers and in GHz of clock for the latch
     variable criterion_mv 200.0
     variable steps 7
-    variable ranges {cml_buf_1 {10.0 170.0} cml_ef_1 {10.0 170.0} cml_latch_1 {10.0 90.0}}
+    variable ranges {cml_buf_1 {10.0 170.0} cml_buf_2 {10.0 170.0} cml_buf_4 {10.0 170.0} cml_ef_1 {10.0 170.0}
+        cml_latch_1 {10.0 90.0}}
 
     # cml_ef_1 drives block outputs, so its stated load is a capacitance alone
     variable ef_load_ff 50.0
+
+    # the buffers' second load: this many inputs of their own kind on the same wires. Its load_ff
+    # alone is written, because the divider's datasheet reader takes text in the load row only
+    variable buffers {cml_buf_1 cml_buf_2 cml_buf_4}
+    variable fanout 4
 
     # every transient writes these columns: the timed input pair, the output pair, the cell's
     # own supply current and the current into the pins whose capacitance is measured
@@ -23,7 +29,14 @@ namespace eval cells {
     # the divider's rate, supply and load are those of char/rate.tcl
     variable figures {
         cml_buf_1 {vdd_v temp_c load load_ff input_ff swing_mv supply_ma delay_ps delay_rise_ps
-            delay_fall_ps input_slew_ps slew_ps rate_gbps area_um2}
+            delay_fall_ps load4_ff delay4_ps delay4_rise_ps delay4_fall_ps input_slew_ps slew_ps
+            rate_gbps area_um2}
+        cml_buf_2 {vdd_v temp_c load load_ff input_ff swing_mv supply_ma delay_ps delay_rise_ps
+            delay_fall_ps load4_ff delay4_ps delay4_rise_ps delay4_fall_ps input_slew_ps slew_ps
+            rate_gbps area_um2}
+        cml_buf_4 {vdd_v temp_c load load_ff input_ff swing_mv supply_ma delay_ps delay_rise_ps
+            delay_fall_ps load4_ff delay4_ps delay4_rise_ps delay4_fall_ps input_slew_ps slew_ps
+            rate_gbps area_um2}
         cml_latch_1 {vdd_v temp_c load load_ff input_ff swing_mv supply_ma delay_ps delay_rise_ps
             delay_fall_ps input_slew_ps slew_ps ck_q_ps ck_q_rise_ps ck_q_fall_ps rate_ghz area_um2}
         cml_ef_1 {vdd_v temp_c load load_ff input_ff swing_mv supply_ma delay_ps delay_rise_ps
@@ -345,10 +358,13 @@ proc cells::data_delay {clock_ghz edge_ps} {
 }
 
 # the circuit of one bench, as lines, and the vectors of the columns after time. setup is chain
-# (the cell between two of its own kind, cml_ef_1 after a buffer), transparent (latches with CK
-# held high), clocked (a latch clocked from the sources, its data through a buffer) or divider
+# (the cell between two of its own kind, cml_ef_1 after a buffer), fanout (a buffer after one of
+# its own kind and before several), transparent (latches with CK held high), clocked (a latch
+# clocked from the sources, its data through a buffer) or divider
 proc cells::circuit {cell setup clock_ghz} {
     variable ef_load_ff
+    variable buffers
+    variable fanout
     set wire "${divider::wire_ff}f"
     set edge $divider::edge_ps
     set low "{vdd-$divider::swing}"
@@ -356,13 +372,20 @@ proc cells::circuit {cell setup clock_ghz} {
     set senses [list "vsense out load 0" "vsense_n out_n load_n 0"]
     set wires [list "cw out 0 $wire" "cw_n out_n 0 $wire"]
     set vectors {v(in) v(in_n) v(out) v(out_n) supply i(vsense) i(vsense_n)}
-    switch -- $cell/$setup {
-        cml_buf_1/chain {
-            set lines [list {*}[sources s $clock_ghz $edge] \
-                "xdrive s s_n in in_n vb vcc 0 cml_buf_1" "cwin in 0 $wire" "cwin_n in_n 0 $wire" \
-                "xdut in in_n out out_n vb vcc_dut 0 cml_buf_1" {*}$wires {*}$senses \
-                "xload load load_n z z_n vb vcc 0 cml_buf_1"]
+    if {$cell in $buffers && $setup in {chain fanout}} {
+        set lines [list {*}[sources s $clock_ghz $edge] \
+            "xdrive s s_n in in_n vb vcc 0 $cell" "cwin in 0 $wire" "cwin_n in_n 0 $wire" \
+            "xdut in in_n out out_n vb vcc_dut 0 $cell" {*}$wires {*}$senses]
+        if {$setup eq "chain"} {
+            lappend lines "xload load load_n z z_n vb vcc 0 $cell"
+        } else {
+            for {set count 1} {$count <= $fanout} {incr count} {
+                lappend lines "xload$count load load_n z$count z${count}_n vb vcc 0 $cell"
+            }
         }
+        return [list $lines $vectors]
+    }
+    switch -- $cell/$setup {
         cml_ef_1/chain {
             set lines [list {*}[sources s $clock_ghz $edge] \
                 "xdrive s s_n drive drive_n vb vcc 0 cml_buf_1" \
@@ -545,6 +568,8 @@ proc cells::characterise {job cell} {
     variable ranges
     variable steps
     variable ef_load_ff
+    variable buffers
+    variable fanout
     set corner [dict get $job corner]
     set result [dict create vdd_v [dict get $corner vdd] temp_c [dict get $corner temp]]
     set wire [format %g $divider::wire_ff]
@@ -559,9 +584,17 @@ proc cells::characterise {job cell} {
             dict set result supply_ma [format %.3f [dict get $found supply_ma]]
             dict set result swing_mv [format %.1f [dict get $found swing_mv]]
         }
-        cml_buf_1 - cml_ef_1 {
+        cml_buf_1 - cml_buf_2 - cml_buf_4 - cml_ef_1 {
             set rows [simulate $job $cell chain $slow_ghz $period slow]
             set slow [slow_figures $rows $slow_ghz both [expr {$cell eq "cml_ef_1" ? "in" : "out"}]]
+            if {$cell in $buffers} {
+                set rows [simulate $job $cell fanout $slow_ghz $period fanout]
+                set heavy [slow_figures $rows $slow_ghz both out]
+                dict set result load4_ff [format %.1f [expr {$divider::wire_ff + [dict get $heavy input_ff]}]]
+                foreach name {delay4_ps delay4_rise_ps delay4_fall_ps} edge {both rise fall} {
+                    dict set result $name [format %.2f [dict get $heavy delays $edge]]
+                }
+            }
             set rate [divider::bisect {*}[dict get $ranges $cell] $steps [list cells::passes $job $cell]]
             dict set result rate_gbps [format %.3f $rate]
         }
@@ -619,7 +652,8 @@ proc cells::characterise {job cell} {
 
 # the first input pin of a cell, which names its stated load
 proc cells::ports {cell} {
-    return [dict get {cml_buf_1 {A A_N} cml_latch_1 {D D_N} cml_ef_1 {A A_N} cml_div2_1 {CK CK_N}} $cell]
+    return [dict get {cml_buf_1 {A A_N} cml_buf_2 {A A_N} cml_buf_4 {A A_N} cml_latch_1 {D D_N} cml_ef_1 {A A_N}
+        cml_div2_1 {CK CK_N}} $cell]
 }
 
 # rows of the datasheet table, header first

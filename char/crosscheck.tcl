@@ -19,6 +19,17 @@ namespace eval crosscheck {
     variable osc_corner tt
     variable osc_tolerance 0.01
     variable osc_curve_tolerance [expr {2 ** (1 / 3.0) - 1}]
+
+    # each drive's delay into four inputs against the unit load over N charging the added load,
+    # ln 2 x (100 ohm / N) x (load4_ff - load_ff), on the mean of the rising and falling delays. The
+    # rising output charges the loads' bases through the load resistors alone, so its delay grows by
+    # about half as much again as the hand figure, and the falling output's by less. A factor of 2
+    # in either figure, or one drive's figures judged as the other's, puts the ratio near 0.5 or 2,
+    # so a limit of 25 % catches both and leaves room for the 6 % seen at tt
+    variable drives {cml_buf_2 2 cml_buf_4 4}
+    variable drive_corner tt
+    variable unit_load_ohm 100.0
+    variable drive_tolerance 0.25
 }
 
 # the ratio of a datasheet figure to its second value, and whether it lies within the tolerance
@@ -144,6 +155,58 @@ proc crosscheck::judge {figures second rl_ohm} {
     return $results
 }
 
+# numbers of one cell and corner of the datasheet table
+proc crosscheck::numbers {table cell corner names} {
+    set figures [dict create]
+    foreach name $names {
+        if {![dict exists $table $cell $corner $name]} {
+            error "the datasheet has no $name of $cell at $corner"
+        }
+        set value [dict get $table $cell $corner $name]
+        if {![string is double -strict $value] || $value != $value} {
+            error "the datasheet gives $name of $cell at $corner as '$value'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# a drive's delay into four inputs, {figure ok line}
+proc crosscheck::fanout_judge {table cell drive} {
+    variable drive_corner
+    variable unit_load_ohm
+    variable drive_tolerance
+    set figures [numbers $table $cell $drive_corner \
+        {delay_rise_ps delay_fall_ps delay4_rise_ps delay4_fall_ps load_ff load4_ff}]
+    dict with figures {
+        set step [expr {($delay4_rise_ps + $delay4_fall_ps - $delay_rise_ps - $delay_fall_ps) / 2.0}]
+        set added [expr {$load4_ff - $load_ff}]
+    }
+    set ohm [expr {$unit_load_ohm / $drive}]
+    set expected [expr {log(2) * $ohm * $added * 1e-3}]
+    set result [compare $step $expected $drive_tolerance]
+    set ok [dict get $result ok]
+    return [list delay4_ps $ok [format "delay4_ps less delay_ps, mean of rise and fall, %.3f ps against %.4g\
+        from ln 2 x %g ohm x %.1f fF, ratio %.3f, limit %g %%: %s" $step $expected $ohm $added \
+        [dict get $result ratio] [expr {$drive_tolerance * 100}] [expr {$ok ? "ok" : "miss"}]]]
+}
+
+# every drive's check as {ok line}, the line naming the drive; figures that are missing or
+# garbled fail that drive alone
+proc crosscheck::drive_checks {table} {
+    variable drives
+    variable drive_corner
+    set checks {}
+    dict for {name drive} $drives {
+        if {[catch {fanout_judge $table $name $drive} result]} {
+            lappend checks [list 0 "$name $drive_corner: $result"]
+        } else {
+            lappend checks [list [lindex $result 1] "$name $drive_corner [lindex $result 2]"]
+        }
+    }
+    return $checks
+}
+
 # the clock of a curve's least amplitude, the first of equals
 proc crosscheck::best_clock {curve} {
     return [lindex [sens::extreme $curve smallest] 0]
@@ -241,6 +304,13 @@ proc crosscheck::main {path} {
             if {!$ok} {
                 set status 1
             }
+        }
+    }
+    foreach check [drive_checks $table] {
+        lassign $check ok line
+        puts "crosscheck: $line"
+        if {!$ok} {
+            set status 1
         }
     }
     return $status

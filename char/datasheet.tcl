@@ -10,10 +10,16 @@ namespace eval datasheet {
 
     # the kit's cells, as char/kit.tcl writes them, at its one corner
     variable kit {
-        sg13g2_buf_1 {vdd_v temp_c delay_ps slew_ps area_um2 leakage_mw energy_fj power_mw_1ghz}
+        sg13g2_buf_1 {vdd_v temp_c delay_ps delay4_ps slew_ps area_um2 leakage_mw energy_fj power_mw_1ghz}
+        sg13g2_buf_2 {vdd_v temp_c delay_ps delay4_ps slew_ps area_um2 leakage_mw energy_fj power_mw_1ghz}
+        sg13g2_buf_4 {vdd_v temp_c delay_ps delay4_ps slew_ps area_um2 leakage_mw energy_fj power_mw_1ghz}
         sg13g2_dfrbp_1 {vdd_v temp_c toggle_ghz delay_ps setup_ps area_um2 leakage_mw power_mw}
     }
     variable kit_corner tt
+
+    # each drive beside the kit's buffer of the same drive, and the divider beside its flip-flop
+    variable drives {cml_buf_1 sg13g2_buf_1 cml_buf_2 sg13g2_buf_2 cml_buf_4 sg13g2_buf_4}
+    variable flop sg13g2_dfrbp_1
 
     variable labels {
         vdd_v "VCC (V)"
@@ -26,6 +32,10 @@ namespace eval datasheet {
         delay_ps "Delay at the stated load (ps)"
         delay_rise_ps "Delay, rising output (ps)"
         delay_fall_ps "Delay, falling output (ps)"
+        load4_ff "Four-input load, four inputs of its own kind + the wire, as a capacitance (fF)"
+        delay4_ps "Delay at the four-input load (ps)"
+        delay4_rise_ps "Delay at the four-input load, rising output (ps)"
+        delay4_fall_ps "Delay at the four-input load, falling output (ps)"
         input_slew_ps "Input transition, 20 % to 80 % (ps)"
         slew_ps "Output transition, 20 % to 80 % (ps)"
         ck_q_ps "CK to Q delay (ps)"
@@ -204,6 +214,14 @@ proc datasheet::read_csv {path} {
     return $table
 }
 
+# a figure as written, or nothing for a cell without it. expr would turn 5.30 into 5.3
+proc datasheet::optional {figures name} {
+    if {[dict exists $figures $name]} {
+        return [dict get $figures $name]
+    }
+    return ""
+}
+
 proc datasheet::heading {text mark} {
     return [list $text [string repeat $mark [string length $text]] ""]
 }
@@ -295,15 +313,16 @@ proc datasheet::render {table} {
             } elseif {[dict exists $figures rate_ghz]} {
                 set rate "[dict get $figures rate_ghz] GHz"
             }
-            set delay [expr {[dict exists $figures delay_ps] ? [dict get $figures delay_ps] : ""}]
             set load [expr {[dict exists $figures load] ? "``[dict get $figures load]``" : ""}]
             lappend rows [list $cell $corner [dict get $figures swing_mv] [dict get $figures supply_ma] \
-                $delay $rate $load]
+                [optional $figures delay_ps] [optional $figures delay4_ps] $rate $load]
         }
     }
-    lappend page {*}[table {Cell Corner "Swing (mV)" "Supply (mA)" "Delay (ps)" "Maximum rate" "Stated load"} $rows]
+    lappend page {*}[table {Cell Corner "Swing (mV)" "Supply (mA)" "Delay (ps)" "Delay, four inputs (ps)"
+        "Maximum rate" "Stated load"} $rows]
     lappend page {*}[paragraph "The swing is the smaller of the two output wires, the supply current is\
         the mean current of the cell's own VCC, and the delay is that of the cell on its stated load.\
+        A buffer's second delay is that into four inputs of its own kind.\
         The latch's delay is D to Q with CK high, and the divider's is CK to Q. The divider's supply\
         current and rate are those of its own section below. The bias cell's swing is that of a unit\
         tail that it sets."]
@@ -320,6 +339,10 @@ proc datasheet::render {table} {
         each output and no cell. The stated load as a capacitance is $wire fF plus the input\
         capacitance of the second cell, which is the charge that flows into its input pin at each\
         edge, less its steady base current, divided by the pin's swing."]
+    lappend page {*}[paragraph "The buffers ([join $cells::buffers {, }]) are also timed at a four-input\
+        load, which is the inputs of $cells::fanout cells of their own kind on the same output node plus\
+        the same $wire fF on each output wire. As a capacitance it is $wire fF plus the charge into all\
+        $cells::fanout inputs, found as above. The buffer under test is driven as for its stated load."]
     lappend page {*}[paragraph "The input of the cell under test is driven by a cell of its own kind\
         (cml_ef_1 by a cml_buf_1, the latch's D by a second latch with CK held high), which also\
         drives $wire fF on each wire, and that cell is driven by antiphase sources of the $swing_mv mV\
@@ -498,37 +521,56 @@ proc datasheet::divider_section {table} {
     return $page
 }
 
-# cml_buf_1 against the kit's buffer, cml_div2_1 against its flip-flop wired as a toggle
+# each drive against the kit's buffer of the same drive, cml_div2_1 against its flip-flop wired as
+# a toggle
 proc datasheet::kit_section {table} {
-    variable kit
     variable kit_corner
-    lassign [dict keys $kit] buffer flop
-    set ours [dict get $table cml_buf_1 $kit_corner]
-    set theirs [dict get $table $buffer $kit_corner]
+    variable drives
+    variable flop
     set divider [dict get $table cml_div2_1 $kit_corner]
     set toggle [dict get $table $flop $kit_corner]
-    set buffer_power [format %.2f [expr {[dict get $ours supply_ma] * [dict get $ours vdd_v]}]]
     set divider_power [format %.2f [expr {[dict get $divider supply_ma] * [dict get $divider vdd_v]}]]
+    set first [dict get $table [lindex $drives 0] $kit_corner]
+    set kit_first [dict get $table [lindex $drives 1] $kit_corner]
 
     set page [heading "Comparison with the kit's standard cells" -]
     lappend page {*}[paragraph "The kit's figures are read by char/kit.tcl from the Liberty file of\
-        its standard cells at [dict get $theirs vdd_v] V and [dict get $theirs temp_c] C, at the input\
-        transition and load of cml_buf_1 at $kit_corner: [dict get $ours input_slew_ps] ps and\
-        [dict get $ours load_ff] fF. The escml figures are those of $kit_corner\
-        ([dict get $ours vdd_v] V, [dict get $ours temp_c] C). A CML cell draws its supply current\
-        whatever it does, so its power is VCC times that current at any rate, while the kit's cells\
-        draw power as they switch."]
+        its standard cells at [dict get $kit_first vdd_v] V and [dict get $kit_first temp_c] C. Each\
+        of the kit's buffers is taken at the input transition, the stated load and the four-input\
+        load of the escml buffer of the same drive at $kit_corner, which the table gives. The escml\
+        figures are those of $kit_corner ([dict get $first vdd_v] V, [dict get $first temp_c] C).\
+        A CML cell draws its supply current whatever it does, so its power is VCC times that current\
+        at any rate, while the kit's cells draw power as they switch."]
 
-    lappend page {*}[table [list Figure cml_buf_1 $buffer] [list \
-        [list "Supply (V)" [dict get $ours vdd_v] [dict get $theirs vdd_v]] \
-        [list "Delay at [dict get $ours input_slew_ps] ps and [dict get $ours load_ff] fF (ps)" \
-            [dict get $ours delay_ps] [dict get $theirs delay_ps]] \
-        [list [label $buffer slew_ps] [dict get $ours slew_ps] [dict get $theirs slew_ps]] \
-        [list "Static power (mW)" $buffer_power [dict get $theirs leakage_mw]] \
-        [list [label $buffer power_mw_1ghz] $buffer_power [dict get $theirs power_mw_1ghz]] \
-        [list [label $buffer energy_fj] "" [dict get $theirs energy_fj]] \
-        [list "Maximum rate (Gb/s)" [dict get $ours rate_gbps] ""] \
-        [list [label $buffer area_um2] [dict get $ours area_um2] [dict get $theirs area_um2]]]]
+    # each row: its label, the escml figure and the kit's, "same" for the condition that both share
+    set rows {}
+    foreach {name mine theirs} [list \
+            "Supply (V)" vdd_v vdd_v \
+            "Input transition, 20 % to 80 % (ps)" input_slew_ps same \
+            "Stated load (fF)" load_ff same \
+            "Delay at the stated load (ps)" delay_ps delay_ps \
+            "Four-input load (fF)" load4_ff same \
+            "Delay at the four-input load (ps)" delay4_ps delay4_ps \
+            [label sg13g2_buf_1 slew_ps] slew_ps slew_ps \
+            "Static power (mW)" power leakage_mw \
+            [label sg13g2_buf_1 power_mw_1ghz] power power_mw_1ghz \
+            [label sg13g2_buf_1 energy_fj] "" energy_fj \
+            "Maximum rate (Gb/s)" rate_gbps "" \
+            [label sg13g2_buf_1 area_um2] area_um2 area_um2] {
+        set row [list $name]
+        foreach {cell buffer} $drives {
+            set ours [dict get $table $cell $kit_corner]
+            dict set ours power [format %.2f [expr {[dict get $ours supply_ma] * [dict get $ours vdd_v]}]]
+            lappend row [optional $ours $mine]
+            if {$theirs eq "same"} {
+                lappend row [optional $ours $mine]
+            } else {
+                lappend row [optional [dict get $table $buffer $kit_corner] $theirs]
+            }
+        }
+        lappend rows $row
+    }
+    lappend page {*}[table [concat Figure $drives] $rows]
 
     lappend page {*}[paragraph "$flop is wired as a toggle, with Q_N on its own D. Its highest toggle\
         clock is one over the clock to Q_N delay plus the setup time of D, or twice its minimum\

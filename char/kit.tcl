@@ -1,5 +1,6 @@
 namespace eval kit {
-    variable buffer sg13g2_buf_1
+    # the buffer of each drive. The first drive's transition and load also time the flip-flop
+    variable buffers {1 sg13g2_buf_1 2 sg13g2_buf_2 4 sg13g2_buf_4}
     variable flop sg13g2_dfrbp_1
     variable liberty_name sg13g2_stdcell_typ_1p20V_25C.lib
     variable corner tt
@@ -577,8 +578,8 @@ proc kit::energy {library pin related levels table point} {
 
 # figures
 
-proc kit::buffer_figures {library slew_ps load_ff} {
-    variable buffer
+# a buffer at one input transition and load, and its delay alone at a second load if one is given
+proc kit::buffer_figures {library buffer slew_ps load_ff {load4_ff ""}} {
     variable pairs_per_second
     set units [units $library]
     set time [dict get $units time]
@@ -604,15 +605,17 @@ proc kit::buffer_figures {library slew_ps load_ff} {
     set energy [expr {$internal * [dict get $units energy] + $load_ff * 1e-15 * $vdd * $vdd}]
     set leakage [expr {[number $cell cell_leakage_power] * [dict get $units leakage]}]
 
-    return [list \
-        vdd_v $vdd \
-        temp_c [number $library nom_temperature] \
-        delay_ps [expr {$delay * $time * 1e12}] \
+    set figures [list vdd_v $vdd temp_c [number $library nom_temperature] delay_ps [expr {$delay * $time * 1e12}]]
+    if {$load4_ff ne ""} {
+        dict set point total_output_net_capacitance [expr {$load4_ff * 1e-15 / [dict get $units capacitance]}]
+        lappend figures delay4_ps [expr {[larger $library $timing {cell_rise cell_fall} $point] * $time * 1e12}]
+    }
+    return [concat $figures [list \
         slew_ps [expr {$transition * $time * 1e12}] \
         area_um2 [number $cell area] \
         leakage_mw [expr {$leakage * 1e3}] \
         energy_fj [expr {$energy * 1e15}] \
-        power_mw_1ghz [expr {($energy * $pairs_per_second + $leakage) * 1e3}]]
+        power_mw_1ghz [expr {($energy * $pairs_per_second + $leakage) * 1e3}]]]
 }
 
 # the pin of an ff attribute that names one pin ("CLK", "!RESET_B"), and 1 if it is inverted
@@ -748,13 +751,21 @@ proc kit::flop_figures {library slew_ps load_ff} {
         power_mw [expr {($cycle_energy / $period_s + $leakage) * 1e3}]]
 }
 
-proc kit::csv {library slew_ps load_ff} {
-    variable buffer
+# rows of the buffers asked for, each drive's {slew load load4}, then of the flip-flop at the
+# first drive's slew and load
+proc kit::csv {library drives} {
+    variable buffers
     variable flop
     variable corner
     set lines [list cell,corner,figure,value]
-    foreach name [list $buffer $flop] figures [list [buffer_figures $library $slew_ps $load_ff] \
-        [flop_figures $library $slew_ps $load_ff]] {
+    set rows {}
+    dict for {drive conditions} $drives {
+        set name [dict get $buffers $drive]
+        lappend rows $name [buffer_figures $library $name {*}$conditions]
+    }
+    lassign [dict get $drives 1] slew_ps load_ff
+    lappend rows $flop [flop_figures $library $slew_ps $load_ff]
+    foreach {name figures} $rows {
         foreach {figure value} $figures {
             lappend lines [join [list $name $corner $figure [format %.6g $value]] ,]
         }
@@ -764,28 +775,48 @@ proc kit::csv {library slew_ps load_ff} {
 
 proc kit::main {arguments} {
     variable number_pattern
-    variable buffer
+    variable buffers
     variable flop
     variable liberty_name
-    set usage "usage: tclsh char/kit.tcl OUT.csv --slew-ps S --load-ff C ?--liberty FILE?"
+    set usage "usage: tclsh char/kit.tcl OUT.csv --slew-ps S --load-ff C ?--load4-ff C?\
+        ?--slew-ps-N S --load-ff-N C ?--load4-ff-N C?? ?--liberty FILE?, N being 2 or 4"
     if {[llength $arguments] % 2 != 1 || [string match -* [lindex $arguments 0]]} {
         fail $usage
     }
+
+    # options of the first drive have no suffix
+    set known {--liberty}
+    dict for {drive name} $buffers {
+        set suffix [expr {$drive == 1 ? "" : "-$drive"}]
+        lappend known --slew-ps$suffix --load-ff$suffix --load4-ff$suffix
+    }
     set options [dict create]
     foreach {name value} [lrange $arguments 1 end] {
-        if {$name ni {--slew-ps --load-ff --liberty} || [dict exists $options $name]} {
+        if {$name ni $known || [dict exists $options $name]} {
             fail $usage
         }
         dict set options $name $value
     }
-    foreach name {--slew-ps --load-ff} {
-        if {![dict exists $options $name]} {
+
+    set drives [dict create]
+    dict for {drive name} $buffers {
+        set suffix [expr {$drive == 1 ? "" : "-$drive"}]
+        set given [lmap option [list --slew-ps$suffix --load-ff$suffix --load4-ff$suffix] {
+            expr {[dict exists $options $option] ? $option : [continue]}
+        }]
+        if {[llength $given] == 0 && $drive != 1} {
+            continue
+        }
+        if {"--slew-ps$suffix" ni $given || "--load-ff$suffix" ni $given} {
             fail $usage
         }
-        set value [dict get $options $name]
-        if {![regexp $number_pattern $value] || !($value > 0)} {
-            fail "$name '$value' is not a positive number"
+        foreach option $given {
+            set value [dict get $options $option]
+            if {![regexp $number_pattern $value] || !($value > 0)} {
+                fail "$option '$value' is not a positive number"
+            }
         }
+        dict set drives $drive [lmap option $given {dict get $options $option}]
     }
     if {[dict exists $options --liberty]} {
         set file [dict get $options --liberty]
@@ -794,11 +825,12 @@ proc kit::main {arguments} {
     } else {
         fail "PDK_ROOT is not set and no --liberty is given"
     }
-    set library [read_liberty $file [list $buffer $flop]]
-    return [csv $library [dict get $options --slew-ps] [dict get $options --load-ff]]
+    set wanted [concat [lmap drive [dict keys $drives] {dict get $buffers $drive}] [list $flop]]
+    return [csv [read_liberty $file $wanted] $drives]
 }
 
-# tclsh char/kit.tcl OUT.csv --slew-ps S --load-ff C ?--liberty FILE?
+# tclsh char/kit.tcl OUT.csv --slew-ps S --load-ff C ?--load4-ff C? ?--slew-ps-2 S --load-ff-2 C
+# ?--load4-ff-2 C?? ?--slew-ps-4 ...? ?--liberty FILE?
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set out [lindex $::argv 0]
     set temporary $out.part

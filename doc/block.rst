@@ -2,8 +2,10 @@ Demo block
 ==========
 
 cml_demo (block/cml_demo.v) divides a clock by 8 with three cml_div2_1 in a chain and retimes a
-data input on the divided clock with a cml_latch_1. Buffers take the inputs in and drive the
-retiming clock, and cml_ef_1 followers drive the outputs. Every row cell of the library is in it,
+data input on the divided clock with a cml_latch_1. A cml_buf_4 takes the clock in and drives the
+first divider alone, and a cml_buf_1 takes the data in. The last divider drives its own cml_buf_1,
+and a cml_buf_2 behind it drives the retiming clock into the latch and into the follower of CK8.
+cml_ef_1 followers drive the outputs. Every row cell of the library is in it,
 and every later row cell joins it in the change that adds the cell. OpenROAD places and routes
 it with block/flow.tcl, which ``make block`` runs, and KLayout merges the routed DEF with the
 cells' GDS (block/merge.py). The routed check of ``signoff run`` judges the merged GDS.
@@ -22,9 +24,10 @@ VEE     supply    0 V and substrate, on the TopMetal1 straps
 ======= ====== ================================================================
 Row     VB     Cells
 ======= ====== ================================================================
-ROW_0   vb0    u_bias0, u_ck_in (cml_buf_1), u_div0
+ROW_0   vb0    u_bias0, u_ck_in (cml_buf_4), u_div0
 ROW_1   vb1    u_bias1, u_div1, u_d_in (cml_buf_1), u_retime (cml_latch_1)
-ROW_2   vb2    u_bias2, u_div2, u_ck8 (cml_buf_1), u_q_out and u_ck8_out (cml_ef_1)
+ROW_2   vb2    u_bias2, u_div2, u_ck8 (cml_buf_1), u_ck8_drive (cml_buf_2), u_q_out and
+               u_ck8_out (cml_ef_1)
 ======= ====== ================================================================
 
 Floorplan and placement
@@ -77,14 +80,27 @@ with its landings from before the master latch was mirrored, when the master's X
 and XM/XRL2 load lay the same 5.42 um apart. At a stack pitch of 9.16 um one span holds both and
 the build stops with that span named, and at 9.15 um the load lands on the next stack.
 
-In ``make block`` of 2026-12-23 on the redrawn cells the largest spans carry 2.57 mA (VCC) and
-2.78 mA (VEE, the two pull-downs of u_ck8_out), against 3.0 mA.
+The landings of one cell that conduct together must never share a span, wherever the cell is
+placed (design review, row 27). After the span check the script moves each row cell of the block
+alone through every offset of the site grid within the stack pitch (15 offsets of 0.48 um), both
+unturned and turned, with stacks as wide as the narrowest of the block, and stops the build when
+a span carries more than 3.0 mA at any of them (block::sweep). cml_buf_4, whose four Y loads
+conduct together and whose four emitter resistors always do, passes at every offset with at most
+2.59 mA in a span, because its slices lie about 17.5 um apart. tests/test_block.tcl runs the
+sweep on a made-up cell whose two landings, 3 um apart, conduct together: it fails at exactly
+the eight offsets that put both in one span, and the same landings 12 um apart pass at every
+offset.
 
-The script does not check the grid above the stacks. By hand, from the spans that the same
-``make block`` wrote (build/block/spans.txt), the most that the spans between two straps of one
-net add up to on one Metal5 rail, with both rows beside it, is 6.61 mA, against 10.08 mA for
-5.04 um of Metal5 at 2 mA/um even if it all flowed one way. The most that the spans on both
-sides of one strap add up to is 10.65 mA, against 21 mA for 15 TopVia1 cuts at 1.4 mA.
+In ``make block`` of 2026-12-24 the largest spans carry 2.58 mA (VCC) and 2.78 mA (VEE, the two
+pull-downs of u_ck8_out), against 3.0 mA.
+
+The script does not check the grid above the stacks. A one-off calculation from the spans that
+the same ``make block`` wrote (build/block/spans.txt) and the straps of its database bounds the
+rest. The spans between two straps of one net add up to at most 9.18 mA on one Metal5 rail, with
+both rows beside it, against 10.08 mA for 5.04 um of Metal5 at 2 mA/um even if it all flowed one
+way. The spans on both sides of one strap add up to at most 11.75 mA, against 21 mA for 15
+TopVia1 cuts at 1.4 mA. With cml_buf_4 in ROW_0 the first figure rose from 6.61 mA, so a later
+block that fills its rows more densely needs this check in the script.
 
 Routing
 -------
@@ -151,27 +167,27 @@ not judged, because it rests on the chosen input delay. tests/test_block.tcl run
 reports with a slew and a load 0.01 past and 0.01 inside their limits, the slowest pin first and
 last, a missing SPEF, a garbled number and a missing part.
 
-From ``make block`` of 2026-12-23 on the redrawn cells:
+From ``make block`` of 2026-12-24, with cml_buf_4 on the clock input:
 
 ================================= ================================ ================================
 Figure                            tt                               ss
 ================================= ================================ ================================
 clock period                      15.686 ps                        21.053 ps
-divider clock slews               8.49 ps to 13.01 ps              10.06 ps to 16.14 ps
-slowest divider clock pin         u_div2/CK_N, 13.01 ps of         u_div2/CK_N, 16.14 ps of
+divider clock slews               11.24 ps to 13.23 ps             13.40 ps to 16.41 ps
+slowest divider clock pin         u_div2/CK_N, 13.23 ps of         u_div2/CK_N, 16.41 ps of
                                   63.50 ps                         58.10 ps
-divider output loads              15.79 fF to 19.35 fF             16.79 fF to 20.34 fF
-heaviest divider output           u_div1/Q_N, 19.35 fF of          u_div1/Q_N, 20.34 fF of
+divider output loads              15.89 fF to 25.04 fF             16.92 fF to 25.28 fF
+heaviest divider output           u_div2/Q_N, 25.04 fF of          u_div2/Q_N, 25.28 fF of
                                   33.80 fF                         35.00 fF
 setup slack of u_retime           0.000 ps                         0.000 ps
-time borrowed by u_retime         15.86 ps of 62.99 ps             22.96 ps of 83.18 ps
-nets annotated from the SPEF      22 of 22 drivers                 22 of 22 drivers
+time borrowed by u_retime         5.15 ps of 62.71 ps              13.84 ps of 85.49 ps
+nets annotated from the SPEF      24 of 24 drivers                 24 of 24 drivers
 ================================= ================================ ================================
 
 The worst setup path into u_retime runs from D_N, on the clock eighth at tt and on eighth_n at
 ss. Its data reaches the latch while the latch is open, so the latch borrows time and OpenSTA's
-slack is 0. The margin to the closing edge is the borrow that is left, 47.14 ps at tt and
-60.22 ps at ss. A divider output's load is the receiving pin's Liberty capacitance and its routed
+slack is 0. The margin to the closing edge is the borrow that is left, 57.55 ps at tt and
+71.65 ps at ss. A divider output's load is the receiving pin's Liberty capacitance and its routed
 wire with the coupling counted once. The coupling counted twice is held by the load check
 (Routing).
 
@@ -181,47 +197,49 @@ drives CK and CK_N from the start state with ramps of the slew that OpenSTA give
 and loads Q and Q_N with each net's capacitance from the SPEF plus the receiving pin's Liberty
 capacitance. OpenSTA's delay over ngspice's must lie between 0.9 and 1.1, so a factor of 2
 either way fails, and tests/test_block.tcl runs the comparison just past and just inside each
-bound. ``make stacheck`` of 2026-12-23, on the ``make block`` of the same day on the redrawn
-cells:
+bound. ``make stacheck`` of 2026-12-24, on the ``make block`` of the same day, with u_div0 driven
+by cml_buf_4:
 
 ====== ================= ========== =================== ========== ========== ======
 Corner CK slew           Q load     Q_N load            Edge of Q  OpenSTA    ngspice
 ====== ================= ========== =================== ========== ========== ======
-tt     8.49 ps           16.35 fF   15.79 fF            rise       8.50 ps    8.56 ps
-tt     8.49 ps           16.35 fF   15.79 fF            fall       9.47 ps    9.48 ps
-ss     10.06 ps          17.38 fF   16.79 fF            rise       10.38 ps   10.48 ps
-ss     10.06 ps          17.38 fF   16.79 fF            fall       12.11 ps   12.21 ps
+tt     11.24 ps          15.89 fF   19.47 fF            rise       8.74 ps    8.77 ps
+tt     11.24 ps          15.89 fF   19.47 fF            fall       9.69 ps    9.77 ps
+ss     13.40 ps          16.92 fF   20.46 fF            rise       10.73 ps   10.77 ps
+ss     13.40 ps          16.92 fF   20.46 fF            fall       12.32 ps   12.47 ps
 ====== ================= ========== =================== ========== ========== ======
 
-The ratios are 0.993 and 0.998 at tt and 0.990 and 0.991 at ss.
+The ratios are 0.997 and 0.991 at tt and 0.996 and 0.989 at ss.
 
 Pulse widths are not judged. OpenSTA reads the divider's min_pulse_width groups, but its pulse
 width check at u_div0/CK asks for a high pulse of 0 ps at tt, where it finds 7.24 ps
 (``report_check_types -min_pulse_width`` after block/sta.tcl's setup, on the redrawn cells), so
-it does not use them. By the tt Liberty table of the redrawn cells, at u_div0/CK's slew of 8.49 ps the
-least high pulse is 9.48 ps (between 7.39 ps at 4.27 ps and 13.43 ps at 16.46 ps), above the
-half period of 7.84 ps at the committed rate. The divider's committed rate holds for the sine
+it does not use them. By the tt Liberty table, at u_div0/CK's slew of 11.24 ps behind cml_buf_4
+(``make block`` of 2026-12-24) the least high pulse is 10.84 ps (between 7.39 ps at 4.27 ps and
+13.43 ps at 16.46 ps), above the half period of 7.84 ps at the committed rate. Behind cml_buf_1
+the slew was 8.49 ps and the least pulse 9.48 ps: the four slices' own collector capacitance
+slows cml_buf_4's edge into a light load. The divider's committed rate holds for the sine
 of the rate finder, whose 20 % to 80 % time is 3.21 ps, and ``make libcheck`` checks that story; the
-block's first divider, behind cml_buf_1, is not shown to divide at that rate (plan:block:pulse_width).
+block's first divider, behind cml_buf_4, is not shown to divide at that rate (plan:block:pulse_width).
 
 Results
 -------
 
-From ``make block`` of 2026-12-23 on the redrawn cells and the routed check of ``signoff run`` on
-it.
+From ``make block`` of 2026-12-24, with cml_buf_2 and cml_buf_4, and the routed check of
+``signoff run`` on it.
 
 =================================== ==========================================
 Figure                              Value
 =================================== ==========================================
-die                                 220.32 um x 148.74 um
-core                                196.32 um x 124.74 um, 3 rows of 409 sites
-cells                               12 cells and 85 fillers (81 cml_fill_4,
-                                    3 cml_fill_2, 1 cml_fill_1)
-cell area                           17,882.7 um2, 73 % of the core
-signal wire                         824 um Metal3, 1,013 um Metal4, 77 um Metal5
+die                                 267.36 um x 148.74 um
+core                                243.36 um x 124.74 um, 3 rows of 507 sites
+cells                               13 cells and 111 fillers (108 cml_fill_4,
+                                    2 cml_fill_2, 1 cml_fill_1)
+cell area                           21,634.9 um2, 71 % of the core
+signal wire                         1,021 um Metal3, 1,021 um Metal4, 111 um Metal5
 router's rule violations            0
-routed check                        DRC clean, 148 devices match in LVS
-largest Q to CK net, Cg + 2 Cc      quarter_n, 5.40 fF, Cc 0 (stated load 20 fF)
+routed check                        DRC clean, 183 devices match in LVS
+largest Q to CK net, Cg + 2 Cc      quarter_n, 6.99 fF, Cc 0 (stated load 20 fF)
 =================================== ==========================================
 
 The routed Q to CK nets are quarter_n (5.40 fF), quarter (5.00 fF), half (2.71 fF) and half_n

@@ -17,6 +17,8 @@ cml_buf_1    19.20           7         packed           798.3
 cml_bias_1   23.52           7         spread           978.0
 cml_latch_1  36.00           14        channel          1496.9
 cml_ef_1     19.20           4         packed           798.3
+cml_buf_2    37.44           14        spread           1556.8
+cml_buf_4    72.00           28        spread           2993.8
 cml_fill_1   0.48            0         filler           20.0
 cml_fill_2   0.96            0         filler           39.9
 cml_fill_4   1.92            0         filler           79.8
@@ -155,7 +157,10 @@ Devices are the kit's PCells from the KLayout library SG13_dev, copied into stat
 variant's own name (npn13G2_nx2, rppd_l0p89_w3) by synth/devices.py. Resistors are turned by
 90 degrees, so that both heads can leave upward or downward. The PCell's own substrate ring of
 an npn13G2 is not contacted. Devices in one band are spaced by the kit's Activ and NBL spacings
-measured from the PCells' own shapes.
+measured from the PCells' own shapes. Their p+ implants (pSD, which covers the whole npn13G2
+PCell) either touch or keep pSD_b (0.31 um) apart, since a narrower gap is a notch that the kit's
+pSD.b refuses. The spread placement of cml_buf_4 first left its upper pairs 0.205 um apart, and a
+placement with such a gap is now moved on or refused.
 
 Wires and currents
 ------------------
@@ -179,6 +184,12 @@ Densities). The synthesiser bounds the currents from the netlist alone.
   second is Ohm's law over the chain of resistors that it is part of, with the least sheet
   resistance of rppd (235 ohm per square), the chain's ends at 3.15 V (VCC or a signal) or 1.4 V
   (VB) and VEE at 0 V.
+- Resistors in parallel (between the same two nets) carry the current through them together,
+  the smaller of the sum of their Ohm bounds and the maximum flow through them all, and each
+  takes its share by conductance. The two loads on Y of cml_buf_2 carry 3.6 mA each of the
+  7.2 mA that its two collectors on Y draw, which w = 3 um holds at IMRPPD. A resistor too narrow
+  for its share stops the synthesiser with its name, its share and the resistors that it shares
+  with.
 - A net carries at most half the sum of its terminals' currents, and at least the largest of
   them.
 
@@ -201,7 +212,11 @@ synthesiser stops when no placement routes.
 
 A track is drawn as wide as each stretch between two neighbouring terminals needs. The current
 of a stretch is at most the smaller of the sums of the terminal currents on either side of it,
-at 2 mA per um of Metal3, and each column has a pad of the widest stretch beside it under its
+at 2 mA per um of Metal3. On a net whose resistors are all of one parallel group and whose other
+terminals that carry current are collectors, the resistors give the collectors' current by
+conductance, so a stretch carries at most max(S_L (1 - g_L), S_R g_L), where S_L and S_R are the
+collector bounds on its two sides and g_L the share of the group on its left. On Y of cml_buf_4
+that is 3.6 mA (1.8 um of Metal3) where the plain bound gives 14.4 mA, and each column has a pad of the widest stretch beside it under its
 Via2. The space searched for a track is that of its widest stretch along its whole length. A
 port's track is as long as pin access needs and no longer: it spans its terminals, and a port
 whose terminals lie closer together than the pin length is drawn to that length, 0.78 um, so
@@ -284,7 +299,10 @@ junction, whatever heights each gives its nets. Shield columns keep out of the j
 
 Each supply landing (a column into the VCC or VEE rail with its Via1 and Via2) may carry at
 most one unit current, two emitters at 1.8 mA (3.6 mA), so that a block can bound the current
-of a rail span from the cells' landings. A cell of N units repeats its unit loads and sources.
+of a rail span from the cells' landings. A cell of N units repeats its unit loads and sources,
+as cml_buf_2 and cml_buf_4 repeat the slice of cml_buf_1, and its landings that conduct together
+(the loads of one output, the emitter resistors of its tails) lie a slice apart, about 17.5 um,
+so that no rail span of a block (at most 4.99 um between via stacks) holds two of them.
 A landing above that stops the synthesiser with its name. The report build/synth/NAME.txt lists
 every landing with its x range and the device terminal that it serves, and char/landings.tcl
 gives each one its current.
@@ -298,6 +316,10 @@ block. The abstract lists the drawn Metal3 as obstructions but obstructs Metal1 
 rails) and Metal2 over the whole cell, because with the drawn Metal1 and Metal2 the pin access of
 OpenROAD's detailed router took about ten times longer (49 s against 5 s for a block of
 cml_buf_1 and cml_bias_1 alone). No block route can use those layers over a cell in any case.
+A router spaces an obstruction as a wire of the least width unless the abstract states a width,
+so the Metal3 obstructions state the width of the widest of them (DESIGNRULEWIDTH). Without it
+the detailed router left a wire 0.21 um from a 1.8 um Metal3 track of cml_div2_1, where the
+kit's M3.e asks for 0.24 um (``signoff run --only routed`` of 2026-12-24).
 
 Every row cell has the port VB and draws the bias track, so that VB stays one net along a row.
 cml_ef_1 uses no tail, and its VB port is the track alone with no device on it.

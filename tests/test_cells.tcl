@@ -137,7 +137,8 @@ test cells-3.3 {sources above the sine limit take the delay as their start} -bod
 
 test cells-3.4 {every bench feeds the bias cell from a copy of VCC and the cell from its own supply} -body {
     set decks {}
-    foreach {cell setup} {cml_buf_1 chain cml_ef_1 chain cml_latch_1 transparent cml_latch_1 clocked cml_div2_1 divider} {
+    foreach {cell setup} {cml_buf_1 chain cml_buf_1 fanout cml_buf_2 chain cml_buf_4 fanout cml_ef_1 chain
+            cml_latch_1 transparent cml_latch_1 clocked cml_div2_1 divider} {
         set deck [cells::deck header.spice cells.spice $cell $setup 2.0 4000 wave.txt]
         lappend decks [list [regexp -line {^ebias vccb 0 vcc 0 1$} $deck] [regexp -line {^xbias vb vccb 0 cml_bias_1$} $deck] \
             [regexp -line "^xdut .* vcc_dut 0 $cell\$" $deck] [regexp -line {^set num_threads=1$} $deck] \
@@ -161,6 +162,23 @@ test cells-3.6 {cml_ef_1 drives 50 fF and no cell} -body {
 test cells-3.7 {no bench for a cell that has none fails} -body {
     cells::circuit cml_fill_1 chain 2.0
 } -returnCodes error -result {no bench chain for cml_fill_1}
+
+test cells-3.8 {each drive is driven by one of its own kind and drives one, or four on the one sensed node} -body {
+    lmap {cell setup} {cml_buf_2 chain cml_buf_4 fanout} {
+        set deck [cells::deck header.spice cells.spice $cell $setup 2.0 4000 wave.txt]
+        list [regexp -line "^xdrive s s_n in in_n vb vcc 0 $cell\$" $deck] \
+            [regexp -all -line "^xload\\d? load load_n z(\\d?) z\\1_n vb vcc 0 $cell\$" $deck] \
+            [regexp -all -line {^xload} $deck] [regexp -all -line "^cw out 0 ${divider::wire_ff}f\$" $deck] \
+            [regexp -line {^vsense out load 0$} $deck]
+    }
+} -result {{1 1 1 1 1} {1 4 4 1 1}}
+
+test cells-3.9 {cml_ef_1 and the latch have no fanout bench} -body {
+    lmap cell {cml_ef_1 cml_latch_1} {
+        catch {cells::circuit $cell fanout 2.0} message
+        set message
+    }
+} -result {{no bench fanout for cml_ef_1} {no bench fanout for cml_latch_1}}
 
 # figures, abstracts and logs
 

@@ -112,4 +112,83 @@ test crosscheck-3.6 {a malformed datasheet fails the command} -body {
     list $status [string match "crosscheck: *vb_v 'nan' is not a number*" $output]
 } -result {1 1}
 
+# the delay into four inputs of each drive, cml_buf_2 and cml_buf_4 at tt
+
+set drive_figures {
+    cml_buf_2 {delay_rise_ps 3.75 delay_fall_ps 3.94 delay4_rise_ps 8.95 delay4_fall_ps 5.64 load_ff 53.1 load4_ff 147.2}
+    cml_buf_4 {delay_rise_ps 3.49 delay_fall_ps 3.73 delay4_rise_ps 8.95 delay4_fall_ps 5.49 load_ff 96.5 load4_ff 311.3}
+}
+
+# a datasheet table of both drives at tt from {cell figures ...}
+proc drive_table {figures} {
+    set table [dict create]
+    dict for {cell values} $figures {
+        dict set table $cell tt $values
+    }
+    return $table
+}
+
+# figures of one drive whose delays rise by step from 4 ps between the two loads
+proc stepped {load_ff load4_ff step} {
+    set delay4 [expr {4.0 + $step}]
+    return [list delay_rise_ps 4.0 delay_fall_ps 4.0 delay4_rise_ps $delay4 delay4_fall_ps $delay4 \
+        load_ff $load_ff load4_ff $load4_ff]
+}
+
+test crosscheck-4.1 {hand calculation: both drives against ln 2 x 100/N ohm x the added load} -body {
+    # cml_buf_2: (8.95 + 5.64 - 3.75 - 3.94) / 2 = 3.45 ps against 0.6931 x 50 x 94.1 fF = 3.261 ps;
+    # cml_buf_4: (8.95 + 5.49 - 3.49 - 3.73) / 2 = 3.61 ps against 0.6931 x 25 x 214.8 fF = 3.722 ps
+    crosscheck::drive_checks [drive_table $drive_figures]
+} -result {{1 {cml_buf_2 tt delay4_ps less delay_ps, mean of rise and fall, 3.450 ps against 3.261 from ln 2 x 50 ohm x 94.1 fF, ratio 1.058, limit 25 %: ok}} {1 {cml_buf_4 tt delay4_ps less delay_ps, mean of rise and fall, 3.610 ps against 3.722 from ln 2 x 25 ohm x 214.8 fF, ratio 0.970, limit 25 %: ok}}}
+
+test crosscheck-4.2 {each drive just inside and just past the limit, above and below} -body {
+    # ln 2 x 50 ohm x 100 fF = 3.4657 ps and ln 2 x 25 ohm x 200 fF the same
+    set expected [expr {log(2) * 5.0}]
+    lmap share {0.2499 -0.2499 0.2501 -0.2501} {
+        set step [expr {$expected * (1 + $share)}]
+        lmap check [crosscheck::drive_checks [drive_table [list cml_buf_2 [stepped 50.0 150.0 $step] \
+            cml_buf_4 [stepped 100.0 300.0 $step]]]] {lindex $check 0}
+    }
+} -result {{1 1} {1 1} {0 0} {0 0}}
+
+test crosscheck-4.3 {one drive judged on the other's figures fails, in both orders, and is named} -body {
+    # cml_buf_2 on cml_buf_4's: 3.61 ps against 7.444 ps, 0.485; cml_buf_4 on cml_buf_2's: 3.45 ps
+    # against 1.631 ps, 2.116
+    set two [dict get $drive_figures cml_buf_2]
+    set four [dict get $drive_figures cml_buf_4]
+    lmap figures [list [list cml_buf_2 $four cml_buf_4 $four] [list cml_buf_2 $two cml_buf_4 $two]] {
+        lmap check [crosscheck::drive_checks [drive_table $figures]] {
+            lassign $check ok line
+            regexp {^(\S+) .*ratio ([0-9.]+)} $line -> cell ratio
+            list $ok $cell $ratio
+        }
+    }
+} -result {{{0 cml_buf_2 0.485} {1 cml_buf_4 0.970}} {{1 cml_buf_2 1.058} {0 cml_buf_4 2.116}}}
+
+test crosscheck-4.4 {a doubled delay step or a doubled added load fails} -body {
+    # cml_buf_2 steps by 6.90 ps, twice 3.45; cml_buf_4 adds 429.6 fF, twice 214.8
+    set two [dict get $drive_figures cml_buf_2]
+    set four [dict get $drive_figures cml_buf_4]
+    list [lmap check [crosscheck::drive_checks [drive_table [list cml_buf_2 [dict replace $two delay4_rise_ps 12.40 delay4_fall_ps 9.09] \
+            cml_buf_4 [dict replace $four load4_ff 526.1]]]] {lindex $check 0}]
+} -result {{0 0}}
+
+test crosscheck-4.5 {a missing, garbled or nan figure fails its drive and names it} -body {
+    set two [dict get $drive_figures cml_buf_2]
+    set four [dict get $drive_figures cml_buf_4]
+    list [crosscheck::drive_checks [drive_table [list cml_buf_2 $two cml_buf_4 [dict remove $four delay4_fall_ps]]]] \
+        [crosscheck::drive_checks [drive_table [list cml_buf_2 [dict replace $two load4_ff 14x7.2] cml_buf_4 $four]]] \
+        [lindex [crosscheck::drive_checks [drive_table [list cml_buf_2 [dict replace $two load_ff nan] cml_buf_4 $four]]] 0] \
+        [lindex [crosscheck::drive_checks [drive_table [list cml_buf_2 $two]]] 1]
+} -match glob -result {{{1 *} {0 {cml_buf_4 tt: the datasheet has no delay4_fall_ps of cml_buf_4 at tt}}} {{0 {cml_buf_2 tt: the datasheet gives load4_ff of cml_buf_2 at tt as '14x7.2'}} {1 *}} {0 {cml_buf_2 tt: the datasheet gives load_ff of cml_buf_2 at tt as 'nan'}} {0 {cml_buf_4 tt: the datasheet has no delay_rise_ps of cml_buf_4 at tt}}}
+
+test crosscheck-4.6 {a delay into four inputs no longer than into one fails} -body {
+    crosscheck::drive_checks [drive_table [list cml_buf_2 [stepped 50.0 150.0 0.0] cml_buf_4 [stepped 100.0 300.0 -0.5]]]
+} -match glob -result {{0 {cml_buf_2 tt: cannot compare 0.0 with 3.4657*}} {0 {cml_buf_4 tt: cannot compare -0.5 with 3.4657*}}}
+
+test crosscheck-4.7 {a datasheet without a drive's delay into four inputs fails the command} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root char crosscheck.tcl] [case datasheet_no_delay4.csv] 2>@1} output]
+    list $status [string match "crosscheck: *cml_buf_4 tt has no delay4_ps*" $output]
+} -result {1 1}
+
 cleanupTests

@@ -85,13 +85,14 @@ proc fails {name message} {
 test datasheet-1.1 {the summary gives every cell at both corners, in the library's order} -body {
     lassign [render [case datasheet_good.csv]] code output page
     set rows [table $page Summary]
-    list $code $output [lindex $rows 0] [lmap row [lrange $rows 1 end] {lrange $row 0 1}] [lindex $rows 1] [lindex $rows 7]
-} -result {0 {} {Cell Corner {Swing (mV)} {Supply (mA)} {Delay (ps)} {Maximum rate} {Stated load}} {{cml_buf_1 tt} {cml_buf_1 ss} {cml_latch_1 tt} {cml_latch_1 ss} {cml_ef_1 tt} {cml_ef_1 ss} {cml_bias_1 tt} {cml_bias_1 ss} {cml_div2_1 tt} {cml_div2_1 ss}} {cml_buf_1 tt 249.4 2.501 4.94 {62.500 Gb/s} {``cml_buf_1 A + 20 fF``}} {cml_bias_1 tt 250.1 1.816 {} {} {}}}
+    list $code $output [lindex $rows 0] [lmap row [lrange $rows 1 end] {lrange $row 0 1}] [lindex $rows 1] [lindex $rows 5] \
+        [lindex $rows 11]
+} -result {0 {} {Cell Corner {Swing (mV)} {Supply (mA)} {Delay (ps)} {Delay, four inputs (ps)} {Maximum rate} {Stated load}} {{cml_buf_1 tt} {cml_buf_1 ss} {cml_buf_2 tt} {cml_buf_2 ss} {cml_buf_4 tt} {cml_buf_4 ss} {cml_latch_1 tt} {cml_latch_1 ss} {cml_ef_1 tt} {cml_ef_1 ss} {cml_bias_1 tt} {cml_bias_1 ss} {cml_div2_1 tt} {cml_div2_1 ss}} {cml_buf_1 tt 249.4 2.501 4.94 11.02 {62.500 Gb/s} {``cml_buf_1 A + 20 fF``}} {cml_buf_4 tt 250.5 9.998 4.21 10.91 {82.500 Gb/s} {``cml_buf_4 A + 20 fF``}} {cml_bias_1 tt 250.1 1.816 {} {} {} {}}}
 
 test datasheet-1.2 {the divider's row takes its rate, supply current and load from the rate finder} -body {
     lassign [render [case datasheet_good.csv]] code output page
     lindex [table $page Summary] end
-} -result {cml_div2_1 ss 231.0 8.77 15.75 {40.625 GHz} {``cml_div2_1 CK + 20 fF``}}
+} -result {cml_div2_1 ss 231.0 8.77 15.75 {} {40.625 GHz} {``cml_div2_1 CK + 20 fF``}}
 
 test datasheet-1.3 {every figure of the file appears unchanged in its row and column} -body {
     lassign [render [case datasheet_good.csv]] code output page
@@ -116,17 +117,17 @@ test datasheet-1.3 {every figure of the file appears unchanged in its row and co
         }
     }
     list $code $count $wrong
-} -result {0 140 {}}
+} -result {0 220 {}}
 
 test datasheet-1.4 {with ss first, ss is the first column} -body {
     lassign [render [case datasheet_ss_first.csv]] code output page
     list $code [lindex [table $page cml_buf_1] 0] [lindex [table $page Summary] 1]
-} -result {0 {Figure ss tt} {cml_buf_1 ss 232.4 2.193 5.91 {43.750 Gb/s} {``cml_buf_1 A + 20 fF``}}}
+} -result {0 {Figure ss tt} {cml_buf_1 ss 232.4 2.193 5.91 13.40 {43.750 Gb/s} {``cml_buf_1 A + 20 fF``}}}
 
 test datasheet-1.5 {one corner gives one column} -body {
     lassign [render [case datasheet_one_corner.csv]] code output page
     list $code [lindex [table $page "Divider figures"] 0] [llength [table $page Summary]]
-} -result {0 {Figure tt} 6}
+} -result {0 {Figure tt} 8}
 
 test datasheet-1.6 {the first lines name the generator, the file and the programs that make it} -body {
     lassign [render [case datasheet_good.csv]] code output page
@@ -153,9 +154,10 @@ test datasheet-1.8 {the conditions are stated from the characteriser's own setti
         {*a 1010 pattern at 4 Gb/s (a 2 GHz clock*} \
         {*over the last 6 periods of a run*} \
         {*swing by at least 200 mV*} \
-        {*bisection in 7 steps from 10 to 170 Gb/s for cml_buf_1, 10 to 170 Gb/s for cml_ef_1, 10 to 90 GHz for cml_latch_1*} \
-        {*must pass at its lower end and fail at its upper end*}] {string match $pattern $text}
-} -result {1 1 1 1 1 1 1 1 1}
+        {*bisection in 7 steps from 10 to 170 Gb/s for cml_buf_1, 10 to 170 Gb/s for cml_buf_2, 10 to 170 Gb/s for cml_buf_4, 10 to 170 Gb/s for cml_ef_1, 10 to 90 GHz for cml_latch_1*} \
+        {*must pass at its lower end and fail at its upper end*} \
+        {*a four-input load, which is the inputs of 4 cells of their own kind on the same output node plus the same 20 fF on each output wire*}] {string match $pattern $text}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test datasheet-1.9 {the divider's drive, criterion and the paper's Table III are stated} -body {
     lassign [render [case datasheet_good.csv]] code output page
@@ -171,14 +173,24 @@ test datasheet-1.9 {the divider's drive, criterion and the paper's Table III are
 } -result {1 1 1 1 1 1 1}
 
 test datasheet-1.10 {hand check: the kit comparison, with VCC times the supply current as CML power} -body {
-    # cml_buf_1 tt: 2.501 mA x 3.0 V = 7.503 mW; cml_div2_1 tt: 10.14 mA x 3.0 V = 30.42 mW
+    # cml_buf_1 tt: 2.501 mA x 3.0 V = 7.503 mW; cml_buf_2: 5.001 mA, 15.003 mW; cml_buf_4: 9.998 mA,
+    # 29.994 mW; cml_div2_1 tt: 10.14 mA x 3.0 V = 30.42 mW
     lassign [render [case datasheet_good.csv]] code output page
     set heading "Comparison with the kit's standard cells"
     set buffer [by_label [table $page $heading]]
     set flop [by_label [table $page $heading 1]]
-    list [dict get $buffer Figure] [dict get $buffer "Delay at 10.19 ps and 41.8 fF (ps)"] [dict get $buffer "Static power (mW)"] \
+    list [dict get $buffer Figure] [dict get $buffer "Delay at the stated load (ps)"] [dict get $buffer "Static power (mW)"] \
         [dict get $buffer "Area (um2)"] [dict get $flop "Highest toggle clock (GHz)"] [dict get $flop "Static power (mW)"]
-} -result {{cml_buf_1 sg13g2_buf_1} {4.94 163.034} {7.50 1.10317e-07} {798.3 7.2576} {53.125 2.16054} {30.42 5.6701e-07}}
+} -result {{cml_buf_1 sg13g2_buf_1 cml_buf_2 sg13g2_buf_2 cml_buf_4 sg13g2_buf_4} {4.94 163.034 4.48 141.27 4.21 157.8} {7.50 1.10317e-07 15.00 1.81545e-07 29.99 3.37354e-07} {798.3 7.2576 1556.8 9.072 2993.8 14.5152} {53.125 2.16054} {30.42 5.6701e-07}}
+
+test datasheet-1.11 {each drive beside the kit's at its own transition and loads} -body {
+    lassign [render [case datasheet_good.csv]] code output page
+    set buffer [by_label [table $page "Comparison with the kit's standard cells"]]
+    lmap label {"Input transition, 20 % to 80 % (ps)" "Stated load (fF)" "Four-input load (fF)"
+            "Delay at the four-input load (ps)" "Energy of one rising and one falling output (fJ)" "Maximum rate (Gb/s)"} {
+        dict get $buffer $label
+    }
+} -result {{10.19 10.19 9.61 9.61 9.52 9.52} {41.8 41.8 63.6 63.6 106.5 106.5} {107.2 107.2 187.3 187.3 351.3 351.3} {11.02 330.51 10.96 293.4 10.91 318.6} {{} 72.4043 {} 110.9 {} 198.5} {62.500 {} 76.250 {} 82.500 {}}}
 
 # malformed files write nothing
 
@@ -187,19 +199,19 @@ test datasheet-2.1 {a header of other columns fails} -body {
 } -result {1 1 none {}}
 
 test datasheet-2.2 {a row with one field too few fails} -body {
-    fails datasheet_field_count.csv "line 35: 3 fields, 4 expected"
+    fails datasheet_field_count.csv "line 115: 3 fields, 4 expected"
 } -result {1 1 none {}}
 
 test datasheet-2.3 {a load with a comma in it fails} -body {
-    fails datasheet_comma.csv "line 18: 5 fields, 4 expected"
+    fails datasheet_comma.csv "line 22: 5 fields, 4 expected"
 } -result {1 1 none {}}
 
 test datasheet-2.4 {a word where a number belongs fails} -body {
-    fails datasheet_not_number.csv "line 85: delay_ps '3.96x' is not a number"
+    fails datasheet_not_number.csv "line 165: delay_ps '3.96x' is not a number"
 } -result {1 1 none {}}
 
 test datasheet-2.5 {nan where a number belongs fails} -body {
-    fails datasheet_nan.csv "line 94: vb_v 'nan' is not a number"
+    fails datasheet_nan.csv "line 174: vb_v 'nan' is not a number"
 } -result {1 1 none {}}
 
 test datasheet-2.6 {an empty field where a number belongs fails} -body {
@@ -207,7 +219,7 @@ test datasheet-2.6 {an empty field where a number belongs fails} -body {
 } -result {1 1 none {}}
 
 test datasheet-2.7 {a blank load fails} -body {
-    fails datasheet_no_load.csv "line 49: no load"
+    fails datasheet_no_load.csv "line 129: no load"
 } -result {1 1 none {}}
 
 test datasheet-2.8 {a header without rows fails} -body {
@@ -243,7 +255,7 @@ test datasheet-2.15 {cells out of the library's order fail} -body {
 } -result {1 1 none {}}
 
 test datasheet-2.16 {the rows of one cell and corner apart fail} -body {
-    fails datasheet_apart.csv "line 29: the rows of cml_buf_1 tt are not together"
+    fails datasheet_apart.csv "line 37: the rows of cml_buf_1 tt are not together"
 } -result {1 1 none {}}
 
 test datasheet-2.17 {a cell without a corner that the others have fails} -body {
@@ -278,6 +290,18 @@ test datasheet-2.22 {a wrong argument count is a usage error} -body {
 test datasheet-2.23 {a figure without a label fails} -body {
     datasheet::label cml_buf_1 note_ps
 } -returnCodes error -result {no label for the figure note_ps}
+
+test datasheet-2.24 {a drive without its delay into four inputs fails} -body {
+    fails datasheet_no_delay4.csv "cml_buf_4 tt has no delay4_ps"
+} -result {1 1 none {}}
+
+test datasheet-2.25 {a datasheet without a drive, or without the kit's buffer of a drive, fails} -body {
+    list [fails datasheet_no_drive.csv "has no rows of cml_buf_2"] [fails datasheet_no_kit_drive.csv "has no rows of sg13g2_buf_4"]
+} -result {{1 1 none {}} {1 1 none {}}}
+
+test datasheet-2.26 {drives out of the library's order fail} -body {
+    fails datasheet_drive_order.csv "line 74: cml_buf_2 after cml_buf_4"
+} -result {1 1 none {}}
 
 file delete -force $work
 cleanupTests

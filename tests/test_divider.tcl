@@ -208,11 +208,11 @@ test divider-4.5 {a corner absent from a well-formed datasheet fails} -body {
 
 test divider-4.6 {a figure given twice fails} -body {
     divider::committed [case divider_datasheet_twice.csv] tt
-} -returnCodes error -match glob -result {*divider_datasheet_twice.csv line 133: cml_div2_1 ss rate_ghz given twice}
+} -returnCodes error -match glob -result {*divider_datasheet_twice.csv line 213: cml_div2_1 ss rate_ghz given twice}
 
 test divider-4.7 {a short row fails even for another corner} -body {
     divider::committed [case divider_datasheet_short.csv] tt
-} -returnCodes error -match glob -result {*divider_datasheet_short.csv line 132: 3 fields in 'cml_div2_1,ss,40.625', 4 expected}
+} -returnCodes error -match glob -result {*divider_datasheet_short.csv line 212: 3 fields in 'cml_div2_1,ss,40.625', 4 expected}
 
 test divider-4.8 {a garbled figure of another cell fails} -body {
     divider::committed [case divider_datasheet_garbled.csv] tt

@@ -14,9 +14,9 @@ proc case {name} {
 }
 
 # exit code, messages, and the figures written as a dict of "cell figure" -> value, or "none"
-proc run_kit {liberty slew load {out kit.csv}} {
+proc run_kit {liberty slew load {out kit.csv} {options {}}} {
     set out [file join $::work $out]
-    set arguments [list $out --slew-ps $slew --load-ff $load]
+    set arguments [list $out --slew-ps $slew --load-ff $load {*}$options]
     if {$liberty ne ""} {
         lappend arguments --liberty $liberty
     }
@@ -47,8 +47,8 @@ proc run_kit {liberty slew load {out kit.csv}} {
 }
 
 # figures of a run on a small case, each within the 6 digits written of the hand figure
-proc figures_near {liberty slew load expected} {
-    lassign [run_kit [case $liberty] $slew $load] code output figures
+proc figures_near {liberty slew load expected {options {}}} {
+    lassign [run_kit [case $liberty] $slew $load kit.csv $options] code output figures
     if {$code != 0} {
         return "exit $code: $output"
     }
@@ -64,12 +64,12 @@ proc figures_near {liberty slew load expected} {
 }
 
 # exit code, whether the message matches, and what is left of the output
-proc fails {liberty slew load message} {
+proc fails {liberty slew load message {options {}}} {
     set out [file join $::work failed.csv]
     set channel [open $out w]
     puts $channel "an earlier run"
     close $channel
-    lassign [run_kit $liberty $slew $load failed.csv] code output figures
+    lassign [run_kit $liberty $slew $load failed.csv $options] code output figures
     list $code [string match "kit: $message" $output] [glob -nocomplain -directory $::work failed.csv*]
 }
 
@@ -229,6 +229,56 @@ test kit-5.13 {no load given fails} -body {
     list $status [string match "kit: usage: *" $output] [glob -nocomplain -directory $::work usage.csv*]
 } -result {1 1 {}}
 
+# drives: kit_drives.lib gives sg13g2_buf_2 and sg13g2_buf_4 half and a quarter of the timing
+# of sg13g2_buf_1 with rise and fall swapped, so their fall is the slower
+
+set drives {--load4-ff 40 --slew-ps-2 30 --load-ff-2 30 --load4-ff-2 50 --slew-ps-4 20 --load-ff-4 20 --load4-ff-4 40}
+
+test kit-7.1 {each drive at its own transition and loads against a hand calculation} -body {
+    # buf_1 at 20 ps: cell_rise 0.23 and 0.45 ns at 30 and 50 fF, so 0.34 ns at 40 fF;
+    # buf_2 at 30 ps, 30 fF: cell_fall 0.13 ns, fall_transition 0.08 ns; at 50 fF cell_fall 0.25 ns;
+    # energy 0.008 + 0.002 pJ and 30 fF x 1.44 V2, 53.2 fJ; buf_4 at 20 ps: a quarter of buf_1's
+    # 175 and 340 ps, and a quarter of its rise_transition, 105 ps
+    figures_near kit_drives.lib 20 20 {{sg13g2_buf_1 delay_ps} 175 {sg13g2_buf_1 delay4_ps} 340
+        {sg13g2_buf_2 delay_ps} 130 {sg13g2_buf_2 delay4_ps} 250 {sg13g2_buf_2 slew_ps} 80
+        {sg13g2_buf_2 energy_fj} 53.2 {sg13g2_buf_2 area_um2} 10 {sg13g2_buf_2 leakage_mw} 0.0002
+        {sg13g2_buf_4 delay_ps} 43.75 {sg13g2_buf_4 delay4_ps} 85 {sg13g2_buf_4 slew_ps} 26.25
+        {sg13g2_buf_4 area_um2} 15 {sg13g2_buf_4 leakage_mw} 0.0004} $drives
+} -result {}
+
+test kit-7.2 {the first drive and the flip-flop give the same rows with or without the other drives} -body {
+    set alone [lindex [run_kit [case kit_drives.lib] 20 20] 2]
+    set all [lindex [run_kit [case kit_drives.lib] 20 20 kit.csv $drives] 2]
+    set changed {}
+    dict for {key value} $alone {
+        if {[dict get $all $key] ne $value} {
+            lappend changed $key
+        }
+    }
+    list [dict size $alone] [lsort [lmap key [dict keys $all] {expr {[dict exists $alone $key] ? [continue] : $key}}]] $changed
+} -result {16 {{sg13g2_buf_1 delay4_ps} {sg13g2_buf_2 area_um2} {sg13g2_buf_2 delay4_ps} {sg13g2_buf_2 delay_ps} {sg13g2_buf_2 energy_fj} {sg13g2_buf_2 leakage_mw} {sg13g2_buf_2 power_mw_1ghz} {sg13g2_buf_2 slew_ps} {sg13g2_buf_2 temp_c} {sg13g2_buf_2 vdd_v} {sg13g2_buf_4 area_um2} {sg13g2_buf_4 delay4_ps} {sg13g2_buf_4 delay_ps} {sg13g2_buf_4 energy_fj} {sg13g2_buf_4 leakage_mw} {sg13g2_buf_4 power_mw_1ghz} {sg13g2_buf_4 slew_ps} {sg13g2_buf_4 temp_c} {sg13g2_buf_4 vdd_v}} {}}
+
+test kit-7.3 {the conditions of drives 2 and 4 swapped give each buffer the other's} -body {
+    # buf_2 at 20 ps and 20 fF is twice buf_4's 43.75 ps; buf_4 at 30 ps and 30 fF half buf_2's 130 ps
+    figures_near kit_drives.lib 20 20 {{sg13g2_buf_2 delay_ps} 87.5 {sg13g2_buf_4 delay_ps} 65} \
+        {--slew-ps-2 20 --load-ff-2 20 --slew-ps-4 30 --load-ff-4 30}
+} -result {}
+
+test kit-7.4 {a drive whose buffer the Liberty lacks fails} -body {
+    fails [case kit_small.lib] 20 20 "*kit_small.lib: no cell sg13g2_buf_4" {--slew-ps-4 20 --load-ff-4 20}
+} -result {1 1 {}}
+
+test kit-7.5 {a drive without its load, a four-input load alone and an unknown drive are usage errors} -body {
+    lmap options {{--slew-ps-2 20} {--load4-ff-4 40} {--slew-ps-3 20 --load-ff-3 20}} {
+        fails [case kit_drives.lib] 20 20 "usage: *" $options
+    }
+} -result {{1 1 {}} {1 1 {}} {1 1 {}}}
+
+test kit-7.6 {a four-input load that is not a positive number fails} -body {
+    list [fails [case kit_drives.lib] 20 20 "--load4-ff-2 '4O' is not a positive number" {--slew-ps-2 20 --load-ff-2 20 --load4-ff-2 4O}] \
+        [fails [case kit_drives.lib] 20 20 "--load4-ff '-40' is not a positive number" {--load4-ff -40}]
+} -result {{1 1 {}} {1 1 {}}}
+
 # the kit's own file
 
 test kit-6.1 {sg13g2_buf_1 at the first slew and second load index of the kit's typical Liberty} -body {
@@ -242,6 +292,20 @@ test kit-6.1 {sg13g2_buf_1 at the first slew and second load index of the kit's 
     list $code $output [dict get $figures {sg13g2_buf_1 delay_ps}] [dict get $figures {sg13g2_buf_1 area_um2}] \
         [dict get $figures {sg13g2_buf_1 vdd_v}] [dict get $figures {sg13g2_buf_1 temp_c}] [dict size $figures]
 } -result {0 {} 115.315 7.2576 1.2 25 16}
+
+test kit-6.2 {sg13g2_buf_2 and sg13g2_buf_4 at the first slew and second and third load index} -body {
+    # cell (sg13g2_buf_2), index_2 0.001, 0.0468, 0.078 pF:
+    #   line 8334:  "0.0560683, 0.126202, 0.169967, ...  (cell_rise)
+    #   line 8360:  "0.0610477, 0.122568, 0.157706, ...  (cell_fall)
+    # cell (sg13g2_buf_4), index_2 0.001, 0.0936, 0.156 pF:
+    #   line 8448:  "0.0708627, 0.146472, 0.190494, ...  (cell_rise)
+    #   line 8474:  "0.0624446, 0.126646, 0.162059, ...  (cell_fall)
+    set liberty [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    lassign [run_kit $liberty 18.6 23.4 kit.csv {--slew-ps-2 18.6 --load-ff-2 46.8 --load4-ff-2 78
+        --slew-ps-4 18.6 --load-ff-4 93.6 --load4-ff-4 156}] code output figures
+    list $code $output {*}[lmap key {{sg13g2_buf_2 delay_ps} {sg13g2_buf_2 delay4_ps} {sg13g2_buf_2 area_um2}
+        {sg13g2_buf_4 delay_ps} {sg13g2_buf_4 delay4_ps} {sg13g2_buf_4 area_um2}} {dict get $figures $key}]
+} -result {0 {} 126.202 169.967 9.072 146.472 190.494 14.5152}
 
 file delete -force $work
 cleanupTests

@@ -77,6 +77,12 @@ write_lines datasheet_missing_corner.csv [without $good cml_ef_1,ss,*]
 write_lines datasheet_kit_corner.csv [lmap line $good {string map {sg13g2_dfrbp_1,tt, sg13g2_dfrbp_1,ss,} $line}]
 write_lines datasheet_no_kit.csv [without $good sg13g2_buf_1,*]
 write_lines datasheet_loads_differ.csv [with_value $good cml_div2_1 ss load "cml_div2_1 CK + 35 fF"]
+write_lines datasheet_no_delay4.csv [without $good cml_buf_4,tt,delay4_ps,*]
+write_lines datasheet_no_drive.csv [without $good cml_buf_2,*]
+write_lines datasheet_no_kit_drive.csv [without $good sg13g2_buf_4,*]
+write_lines datasheet_drive_order.csv [concat [list $header] [lsearch -all -inline -glob $body cml_buf_1,*] \
+    [lsearch -all -inline -glob $body cml_buf_4,*] [lsearch -all -inline -glob $body cml_buf_2,*] \
+    [lsearch -all -not -inline -glob $body cml_buf_\[124\],*]]
 
 # the divider's reader
 set index [row $good cml_div2_1 ss rate_ghz]

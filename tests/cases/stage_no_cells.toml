@@ -1,0 +1,5 @@
+[library]
+verilog = "verilog/{cell}.v"
+
+[[cell]]
+cells = ["cml_buf_1", "cml_ef_1", "cml_latch_1", "cml_div2_1"]

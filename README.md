@@ -14,6 +14,8 @@ datasheet (doc/datasheet.rst) are characterised with ngspice on the extracted la
 | Cell | Function | Ports besides VCC and VEE | Size (um) |
 |---|---|---|---|
 | cml_buf_1 | buffer, one unit tail of 2.5 mA | A A_N Y Y_N VB | 19.20 x 41.58 |
+| cml_buf_2 | buffer, two slices of cml_buf_1, 50 ohm output | A A_N Y Y_N VB | 37.44 x 41.58 |
+| cml_buf_4 | buffer, four slices of cml_buf_1, 25 ohm output | A A_N Y Y_N VB | 72.00 x 41.58 |
 | cml_latch_1 | D latch, transparent while CK is high | D D_N CK CK_N Q Q_N VB | 36.00 x 41.58 |
 | cml_ef_1 | emitter-follower pair, level-0 in, level-1 out, for block outputs into 50 fF | A A_N Y Y_N VB | 19.20 x 41.58 |
 | cml_div2_1 | static divide-by-2, Q toggles at every rising CK | CK CK_N Q Q_N VB | 75.84 x 41.58 |
@@ -33,6 +35,15 @@ they are npn13G2 with Nx = 2 at the same 1.25 mA, because with Nx = 1 the stack 
 1.8 mA per emitter for which the wires are sized (``make emitter``). cml_ef_1's followers are
 Nx = 2 for the same reason, where Nx = 1 peaked at 2.9 mA into 50 fF, above the PCell's rating.
 The pull-downs of both are 1.59 kOhm rppd (w = 1.9 um, l = 11.32 um) for 1.25 mA.
+
+cml_buf_2 and cml_buf_4 are two and four slices of cml_buf_1 with their inputs and outputs
+joined, drawn from flat schematics. Each slice keeps its own pair, series diode, unit tail,
+emitter resistor and two 100 ohm loads, so the swing is that of cml_buf_1, the output
+resistance falls to 100/N ohm and no supply landing carries more than one unit current. The
+loads of one output are in parallel, and the synthesiser shares the output's current among them
+by conductance before it checks their width (doc/template.rst, Wires and currents). The slices
+lie side by side, about 17.5 um apart, so the landings that conduct together (the loads of one
+output, the emitter resistors) never share a rail span of a block, wherever the cell is placed.
 
 The divider cml_div2_1 is the loop of the same paper's Fig. 1, drawn from a schematic of two
 cml_latch_1 instances. The slave takes CK and CK_N in the opposite order, and its outputs drive
@@ -54,6 +65,8 @@ library is 1.52 fF (``make coupling``), and the divider's fmax at tt went from 5
 |---|---|---|
 | cml_latch_1 | 1,496.9 | no figure |
 | cml_ef_1 | 798.3 | no figure |
+| cml_buf_2 | 1,556.8 | no figure |
+| cml_buf_4 | 2,993.8 | no figure |
 | cml_div2_1 | 3,153.4 | goal of 3,900 |
 
 The other cells of the plan are on the pending list, signoff/pending.
@@ -61,33 +74,35 @@ The other cells of the plan are on the pending list, signoff/pending.
 ## The demo block
 
 cml_demo (doc/block.rst) divides a clock by 8 with three cml_div2_1, retimes a data input on the
-divided clock with a cml_latch_1, and uses every row cell: buffers on the inputs and the retiming
-clock, cml_ef_1 on the outputs and one cml_bias_1 in each of its three rows. OpenROAD places and
+divided clock with a cml_latch_1, and uses every row cell: a cml_buf_4 on the clock input that
+drives the first divider alone, a cml_buf_1 on the data input, the last divider's own cml_buf_1
+and behind it a cml_buf_2 that drives the retiming clock into the latch and the CK8 follower,
+cml_ef_1 on the outputs and one cml_bias_1 in each of its three rows. OpenROAD places and
 routes it (block/flow.tcl), fills every gap in a row with the fillers, and lays a Metal5 rail over
 every cell rail, fed by TopMetal1 straps and joined to the cell rail by via stacks every 7.2 um.
 The build stops when a row's VB is not one net with exactly one driver, when a span of a cell rail
-between two stacks carries more than 3.0 mA at 3.15 V and 85 C, or when a routed net from a
+between two stacks carries more than 3.0 mA at 3.15 V and 85 C, when a row cell alone would load
+a span past that limit at any of the 15 offsets of the stack pitch, turned either way, or when a routed net from a
 divider's Q to a CK loads the divider with more than its stated wire load of 20 fF, counting the
 coupling to its complement twice (Cg + 2 Cc), since the two swing in antiphase. KLayout merges
 the routed DEF with the cells' GDS, and the routed check of `signoff run` passes on it: DRC clean
-and 148 devices matched in LVS.
+and 183 devices matched in LVS.
 
 OpenSTA then times the routed block with each corner's Liberty and OpenRCX's SPEF, with CK at the
 divider's committed rate (block/sta.tcl), and the build stops on a divider clock pin slower than
-max_transition or a divider output above max_capacitance. In `make block` of 2026-12-23 on the
-redrawn cells the slowest divider clock pin is 13.0 ps against 63.5 ps at tt (16.1 ps against
-58.1 ps at ss), the heaviest divider output 19.4 fF against 33.8 fF (20.3 fF against 35.0 fF), and
-the retiming latch u_retime has a setup slack of 0 ps with 47 ps (60 ps) left to its closing
-edge. `make stacheck`
+max_transition or a divider output above max_capacitance. In `make block` of 2026-12-24 the
+slowest divider clock pin is 13.2 ps against 63.5 ps at tt (16.4 ps against 58.1 ps at ss), the
+heaviest divider output 25.0 fF against 33.8 fF (25.3 fF against 35.0 fF), and the retiming latch
+u_retime has a setup slack of 0 ps with 58 ps (72 ps) left to its closing edge. `make stacheck`
 puts OpenSTA's CK to Q delay of the first divider within 2 % of ngspice on the extracted divider
 with that net's load. OpenSTA does not apply the divider's pulse width limits, and by its Liberty
-table the first divider, behind a cml_buf_1, is not shown to divide at the committed rate
+table the first divider, behind the cml_buf_4, is not shown to divide at the committed rate
 (doc/block.rst, Timing; plan:block:pulse_width).
 
 ## Liberty and models
 
-lib/escml_tt.lib and lib/escml_ss.lib hold every cell of the library: cml_buf_1, cml_ef_1,
-cml_latch_1 and cml_div2_1 with their arcs, cml_bias_1 and the fillers with their pins alone. The
+lib/escml_tt.lib and lib/escml_ss.lib hold every cell of the library: cml_buf_1, cml_buf_2,
+cml_buf_4, cml_ef_1, cml_latch_1 and cml_div2_1 with their arcs, cml_bias_1 and the fillers with their pins alone. The
 units are ps, V, mA, fF and mW. VCC and VEE are pg_pins, and so is VB, with pg_type
 internal_power, so that OpenSTA does not time it and the block flow does not route it
 (doc/template.rst, Pins). A and A_N always switch together, so each output of a pair has an arc
@@ -216,8 +231,9 @@ The synthesiser alone runs as
 
 and writes build/gds/NAME.gds, build/lef/NAME.lef and a placement report build/synth/NAME.txt.
 A netlist that cannot be read, an unknown device, an Nx outside 1 to 10, a resistor too narrow
-for its current or a net that cannot be routed stops it with a message that names the line,
-device or net, and removes that cell's outputs.
+for its current (or for its share of the current of the resistors in parallel with it) or a net
+that cannot be routed stops it with a message that names the line, device or net, and removes
+that cell's outputs.
 
 A schematic may instance other library cells, as cml_div2_1 instances cml_latch_1. Each instance
 is placed as that cell alone would be, from left to right, and its nets are routed in that cell's
@@ -225,7 +241,8 @@ order. A net that joins two instances has a Metal3 track in each, and a junction
 holds one Metal2 jog per such net and a Metal1 strap, so neither instance's tracks meet the
 other's. An instance may be drawn mirrored, and of the narrowest placements that route the one
 with the shortest tracks between instances is kept. Every track is as wide as the current of each
-stretch between two terminals needs (the smaller side's sum), a port's track is as long as pin
+stretch between two terminals needs (the smaller side's sum, or on a net of parallel loads and
+collectors the most that the loads' shares and the collectors can leave unbalanced), a port's track is as long as pin
 access needs (0.78 um at least, crossed by two Metal4 tracks), and the two tracks of a pair are
 never neighbours: a VCC or VEE shield lies between them where they overlap.
 
