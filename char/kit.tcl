@@ -18,6 +18,8 @@ namespace eval kit {
     variable offsets {}
     variable newlines {}
     variable next 0
+    # the cells passed over, as {name count_of_arguments line}
+    variable skipped {}
 }
 
 proc kit::fail {message} {
@@ -136,6 +138,8 @@ proc kit::statement {wanted depth} {
 
     # cells not asked for are passed over by their braces alone
     if {$depth == 1 && $name eq "cell" && [lindex $args 0] ni $wanted} {
+        variable skipped
+        lappend skipped [list [lindex $args 0] [llength $args] $line]
         skip_group "$name ([join $args {, }])" $line
         return {skipped {}}
     }
@@ -186,6 +190,7 @@ proc kit::read_liberty {file cells} {
     variable newlines
     variable next
     variable token_pattern
+    variable skipped
 
     if {![file isfile $file] || ![file readable $file]} {
         fail "can't read the Liberty file $file"
@@ -195,6 +200,7 @@ proc kit::read_liberty {file cells} {
     close $channel
 
     set path $file
+    set skipped {}
     set newlines [lmap pair [regexp -all -indices -inline \n $text] {lindex $pair 0}]
     set words {}
     set offsets {}
@@ -224,6 +230,24 @@ proc kit::read_liberty {file cells} {
     set words {}
     set offsets {}
     return $library
+}
+
+# the names of a Liberty file's cells, in order
+proc kit::cell_names {file} {
+    variable skipped
+    read_liberty $file {}
+    set names {}
+    foreach cell $skipped {
+        lassign $cell name count line
+        if {$count != 1} {
+            fail "$file:$line: a cell group with $count names"
+        }
+        if {$name in $names} {
+            fail "$file:$line: $name again"
+        }
+        lappend names $name
+    }
+    return $names
 }
 
 # the tree

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] divider.tcl]
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
 
 namespace eval stagecheck {
     variable name_pattern {[A-Za-z_][A-Za-z0-9_]*}
@@ -38,54 +39,9 @@ proc stagecheck::config_cells {path} {
     return $cells
 }
 
-# the cells of a Liberty file, in order; the file must hold one library group with balanced braces
+# the cells of a Liberty file, in order
 proc stagecheck::liberty_cells {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read the Liberty file $path"
-    }
-    set text [divider::slurp $path]
-
-    # comments, then words, strings and punctuation
-    if {[regexp -indices {/\*} [regsub -all {/\*.*?\*/} $text ""] at]} {
-        error "$path: a comment is not closed"
-    }
-    set text [regsub -all {/\*.*?\*/} $text " "]
-    set words [regexp -all -inline {"[^"]*"|[(){};:,]|[^\s(){};:,"]+|"} $text]
-
-    if {[lrange $words 0 1] ne {library (} || [lindex $words 3] ne ")" || [lindex $words 4] ne "\{"} {
-        error "$path does not begin with a library group"
-    }
-    set cells {}
-    set depth 1
-    set count [llength $words]
-    for {set index 5} {$index < $count} {incr index} {
-        set word [lindex $words $index]
-        if {$word eq "\{"} {
-            incr depth
-        } elseif {$word eq "\}"} {
-            incr depth -1
-            if {$depth == 0} break
-        } elseif {$word eq "\""} {
-            error "$path: a string is not closed"
-        } elseif {$depth == 1 && $word eq "cell" && [lindex $words $index+1] eq "("} {
-            lassign [lrange $words $index+2 $index+4] name close open
-            set name [string trim $name \"]
-            if {![regexp "^$stagecheck::name_pattern\$" $name] || $close ne ")" || $open ne "\{"} {
-                error "$path: cannot read the cell group '[join [lrange $words $index $index+4]]'"
-            }
-            if {$name in $cells} {
-                error "$path holds $name twice"
-            }
-            lappend cells $name
-        }
-    }
-    if {$depth != 0} {
-        error "$path: the library group is not closed"
-    }
-    if {$index != $count - 1} {
-        error "$path: text after the library group"
-    }
-    return $cells
+    return [kit::cell_names $path]
 }
 
 # every cell that one side lists and the other lacks

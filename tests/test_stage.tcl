@@ -81,23 +81,27 @@ test stage-3.7 {a missing configuration fails the check} -body {
 
 test stage-4.1 {a missing Liberty fails the check} -body {
     run_check [case stage_four.toml] [case stage_none.lib]
-} -result {1 {stagecheck: cannot read the Liberty file stage_none.lib}}
+} -result {1 {stagecheck: can't read the Liberty file stage_none.lib}}
 
 test stage-4.2 {a group that is not closed fails} -body {
     stagecheck::liberty_cells [case stage_open.lib]
-} -returnCodes error -match glob -result {*stage_open.lib: the library group is not closed}
+} -returnCodes error -match glob -result {*stage_open.lib: library (escml_tt) from line 2 is not closed at the end of the file}
 
 test stage-4.3 {a cell group with two names fails} -body {
     stagecheck::liberty_cells [case stage_cell.lib]
-} -returnCodes error -match glob -result {*stage_cell.lib: cannot read the cell group 'cell ( cml_div2_1 , cml_div2_2'}
+} -returnCodes error -match glob -result {*stage_cell.lib:30: a cell group with 2 names}
 
 test stage-4.4 {a cell after the library group fails} -body {
     stagecheck::liberty_cells [case stage_after.lib]
-} -returnCodes error -match glob -result {*stage_after.lib: text after the library group}
+} -returnCodes error -match glob -result {*stage_after.lib:34: text after the library group}
+
+test stage-4.6 {a cell given twice fails} -body {
+    stagecheck::liberty_cells [case stage_twice.lib]
+} -returnCodes error -match glob -result {*stage_twice.lib:24: cml_ef_1 again}
 
 test stage-4.5 {a file that is no library fails} -body {
     stagecheck::liberty_cells [case stage_four.toml]
-} -returnCodes error -match glob -result {*stage_four.toml does not begin with a library group}
+} -returnCodes error -match glob -result {*stage_four.toml:1: expected the library group, found 'include'}
 
 # the stage Liberty that char/liberty.tcl writes
 
