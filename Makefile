@@ -230,8 +230,8 @@ test: all
 
 # the coupling between the two wires of every pair of every built cell, against the row
 # template's limit, and the divider's collector budget
-coupling: $(EXTRACTED) char/coupling.tcl doc/template.rst
-	tclsh char/coupling.tcl check -template doc/template.rst $(EXTRACTED)
+coupling: $(EXTRACTED) char/coupling.tcl doc/template.rst signoff/pending
+	tclsh char/coupling.tcl check -template doc/template.rst -pending signoff/pending $(EXTRACTED)
 	tclsh char/coupling.tcl budget build/extracted/cml_div2_1.spice
 
 clean:

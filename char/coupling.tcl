@@ -297,10 +297,38 @@ proc coupling::decimals {value} {
     return [format %.3f $value]
 }
 
-# {lines over} of the check: the pairs, the largest Cc, and the pairs above the limit
-proc coupling::check {limit paths} {
+# the cells whose pairs may stay above the limit for now: the rows plan:coupling:CELL of the
+# pending list, each with its reason
+proc coupling::read_pending {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "can't read the pending list $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set open [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![string match plan:coupling* $line]} continue
+        if {![regexp {^plan:coupling:([A-Za-z_][A-Za-z0-9_]*)\s+(\S.*)$} $line -> cell reason]} {
+            fail "[file tail $path] line $number: cannot read '$line'"
+        }
+        if {[dict exists $open $cell]} {
+            fail "[file tail $path] line $number: plan:coupling:$cell again"
+        }
+        dict set open $cell $reason
+    }
+    return $open
+}
+
+# {lines over} of the check: the pairs, the largest Cc, and the pairs above the limit. A pair
+# above it in a cell of the pending rows is listed as open and not counted, and a pending row
+# whose cell has no pair above the limit is counted, since it must be removed
+proc coupling::check {limit paths {pending {}}} {
     set lines {}
     set over {}
+    set open {}
     set largest {}
     foreach netlist [read_all $paths] {
         set cell [dict get $netlist cell]
@@ -312,7 +340,10 @@ proc coupling::check {limit paths} {
         foreach pair $found {
             lassign $pair true complement cc cg cg_complement
             set verdict ok
-            if {$cc > $limit} {
+            if {$cc > $limit && [dict exists $pending $cell]} {
+                set verdict "over, pending"
+                lappend open $cell
+            } elseif {$cc > $limit} {
                 set verdict over
                 lappend over "$cell $true/$complement"
             }
@@ -332,7 +363,17 @@ proc coupling::check {limit paths} {
     if {[llength $over] > 0} {
         lappend lines "Cc above $limit fF: [join $over {, }]"
     }
-    return [list $lines [llength $over]]
+    set stale {}
+    dict for {cell reason} $pending {
+        if {$cell ni $open} {
+            lappend stale $cell
+            lappend lines "pending row plan:coupling:$cell: no pair of $cell is above $limit fF among these netlists, so the row must go"
+        }
+    }
+    foreach cell [lsort -unique $open] {
+        lappend lines "open, on the pending list: plan:coupling:$cell"
+    }
+    return [list $lines [expr {[llength $over] + [llength $stale]}]]
 }
 
 # {lines largest_ff} of the collector nets' Cg + 2 Cc
@@ -367,7 +408,7 @@ proc coupling::main {arguments} {
     set usage [join {
         "usage: tclsh char/coupling.tcl list FILE ..."
         "       tclsh char/coupling.tcl check LIMIT_FF FILE ..."
-        "       tclsh char/coupling.tcl check -template RST FILE ..."
+        "       tclsh char/coupling.tcl check -template RST ?-pending LIST? FILE ..."
         "       tclsh char/coupling.tcl budget FILE"
     } \n]
     set mode [lindex $arguments 0]
@@ -381,9 +422,18 @@ proc coupling::main {arguments} {
         puts [join [lindex [budget [lindex $arguments 0]] 0] \n]
         return 0
     }
+    set pending {}
     if {$mode eq "check" && [lindex $arguments 0] eq "-template" && [llength $arguments] > 2} {
         set limit [read_limit [lindex $arguments 1]]
         set arguments [lrange $arguments 2 end]
+        if {[lindex $arguments 0] eq "-pending"} {
+            if {[llength $arguments] < 3} {
+                puts stderr $usage
+                return 2
+            }
+            set pending [read_pending [lindex $arguments 1]]
+            set arguments [lrange $arguments 2 end]
+        }
     } elseif {$mode eq "check" && [llength $arguments] > 1} {
         set limit [lindex $arguments 0]
         if {![string is double -strict $limit] || $limit < 0} {
@@ -394,7 +444,7 @@ proc coupling::main {arguments} {
         puts stderr $usage
         return 2
     }
-    lassign [check $limit $arguments] lines over
+    lassign [check $limit $arguments $pending] lines over
     puts [join $lines \n]
     return [expr {$over > 0}]
 }

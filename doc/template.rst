@@ -271,10 +271,18 @@ The bench div_ref judges the result (README, The divider).
 The coupling that is left between the two wires of a pair comes from the columns and device
 terminals that lie side by side where they leave a pair. ``make coupling`` lists every pair of
 every built cell from its extracted netlist (``tclsh char/coupling.tcl``) and fails when one
-couples more than the limit below. After this drawing the largest is 1.52 fF, between Q and Q_N
-of cml_div2_1; the first drawing had 9.96 fF between CK and CK_N.
+couples more than the limit below. After this drawing the largest among the unit cells is
+1.52 fF, between Q and Q_N of cml_div2_1; the first drawing had 9.96 fF between CK and CK_N.
 
 :pair coupling limit: 2.0 fF
+
+cml_buf_2 and cml_buf_4 do not meet it: their Y and Y_N couple 2.39 fF and 5.98 fF (``make
+coupling`` of 2026-12-24). Their Y and Y_N tracks run across every slice, a shield apart, and the
+1.8 um columns of each net from its loads and collectors cross the other net's track. cml_buf_1
+alone couples 0.89 fF, so four slices drawn as it is stay above the limit whatever the tracks.
+Each such cell has a row plan:coupling:CELL in signoff/pending, ``make coupling`` lists its pair
+as open instead of failing, and it fails when a pending row's cell has no pair above the limit,
+so that the row is removed once the cell is redrawn.
 
 Cells drawn from instances
 --------------------------

@@ -145,6 +145,33 @@ test coupling-3.6 {every pair above the limit is named} -body {
     list $over [lindex $lines end]
 } -result {2 {Cc above 2.5 fF: coupling_first_larger A/A_N, coupling_last_larger B/B_N}}
 
+# pending rows plan:coupling:CELL
+
+test coupling-3.9 {a pair above the limit in a cell of a pending row is open, not counted} -body {
+    lassign [coupling::check 2.0 [cases coupling_above.spice] [coupling::read_pending [case coupling_pending_above.txt]]] lines over
+    list $over [lindex $lines 0] [lindex $lines end]
+} -result {0 {coupling_above Y/Y_N              Cc   2.001 fF  Cg   3.000   3.000 fF  Cg + 2 Cc   7.002   7.002 fF  over, pending} {open, on the pending list: plan:coupling:coupling_above}}
+
+test coupling-3.10 {a pending row whose cell keeps the limit must go, and counts} -body {
+    lassign [coupling::check 2.0 [cases coupling_below.spice] [coupling::read_pending [case coupling_pending_below.txt]]] lines over
+    list $over [lindex $lines end]
+} -result {1 {pending row plan:coupling:coupling_below: no pair of coupling_below is above 2.0 fF among these netlists, so the row must go}}
+
+test coupling-3.11 {a pending row for one cell leaves another cell's pair above the limit counted} -body {
+    set pending [coupling::read_pending [case coupling_pending_above.txt]]
+    lassign [coupling::check 1.5 [cases coupling_above.spice coupling_below.spice] $pending] lines over
+    list $over [lindex $lines end-1]
+} -result {1 {Cc above 1.5 fF: coupling_below Y/Y_N}}
+
+test coupling-3.12 {a pending list that is missing, garbled or names a cell twice fails} -body {
+    set result {}
+    foreach name {coupling_pending_none.txt coupling_pending_garbled.txt coupling_pending_twice.txt} {
+        catch {coupling::read_pending [case $name]} message
+        lappend result $message
+    }
+    set result
+} -match glob -result {{can't read the pending list */coupling_pending_none.txt} {coupling_pending_garbled.txt line 1: cannot read 'plan:coupling:  no cell named'} {coupling_pending_twice.txt line 2: plan:coupling:coupling_above again}}
+
 test coupling-3.7 {netlists without any pair fail} -body {
     coupling::check 2.0 [cases coupling_no_pair.spice]
 } -returnCodes error -result {no differential pair in 1 netlists}

@@ -57,9 +57,12 @@ The two wires of every pair are drawn apart (doc/template.rst, Shields). A port'
 as pin access needs, and where the tracks of a net and its complement overlap, a VCC or VEE track
 lies between them. In the divider the master latch is drawn mirrored, so that its data pair lies
 next to the slave's collectors that drive it. As first drawn, the divider's Q and Q_N ran side by
-side across the cell with 9.9 fF between them; now the largest coupling of any pair in the
-library is 1.52 fF (``make coupling``), and the divider's fmax at tt went from 55.7 GHz to
-69.1 GHz (below, The divider).
+side across the cell with 9.9 fF between them; now the largest coupling of a pair in the unit
+cells is 1.52 fF (``make coupling``), and the divider's fmax at tt went from 55.7 GHz to
+69.1 GHz (below, The divider). The buffer drives miss the template's pair limit of 2.0 fF: Y and
+Y_N of cml_buf_2 couple 2.39 fF and those of cml_buf_4 5.98 fF, because their tracks run across
+every slice and each net's columns cross the other's track. Both are on the pending list
+(plan:coupling), which `make coupling` reads, and stay open until the drives are redrawn.
 
 | Area (um2, `signoff run`) | escml | Plan |
 |---|---|---|
@@ -219,6 +222,16 @@ from them (char/plots/). The sign-off benches div_sweep, div_rate, div_edge, div
 figures of doc/datasheet.csv and doc/sensitivity.csv. Where a figure is a boundary that the
 characteriser searched (the rate, the slowest edge, each least amplitude), the bench also runs one
 search step beyond it, which must fail.
+
+Every job of `make char` records its core-seconds and its kind (char/cost.sh), and `make char`
+ends with a table of them by kind (char/cost.tcl): table points, CK table points, constraint
+searches, limits and pins jobs, and rate and datasheet jobs. The table also projects the sum for
+the twelve cells of the plan, from each kind's mean cost and the number of jobs of that kind that
+the twelve cells will need, against the characterisation line of 20 minutes on two cores.
+char/liberty.tcl writes, besides the two Liberty files, a stage Liberty of each corner under
+build/stage/ with the central and sequential cells alone (cml_buf_1, cml_ef_1, cml_latch_1,
+cml_div2_1), and char/stagecheck.tcl stops the build when its cells differ from those of
+signoff/escml_stage.toml, the configuration on which CI gives the sequential stage's verdict.
 
 `make coupling` (char/coupling.tcl) reads every extracted netlist in build/extracted/ and lists,
 for each pair of nets X and X_N, the coupling Cc between them and each wire's Cg + 2 Cc. It fails
