@@ -75,7 +75,8 @@ proc emitter_current::read_log {path} {
     set line_number 0
     foreach line $lines {
         incr line_number
-        if {[string first emitter_ $line] < 0} {
+        # the log's own listing of node voltages holds nets that signoff extract named emitter_
+        if {![regexp {^\s*emitter_} $line]} {
             continue
         }
         if {![regexp "^\\s*emitter_(ic|vce)_(\\w+)_(ma|v)\\s*=\\s*($number)\\s*\$" $line -> quantity device unit value]

@@ -73,6 +73,11 @@ test emitter-2.6 {the latch's, its load's and the follower's devices are read, a
         [regexp -all -line {^(latch_qh1|qload_qt|cross_q3b|ef_q1) } $output]
 } -result {0 5 1 4}
 
+test emitter-2.7 {the node listing's inner nets that signoff extract names emitter_ are passed over} -body {
+    lassign [run_check [case emitter_node_listing.txt]] code output
+    list $code [regexp -all -line {^buf_q1 .* ok } $output] [regexp -all -line {xbuf2} $output]
+} -result {0 1 0}
+
 # inputs that can't be read
 
 test emitter-3.1 {a missing log fails} -body {

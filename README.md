@@ -281,17 +281,17 @@ list, signoff/pending, which CI prints.
 
 ## Results
 
-From the `signoff run signoff/escml.toml` of 2026-12-23 on the extracted layouts that `make`
-builds from this version. The rows of stack, swing and bias are simulated at both corners, tt and
+From the `signoff run signoff/escml.toml` of 2026-12-24 (clean clone at 1cffd71) on the
+extracted layouts that `make` builds from this version. The rows of stack, swing and bias are simulated at both corners, tt and
 ss (worst-case HBT, resistor and capacitor models), at 2.85 V and 3.15 V and at 0 C and 85 C; the
 divider's rows at tt (3.0 V, 27 C) and ss (2.85 V, 85 C).
 
 | Row | Figure | Limit | Measured |
 |---|---|---|---|
-| stack_vce | largest VCE of any npn13G2, 10 GHz transient | at most 1.4 V | 1.292 V (cml_bias_1 XQF) |
-| stack_vbc | largest VBC of a conducting npn13G2 | at most 0.4 V | 0.297 V (XQ2 of the cml_buf_1 that loads the buffer) |
+| stack_vce | largest VCE of any npn13G2, 10 GHz transient | at most 1.4 V | 1.308 V (cml_bias_1 XQF) |
+| stack_vbc | largest VBC of a conducting npn13G2 | at most 0.4 V | 0.303 V (XQ2 of the cml_buf_1 that loads the buffer) |
 | bias_swing | swing of a unit tail biased by cml_bias_1 | 200 mV to 320 mV | 234.7 mV to 261.7 mV |
-| swing_min | smallest output swing of every logic cell | at least 200 mV | 225.8 mV (cml_ef_1 Y) |
+| swing_min | smallest output swing of every logic cell | at least 200 mV | 224.7 mV (cml_ef_1 Y) |
 | ef_swing | output swing of cml_ef_1 into 50 fF, 10 Gb/s | at least 200 mV | 237.7 mV (ss) |
 | div_static | listed clocks from 0.5 GHz to the committed rate that do not divide | none | none of 22 (tt) and 21 (ss) |
 | div_fmax, div_fmax_tt | highest clock that divides | at least 40 GHz, 50 GHz at tt | 52.01 GHz (ss), 69.13 GHz (tt) |
@@ -306,17 +306,23 @@ divider's rows at tt (3.0 V, 27 C) and ss (2.85 V, 85 C).
 | div_sens | largest least sine amplitude, 4 GHz to the committed rate, peak to peak on each wire | at most 250 mV | 122 mV (tt), 136 mV (ss), both at 4 GHz |
 | div_fosc | self-oscillation frequency with CK and CK_N held | at least 1 GHz | 20.308 GHz (tt), 16.475 GHz (ss) |
 
-The stack bench covers cml_buf_1, cml_bias_1, a clocked cml_latch_1, a second latch held at the
-clock crossing (CK and CK_N both 125 mV below VCC), cml_ef_1 into 50 fF and a clocked cml_div2_1
-on its stated load, all on one VB. The crossing latch's tail has VBC = 0.223 V at ss, 2.85 V and
-0 C, and the divider's largest VCE is 1.243 V (master tail, tt, 3.15 V, 85 C). At ss, 2.85 V and
-85 C the swings are 232.2 mV (cml_buf_1), 231.6 mV (cml_latch_1), 225.8 mV (cml_ef_1) and
-229.1 mV (cml_div2_1, settled levels at a 1 GHz clock). The bench ef gives a delay of 2.43 ps (tt)
+The stack bench covers cml_buf_1, cml_buf_2, cml_buf_4, cml_bias_1, a clocked cml_latch_1, a
+second latch held at the clock crossing (CK and CK_N both 125 mV below VCC), cml_ef_1 into 50 fF
+and a clocked cml_div2_1 on its stated load, all on one VB. The crossing latch's tail has
+VBC = 0.217 V at ss, 2.85 V and 0 C, and the divider's largest VCE is 1.242 V (slave tail, tt,
+3.15 V, 85 C). The slices of cml_buf_2 and cml_buf_4 keep the largest VCE of cml_buf_1's devices to within
+1 mV, and their largest VBC is up to 11 mV higher (0.292 V at tt, 3.15 V and 0 C), since their
+outputs drive 20 fF alone. At ss, 2.85 V and 85 C the swings are 231.1 mV (cml_buf_1, cml_buf_2 and cml_buf_4,
+each driven and loaded by its own kind), 230.4 mV (cml_latch_1), 224.7 mV (cml_ef_1) and 228.0 mV
+(cml_div2_1, settled levels at a 1 GHz clock). With the two drives' six tails more on the
+bench's one cml_bias_1, VB at that corner is 1.089 V, and the swings are about 1 mV below those of
+2026-12-23. The bench ef gives a delay of 2.43 ps (tt)
 and 3.01 ps (ss) from cml_ef_1's input to its output into 50 fF, driven by cml_buf_1.
 
 ### Datasheet of every cell
 
-`make char` of 2026-12-23 on the redrawn cells gives these figures in doc/datasheet.csv and doc/datasheet.rst, where
+`make char` of 2026-12-23 on the redrawn cells, and of 2026-12-24 for the buffer drives, gives
+these figures in doc/datasheet.csv and doc/datasheet.rst, where
 the conditions are stated. Each cell is driven by and drives a cell of its own kind, with 20 fF
 of wire on each output (cml_ef_1: driven by cml_buf_1, into 50 fF), and the maximum rate is the
 highest 1010 rate at which both outputs still swing 200 mV, bisected in 7 steps.
@@ -324,6 +330,8 @@ highest 1010 rate at which both outputs still swing 200 mV, bisected in 7 steps.
 | Cell | Swing (mV), tt / ss | Supply (mA), tt / ss | Delay (ps), tt / ss | Maximum rate, tt / ss |
 |---|---|---|---|---|
 | cml_buf_1 | 249.4 / 232.4 | 2.501 / 2.193 | 4.40 / 5.30 | 71.25 / 50.0 Gb/s |
+| cml_buf_2 | 248.6 / 232.4 | 5.001 / 4.383 | 3.94 / 4.78 | 85.0 / 58.75 Gb/s |
+| cml_buf_4 | 250.5 / 231.7 | 9.998 / 8.751 | 3.74 / 4.57 | 92.5 / 62.5 Gb/s |
 | cml_latch_1, D to Q | 249.4 / 231.8 | 5.065 / 4.378 | 6.66 / 8.15 | 42.5 / 27.5 GHz clock |
 | cml_ef_1 | 243.7 / 227.3 | 2.561 / 2.191 | 3.18 / 3.87 | 71.25 / 52.5 Gb/s |
 | cml_bias_1 | 250.1 / 234.7 (unit tail) | 1.816 / 1.566 | | VB 1.140 / 1.091 V |
@@ -332,6 +340,23 @@ highest 1010 rate at which both outputs still swing 200 mV, bisected in 7 steps.
 With the input wiring gone from the pins, cml_buf_1's input capacitance fell from 21.8 fF to
 16.5 fF at tt, so its stated load fell from 41.8 fF to 36.5 fF and its delay from 4.94 ps to
 4.40 ps.
+
+Each drive's delay into one and into four inputs of its own kind, each with 20 fF of wire on
+each output (``make char`` of 2026-12-24):
+
+| Drive | Load, one input / four (fF), tt | Delay into one input (ps), tt / ss | Delay into four (ps), tt / ss |
+|---|---|---|---|
+| cml_buf_1 | 36.5 / 88.6 | 4.40 / 5.30 | 9.34 / 10.89 |
+| cml_buf_2 | 53.1 / 147.2 | 3.94 / 4.78 | 8.95 / 10.60 |
+| cml_buf_4 | 96.5 / 311.4 | 3.74 / 4.57 | 8.95 / 10.44 |
+
+A drive of N slices has N times the input capacitance and a 100/N ohm output, so four inputs of
+its own kind add about the same delay to every drive. `make crosscheck` compares the added delay
+(the mean of the rising and falling outputs) with ln 2 times 100/N ohm times the added load:
+3.45 ps against 3.26 ps for cml_buf_2 and 3.61 ps against 3.72 ps for cml_buf_4 at tt, inside its
+25 %. The larger of the two edges alone would be 40 % to 55 % above the hand figure, because the
+rising output is the slower one, and so the mean is compared. The drives' higher maximum rates
+come from the fixed 20 fF of wire, which weighs less on a larger drive.
 
 The latch's highest clock lies below the divider's reported rate because the two ask for
 different things: the latch must pass new data to a loaded latch with 200 mV on each wire, while
@@ -351,7 +376,11 @@ takes 147.9 ps where cml_buf_1 takes 4.40 ps, and sg13g2_dfrbp_1 wired as a togg
 2.26 GHz clock where cml_div2_1 reaches 63.75 GHz. The CML cells pay in power and area:
 cml_buf_1 draws 7.50 mW at any rate against 0.032 mW for the kit's buffer at 1 Gb/s, and is
 798.3 um2 against 7.26 um2. cml_div2_1 draws 30.45 mW against 0.473 mW and is 3,153.4 um2
-against 52.6 um2.
+against 52.6 um2. Each of the kit's larger buffers taken at the input transition and loads of
+the escml drive of the same size: sg13g2_buf_2 takes 130.2 ps into cml_buf_2's 53.1 fF and
+261.6 ps into its 147.2 fF (cml_buf_2: 3.94 ps and 8.95 ps), sg13g2_buf_4 143.1 ps into 96.5 fF
+and 293.3 ps into 311.4 fF (cml_buf_4: 3.74 ps and 8.95 ps), at 9.07 um2 and 14.52 um2 against
+1,556.8 um2 and 2,993.8 um2.
 
 ### The divider
 
