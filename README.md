@@ -495,44 +495,57 @@ stay in `make char`: the sensitivity search is one job a clock and corner, 195 s
 tt and 349 s at ss (`make -j6 char` of 2026-12-23), and the edge search is part of the rate
 finder's job as before.
 
-`make block` took 24 s in the clean-clone CI on six cores and on two (2026-12-23, with the short
-pins of the redrawn cells; 50 s on two cores before): the landing currents,
-OpenROAD's placement, routing and extraction, and one OpenSTA run for each corner. The router runs on one thread. It took 117 s on this machine before
+`make block` took 63 s in the clean-clone CI on two cores of 2026-12-24 with the buffer drives
+(24 s on 2026-12-23 with five cells): the landing currents, OpenROAD's placement, routing and
+extraction, the sweep of every row cell through the stack pitch, and one OpenSTA run for each
+corner. The router runs on one thread. It took 117 s on this machine before
 (2026-12-23, at commit 650027f), most of it the detailed router's pin access to the cells' wide
 Metal3 pins.
 
-A clean clone runs .ci/run, package installation included, in 1,878 s with `taskset -c 0,1`
-(run of 2026-12-23 at commit 93d0682, alone on the machine) and in 1,840 s with `taskset -c 2-7`
-(six cores, run of the same day at 0a26a89, which differs from 93d0682 in one test, the documents
-and the sharing of the bisection loop and the CSV reader). The six-core run shared the machine
-with a two-core run of 8e2c551 (1,996 s, char 1,228 s). The stages run in the order that the plan
-asks for: the central cells and the routed block, judged by `signoff run --only drawn` (the drawn
-group, the routed check included); then characterisation, judged by `signoff run --only
-logic,liberty,arcs`; then the unit tests, the pair coupling of every cell, the whole `signoff run`
-and the project's own checks. .ci/run stops at the first stage that fails. Every cell built so far
-is a central cell, and the liberty check wants every cell of a Liberty file in the configuration,
-so both verdicts run on signoff/escml.toml itself.
+A clean clone runs .ci/run, package installation included, in 2,282 s with `taskset -c 0,1`
+(run of 2026-12-24 at commit 998ab76, alone on the machine), with the buffer drives cml_buf_2 and
+cml_buf_4. The stages run in the order that the plan asks for: the central cells and the routed
+block, judged by `signoff run --only drawn` (the drawn group, the routed check included, which
+covers every row cell since the block holds them all); then characterisation, whose central and
+sequential cells are judged by `signoff run signoff/escml_stage.toml --only logic,liberty,arcs`
+on their stage Liberty; then the unit tests, the pair coupling of every cell, the whole `signoff
+run`, which judges the buffer drives' logic, Liberty and arcs and every bench, and the project's
+own checks. .ci/run stops at the first stage that fails.
 
-| Stage | `taskset -c 0,1`, 93d0682 | six cores, 0a26a89 | `taskset -c 0,1`, 382d36f, before the sensitivity | Budget line, 12 cells, 2 cores |
-|---|---|---|---|---|
-| install, cells, extract | 29 s | 24 s | 23 s | 2 min |
-| block (place and route, two OpenSTA runs) | 28 s | 26 s | 24 s | 2 min |
-| verdict: central cells and block (`--only drawn`) | 42 s | 30 s | 44 s | 2 min |
-| char (rate finder, sensitivity, reference, Liberty with its searches, models, datasheet, plots) | 1,158 s | 1,305 s | 840 s | 20 min |
-| verdict: sequential cells (`--only logic,liberty,arcs`) | 26 s | 18 s | 29 s | 2 min |
-| unit tests | 119 s | 138 s | 104 s | 3 min |
-| `signoff run` | 380 s | 202 s | 447 s | 14 min |
-| own checks (coupling, emitter, followers, libcheck, crosscheck, stacheck) | 95 s | 97 s | 87 s | 4 min |
-| total | 1,878 s | 1,840 s | 1,598 s | 49 min |
+| Stage | `taskset -c 0,1`, 998ab76, seven cells | `taskset -c 0,1`, 93d0682, five cells | Budget line, 12 cells, 2 cores |
+|---|---|---|---|
+| install, cells, extract | 29 s | 29 s | 2 min |
+| block (landings, place and route, sweep, two OpenSTA runs) | 63 s | 28 s | 2 min |
+| verdict: central cells and block (`--only drawn`) | 52 s | 42 s | 2 min |
+| char (rate finder, sensitivity, reference, Liberty with its searches, models, datasheet, plots) | 1,342 s | 1,158 s | 20 min |
+| verdict: sequential cells (stage configuration, `--only logic,liberty,arcs`) | 26 s | 26 s | 2 min |
+| unit tests | 136 s | 119 s | 3 min |
+| `signoff run` | 485 s | 380 s | 14 min |
+| own checks (coupling, emitter, followers, libcheck, crosscheck, stacheck) | 149 s | 95 s | 4 min |
+| total | 2,282 s | 1,878 s | 49 min |
 
-The char stage runs with `make -j2` on either machine, so its time hardly changes with the number
-of cores. The searches of the latch's setup and hold and the divider's pulse widths take most of
-it (84 searches of 13 to 16 ngspice runs each). The sensitivity search adds 25 jobs, one a listed
-clock and corner, of 9 runs each (about 545 s of one core in all), and the free-running and Q4
-runs of each corner. With them the char stage of five cells takes 1,158 s of the 1,200 s that the
-plan allows for twelve, so the next cells need the plan's cheaper searches (warm-started
-constraint searches). In `signoff run` the verify form of div_edge saves more than div_sens costs,
-so the whole run got shorter on two cores.
+The char stage is over its line of 20 minutes (plan:budget:char), and every other stage is inside
+its own. `make char` ends with its cost table, here from the same run:
+
+| Kind of job | Jobs | Core-seconds | Mean (s) | Jobs for twelve cells | Projected (core-s) |
+|---|---|---|---|---|---|
+| table point | 250 | 633.5 | 2.53 | 550 | 1,393.6 |
+| CK table point | 100 | 360.4 | 3.60 | 150 | 540.5 |
+| search run | 84 | 383.8 | 4.57 | 168 | 767.5 |
+| limits and pins | 26 | 208.8 | 8.03 | 38 | 305.1 |
+| rate and datasheet | 51 | 1,086.8 | 21.31 | 61 | 1,299.9 |
+| sum | 511 | 2,673.2 | | 967 | 4,306.7 |
+
+The twelve cells' job counts are written in char/cost.tcl: eleven drives with 25-point tables at
+each corner (the XOR's two inputs counted once for each state of the other input), the CK tables
+of the latch, the divider and the flip-flop, the setup and hold searches of the latch and the
+flip-flop and the pulse searches of the divider and the flip-flop, and one datasheet job for each
+cell and corner. At today's mean costs the twelve cells would need 4,307 core-seconds against the
+2,400 of the line, 36 minutes on two cores. The datasheet jobs cost the most for their number:
+cml_buf_4's took 39 s (tt) and 75 s (ss) of one core, for its runs with a driver and loads of
+its own kind. The buffer drives added 100 table points, 8 limits and pins jobs and 4 datasheet
+jobs, 560 core-seconds in all, and the block stage grew by 35 s with the landing currents of the
+two drives.
 
 The benches' own wall times in the `taskset -c 0,1` run of 93d0682 (from each bench folder of its
 `signoff run`, two benches at a time):
