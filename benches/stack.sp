@@ -223,13 +223,13 @@ let vce_buf4_x15 = v(xbuf4.emitter__________) - v(xbuf4.emitter_________)
 let vce_buf4_x16 = v(xbuf4.emitter_) - v(xbuf4.emitter__)
 let vce_buf4_x17 = v(y4) - v(xbuf4.emitter____)
 let vce_buf4_x18 = v(y4_n) - v(xbuf4.emitter____)
-let vce_buf4_x19 = v(y4_n) - v(xbuf4.emitter________)
-let vce_buf4_x20 = v(y4) - v(xbuf4.emitter_)
+let vce_buf4_x19 = v(y4) - v(xbuf4.emitter________)
+let vce_buf4_x20 = v(y4_n) - v(xbuf4.emitter_)
 let vce_buf4_x21 = v(y4_n) - v(xbuf4.emitter_____)
 let vce_buf4_x22 = v(xbuf4.emitter_____) - v(xbuf4.emitter___________)
 let vce_buf4_x23 = v(xbuf4.emitter___________) - v(xbuf4.emitter______)
-let vce_buf4_x24 = v(y4) - v(xbuf4.emitter________)
-let vce_buf4_x25 = v(y4_n) - v(xbuf4.emitter_)
+let vce_buf4_x24 = v(y4_n) - v(xbuf4.emitter________)
+let vce_buf4_x25 = v(y4) - v(xbuf4.emitter_)
 let vce_buf4_x26 = v(y4) - v(xbuf4.emitter_____)
 let vce_buf4_x27 = v(xbuf4.emitter____) - v(xbuf4.emitter_______)
 
@@ -302,13 +302,13 @@ let vbc_buf4_x15 = v(vb) - v(xbuf4.emitter__________)
 let vbc_buf4_x16 = v(xbuf4.emitter_) - v(xbuf4.emitter_)
 let vbc_buf4_x17 = v(a_n) - v(y4)
 let vbc_buf4_x18 = v(a) - v(y4_n)
-let vbc_buf4_x19 = v(a) - v(y4_n)
-let vbc_buf4_x20 = v(a_n) - v(y4)
+let vbc_buf4_x19 = v(a_n) - v(y4)
+let vbc_buf4_x20 = v(a) - v(y4_n)
 let vbc_buf4_x21 = v(a) - v(y4_n)
 let vbc_buf4_x22 = v(xbuf4.emitter_____) - v(xbuf4.emitter_____)
 let vbc_buf4_x23 = v(vb) - v(xbuf4.emitter___________)
-let vbc_buf4_x24 = v(a_n) - v(y4)
-let vbc_buf4_x25 = v(a) - v(y4_n)
+let vbc_buf4_x24 = v(a) - v(y4_n)
+let vbc_buf4_x25 = v(a_n) - v(y4)
 let vbc_buf4_x26 = v(a_n) - v(y4)
 let vbc_buf4_x27 = v(xbuf4.emitter____) - v(xbuf4.emitter____)
 

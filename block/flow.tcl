@@ -49,7 +49,12 @@ foreach inst [$block getInsts] {
 set vb_nets [lsort -dictionary [dict keys $widths]]
 set fullest [tcl::mathfunc::max {*}[dict values $widths]]
 set utilisation 0.8
-set core_width [expr {ceil($fullest / $utilisation / $site_width) * $site_width}]
+# whole stack pitches, so that every row ends half a pitch past its last stack as it begins half a
+# pitch before its first, and no stack overhangs the core
+if {abs($stack_pitch / $site_width - round($stack_pitch / $site_width)) > 1e-6} {
+    error "the stack pitch of $stack_pitch um is not a whole number of sites"
+}
+set core_width [expr {ceil($fullest / $utilisation / $stack_pitch) * $stack_pitch}]
 set core_height [expr {[llength $vb_nets] * $row_height}]
 set margin 12.0
 set rail_box [[[[ord::get_db] findMaster cml_fill_1] findMTerm VEE] getBBox]

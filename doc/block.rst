@@ -36,7 +36,10 @@ Floorplan and placement
 The netlist gives each row its own VB net, and the script makes one row for each VB net, in the
 order of their names. The rows alternate between N and FS, so two neighbouring rows share a
 rail. The core is as wide as the fullest row's cells at 80 % utilisation, rounded up to whole
-sites, and the die leaves 12 um around it for the pins. OpenROAD's global placer spreads the
+stack pitches of 7.2 um (15 sites), so that each row begins and ends half a pitch from its outer
+via stacks. Rounded up to whole sites only, as before, a core of 241.44 um put the last stack
+1.105 um past the row's end (``make block`` of 2026-12-24, stopped by block::rail_spans). The
+die leaves 12 um around the core for the pins. OpenROAD's global placer spreads the
 cells, and each cell then goes to the row of its VB net, keeping the placer's order along the
 row. detailed_placement finds nothing to move, and filler_placement fills every gap with
 cml_fill_4, cml_fill_2 and cml_fill_1.
@@ -173,21 +176,21 @@ From ``make block`` of 2026-12-24, with cml_buf_4 on the clock input:
 Figure                            tt                               ss
 ================================= ================================ ================================
 clock period                      15.686 ps                        21.053 ps
-divider clock slews               11.24 ps to 13.23 ps             13.40 ps to 16.41 ps
-slowest divider clock pin         u_div2/CK_N, 13.23 ps of         u_div2/CK_N, 16.41 ps of
+divider clock slews               7.95 ps to 13.29 ps              9.39 ps to 16.41 ps
+slowest divider clock pin         u_div2/CK_N, 13.29 ps of         u_div2/CK_N, 16.41 ps of
                                   63.50 ps                         58.10 ps
-divider output loads              15.89 fF to 25.04 fF             16.92 fF to 25.28 fF
-heaviest divider output           u_div2/Q_N, 25.04 fF of          u_div2/Q_N, 25.28 fF of
+divider output loads              18.80 fF to 24.51 fF             19.82 fF to 24.76 fF
+heaviest divider output           u_div2/Q_N, 24.51 fF of          u_div2/Q_N, 24.76 fF of
                                   33.80 fF                         35.00 fF
 setup slack of u_retime           0.000 ps                         0.000 ps
-time borrowed by u_retime         5.15 ps of 62.71 ps              13.84 ps of 85.49 ps
+time borrowed by u_retime         9.61 ps of 62.72 ps              18.35 ps of 85.50 ps
 nets annotated from the SPEF      24 of 24 drivers                 24 of 24 drivers
 ================================= ================================ ================================
 
 The worst setup path into u_retime runs from D_N, on the clock eighth at tt and on eighth_n at
 ss. Its data reaches the latch while the latch is open, so the latch borrows time and OpenSTA's
-slack is 0. The margin to the closing edge is the borrow that is left, 57.55 ps at tt and
-71.65 ps at ss. A divider output's load is the receiving pin's Liberty capacitance and its routed
+slack is 0. The margin to the closing edge is the borrow that is left, 53.11 ps at tt and
+67.14 ps at ss. A divider output's load is the receiving pin's Liberty capacitance and its routed
 wire with the coupling counted once. The coupling counted twice is held by the load check
 (Routing).
 
@@ -203,22 +206,20 @@ by cml_buf_4:
 ====== ================= ========== =================== ========== ========== ======
 Corner CK slew           Q load     Q_N load            Edge of Q  OpenSTA    ngspice
 ====== ================= ========== =================== ========== ========== ======
-tt     11.24 ps          15.89 fF   19.47 fF            rise       8.74 ps    8.77 ps
-tt     11.24 ps          15.89 fF   19.47 fF            fall       9.69 ps    9.77 ps
-ss     13.40 ps          16.92 fF   20.46 fF            rise       10.73 ps   10.77 ps
-ss     13.40 ps          16.92 fF   20.46 fF            fall       12.32 ps   12.47 ps
+tt     7.99 ps           19.83 fF   21.47 fF            rise       8.63 ps    8.69 ps
+tt     7.99 ps           19.83 fF   21.47 fF            fall       9.61 ps    9.62 ps
+ss     9.47 ps           20.86 fF   22.46 fF            rise       10.54 ps   10.62 ps
+ss     9.47 ps           20.86 fF   22.46 fF            fall       12.26 ps   12.40 ps
 ====== ================= ========== =================== ========== ========== ======
 
-The ratios are 0.997 and 0.991 at tt and 0.996 and 0.989 at ss.
+The ratios are 0.993 and 0.998 at tt and 0.993 and 0.989 at ss.
 
 Pulse widths are not judged. OpenSTA reads the divider's min_pulse_width groups, but its pulse
 width check at u_div0/CK asks for a high pulse of 0 ps at tt, where it finds 7.24 ps
 (``report_check_types -min_pulse_width`` after block/sta.tcl's setup, on the redrawn cells), so
-it does not use them. By the tt Liberty table, at u_div0/CK's slew of 11.24 ps behind cml_buf_4
-(``make block`` of 2026-12-24) the least high pulse is 10.84 ps (between 7.39 ps at 4.27 ps and
-13.43 ps at 16.46 ps), above the half period of 7.84 ps at the committed rate. Behind cml_buf_1
-the slew was 8.49 ps and the least pulse 9.48 ps: the four slices' own collector capacitance
-slows cml_buf_4's edge into a light load. The divider's committed rate holds for the sine
+it does not use them. By the tt Liberty table, at u_div0/CK's slew of 7.99 ps behind cml_buf_4
+(``make block`` of 2026-12-24) the least high pulse is 9.24 ps (between 7.39 ps at 4.27 ps and
+13.43 ps at 16.46 ps), above the half period of 7.84 ps at the committed rate. The divider's committed rate holds for the sine
 of the rate finder, whose 20 % to 80 % time is 3.21 ps, and ``make libcheck`` checks that story; the
 block's first divider, behind cml_buf_4, is not shown to divide at that rate (plan:block:pulse_width).
 
@@ -231,15 +232,15 @@ From ``make block`` of 2026-12-24, with cml_buf_2 and cml_buf_4, and the routed 
 =================================== ==========================================
 Figure                              Value
 =================================== ==========================================
-die                                 267.36 um x 148.74 um
-core                                243.36 um x 124.74 um, 3 rows of 507 sites
-cells                               13 cells and 111 fillers (108 cml_fill_4,
-                                    2 cml_fill_2, 1 cml_fill_1)
+die                                 268.80 um x 148.74 um
+core                                244.80 um x 124.74 um, 3 rows of 510 sites
+cells                               13 cells and 114 fillers (110 cml_fill_4,
+                                    2 cml_fill_2, 2 cml_fill_1)
 cell area                           21,634.9 um2, 71 % of the core
-signal wire                         1,021 um Metal3, 1,021 um Metal4, 111 um Metal5
+signal wire                         1,170 um Metal3, 1,095 um Metal4
 router's rule violations            0
 routed check                        DRC clean, 183 devices match in LVS
-largest Q to CK net, Cg + 2 Cc      quarter_n, 6.99 fF, Cc 0 (stated load 20 fF)
+largest Q to CK net, Cg + 2 Cc      half_n, 8.94 fF, Cc 1.42 fF (stated load 20 fF)
 =================================== ==========================================
 
 The routed Q to CK nets are quarter_n (5.40 fF), quarter (5.00 fF), half (2.71 fF) and half_n

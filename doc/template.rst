@@ -276,8 +276,9 @@ couples more than the limit below. After this drawing the largest among the unit
 
 :pair coupling limit: 2.0 fF
 
-cml_buf_2 and cml_buf_4 do not meet it: their Y and Y_N couple 2.39 fF and 5.98 fF (``make
-coupling`` of 2026-12-24). Their Y and Y_N tracks run across every slice, a shield apart, and the
+cml_buf_2 and cml_buf_4 do not meet it: their Y and Y_N couple 2.39 fF and 5.18 fF (``make
+coupling`` of 2026-12-24; cml_buf_4 with slices B and D turned to face their neighbours, 5.98 fF
+without). Their Y and Y_N tracks run across every slice, a shield apart, and the
 1.8 um columns of each net from its loads and collectors cross the other net's track. cml_buf_1
 alone couples 0.89 fF, so four slices drawn as it is stay above the limit whatever the tracks.
 Each such cell has a row plan:coupling:CELL in signoff/pending, ``make coupling`` lists its pair

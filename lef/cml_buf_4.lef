@@ -17,19 +17,19 @@ MACRO cml_buf_4
       LAYER Metal3 ;
         RECT 2.815 22.960 3.115 23.260 ;
       LAYER Metal3 ;
-        RECT 2.965 22.960 20.685 23.260 ;
+        RECT 2.965 22.960 29.235 23.260 ;
       LAYER Metal3 ;
-        RECT 20.535 22.960 20.835 23.260 ;
+        RECT 29.085 22.960 29.385 23.260 ;
       LAYER Metal3 ;
-        RECT 20.685 22.960 38.095 23.260 ;
+        RECT 29.235 22.960 38.095 23.260 ;
       LAYER Metal3 ;
         RECT 37.945 22.960 38.245 23.260 ;
       LAYER Metal3 ;
-        RECT 38.095 22.960 55.505 23.260 ;
+        RECT 38.095 22.960 64.365 23.260 ;
       LAYER Metal3 ;
-        RECT 55.355 22.960 55.655 23.260 ;
+        RECT 64.215 22.960 64.515 23.260 ;
       LAYER Metal3 ;
-        RECT 55.505 22.960 55.655 23.260 ;
+        RECT 64.365 22.960 64.515 23.260 ;
     END
   END A
   PIN A_N
@@ -41,19 +41,19 @@ MACRO cml_buf_4
       LAYER Metal3 ;
         RECT 11.675 24.535 11.975 24.835 ;
       LAYER Metal3 ;
-        RECT 11.825 24.535 29.235 24.835 ;
+        RECT 11.825 24.535 20.685 24.835 ;
       LAYER Metal3 ;
-        RECT 29.085 24.535 29.385 24.835 ;
+        RECT 20.535 24.535 20.835 24.835 ;
       LAYER Metal3 ;
-        RECT 29.235 24.535 46.955 24.835 ;
+        RECT 20.685 24.535 46.955 24.835 ;
       LAYER Metal3 ;
         RECT 46.805 24.535 47.105 24.835 ;
       LAYER Metal3 ;
-        RECT 46.955 24.535 64.365 24.835 ;
+        RECT 46.955 24.535 55.505 24.835 ;
       LAYER Metal3 ;
-        RECT 64.215 24.535 64.515 24.835 ;
+        RECT 55.355 24.535 55.655 24.835 ;
       LAYER Metal3 ;
-        RECT 64.365 24.535 64.515 24.835 ;
+        RECT 55.505 24.535 55.655 24.835 ;
     END
   END A_N
   PIN Y
@@ -63,15 +63,15 @@ MACRO cml_buf_4
       LAYER Metal3 ;
         RECT 13.165 26.530 14.965 28.330 ;
       LAYER Metal3 ;
-        RECT 14.065 26.530 25.250 27.880 ;
+        RECT 14.065 26.530 22.925 27.880 ;
       LAYER Metal3 ;
-        RECT 24.350 26.530 26.150 29.230 ;
+        RECT 22.025 26.530 23.825 29.230 ;
       LAYER Metal3 ;
-        RECT 25.250 26.530 31.475 29.230 ;
+        RECT 22.240 26.530 24.040 29.230 ;
       LAYER Metal3 ;
-        RECT 30.575 26.530 32.375 29.230 ;
+        RECT 22.925 26.530 23.140 29.230 ;
       LAYER Metal3 ;
-        RECT 31.475 26.530 42.760 28.330 ;
+        RECT 23.140 26.530 42.760 28.330 ;
       LAYER Metal3 ;
         RECT 41.860 26.530 43.660 29.230 ;
       LAYER Metal3 ;
@@ -79,19 +79,19 @@ MACRO cml_buf_4
       LAYER Metal3 ;
         RECT 48.295 26.530 50.095 29.230 ;
       LAYER Metal3 ;
-        RECT 49.195 26.530 60.275 27.880 ;
+        RECT 49.195 26.530 57.745 27.880 ;
       LAYER Metal3 ;
-        RECT 59.375 26.530 61.175 28.330 ;
+        RECT 56.845 26.530 58.645 28.330 ;
+      LAYER Metal3 ;
+        RECT 57.265 26.530 59.065 28.330 ;
+      LAYER Metal3 ;
+        RECT 57.745 26.530 58.165 28.330 ;
+      LAYER Metal3 ;
+        RECT 58.165 26.530 59.065 26.830 ;
       LAYER Metal3 ;
         RECT 6.835 26.530 7.735 26.830 ;
       LAYER Metal3 ;
         RECT 6.835 26.530 8.635 28.330 ;
-      LAYER Metal3 ;
-        RECT 60.275 26.530 66.605 28.330 ;
-      LAYER Metal3 ;
-        RECT 65.705 26.530 67.505 28.330 ;
-      LAYER Metal3 ;
-        RECT 66.605 26.530 67.505 26.830 ;
       LAYER Metal3 ;
         RECT 7.735 26.530 14.065 28.330 ;
     END
@@ -101,13 +101,13 @@ MACRO cml_buf_4
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 22.025 30.520 23.825 33.220 ;
+        RECT 24.350 30.520 26.150 33.220 ;
       LAYER Metal3 ;
-        RECT 22.240 30.520 24.040 33.220 ;
+        RECT 25.250 30.520 31.475 33.220 ;
       LAYER Metal3 ;
-        RECT 22.925 30.520 23.140 33.220 ;
+        RECT 30.575 30.520 32.375 33.220 ;
       LAYER Metal3 ;
-        RECT 23.140 30.520 40.335 32.320 ;
+        RECT 31.475 30.520 40.335 32.320 ;
       LAYER Metal3 ;
         RECT 39.435 30.520 41.235 33.220 ;
       LAYER Metal3 ;
@@ -121,19 +121,19 @@ MACRO cml_buf_4
       LAYER Metal3 ;
         RECT 40.335 30.520 40.650 33.220 ;
       LAYER Metal3 ;
-        RECT 40.650 30.520 57.745 31.870 ;
+        RECT 40.650 30.520 60.275 31.870 ;
       LAYER Metal3 ;
         RECT 5.205 30.520 5.625 32.320 ;
       LAYER Metal3 ;
-        RECT 5.625 30.520 22.925 31.870 ;
+        RECT 5.625 30.520 25.250 31.870 ;
       LAYER Metal3 ;
-        RECT 56.845 30.520 58.645 32.320 ;
+        RECT 59.375 30.520 61.175 32.320 ;
       LAYER Metal3 ;
-        RECT 57.265 30.520 59.065 32.320 ;
+        RECT 60.275 30.520 66.605 32.320 ;
       LAYER Metal3 ;
-        RECT 57.745 30.520 58.165 32.320 ;
+        RECT 65.705 30.520 67.505 32.320 ;
       LAYER Metal3 ;
-        RECT 58.165 30.520 59.065 30.820 ;
+        RECT 66.605 30.520 67.505 30.820 ;
     END
   END Y_N
   PIN VB

@@ -10,9 +10,9 @@ module cml_buf_4 (A, A_N, Y, Y_N, VB);
   assign Y_N = A_N;
   // delays from the typical corner's Liberty, written by char/specify.tcl (make char)
   specify
-    (A => Y) = (4.032, 3.313);
-    (A_N => Y) = (4.032, 3.313);
-    (A_N => Y_N) = (3.233, 3.972);
-    (A => Y_N) = (3.233, 3.972);
+    (A => Y) = (3.943, 3.232);
+    (A_N => Y) = (3.943, 3.232);
+    (A_N => Y_N) = (3.247, 3.990);
+    (A => Y_N) = (3.247, 3.990);
   endspecify
 endmodule

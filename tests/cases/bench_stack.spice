@@ -77,13 +77,13 @@ X15 emitter__________ VB emitter_________ none npn13G2
 X16 emitter_ emitter_ emitter__ none npn13G2
 X17 Y A_N emitter____ none npn13G2
 X18 Y_N A emitter____ none npn13G2
-X19 Y_N A emitter________ none npn13G2
-X20 Y A_N emitter_ none npn13G2
+X19 Y A_N emitter________ none npn13G2
+X20 Y_N A emitter_ none npn13G2
 X21 Y_N A emitter_____ none npn13G2
 X22 emitter_____ emitter_____ emitter___________ none npn13G2
 X23 emitter___________ VB emitter______ none npn13G2
-X24 Y A_N emitter________ none npn13G2
-X25 Y_N A emitter_ none npn13G2
+X24 Y_N A emitter________ none npn13G2
+X25 Y A_N emitter_ none npn13G2
 X26 Y A_N emitter_____ none npn13G2
 X27 emitter____ emitter____ emitter_______ none npn13G2
 .ends cml_buf_4
