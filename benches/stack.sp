@@ -208,14 +208,14 @@ let vce_div_s_qh2 = v(xdiv.qs) - v(xdiv.xs_hc)
 let vce_div_s_q3a = v(xdiv.xs_dc) - v(xdiv.xs_tail)
 let vce_div_s_q3b = v(xdiv.xs_hc) - v(xdiv.xs_tail)
 let vce_div_s_qt = v(xdiv.xs_tail) - v(xdiv.xs_re)
-let vce_buf2_x6 = v(y2_n) - v(xbuf2.emitter)
-let vce_buf2_x7 = v(xbuf2.emitter__) - v(xbuf2.emitter_)
-let vce_buf2_x8 = v(xbuf2.emitter_____) - v(xbuf2.emitter____)
-let vce_buf2_x9 = v(xbuf2.emitter) - v(xbuf2.emitter__)
-let vce_buf2_x10 = v(y2) - v(xbuf2.emitter___)
-let vce_buf2_x11 = v(xbuf2.emitter___) - v(xbuf2.emitter_____)
-let vce_buf2_x12 = v(y2) - v(xbuf2.emitter)
-let vce_buf2_x13 = v(y2_n) - v(xbuf2.emitter___)
+let vce_buf2_x6 = v(y2) - v(xbuf2.emitter____)
+let vce_buf2_x7 = v(xbuf2.emitter____) - v(xbuf2.emitter___)
+let vce_buf2_x8 = v(y2_n) - v(xbuf2.emitter____)
+let vce_buf2_x9 = v(y2_n) - v(xbuf2.emitter_)
+let vce_buf2_x10 = v(xbuf2.emitter_) - v(xbuf2.emitter)
+let vce_buf2_x11 = v(y2) - v(xbuf2.emitter_)
+let vce_buf2_x12 = v(xbuf2.emitter) - v(xbuf2.emitter__)
+let vce_buf2_x13 = v(xbuf2.emitter___) - v(xbuf2.emitter_____)
 let vce_buf4_x12 = v(xbuf4.emitter__) - v(xbuf4.emitter)
 let vce_buf4_x13 = v(xbuf4.emitter________) - v(xbuf4.emitter__________)
 let vce_buf4_x14 = v(xbuf4.emitter_______) - v(xbuf4.emitter___)
@@ -287,14 +287,14 @@ let vbc_div_s_qh2 = v(xdiv.qs_n) - v(xdiv.qs)
 let vbc_div_s_q3a = v(xdiv.xs_ckl) - v(xdiv.xs_dc)
 let vbc_div_s_q3b = v(xdiv.xs_ckl_n) - v(xdiv.xs_hc)
 let vbc_div_s_qt = v(vb) - v(xdiv.xs_tail)
-let vbc_buf2_x6 = v(a) - v(y2_n)
-let vbc_buf2_x7 = v(vb) - v(xbuf2.emitter__)
-let vbc_buf2_x8 = v(vb) - v(xbuf2.emitter_____)
-let vbc_buf2_x9 = v(xbuf2.emitter) - v(xbuf2.emitter)
-let vbc_buf2_x10 = v(a_n) - v(y2)
-let vbc_buf2_x11 = v(xbuf2.emitter___) - v(xbuf2.emitter___)
-let vbc_buf2_x12 = v(a_n) - v(y2)
-let vbc_buf2_x13 = v(a) - v(y2_n)
+let vbc_buf2_x6 = v(a_n) - v(y2)
+let vbc_buf2_x7 = v(xbuf2.emitter____) - v(xbuf2.emitter____)
+let vbc_buf2_x8 = v(a) - v(y2_n)
+let vbc_buf2_x9 = v(a) - v(y2_n)
+let vbc_buf2_x10 = v(xbuf2.emitter_) - v(xbuf2.emitter_)
+let vbc_buf2_x11 = v(a_n) - v(y2)
+let vbc_buf2_x12 = v(vb) - v(xbuf2.emitter)
+let vbc_buf2_x13 = v(vb) - v(xbuf2.emitter___)
 let vbc_buf4_x12 = v(vb) - v(xbuf4.emitter__)
 let vbc_buf4_x13 = v(xbuf4.emitter________) - v(xbuf4.emitter________)
 let vbc_buf4_x14 = v(vb) - v(xbuf4.emitter_______)

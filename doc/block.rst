@@ -89,7 +89,8 @@ alone through every offset of the site grid within the stack pitch (15 offsets o
 unturned and turned, with stacks as wide as the narrowest of the block, and stops the build when
 a span carries more than 3.0 mA at any of them (block::sweep). cml_buf_4, whose four Y loads
 conduct together and whose four emitter resistors always do, passes at every offset with at most
-2.59 mA in a span, because its slices lie about 17.5 um apart. tests/test_block.tcl runs the
+2.59 mA in a span, because its landings that conduct together lie at least 15.4 um apart
+(cml_buf_2's two Y loads lie 5.23 um apart, just more than a span). tests/test_block.tcl runs the
 sweep on a made-up cell whose two landings, 3 um apart, conduct together: it fails at exactly
 the eight offsets that put both in one span, and the same landings 12 um apart pass at every
 offset.
@@ -176,21 +177,20 @@ From ``make block`` of 2026-12-24, with cml_buf_4 on the clock input:
 Figure                            tt                               ss
 ================================= ================================ ================================
 clock period                      15.686 ps                        21.053 ps
-divider clock slews               7.95 ps to 13.29 ps              9.39 ps to 16.41 ps
-slowest divider clock pin         u_div2/CK_N, 13.29 ps of         u_div2/CK_N, 16.41 ps of
+divider clock slews               7.95 ps to 13.18 ps              9.39 ps to 16.30 ps
+slowest divider clock pin         u_div2/CK_N, 13.18 ps of         u_div2/CK_N, 16.30 ps of
                                   63.50 ps                         58.10 ps
-divider output loads              18.80 fF to 24.51 fF             19.82 fF to 24.76 fF
-heaviest divider output           u_div2/Q_N, 24.51 fF of          u_div2/Q_N, 24.76 fF of
+divider output loads              18.80 fF to 22.65 fF             19.82 fF to 22.95 fF
+heaviest divider output           u_div2/Q, 22.65 fF of            u_div2/Q, 22.95 fF of
                                   33.80 fF                         35.00 fF
 setup slack of u_retime           0.000 ps                         0.000 ps
-time borrowed by u_retime         9.61 ps of 62.72 ps              18.35 ps of 85.50 ps
+time borrowed by u_retime         7.32 ps of 61.66 ps              15.38 ps of 83.38 ps
 nets annotated from the SPEF      24 of 24 drivers                 24 of 24 drivers
 ================================= ================================ ================================
 
-The worst setup path into u_retime runs from D_N, on the clock eighth at tt and on eighth_n at
-ss. Its data reaches the latch while the latch is open, so the latch borrows time and OpenSTA's
-slack is 0. The margin to the closing edge is the borrow that is left, 53.11 ps at tt and
-67.14 ps at ss. A divider output's load is the receiving pin's Liberty capacitance and its routed
+The worst setup path into u_retime runs from D, on the clock eighth_n at both corners. Its data reaches the latch while the latch is open, so the latch borrows time and OpenSTA's
+slack is 0. The margin to the closing edge is the borrow that is left, 54.34 ps at tt and
+68.01 ps at ss. A divider output's load is the receiving pin's Liberty capacitance and its routed
 wire with the coupling counted once. The coupling counted twice is held by the load check
 (Routing).
 
@@ -206,10 +206,10 @@ by cml_buf_4:
 ====== ================= ========== =================== ========== ========== ======
 Corner CK slew           Q load     Q_N load            Edge of Q  OpenSTA    ngspice
 ====== ================= ========== =================== ========== ========== ======
-tt     7.99 ps           19.83 fF   21.47 fF            rise       8.63 ps    8.69 ps
-tt     7.99 ps           19.83 fF   21.47 fF            fall       9.61 ps    9.62 ps
-ss     9.47 ps           20.86 fF   22.46 fF            rise       10.54 ps   10.62 ps
-ss     9.47 ps           20.86 fF   22.46 fF            fall       12.26 ps   12.40 ps
+tt     7.99 ps           19.73 fF   21.37 fF            rise       8.62 ps    8.68 ps
+tt     7.99 ps           19.73 fF   21.37 fF            fall       9.60 ps    9.62 ps
+ss     9.47 ps           20.75 fF   22.36 fF            rise       10.54 ps   10.61 ps
+ss     9.47 ps           20.75 fF   22.36 fF            fall       12.25 ps   12.39 ps
 ====== ================= ========== =================== ========== ========== ======
 
 The ratios are 0.993 and 0.998 at tt and 0.993 and 0.989 at ss.
@@ -234,13 +234,13 @@ Figure                              Value
 =================================== ==========================================
 die                                 268.80 um x 148.74 um
 core                                244.80 um x 124.74 um, 3 rows of 510 sites
-cells                               13 cells and 114 fillers (110 cml_fill_4,
-                                    2 cml_fill_2, 2 cml_fill_1)
-cell area                           21,634.9 um2, 71 % of the core
-signal wire                         1,170 um Metal3, 1,095 um Metal4
+cells                               13 cells and 113 fillers (112 cml_fill_4,
+                                    1 cml_fill_1)
+cell area                           21,575.0 um2, 71 % of the core
+signal wire                         1,165 um Metal3, 1,074 um Metal4
 router's rule violations            0
 routed check                        DRC clean, 183 devices match in LVS
-largest Q to CK net, Cg + 2 Cc      half_n, 8.94 fF, Cc 1.42 fF (stated load 20 fF)
+largest Q to CK net, Cg + 2 Cc      half_n, 8.84 fF, Cc 1.42 fF (stated load 20 fF)
 =================================== ==========================================
 
 The routed Q to CK nets are quarter_n (5.40 fF), quarter (5.00 fF), half (2.71 fF) and half_n

@@ -17,7 +17,7 @@ cml_buf_1    19.20           7         packed           798.3
 cml_bias_1   23.52           7         spread           978.0
 cml_latch_1  36.00           14        channel          1496.9
 cml_ef_1     19.20           4         packed           798.3
-cml_buf_2    37.44           14        spread           1556.8
+cml_buf_2    36.00           14        channel          1496.9
 cml_buf_4    72.00           28        spread           2993.8
 cml_fill_1   0.48            0         filler           20.0
 cml_fill_2   0.96            0         filler           39.9
@@ -160,7 +160,11 @@ an npn13G2 is not contacted. Devices in one band are spaced by the kit's Activ a
 measured from the PCells' own shapes. Their p+ implants (pSD, which covers the whole npn13G2
 PCell) either touch or keep pSD_b (0.31 um) apart, since a narrower gap is a notch that the kit's
 pSD.b refuses. The spread placement of cml_buf_4 first left its upper pairs 0.205 um apart, and a
-placement with such a gap is now moved on or refused.
+placement with such a gap is now moved on or refused. Magic fills each Via1 or Via2 area with its
+own array of cuts, so two areas of one net in line and less than a cut space apart would give
+cuts too close together. The facing loads of cml_buf_2 left two Via2 areas 0.045 um apart, cuts
+0.115 um apart against V2.b's 0.22 um, and areas in line no more than two enclosures apart are
+now drawn as one.
 
 Wires and currents
 ------------------
@@ -276,11 +280,12 @@ couples more than the limit below. After this drawing the largest among the unit
 
 :pair coupling limit: 2.0 fF
 
-cml_buf_2 and cml_buf_4 do not meet it: their Y and Y_N couple 2.39 fF and 5.18 fF (``make
-coupling`` of 2026-12-24; cml_buf_4 with slices B and D turned to face their neighbours, 5.98 fF
-without). Their Y and Y_N tracks run across every slice, a shield apart, and the
-1.8 um columns of each net from its loads and collectors cross the other net's track. cml_buf_1
-alone couples 0.89 fF, so four slices drawn as it is stay above the limit whatever the tracks.
+In the buffer drives the Y and Y_N tracks run across every slice, a shield apart, and the 1.8 um
+columns of each net from its loads and collectors cross the other net's track. With every other
+slice listed in the opposite order, so that neighbouring slices face each other with the same
+output, cml_buf_2's pair couples 1.98 fF (2.39 fF in slice order) and cml_buf_4's 5.18 fF
+(5.98 fF), ``make coupling`` of 2026-12-24. cml_buf_1 alone couples 0.89 fF, so four slices drawn
+as it is stay above the limit whatever the tracks, and cml_buf_4 does not meet it.
 Each such cell has a row plan:coupling:CELL in signoff/pending, ``make coupling`` lists its pair
 as open instead of failing, and it fails when a pending row's cell has no pair above the limit,
 so that the row is removed once the cell is redrawn.
@@ -310,8 +315,9 @@ Each supply landing (a column into the VCC or VEE rail with its Via1 and Via2) m
 most one unit current, two emitters at 1.8 mA (3.6 mA), so that a block can bound the current
 of a rail span from the cells' landings. A cell of N units repeats its unit loads and sources,
 as cml_buf_2 and cml_buf_4 repeat the slice of cml_buf_1, and its landings that conduct together
-(the loads of one output, the emitter resistors of its tails) lie a slice apart, about 17.5 um,
-so that no rail span of a block (at most 4.99 um between via stacks) holds two of them.
+(the loads of one output, the emitter resistors of its tails) lie at least 5.23 um apart
+(cml_buf_2's Y loads, where its slices face each other), so that no rail span of a block (at
+most 4.99 um between via stacks) holds two of them. ``make block`` checks it at every offset.
 A landing above that stops the synthesiser with its name. The report build/synth/NAME.txt lists
 every landing with its x range and the device terminal that it serves, and char/landings.tcl
 gives each one its current.

@@ -71,13 +71,54 @@ proc views::draw {cell netlist placed variants devices_dir gds} {
 
     # metal and wells first, then the contacts that join them
     foreach group {{psd metal1 metal2 metal3} {psc via1 via2}} {
-        foreach shape $geometry::shapes {
+        foreach shape [merged_vias $geometry::shapes] {
             lassign $shape layer net x1 y1 x2 y2
             if {$layer ni $group} continue
             views::area $x1 $y1 $x2 $y2
             paint $layer
         }
     }
+}
+
+# Magic fills each via area with its own array of cuts, so two areas of one net side by side, less
+# than a cut space apart, give two arrays whose cuts come too close. Such areas in line (the same
+# top and bottom, or the same sides) and no more than two enclosures apart, where the metal of
+# both layers joins them, are drawn as one
+proc views::merged_vias {shapes} {
+    set others {}
+    set vias {}
+    foreach shape $shapes {
+        if {[lindex $shape 0] in {via1 via2}} {
+            lappend vias $shape
+        } else {
+            lappend others $shape
+        }
+    }
+    set merged 1
+    while {$merged} {
+        set merged 0
+        set count [llength $vias]
+        for {set i 0} {$i < $count && !$merged} {incr i} {
+            lassign [lindex $vias $i] layer net ax1 ay1 ax2 ay2
+            set reach [expr {2 * [geometry::enclosure $layer] + 1e-6}]
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $vias $j] other_layer other_net bx1 by1 bx2 by2
+                if {$other_layer ne $layer || $other_net ne $net} continue
+                set rows [expr {abs($ay1 - $by1) < 1e-6 && abs($ay2 - $by2) < 1e-6}]
+                set columns [expr {abs($ax1 - $bx1) < 1e-6 && abs($ax2 - $bx2) < 1e-6}]
+                set gap_x [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+                set gap_y [expr {max($by1 - $ay2, $ay1 - $by2)}]
+                if {($rows && $gap_x > 1e-6 && $gap_x <= $reach) || ($columns && $gap_y > 1e-6 && $gap_y <= $reach)} {
+                    set union [list $layer $net [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+                        [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+                    set vias [lreplace [lreplace $vias $j $j] $i $i $union]
+                    set merged 1
+                    break
+                }
+            }
+        }
+    }
+    return [concat $others $vias]
 }
 
 proc views::label_ports {netlist tracks} {

@@ -227,6 +227,31 @@ test synth-3.2 {the abstract's Metal3 obstructions state the width of the widest
     list [regexp -all -inline {LAYER Metal\d[^;]*;} [string range $text [string first "  OBS" $text] end]]
 } -result {{{LAYER Metal1 ;} {LAYER Metal2 ;} {LAYER Metal3 DESIGNRULEWIDTH 1.800 ;}}}
 
+# Via areas of one net in line, closer than a cut space: Magic gives each its own array, so those no
+# more than two enclosures apart (2 x 0.05 um for Via2) are drawn as one. cml_buf_2's facing Y
+# loads left two Via2 areas 0.045 um apart, whose cuts came 0.115 um apart against V2.b's 0.22 um
+test synth-3.3 {via areas of one net in line and at most two enclosures apart are drawn as one, in either order} -body {
+    foreach part {rules template geometry views} { source [file join $root synth $part.tcl] }
+    rules::load
+    set a {via2 Y 19.605 26.265 21.305 27.965}
+    set b {via2 Y 21.350 26.265 23.050 27.965}
+    list [views::merged_vias [list $a $b]] [views::merged_vias [list $b $a]] \
+        [views::merged_vias [list {via2 Y 0 0 1 1} {via2 Y 0 1.1 1 2.1}]]
+} -result {{{via2 Y 19.605 26.265 23.05 27.965}} {{via2 Y 19.605 26.265 23.05 27.965}} {{via2 Y 0 0 1 2.1}}}
+
+test synth-3.4 {via areas just past two enclosures apart, out of line, of two nets or of two layers stay apart} -body {
+    set result {}
+    foreach pair {
+        {{via2 Y 0 0 1 1} {via2 Y 1.101 0 2 1}}
+        {{via2 Y 0 0 1 1} {via2 Y 1.05 0.1 2 1}}
+        {{via2 Y 0 0 1 1} {via2 Y_N 1.05 0 2 1}}
+        {{via2 Y 0 0 1 1} {via1 Y 1.05 0 2 1}}
+    } {
+        lappend result [llength [views::merged_vias $pair]]
+    }
+    set result
+} -result {2 2 2 2}
+
 # rule values from a deck copy
 
 test synth-4.1 {pSD_b 0.30 um larger in a deck copy: the ring moves in 0.15 um, the devices 0.30 um further} -body {

@@ -35,21 +35,21 @@ XQT TAIL VB RE qt_ma npn13G2
 .subckt cml_buf_2 A A_N Y Y_N VB VCC VEE
 by Y VEE v = v(VCC) - {buf_y_drop}
 byn Y_N VEE v = v(A_N) - {buf_y_n_drop}
-v0 emitter VEE {buf_com}
-v1 emitter_ VEE {buf_re}
-v2 emitter__ VEE {buf_tail}
-v3 emitter___ VEE {buf_com}
-v4 emitter____ VEE {buf_re}
-v5 emitter_____ VEE {buf_tail}
+v0 emitter VEE {buf_tail}
+v1 emitter_ VEE {buf_com}
+v2 emitter__ VEE {buf_re}
+v3 emitter___ VEE {buf_tail}
+v4 emitter____ VEE {buf_com}
+v5 emitter_____ VEE {buf_re}
 vnone none VEE 0
-X6 Y_N A emitter none npn13G2
-X7 emitter__ VB emitter_ none npn13G2
-X8 emitter_____ VB emitter____ none npn13G2
-X9 emitter emitter emitter__ none npn13G2
-X10 Y A_N emitter___ none npn13G2
-X11 emitter___ emitter___ emitter_____ none npn13G2
-X12 Y A_N emitter none npn13G2
-X13 Y_N A emitter___ none npn13G2
+X6 Y A_N emitter____ none npn13G2
+X7 emitter____ emitter____ emitter___ none npn13G2
+X8 Y_N A emitter____ none npn13G2
+X9 Y_N A emitter_ none npn13G2
+X10 emitter_ emitter_ emitter none npn13G2
+X11 Y A_N emitter_ none npn13G2
+X12 emitter VB emitter__ none npn13G2
+X13 emitter___ VB emitter_____ none npn13G2
 .ends cml_buf_2
 
 * cml_buf_4: its devices and inner nets as signoff extract names them, every slice at the levels of

@@ -14,7 +14,7 @@ datasheet (doc/datasheet.rst) are characterised with ngspice on the extracted la
 | Cell | Function | Ports besides VCC and VEE | Size (um) |
 |---|---|---|---|
 | cml_buf_1 | buffer, one unit tail of 2.5 mA | A A_N Y Y_N VB | 19.20 x 41.58 |
-| cml_buf_2 | buffer, two slices of cml_buf_1, 50 ohm output | A A_N Y Y_N VB | 37.44 x 41.58 |
+| cml_buf_2 | buffer, two slices of cml_buf_1, 50 ohm output | A A_N Y Y_N VB | 36.00 x 41.58 |
 | cml_buf_4 | buffer, four slices of cml_buf_1, 25 ohm output | A A_N Y Y_N VB | 72.00 x 41.58 |
 | cml_latch_1 | D latch, transparent while CK is high | D D_N CK CK_N Q Q_N VB | 36.00 x 41.58 |
 | cml_ef_1 | emitter-follower pair, level-0 in, level-1 out, for block outputs into 50 fF | A A_N Y Y_N VB | 19.20 x 41.58 |
@@ -41,9 +41,11 @@ joined, drawn from flat schematics. Each slice keeps its own pair, series diode,
 emitter resistor and two 100 ohm loads, so the swing is that of cml_buf_1, the output
 resistance falls to 100/N ohm and no supply landing carries more than one unit current. The
 loads of one output are in parallel, and the synthesiser shares the output's current among them
-by conductance before it checks their width (doc/template.rst, Wires and currents). The slices
-lie side by side, about 17.5 um apart, so the landings that conduct together (the loads of one
-output, the emitter resistors) never share a rail span of a block, wherever the cell is placed.
+by conductance before it checks their width (doc/template.rst, Wires and currents). The landings
+that conduct together (the loads of one output, the emitter resistors) lie at least 5.23 um apart
+(cml_buf_2's two Y loads, where its slices face each other) and at least 15.4 um apart in
+cml_buf_4, more than the 4.99 um of a block's rail span between via stacks, so no span holds two
+of them wherever the cell is placed.
 
 The divider cml_div2_1 is the loop of the same paper's Fig. 1, drawn from a schematic of two
 cml_latch_1 instances. The slave takes CK and CK_N in the opposite order, and its outputs drive
@@ -59,20 +61,18 @@ lies between them. In the divider the master latch is drawn mirrored, so that it
 next to the slave's collectors that drive it. As first drawn, the divider's Q and Q_N ran side by
 side across the cell with 9.9 fF between them; now the largest coupling of a pair in the unit
 cells is 1.52 fF (``make coupling``), and the divider's fmax at tt went from 55.7 GHz to
-69.1 GHz (below, The divider). The buffer drives miss the template's pair limit of 2.0 fF: Y and
-Y_N of cml_buf_2 couple 2.39 fF and those of cml_buf_4 5.18 fF, because their tracks run across
-every slice and each net's columns cross the other's track. cml_buf_4's slices B and D are listed
-in the opposite order so that neighbouring slices face each other with the same output, which
-took its pair from 5.98 fF to 5.18 fF; drawn the same way, cml_buf_2's pair couples 1.98 fF, but
-the synthesiser then puts Via2 cuts closer than the kit allows (plan:synth:via2_space), so
-cml_buf_2 keeps its first drawing. Both are on the pending list
-(plan:coupling), which `make coupling` reads, and stay open until the drives are redrawn.
+69.1 GHz (below, The divider). In the buffer drives each output's tracks run across
+every slice, and each net's columns cross the other's track. Their second slice (and fourth) is
+listed in the opposite order, so that neighbouring slices face each other with the same output:
+Y and Y_N of cml_buf_2 then couple 1.98 fF (2.39 fF in slice order), inside the template's pair
+limit of 2.0 fF, and those of cml_buf_4 5.18 fF (5.98 fF), which misses it. cml_buf_4's pair is on the pending list
+(plan:coupling), which `make coupling` reads, until the drive is redrawn.
 
 | Area (um2, `signoff run`) | escml | Plan |
 |---|---|---|
 | cml_latch_1 | 1,496.9 | no figure |
 | cml_ef_1 | 798.3 | no figure |
-| cml_buf_2 | 1,556.8 | no figure |
+| cml_buf_2 | 1,496.9 | no figure |
 | cml_buf_4 | 2,993.8 | no figure |
 | cml_div2_1 | 3,153.4 | goal of 3,900 |
 
@@ -98,9 +98,9 @@ and 183 devices matched in LVS.
 OpenSTA then times the routed block with each corner's Liberty and OpenRCX's SPEF, with CK at the
 divider's committed rate (block/sta.tcl), and the build stops on a divider clock pin slower than
 max_transition or a divider output above max_capacitance. In `make block` of 2026-12-24 the
-slowest divider clock pin is 13.3 ps against 63.5 ps at tt (16.4 ps against 58.1 ps at ss), the
-heaviest divider output 24.5 fF against 33.8 fF (24.8 fF against 35.0 fF), and the retiming latch
-u_retime has a setup slack of 0 ps with 53 ps (67 ps) left to its closing edge. `make stacheck`
+slowest divider clock pin is 13.2 ps against 63.5 ps at tt (16.3 ps against 58.1 ps at ss), the
+heaviest divider output 22.6 fF against 33.8 fF (22.9 fF against 35.0 fF), and the retiming latch
+u_retime has a setup slack of 0 ps with 54 ps (68 ps) left to its closing edge. `make stacheck`
 puts OpenSTA's CK to Q delay of the first divider within 2 % of ngspice on the extracted divider
 with that net's load. OpenSTA does not apply the divider's pulse width limits, and by its Liberty
 table the first divider, behind the cml_buf_4, is not shown to divide at the committed rate
@@ -334,7 +334,7 @@ highest 1010 rate at which both outputs still swing 200 mV, bisected in 7 steps.
 | Cell | Swing (mV), tt / ss | Supply (mA), tt / ss | Delay (ps), tt / ss | Maximum rate, tt / ss |
 |---|---|---|---|---|
 | cml_buf_1 | 249.4 / 232.4 | 2.501 / 2.193 | 4.40 / 5.30 | 71.25 / 50.0 Gb/s |
-| cml_buf_2 | 248.6 / 232.4 | 5.001 / 4.383 | 3.94 / 4.78 | 85.0 / 58.75 Gb/s |
+| cml_buf_2 | 248.8 / 232.5 | 5.001 / 4.383 | 3.93 / 4.76 | 86.25 / 58.75 Gb/s |
 | cml_buf_4 | 250.5 / 231.8 | 9.998 / 8.751 | 3.71 / 4.54 | 93.75 / 62.5 Gb/s |
 | cml_latch_1, D to Q | 249.4 / 231.8 | 5.065 / 4.378 | 6.66 / 8.15 | 42.5 / 27.5 GHz clock |
 | cml_ef_1 | 243.7 / 227.3 | 2.561 / 2.191 | 3.18 / 3.87 | 71.25 / 52.5 Gb/s |
@@ -351,13 +351,13 @@ each output (``make char`` of 2026-12-24):
 | Drive | Load, one input / four (fF), tt | Delay into one input (ps), tt / ss | Delay into four (ps), tt / ss |
 |---|---|---|---|
 | cml_buf_1 | 36.5 / 88.6 | 4.40 / 5.30 | 9.34 / 10.89 |
-| cml_buf_2 | 53.1 / 147.2 | 3.94 / 4.78 | 8.95 / 10.60 |
+| cml_buf_2 | 52.6 / 145.6 | 3.93 / 4.76 | 8.87 / 10.55 |
 | cml_buf_4 | 96.5 / 310.6 | 3.71 / 4.54 | 8.86 / 10.34 |
 
 A drive of N slices has N times the input capacitance and a 100/N ohm output, so four inputs of
 its own kind add about the same delay to every drive. `make crosscheck` compares the added delay
 (the mean of the rising and falling outputs) with ln 2 times 100/N ohm times the added load:
-3.45 ps against 3.26 ps for cml_buf_2 and 3.57 ps against 3.71 ps for cml_buf_4 at tt, inside its
+3.39 ps against 3.22 ps for cml_buf_2 and 3.57 ps against 3.71 ps for cml_buf_4 at tt, inside its
 25 %. The larger of the two edges alone would be 40 % to 55 % above the hand figure, because the
 rising output is the slower one, and so the mean is compared. The drives' higher maximum rates
 come from the fixed 20 fF of wire, which weighs less on a larger drive.
@@ -381,10 +381,10 @@ takes 147.9 ps where cml_buf_1 takes 4.40 ps, and sg13g2_dfrbp_1 wired as a togg
 cml_buf_1 draws 7.50 mW at any rate against 0.032 mW for the kit's buffer at 1 Gb/s, and is
 798.3 um2 against 7.26 um2. cml_div2_1 draws 30.45 mW against 0.473 mW and is 3,153.4 um2
 against 52.6 um2. Each of the kit's larger buffers taken at the input transition and loads of
-the escml drive of the same size: sg13g2_buf_2 takes 130.2 ps into cml_buf_2's 53.1 fF and
-261.6 ps into its 147.2 fF (cml_buf_2: 3.94 ps and 8.95 ps), sg13g2_buf_4 143.1 ps into 96.5 fF
+the escml drive of the same size: sg13g2_buf_2 takes 129.5 ps into cml_buf_2's 52.6 fF and
+259.4 ps into its 145.6 fF (cml_buf_2: 3.93 ps and 8.87 ps), sg13g2_buf_4 143.1 ps into 96.5 fF
 and 292.7 ps into 310.6 fF (cml_buf_4: 3.71 ps and 8.86 ps), at 9.07 um2 and 14.52 um2 against
-1,556.8 um2 and 2,993.8 um2.
+1,496.9 um2 and 2,993.8 um2.
 
 ### The divider
 
