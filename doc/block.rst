@@ -100,11 +100,12 @@ pull-downs of u_ck8_out), against 3.0 mA.
 
 The script does not check the grid above the stacks. A one-off calculation from the spans that
 the same ``make block`` wrote (build/block/spans.txt) and the straps of its database bounds the
-rest. The spans between two straps of one net add up to at most 9.18 mA on one Metal5 rail, with
+rest. The spans between two straps of one net add up to at most 6.61 mA on one Metal5 rail, with
 both rows beside it, against 10.08 mA for 5.04 um of Metal5 at 2 mA/um even if it all flowed one
-way. The spans on both sides of one strap add up to at most 11.75 mA, against 21 mA for 15
-TopVia1 cuts at 1.4 mA. With cml_buf_4 in ROW_0 the first figure rose from 6.61 mA, so a later
-block that fills its rows more densely needs this check in the script.
+way. The spans on both sides of one strap add up to at most 9.59 mA, against 21 mA for 15
+TopVia1 cuts at 1.4 mA. An earlier placement of this change gave 9.18 mA and 11.75 mA, so the
+figures follow the placement closely, and a block that fills its rows more densely needs this
+check in the script.
 
 Routing
 -------
