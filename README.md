@@ -285,7 +285,7 @@ list, signoff/pending, which CI prints.
 
 ## Results
 
-From the `signoff run signoff/escml.toml` of 2026-12-24 (clean clone at 1cffd71) on the
+From the `signoff run signoff/escml.toml` of 2026-12-24 (clean clone at 61c37cb) on the
 extracted layouts that `make` builds from this version. The rows of stack, swing and bias are simulated at both corners, tt and
 ss (worst-case HBT, resistor and capacitor models), at 2.85 V and 3.15 V and at 0 C and 85 C; the
 divider's rows at tt (3.0 V, 27 C) and ss (2.85 V, 85 C).
