@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CORNERS := tt ss
 
-.PHONY: all cells extract char crosscheck lib verilog block unit coupling signoff emitter followers libcheck test update clean
+.PHONY: all cells extract char crosscheck lib verilog block unit coupling signoff emitter followers libcheck between test update clean
 .DELETE_ON_ERROR:
 
 all: cells extract block char
@@ -220,9 +220,19 @@ followers:
 libcheck: $(LIBS)
 	@status=0; for corner in $(CORNERS); do tclsh char/libcheck.tcl $$corner build/lib/escml_$$corner.lib || status=1; done; exit $$status
 
+# the delay and transition tables between their index points: every drive of every timed cell
+# run again at the middle of every interval of both indices of its Liberty table
+BETWEEN := $(foreach cell,$(TIMED),$(foreach corner,$(CORNERS),$(foreach drive,$(DRIVES_$(cell)),build/check/between/$(cell)/$(corner)/$(drive).txt)))
+build/check/between/%.txt: char/between.tcl char/kit.tcl $(ARCS) build/extracted/$$(firstword $$(subst /, ,$$*)).spice \
+		build/lib/escml_$$(call corner_of,$$*).lib
+	tclsh char/between.tcl point $* build/lib/escml_$(call corner_of,$*).lib $@
+
+between: $(LIBS) $(BETWEEN) signoff/pending
+	tclsh char/between.tcl check -pending signoff/pending $(LIBS) $(BETWEEN)
+
 # stage times are printed for CI's budget
 test: all
-	@for step in unit coupling signoff emitter followers libcheck crosscheck stacheck; do \
+	@for step in unit coupling signoff emitter followers libcheck crosscheck stacheck between; do \
 		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "== $$step took $$(( $$(date +%s) - begin )) s"; \

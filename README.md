@@ -190,16 +190,25 @@ shorter than the least pulse width of that level at the slew of the rate finder'
 9.05 ps against 10.53 ps. It also times the divider's first CK to Q rise from its start state in
 a second run, on Q's settled levels.
 
+`make between` (char/between.tcl) runs every drive of every cell with arcs again at the middle of
+every interval of both indices of its Liberty tables, at both corners, with the characteriser's
+ramps, loads and thresholds, one job a drive and corner. It compares each delay and transition
+table there, interpolated as OpenSTA does, with the run, against 5 % or 2 ps, whichever is more.
+Sign-off re-simulates a table only at its points, and OpenSTA reads between them. A cell with a
+row plan:between:CELL in signoff/pending has its misses listed as open; such a row fails once
+its cell holds.
+
 ## Building and testing
 
     make          # every cell's GDS and LEF, its extracted netlist, the demo block, Liberty, models and datasheet
     make block    # the cells' landing currents, then the demo block, in build/block/
     make -j2 char # the divider's rate and sensitivity, Liberty, the models' delays, the datasheet and
                   # the divider study's plots, in a pool of jobs
-    make test     # unit tests, the pair coupling of every built cell (make coupling), signoff run
+    make -j2 test # unit tests, the pair coupling of every built cell (make coupling), signoff run
                   # signoff/escml.toml, then the checks of emitter and pull-down currents, of Liberty
-                  # (make libcheck), of the datasheet (make crosscheck) and of the block's timing
-                  # against ngspice (make stacheck)
+                  # (make libcheck), of the datasheet (make crosscheck), of the block's timing
+                  # against ngspice (make stacheck) and of the Liberty tables between their
+                  # points (make between)
 
 `make` writes only under build/. The committed abstracts in lef/, the Liberty files in lib/, the
 models in verilog/, the datasheet, the divider's sensitivity curve (doc/sensitivity.csv) and the
