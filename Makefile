@@ -90,6 +90,7 @@ DRIVES_cml_ef_1 := A
 DRIVES_cml_latch_1 := D CK
 DRIVES_cml_div2_1 := CK
 INDEX := 0 1 2 3 4
+LOAD_INDEX := 0 1 2 3 4 5
 CHECK_INDEX := 0 1 2
 ARCS := char/arcs.tcl char/measure.tcl char/cells.tcl char/divider.tcl build/extracted/cml_bias_1.spice
 LIBS := $(CORNERS:%=build/lib/escml_%.lib)
@@ -115,7 +116,7 @@ SEARCH := char/constraint.tcl $(ARCS) build/extracted/cml_latch_1.spice build/ex
 build/char/constraint/%.txt: $(SEARCH) build/char/limits/$$(call corner_of,$$*)/fastest.txt
 	$(call record,search) tclsh char/constraint.tcl $(firstword $(subst /, ,$*)) $(subst $(space),/,$(wordlist 2,9,$(subst /, ,$*))) $@
 
-points_of = $(foreach drive,$(DRIVES_$1),$(foreach slew,$(INDEX),$(foreach load,$(INDEX),build/char/arcs/$1/$2/$(drive)/$(slew)_$(load).txt)))
+points_of = $(foreach drive,$(DRIVES_$1),$(foreach slew,$(INDEX),$(foreach load,$(LOAD_INDEX),build/char/arcs/$1/$2/$(drive)/$(slew)_$(load).txt)))
 searches_of = $(foreach kind,setup hold,$(foreach edge,rise fall,$(foreach related,$(CHECK_INDEX),$(foreach constrained,$(CHECK_INDEX),\
 	build/char/constraint/$(kind)/$1/$(edge)/$(related)_$(constrained).txt)))) \
 	$(foreach level,high low,$(foreach related,$(CHECK_INDEX),build/char/constraint/pulse/$1/$(level)/$(related).txt))

@@ -13,12 +13,13 @@ namespace eval arcs {
         cml_buf_4 {inputs {A A_N} outputs {Y Y_N} drives {A pair}}
         cml_ef_1 {inputs {A A_N} outputs {Y Y_N} drives {A pair}}
         cml_latch_1 {inputs {D D_N CK CK_N} outputs {Q Q_N} drives {D transparent CK latch}}
-        cml_div2_1 {inputs {CK CK_N} outputs {Q Q_N} drives {CK divider}}
+        cml_div2_1 {inputs {CK CK_N} outputs {Q Q_N} drives {CK toggled}}
     }
 
-    # input levels (the library's level 0) and the table size
+    # input levels (the library's level 0) and the table size by input transition and by load
     variable swing 0.25
     variable points 5
+    variable load_points 6
 
     # index ends: the lightest load, the input edge with which the fastest output edge is
     # measured, and the load range over which max_capacitance is bisected (log2 of fF)
@@ -152,6 +153,8 @@ proc arcs::timeline {slew load} {
 #   latch: D is set while CK is low, then CK rises (twice, for each level of D)
 #   clocked: CK falls and rises with D held low, so the outputs stay
 #   divider: from the configured start (Q low, CK low) CK rises, falls and rises
+#   toggled: from Q high, CK rises and falls, then rises, falls and rises, so that CK was high
+#            and low for a vector each before both measured edges
 # kind works the drive in another of these ways than its own
 proc arcs::stimulus {cell drive slew load {kind ""}} {
     variable quiet_ps
@@ -210,6 +213,19 @@ proc arcs::stimulus {cell drive slew load {kind ""}} {
             set end [expr {$second + $settle}]
             set moves [list [list CK 0 [list $slew $quick_ps $slew] [list $first $fall $second]]]
             set ic [list ".ic v(q)={vdd-0.25} v(q_n)={vdd} v(xdut.qs)={vdd-0.25} v(xdut.qs_n)={vdd}"]
+        }
+        toggled {
+            # sign-off walks to each measured edge a vector every 2 ns from its start state. A rise
+            # straight from the .ic state, even 2 ns after it, came out 0.66 ps slower at ss
+            # (39.2 ps, 10.3 fF)
+            set up [expr {$lead_ps + $quick_ps / 0.6}]
+            set down [expr {$up + $gap_ps}]
+            set first [expr {$down + $gap_ps + $ramp}]
+            set fall [expr {$first + $gap_ps}]
+            set second [expr {$fall + $gap_ps + $ramp}]
+            set end [expr {$second + $settle}]
+            set moves [list [list CK 0 [list $quick_ps $quick_ps $slew $quick_ps $slew] [list $up $down $first $fall $second]]]
+            set ic [list ".ic v(q)={vdd} v(q_n)={vdd-0.25} v(xdut.qs)={vdd} v(xdut.qs_n)={vdd-0.25}"]
         }
         default {
             error "no drive kind $kind"
@@ -301,7 +317,7 @@ proc arcs::deck {header netlist instance cell slew load {drive ""} {kind ""}} {
     if {$suffix ne ""} {
         lappend probes {*}[lmap output $outputs {format "v(%s%s)" [string tolower $output] $suffix}]
     }
-    set least [expr {[dict get $stimulus kind] in {latch divider} ? $long_step_ps : $step_ps}]
+    set least [expr {[dict get $stimulus kind] in {latch divider toggled} ? $long_step_ps : $step_ps}]
     set step [expr {$least + $step_ps_per_ff * $load}]
     lappend lines ".option $options" ".control" "set wr_singlescale" "set wr_vecnames" \
         [format "tran %.4fp %.4fp 0 %.4fp" $step $end $step] "wrdata wave.txt [join $probes]" ".endc" ".end"
@@ -340,7 +356,7 @@ proc arcs::edges {rows cell slew load {drive ""}} {
     return $result
 }
 
-# the table axes: count points from low to high, evenly on a log scale
+# the constraint table axes: count points from low to high, evenly on a log scale
 proc arcs::axis {low high count} {
     if {!($low > 0) || !($high > $low) || $count < 2} {
         error "no axis from $low to $high"
@@ -348,6 +364,23 @@ proc arcs::axis {low high count} {
     set values {}
     for {set index 0} {$index < $count} {incr index} {
         lappend values [expr {$low * ($high / $low) ** (double($index) / ($count - 1))}]
+    }
+    return $values
+}
+
+# the delay table axes: count points from low to high, evenly on a square-root scale. Where an
+# output edge turns from following its input to being set by its load, its transition bends in
+# both, and a straight line between two points h apart overstates it by about h^2 / x times a
+# slope (x the load or input transition there), so steps in the square root keep that error
+# alike along the axis; log steps left most of it in the top interval
+proc arcs::root_axis {low high count} {
+    if {!($low > 0) || !($high > $low) || $count < 2} {
+        error "no axis from $low to $high"
+    }
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        set root [expr {sqrt($low) + (sqrt($high) - sqrt($low)) * double($index) / ($count - 1)}]
+        lappend values [expr {$root * $root}]
     }
     return $values
 }
@@ -490,10 +523,11 @@ proc arcs::heavy {folder corner cell} {
 proc arcs::axes {limits cell} {
     variable light_ff
     variable points
+    variable load_points
     set fastest [dict get [read_result [file join $limits fastest.txt]] fastest_ps]
     set own [read_result [file join $limits $cell.txt]]
-    set slews [lmap value [axis $fastest [dict get $own max_transition_ps] $points] {format %.4f $value}]
-    set loads [lmap value [axis $light_ff [dict get $own max_capacitance_ff] $points] {format %.4f $value}]
+    set slews [lmap value [root_axis $fastest [dict get $own max_transition_ps] $points] {format %.4f $value}]
+    set loads [lmap value [root_axis $light_ff [dict get $own max_capacitance_ff] $load_points] {format %.4f $value}]
     return [list $slews $loads]
 }
 

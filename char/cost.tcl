@@ -9,10 +9,10 @@ namespace eval cost {
     }
 
     # jobs of each kind for the twelve cells of the plan, nine of them with arcs, at two corners
-    #   point      11 drives of 25 points a corner: A of the three buffer drives and of cml_ef_1, D
+    #   point      11 drives of 30 points a corner: A of the three buffer drives and of cml_ef_1, D
     #              of the latch, A and B of cml_and2_1, and A and B of cml_xor2_1 in each state of
     #              the other input for its when-split arcs
-    #   ck_point   CK of cml_latch_1, cml_div2_1 and cml_dff_1, 25 points a corner each
+    #   ck_point   CK of cml_latch_1, cml_div2_1 and cml_dff_1, 30 points a corner each
     #   search     setup and hold of the latch and of the flip-flop, 36 a corner each, and the least
     #              high and low pulse widths of the divider and of the flip-flop, 6 a corner each
     #              (the high pulse of CK is the low pulse of CK_N)
@@ -20,8 +20,8 @@ namespace eval cost {
     #   datasheet  rate, reference, sensitivity curve, 15 sensitivity points and 12 cells jobs a
     #              corner, and the kit comparison once
     variable planned {
-        point 550
-        ck_point 150
+        point 660
+        ck_point 180
         search 168
         limits 38
         datasheet 61

@@ -5,8 +5,9 @@ source [file join [file dirname [file normalize [info script]]] pulldown.tcl]
 namespace eval libcheck {
     variable root $arcs::root
 
-    # the divider's CK to Q rise from its start state, at sign-off's grid point: a second run that
-    # ngspice measures itself, with a finer time step, thresholds on Q's settled levels
+    # the divider's CK to Q rise after CK was high and low for a vector each, at sign-off's grid
+    # point: a second run that ngspice measures itself, with a finer time step, thresholds on Q's
+    # settled levels
     variable rise_point {3 2}
     variable rise_step_ps 0.05
 
@@ -146,7 +147,7 @@ proc libcheck::check {corner path} {
     set stated [rise_entry $library $slew_ps $load_ff]
     set ok [arc_within $stated $second]
     incr misses [expr {!$ok}]
-    puts [format "%s cml_div2_1 CK to Q rise from the start state at %.2f ps and %.2f fF: Liberty %.3f ps, second run %.3f ps, %s" \
+    puts [format "%s cml_div2_1 CK to Q rise after a vector of CK high and one low at %.2f ps and %.2f fF: Liberty %.3f ps, second run %.3f ps, %s" \
         $name $slew_ps $load_ff $stated $second [expr {$ok ? "ok" : "miss"}]]
 
     set slew [sine_slew [dict get $row rate_ghz]]
@@ -174,8 +175,8 @@ proc libcheck::rise_entry {library slew load} {
         total_output_net_capacitance $load]] * $time}]
 }
 
-# the divider's first CK to Q rise from its configured start state, at the grid point of
-# rise_point: ngspice finds Q's settled levels and its crossing of their middle itself; {slew load
+# the divider's CK to Q rise of its table runs, after CK was high and low for a vector each, at
+# the grid point of rise_point: ngspice finds Q's settled levels and its crossing of their middle itself; {slew load
 # delay} in ps and fF
 proc libcheck::divider_rise {folder corner limits} {
     variable rise_point

@@ -38,7 +38,7 @@ proc liberty::points {folder cell corner drive} {
     set grid {}
     for {set slew 0} {$slew < $arcs::points} {incr slew} {
         set row {}
-        for {set load 0} {$load < $arcs::points} {incr load} {
+        for {set load 0} {$load < $arcs::load_points} {incr load} {
             lappend row [arcs::read_result [file join $folder $cell $corner $drive ${slew}_$load.txt]]
         }
         lappend grid $row

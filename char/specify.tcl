@@ -1,9 +1,9 @@
 source [file join [file dirname [file normalize [info script]]] kit.tcl]
 
 namespace eval specify {
-    # each path delay is the entry at the middle of the table, by input transition and load, and
-    # each timing check the larger of its rise and fall entries at the middle of its table
-    variable entry {2 2}
+    # each path delay is the table's value at the geometric mean of its first and last input
+    # transitions and of its first and last loads, interpolated as OpenSTA reads it, and each
+    # timing check the larger of its rise and fall entries at the middle of its table
     variable check_entry {1 1}
     variable timescale "`timescale 1ps / 1fs"
 
@@ -13,8 +13,18 @@ namespace eval specify {
 
 # the arcs of a cell in a Liberty library: {related pin rise fall edge}, rise and fall in ps and
 # edge empty, posedge or negedge; timing checks are left to specify::checks
+proc specify::typical {table} {
+    if {[dict get $table variables] ne {input_net_transition total_output_net_capacitance}} {
+        kit::fail "[dict get $table where] is not a delay table by input transition and load"
+    }
+    set point [dict create]
+    foreach variable [dict get $table variables] index [dict get $table indices] {
+        dict set point $variable [expr {sqrt([lindex $index 0] * [lindex $index end])}]
+    }
+    return [kit::lookup $table $point]
+}
+
 proc specify::arcs {library cell} {
-    variable entry
     variable edges
     set found [kit::children $library cell $cell]
     if {[llength $found] == 0} {
@@ -35,12 +45,7 @@ proc specify::arcs {library cell} {
             set delays {}
             foreach kind {cell_rise cell_fall} {
                 set table [kit::table $library [kit::only_child $timing $kind]]
-                lassign $entry row column
-                set value [lindex [dict get $table values] $row $column]
-                if {$value eq ""} {
-                    kit::fail "[dict get $table where] has no entry $row $column"
-                }
-                lappend delays [expr {$value * $time * 1e12}]
+                lappend delays [expr {[typical $table] * $time * 1e12}]
             }
             foreach related [regexp -all -inline {\S+} [kit::text $timing related_pin]] {
                 lappend arcs [list $related [lindex [dict get $pin args] 0] {*}$delays [dict get $edges $type]]

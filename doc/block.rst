@@ -178,20 +178,20 @@ From ``make block`` of 2026-12-24, with cml_buf_4 on the clock input:
 Figure                            tt                               ss
 ================================= ================================ ================================
 clock period                      15.686 ps                        21.053 ps
-divider clock slews               7.95 ps to 13.18 ps              9.39 ps to 16.30 ps
-slowest divider clock pin         u_div2/CK_N, 13.18 ps of         u_div2/CK_N, 16.30 ps of
+divider clock slews               7.93 ps to 13.19 ps              9.41 ps to 16.26 ps
+slowest divider clock pin         u_div2/CK_N, 13.19 ps of         u_div2/CK_N, 16.26 ps of
                                   63.50 ps                         58.10 ps
 divider output loads              18.80 fF to 22.65 fF             19.82 fF to 22.95 fF
 heaviest divider output           u_div2/Q, 22.65 fF of            u_div2/Q, 22.95 fF of
                                   33.80 fF                         35.00 fF
 setup slack of u_retime           0.000 ps                         0.000 ps
-time borrowed by u_retime         7.32 ps of 61.66 ps              15.38 ps of 83.38 ps
+time borrowed by u_retime         8.08 ps of 61.91 ps              16.14 ps of 83.59 ps
 nets annotated from the SPEF      24 of 24 drivers                 24 of 24 drivers
 ================================= ================================ ================================
 
 The worst setup path into u_retime runs from D, on the clock eighth_n at both corners. Its data reaches the latch while the latch is open, so the latch borrows time and OpenSTA's
-slack is 0. The margin to the closing edge is the borrow that is left, 54.34 ps at tt and
-68.01 ps at ss. A divider output's load is the receiving pin's Liberty capacitance and its routed
+slack is 0. The margin to the closing edge is the borrow that is left, 53.83 ps at tt and
+67.46 ps at ss. A divider output's load is the receiving pin's Liberty capacitance and its routed
 wire with the coupling counted once. The coupling counted twice is held by the load check
 (Routing).
 
@@ -207,19 +207,19 @@ by cml_buf_4:
 ====== ================= ========== =================== ========== ========== ======
 Corner CK slew           Q load     Q_N load            Edge of Q  OpenSTA    ngspice
 ====== ================= ========== =================== ========== ========== ======
-tt     7.99 ps           19.73 fF   21.37 fF            rise       8.62 ps    8.68 ps
-tt     7.99 ps           19.73 fF   21.37 fF            fall       9.60 ps    9.62 ps
-ss     9.47 ps           20.75 fF   22.36 fF            rise       10.54 ps   10.61 ps
-ss     9.47 ps           20.75 fF   22.36 fF            fall       12.25 ps   12.39 ps
+tt     7.97 ps           19.73 fF   21.37 fF            rise       8.38 ps    8.68 ps
+tt     7.97 ps           19.73 fF   21.37 fF            fall       9.64 ps    9.62 ps
+ss     9.49 ps           20.75 fF   22.36 fF            rise       10.36 ps   10.61 ps
+ss     9.49 ps           20.75 fF   22.36 fF            fall       12.27 ps   12.39 ps
 ====== ================= ========== =================== ========== ========== ======
 
-The ratios are 0.993 and 0.998 at tt and 0.993 and 0.989 at ss.
+The ratios are 0.966 and 1.003 at tt and 0.976 and 0.990 at ss.
 
 Pulse widths are not judged. OpenSTA reads the divider's min_pulse_width groups, but its pulse
 width check at u_div0/CK asks for a high pulse of 0 ps at tt, where it finds 7.24 ps
 (``report_check_types -min_pulse_width`` after block/sta.tcl's setup, on the redrawn cells), so
-it does not use them. By the tt Liberty table, at u_div0/CK's slew of 7.99 ps behind cml_buf_4
-(``make block`` of 2026-12-24) the least high pulse is 9.24 ps (between 7.39 ps at 4.27 ps and
+it does not use them. By the tt Liberty table, at u_div0/CK's slew of 7.97 ps behind cml_buf_4
+(``make block`` of 2026-12-24) the least high pulse is 9.22 ps (between 7.39 ps at 4.27 ps and
 13.43 ps at 16.46 ps), above the half period of 7.84 ps at the committed rate. The divider's committed rate holds for the sine
 of the rate finder, whose 20 % to 80 % time is 3.21 ps, and ``make libcheck`` checks that story; the
 block's first divider, behind cml_buf_4, is not shown to divide at that rate (plan:block:pulse_width).

@@ -132,6 +132,27 @@ test arcs-4.2 {an axis whose ends are the wrong way round fails} -body {
     arcs::axis 80 4 5
 } -returnCodes error -result {no axis from 80 to 4}
 
+test arcs-4.5 {a delay table axis runs evenly on a square-root scale between its ends} -body {
+    # roots 1, 3, 5, 7 and 9
+    lmap value [arcs::root_axis 1 81 5] {rounded $value}
+} -result {1.0000 9.0000 25.0000 49.0000 81.0000}
+
+test arcs-4.6 {a delay table axis whose ends are the wrong way round, or of one point, fails} -body {
+    list [catch {arcs::root_axis 81 1 5} one] $one [catch {arcs::root_axis 1 81 1} two] $two
+} -result {1 {no axis from 81 to 1} 1 {no axis from 1 to 81}}
+
+test arcs-4.7 {the axes of a cell: five input transitions and six loads, both square-root steps} -setup {
+    set limits [file join [temporaryDirectory] arcs_axes_[pid]]
+    file mkdir $limits
+    arcs::write_result [file join $limits fastest.txt] {fastest_ps 4.0}
+    arcs::write_result [file join $limits cml_buf_1.txt] {max_transition_ps 64.0 max_capacitance_ff 98.0}
+} -body {
+    # roots 2 to 8 in steps of 1.5, and 1.4142 to 9.8995 in steps of 1.6971
+    lmap axis [arcs::axes $limits cml_buf_1] {lmap value $axis {format %.2f $value}}
+} -cleanup {
+    file delete -force $limits
+} -result {{4.00 12.25 25.00 42.25 64.00} {2.00 9.68 23.12 42.32 67.28 98.00}}
+
 test arcs-4.3 {a garbled waveform fails} -body {
     wave arcs_garbled.txt
 } -returnCodes error -match glob -result {*arcs_garbled.txt line 3: cannot read 2.8x}
@@ -214,11 +235,21 @@ test arcs-7.1 {the latch's CK run has a copy for each level of D, both clocked a
         [lsearch -all -inline -glob [dict get $stimulus sources] {vd_b *}]
 } -result {{{} _b} 4216.6667 4216.6667 1 {{vd_b d_b 0 pwl(0 {vdd} 2141.6667p {vdd} 2225.0000p {vdd-0.25})}}}
 
-test arcs-7.2 {the divider's second rise follows a vector high and a vector low, as sign-off walks} -body {
-    set stimulus [arcs::stimulus cml_div2_1 CK 20 2]
+test arcs-7.2 {the divider's pin run: its second rise follows a vector high and a vector low} -body {
+    set stimulus [arcs::stimulus cml_div2_1 CK 20 2 divider]
     lassign [dict get $stimulus events] first second
     list [format %.4f $first] [format %.4f $second] [dict get $stimulus ic]
 } -result {133.3333 4166.6667 {{.ic v(q)={vdd-0.25} v(q_n)={vdd} v(xdut.qs)={vdd-0.25} v(xdut.qs_n)={vdd}}}}
+
+test arcs-7.11 {the divider's table run: both measured rises follow a vector high and a vector low} -body {
+    # 20 ps slew: a 33.3 ps ramp; quick edges of 83.3 ps rise at 183.3 ps and fall 2 ns later, the
+    # first measured edge comes 2 ns and a ramp after that, then a quick fall and the second
+    set stimulus [arcs::stimulus cml_div2_1 CK 20 2]
+    lassign [dict get $stimulus events] first second
+    list [dict get $stimulus kind] [format %.4f $first] [format %.4f $second] \
+        [lmap edge [dict get $stimulus edges] {format "%s %.1f %g" [lindex $edge 1] [lindex $edge 2] [lindex $edge 3]}] \
+        [dict get $stimulus ic]
+} -result {toggled 4216.6667 8250.0000 {{rise 183.3 50} {fall 2183.3 50} {rise 4216.7 20} {fall 6216.7 50} {rise 8250.0 20}} {{.ic v(q)={vdd} v(q_n)={vdd-0.25} v(xdut.qs)={vdd} v(xdut.qs_n)={vdd-0.25}}}}
 
 test arcs-7.3 {a second copy adds its outputs' columns} -body {
     list [arcs::columns cml_latch_1] [arcs::columns cml_latch_1 {{} _b}] [arcs::columns cml_div2_1]

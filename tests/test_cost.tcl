@@ -60,28 +60,28 @@ test cost-2.1 {jobs and core-seconds by kind} -body {
     cost::totals [lmap path $small {cost::read_record $path}]
 } -result {point {2 4.0} ck_point {1 6.0} search {1 4.25} limits {1 0.5} datasheet {2 12.0}}
 
-test cost-2.2 {the table by hand: means 2, 6, 4.25, 0.5 and 6 core-s times 550, 150, 168, 38 and 61 jobs} -body {
-    # 26.75 core-s in all, projected 1100 + 900 + 714 + 19 + 366 = 3099 core-s
+test cost-2.2 {the table by hand: means 2, 6, 4.25, 0.5 and 6 core-s times 660, 180, 168, 38 and 61 jobs} -body {
+    # 26.75 core-s in all, projected 1320 + 1080 + 714 + 19 + 366 = 3499 core-s
     lassign [cost::table [cost::totals [lmap path $small {cost::read_record $path}]]] lines projected
     list $projected [join $lines \n]
-} -result {3099.0 {kind                   jobs     core-s   mean-s  planned projected-s
-table point               2       4.00     2.00      550      1100.0
-CK table point            1       6.00     6.00      150       900.0
+} -result {3499.0 {kind                   jobs     core-s   mean-s  planned projected-s
+table point               2       4.00     2.00      660      1320.0
+CK table point            1       6.00     6.00      180      1080.0
 search run                1       4.25     4.25      168       714.0
 limits and pins           1       0.50     0.50       38        19.0
 rate and datasheet        2      12.00     6.00       61       366.0
-sum                       7      26.75               967      3099.0
-projected for twelve cells: 3099 core-s, over the line of 2400 core-s (20 min on 2 cores)}}
+sum                       7      26.75              1107      3499.0
+projected for twelve cells: 3499 core-s, over the line of 2400 core-s (20 min on 2 cores)}}
 
 test cost-2.3 {a projection at the line is inside and one just past it is over} -body {
     list [cost::verdict 2400.0] [cost::verdict 2400.001] [cost::verdict 2399.999]
 } -result {inside over inside}
 
 test cost-2.4 {the planned jobs follow from the drives, searches and datasheet jobs of the twelve cells} -body {
-    list [dict get $cost::planned point] [expr {11 * 25 * 2}] [dict get $cost::planned ck_point] [expr {3 * 25 * 2}] \
+    list [dict get $cost::planned point] [expr {11 * 30 * 2}] [dict get $cost::planned ck_point] [expr {3 * 30 * 2}] \
         [dict get $cost::planned search] [expr {(36 + 36 + 6 + 6) * 2}] [dict get $cost::planned limits] [expr {(10 + 9) * 2}] \
         [dict get $cost::planned datasheet] [expr {(3 + 15 + 12) * 2 + 1}]
-} -result {550 550 150 150 168 168 38 38 61 61}
+} -result {660 660 180 180 168 168 38 38 61 61}
 
 test cost-2.5 {a kind without a job leaves no projection} -body {
     lassign [cost::table [cost::totals [lmap path [lrange $small 0 2] {cost::read_record $path}]]] lines projected
@@ -93,7 +93,7 @@ test cost-2.5 {a kind without a job leaves no projection} -body {
 test cost-3.1 {the whole table prints and passes} -body {
     lassign [run_table {*}$small] status output
     list $status [lindex [split $output \n] 0] [lindex [split $output \n] end]
-} -result {0 {cost of the characterisation jobs in core-seconds (user and system CPU time)} {projected for twelve cells: 3099 core-s, over the line of 2400 core-s (20 min on 2 cores)}}
+} -result {0 {cost of the characterisation jobs in core-seconds (user and system CPU time)} {projected for twelve cells: 3499 core-s, over the line of 2400 core-s (20 min on 2 cores)}}
 
 test cost-3.2 {a job without its cost file fails after the table} -body {
     lassign [run_table {*}$small [case cost_none.cost]] status output

@@ -35,13 +35,14 @@ proc generate {lib models} {
     return [list $status $output [lsort [glob -nocomplain -tails -directory [file join $folder out] *.v]]]
 }
 
-test specify-1.1 {each path takes the table entry at index 2 of both axes, in ps} -body {
-    # the third row's third value: 0.0091 ns and 0.0092 ns
+test specify-1.1 {each path takes the table at the geometric means of its transitions and loads, in ps} -body {
+    # the middle row (10 ps, the geometric mean of 5 and 20 ps) at 10 fF, the geometric mean of 2
+    # and 50 fF, 8/10.5 of the way from 2 to 12.5 fF: 4.0 + 0.7619 x 2.1 = 5.6 ps rising and 4.5 + 0.7619 x 2.1 = 6.1 ps falling
     lmap arc [specify::arcs [small] cml_buf_1] {
         lassign $arc input output rise fall
         list $input $output [format %.4f $rise] [format %.4f $fall]
     }
-} -result {{A Y 9.1000 9.2000}}
+} -result {{A Y 5.6000 6.1000}}
 
 test specify-1.2 {the model's block is filled from the arcs, rise first} -body {
     specify::model [slurp [case specify_buf.v]] [specify::arcs [small] cml_buf_1] buf
@@ -53,7 +54,7 @@ module cml_buf_1 (A, Y);
   assign Y = A;
   // delays from the typical corner's Liberty, written by char/specify.tcl (make char)
   specify
-    (A => Y) = (9.100, 9.200);
+    (A => Y) = (5.600, 6.100);
   endspecify
 endmodule
 "
@@ -84,6 +85,19 @@ test specify-1.8 {a filled model filled again comes out the same} -body {
     set once [specify::model [slurp [case specify_buf.v]] $arcs buf]
     expr {[specify::model $once $arcs buf] eq $once}
 } -result 1
+
+test specify-1.9 {a table between points on both axes} -body {
+    # 10 ps and 10 fF, the geometric means of 4 to 25 ps and 2 to 50 fF: 6/11 of the way from 4 to
+    # 15 ps and 8/10.5 from 2 to 12.5 fF, so 1 + 6/11 x 3 + 8/10.5 x 1 + (6/11)(8/10.5) x 2 ps
+    set table [dict create variables {input_net_transition total_output_net_capacitance} \
+        indices {{4 15 25} {2 12.5 50}} values {{1 2 3} {4 7 6} {7 8 9}} where "table 3x3"]
+    format %.4f [specify::typical $table]
+} -result 4.2294
+
+test specify-1.10 {a table of other variables fails} -body {
+    specify::typical [dict create variables {related_pin_transition constrained_pin_transition} \
+        indices {{5 10 20} {5 10 20}} values {{1 2 3} {4 5 6} {7 8 9}} where "check 3x3"]
+} -returnCodes error -result {check 3x3 is not a delay table by input transition and load}
 
 test specify-2.1 {the command writes the filled model} -body {
     lassign [generate [case specify_small.lib] {specify_buf.v}] status output written

@@ -10,9 +10,9 @@ module cml_buf_1 (A, A_N, Y, Y_N, VB);
   assign Y_N = A_N;
   // delays from the typical corner's Liberty, written by char/specify.tcl (make char)
   specify
-    (A => Y) = (4.996, 4.244);
-    (A_N => Y) = (4.996, 4.244);
-    (A_N => Y_N) = (4.151, 4.867);
-    (A => Y_N) = (4.151, 4.867);
+    (A => Y) = (4.907, 4.205);
+    (A_N => Y) = (4.907, 4.205);
+    (A_N => Y_N) = (4.067, 4.829);
+    (A => Y_N) = (4.067, 4.829);
   endspecify
 endmodule

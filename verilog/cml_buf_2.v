@@ -10,9 +10,9 @@ module cml_buf_2 (A, A_N, Y, Y_N, VB);
   assign Y_N = A_N;
   // delays from the typical corner's Liberty, written by char/specify.tcl (make char)
   specify
-    (A => Y) = (4.414, 3.635);
-    (A_N => Y) = (4.414, 3.635);
-    (A_N => Y_N) = (3.690, 4.371);
-    (A => Y_N) = (3.690, 4.371);
+    (A => Y) = (4.302, 3.601);
+    (A_N => Y) = (4.302, 3.601);
+    (A_N => Y_N) = (3.589, 4.343);
+    (A => Y_N) = (3.589, 4.343);
   endspecify
 endmodule

@@ -10,9 +10,9 @@ module cml_buf_4 (A, A_N, Y, Y_N, VB);
   assign Y_N = A_N;
   // delays from the typical corner's Liberty, written by char/specify.tcl (make char)
   specify
-    (A => Y) = (3.943, 3.232);
-    (A_N => Y) = (3.943, 3.232);
-    (A_N => Y_N) = (3.247, 3.990);
-    (A => Y_N) = (3.247, 3.990);
+    (A => Y) = (3.847, 3.173);
+    (A_N => Y) = (3.847, 3.173);
+    (A_N => Y_N) = (3.164, 3.939);
+    (A => Y_N) = (3.164, 3.939);
   endspecify
 endmodule

@@ -16,9 +16,9 @@ module cml_div2_1 (CK, CK_N, Q, Q_N, VB);
   assign Q_N = ~Q;
   // delays from the typical corner's Liberty, written by char/specify.tcl (make char)
   specify
-    (posedge CK => (Q -: Q)) = (8.795, 9.709);
-    (negedge CK_N => (Q -: Q)) = (8.795, 9.709);
-    (posedge CK => (Q_N +: Q)) = (8.930, 10.359);
-    (negedge CK_N => (Q_N +: Q)) = (8.930, 10.359);
+    (posedge CK => (Q -: Q)) = (8.395, 9.470);
+    (negedge CK_N => (Q -: Q)) = (8.395, 9.470);
+    (posedge CK => (Q_N +: Q)) = (8.700, 9.950);
+    (negedge CK_N => (Q_N +: Q)) = (8.700, 9.950);
   endspecify
 endmodule

@@ -54,20 +54,20 @@ library (specify_latch) {
         related_pin : "D";
         timing_sense : positive_unate;
         cell_rise (delay_3x3) {
-          values ("1, 2, 3", "4, 5, 6", "7, 8, 9");
+          values ("1, 2, 3", "4, 9, 6", "7, 8, 5");
         }
         cell_fall (delay_3x3) {
-          values ("1, 2, 3", "4, 5, 6", "7, 8, 9.5");
+          values ("1, 2, 3", "4, 9.5, 6", "7, 8, 5");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
-          values ("1, 2, 3", "4, 5, 6", "7, 8, 11");
+          values ("1, 2, 3", "4, 11, 6", "7, 8, 5");
         }
         cell_fall (delay_3x3) {
-          values ("1, 2, 3", "4, 5, 6", "7, 8, 12");
+          values ("1, 2, 3", "4, 12, 6", "7, 8, 5");
         }
       }
     }

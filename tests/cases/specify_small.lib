@@ -3,11 +3,11 @@ library (specify_small) {
   voltage_unit : "1V";
   capacitive_load_unit (1, ff);
   leakage_power_unit : "1mW";
-  lu_table_template (delay_3x3) {
+  lu_table_template (delay_3x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.005, 0.01, 0.02");
-    index_2 ("2, 10, 50");
+    index_2 ("2, 12.5, 32, 50");
   }
   cell (cml_buf_1) {
     pin (A) {
@@ -18,11 +18,11 @@ library (specify_small) {
       function : "A";
       timing () {
         related_pin : "A";
-        cell_rise (delay_3x3) {
-          values ("0.001, 0.002, 0.003", "0.004, 0.005, 0.006", "0.007, 0.008, 0.0091");
+        cell_rise (delay_3x4) {
+          values ("0.001, 0.002, 0.003, 0.0035", "0.004, 0.0061, 0.008, 0.009", "0.007, 0.008, 0.0091, 0.0095");
         }
-        cell_fall (delay_3x3) {
-          values ("0.001, 0.002, 0.003", "0.004, 0.005, 0.006", "0.007, 0.008, 0.0092");
+        cell_fall (delay_3x4) {
+          values ("0.001, 0.002, 0.003, 0.0035", "0.0045, 0.0066, 0.0085, 0.0095", "0.007, 0.008, 0.0092, 0.0096");
         }
       }
     }

@@ -100,7 +100,7 @@ divider's committed rate (block/sta.tcl), and the build stops on a divider clock
 max_transition or a divider output above max_capacitance. In `make block` of 2026-12-24 the
 slowest divider clock pin is 13.2 ps against 63.5 ps at tt (16.3 ps against 58.1 ps at ss), the
 heaviest divider output 22.6 fF against 33.8 fF (22.9 fF against 35.0 fF), and the retiming latch
-u_retime has a setup slack of 0 ps with 54 ps (68 ps) left to its closing edge. `make stacheck`
+u_retime has a setup slack of 0 ps with 54 ps (67 ps) left to its closing edge. `make stacheck`
 puts OpenSTA's CK to Q delay of the first divider within 2 % of ngspice on the extracted divider
 with that net's load. OpenSTA does not apply the divider's pulse width limits, and by its Liberty
 table the first divider, behind the cml_buf_4, is not shown to divide at the committed rate
@@ -115,7 +115,10 @@ internal_power, so that OpenSTA does not time it and the block flow does not rou
 (doc/template.rst, Pins). A and A_N always switch together, so each output of a pair has an arc
 from both: A to Y and A_N to Y_N positive_unate, A to Y_N and A_N to Y negative_unate, with the
 same tables. Thresholds are 50 % for delays and 20 % and 80 % for slews, each taken on the pin's
-own settled swing, and the delay tables are NLDM, 5 by 5.
+own settled swing, and the delay tables are NLDM, five input transitions by six loads. Each axis
+runs between the ends below in even steps of the square root of its variable, which spreads the
+error of linear interpolation evenly where an output edge turns from following its input to
+following its load.
 
 cml_latch_1 is a latch group (enable CK, data_in D, Q = IQ, Q_N = IQN). Its outputs have
 combinational arcs from D and D_N and rising_edge arcs from CK (falling_edge from CK_N), and D has
@@ -134,17 +137,18 @@ has min_pulse_width groups, high and low, by the CK transition.
 | max_capacitance of cml_latch_1 | 414.5 fF | 343.0 fF | the same, D to Q with CK high |
 | max_capacitance of cml_div2_1 | 33.8 fF | 35.0 fF | its stated load, from doc/datasheet.csv |
 
-These are the views of the redrawn cells (`make char` of 2026-12-23). The slowest dividing clock
-edge fell from 125.8 ps to 95.3 ps at tt when the divider's clock input lost most of its wiring
-(32.6 fF to 13.8 fF), so max_transition and with it every max_capacitance came down.
+These are the index ends of the redrawn cells (`make char` of 2026-12-23 and of 2026-12-24).
+The slowest dividing clock edge fell from 125.8 ps to 95.3 ps at tt when the divider's clock
+input lost most of its wiring (32.6 fF to 13.8 fF), so max_transition and with it every
+max_capacitance came down.
 
 The characteriser runs one ngspice job a table point (char/arcs.tcl), with both outputs loaded
 alike and straight ramps between the level-0 levels. A buffer or follower's job has a rise and a
 fall of its input pair; the latch's D jobs do the same with CK held high. The latch's CK jobs and
 the divider's follow the way that sign-off walks to the state before the edge, a vector every
-2 ns from a power-up state: CK falls, D moves and CK rises, or CK rises and falls before the
-measured rise. The wait matters: the emitter node of the latch's data pair floats while CK is
-low, and its CK to Q delay at 40 ps and 134 fF grew from 15.7 ps after 0.3 ns of CK low to
+2 ns from a power-up state: CK falls, D moves and CK rises, or, for the divider, CK rises and
+falls before each measured rise. The wait matters: the emitter node of the latch's data pair
+floats while CK is low, and its CK to Q delay at 40 ps and 134 fF grew from 15.7 ps after 0.3 ns of CK low to
 16.8 ps after 2 ns and 17.5 ps after 4 ns (probe of 2026-12-23). Each level of D therefore has its
 own copy of the latch in the run, started at its own operating point. A second job a cell and
 corner takes each input's capacitance as charge over swing, the energy of each edge of a pair
@@ -159,24 +163,25 @@ with CK and D both at 16.5 ps, setup is -1.07 ps and hold 1.46 ps for a rising D
 pulse widths at the fastest edge are 7.39 ps high and 5.05 ps low.
 
 char/liberty.tcl writes build/lib/ from the jobs, and char/specify.tcl fills the specify block of
-each model in build/verilog/ from the typical Liberty: each path delay is the table entry at the
-middle input transition and load, and the latch's $setuphold the larger of the rise and fall
-constraints at the middle of its table. The paths and checks are part of each model's source in
-verilog/, edge paths as (posedge CK => (Q : D)), and the generator fills only their figures: it
-fails when a Liberty arc has no path, a path has no arc or another edge, or a setup and hold has
-no $setuphold.
+each model in build/verilog/ from the typical Liberty: each path delay is the table's value,
+interpolated as OpenSTA reads it, at the geometric mean of its first and last input transitions
+and of its first and last loads (16.46 ps and 31.66 fF for cml_ef_1 at tt), and the latch's
+$setuphold the larger of the rise and fall constraints at the middle of its table. The paths and
+checks are part of each model's source in verilog/, edge paths as (posedge CK => (Q : D)), and
+the generator fills only their figures: it fails when a Liberty arc has no path, a path has no
+arc or another edge, or a setup and hold has no $setuphold.
 
-`signoff run` passes the liberty check on every cell at both corners (76 of 76 items) and the
-arcs check on 431 of 431 items with arc_error_ps = 0.5 (`signoff run` of 2026-12-23 on the
-redrawn cells). Among them are the latch's 88 delay and slew items, its setup and hold, each
-worked 0.5 ps beyond the table and disturbed 2 ps short of it, the divider's 80 delay and slew
-items and its pulse widths, and the latch's input energies, which sign-off compares where the
-outputs stay. Sign-off adds three items about the sharpest bend of a table where it finds one,
-which is why the count moves from build to build (503 items before the redrawing). The
-divider's first CK to Q rise at ss from its start state, which sign-off had measured 0.6 ps
-short from its first sample (the start state's forced value, 17 mV off Q's settled level), now
-passes, and its 'tool:' row has left the pending list. `make libcheck` still times that rise in
-a second run on Q's settled levels: 10.928 ps against 10.933 ps in the table.
+`signoff run` passes the liberty check on every cell at both corners (98 of 98 items) and the
+arcs check on 635 of 635 items with arc_error_ps = 0.5 (`signoff run` of 2026-12-24). Among them
+are the latch's 160 delay and slew items, its setup and hold, each worked 0.5 ps beyond the table
+and disturbed 2 ps short of it, the divider's 80 delay and slew items and its pulse widths, and
+the latch's input energies, which sign-off compares where the outputs stay. Sign-off adds three
+items about the sharpest bend of a table where it finds one, so the count moves from build to
+build. Sign-off reaches each CK to Q edge of the divider by a walk from its start state, a vector
+every 2 ns, and the divider's table runs reach both measured rises after CK was high and low for a
+vector each. `make libcheck` times the rise at sign-off's grid point in a second run on Q's
+settled levels: 10.251 ps against 10.254 ps in the table at ss (39.22 ps, 10.34 fF), where
+sign-off's own run gives 10.22 ps.
 
 `make libcheck` covers what sign-off does not simulate. It compares the energies of cml_buf_1
 and cml_ef_1 with a second ngspice run whose integrals ngspice takes itself (cml_buf_1 at tt:
@@ -187,8 +192,8 @@ the divider it checks that max_capacitance is the stated load, and that the comm
 the Liberty tell the same story: each half of the clock period at the committed rate is no
 shorter than the least pulse width of that level at the slew of the rate finder's sine
 (3.21 ps at 63.75 GHz). At tt that is 6.87 ps high against a half period of 7.84 ps, at ss
-9.05 ps against 10.53 ps. It also times the divider's first CK to Q rise from its start state in
-a second run, on Q's settled levels.
+9.05 ps against 10.53 ps. It also times the divider's CK to Q rise at one table point in a
+second run, after the same walk as the table's runs, on Q's settled levels.
 
 `make between` (char/between.tcl) runs every drive of every cell with arcs again at the middle of
 every interval of both indices of its Liberty tables, at both corners, with the characteriser's
@@ -196,7 +201,9 @@ ramps, loads and thresholds, one job a drive and corner. It compares each delay 
 table there, interpolated as OpenSTA does, with the run, against 5 % or 2 ps, whichever is more.
 Sign-off re-simulates a table only at its points, and OpenSTA reads between them. A cell with a
 row plan:between:CELL in signoff/pending has its misses listed as open; such a row fails once
-its cell holds.
+its cell holds. In `make between` of 2026-12-24 all 4,480 comparisons hold. The closest is
+cml_ef_1's falling transition at tt, 41.65 ps in the table against 39.90 ps at 33.67 ps and
+263.38 fF, 0.88 of its bound; every other cell stays within 0.68 of it.
 
 ## Building and testing
 
@@ -550,7 +557,7 @@ its own. `make char` ends with its cost table, here from the run at 61c37cb:
 | rate and datasheet | 51 | 1,104.1 | 21.65 | 61 | 1,320.6 |
 | sum | 511 | 2,810.2 | | 967 | 4,559.9 |
 
-The twelve cells' job counts are written in char/cost.tcl: eleven drives with 25-point tables at
+The twelve cells' job counts are written in char/cost.tcl: eleven drives with 30-point tables at
 each corner (the XOR's two inputs counted once for each state of the other input), the CK tables
 of the latch, the divider and the flip-flop, the setup and hold searches of the latch and the
 flip-flop and the pulse searches of the divider and the flip-flop, and one datasheet job for each
