@@ -216,7 +216,7 @@ proc arcs::stimulus {cell drive slew load {kind ""}} {
         }
         toggled {
             # sign-off walks to each measured edge a vector every 2 ns from its start state. A rise
-            # straight from the .ic state, even 2 ns after it, came out 0.66 ps slower at ss
+            # straight from the .ic state, even 2 ns after it, came out 0.6 ps slower at ss
             # (39.2 ps, 10.3 fF)
             set up [expr {$lead_ps + $quick_ps / 0.6}]
             set down [expr {$up + $gap_ps}]

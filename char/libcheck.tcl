@@ -176,8 +176,8 @@ proc libcheck::rise_entry {library slew load} {
 }
 
 # the divider's CK to Q rise of its table runs, after CK was high and low for a vector each, at
-# the grid point of rise_point: ngspice finds Q's settled levels and its crossing of their middle itself; {slew load
-# delay} in ps and fF
+# the grid point of rise_point: ngspice finds Q's settled levels and its crossing of their middle
+# itself; {slew load delay} in ps and fF
 proc libcheck::divider_rise {folder corner limits} {
     variable rise_point
     variable rise_step_ps

@@ -11,8 +11,7 @@ namespace eval specify {
     variable edges {combinational "" rising_edge posedge falling_edge negedge}
 }
 
-# the arcs of a cell in a Liberty library: {related pin rise fall edge}, rise and fall in ps and
-# edge empty, posedge or negedge; timing checks are left to specify::checks
+# a delay table's value at the geometric means of its index ends
 proc specify::typical {table} {
     if {[dict get $table variables] ne {input_net_transition total_output_net_capacitance}} {
         kit::fail "[dict get $table where] is not a delay table by input transition and load"
@@ -24,6 +23,8 @@ proc specify::typical {table} {
     return [kit::lookup $table $point]
 }
 
+# the arcs of a cell in a Liberty library: {related pin rise fall edge}, rise and fall in ps and
+# edge empty, posedge or negedge; timing checks are left to specify::checks
 proc specify::arcs {library cell} {
     variable edges
     set found [kit::children $library cell $cell]

@@ -522,52 +522,55 @@ corner. The router runs on one thread. It took 117 s on this machine before
 (2026-12-23, at commit 650027f), most of it the detailed router's pin access to the cells' wide
 Metal3 pins.
 
-A clean clone runs .ci/run, package installation included, in 2,378 s with `taskset -c 0,1`
-(run of 2026-12-24 at commit 61c37cb, alone on the machine), with the buffer drives cml_buf_2 and
-cml_buf_4, and in 2,282 s at 998ab76 the same way, before the drives' slices were turned to face
-each other and the block's core was rounded to whole stack pitches. The stages run in the order that the plan asks for: the central cells and the routed
-block, judged by `signoff run --only drawn` (the drawn group, the routed check included, which
-covers every row cell since the block holds them all); then characterisation, whose central and
-sequential cells are judged by `signoff run signoff/escml_stage.toml --only logic,liberty,arcs`
-on their stage Liberty; then the unit tests, the pair coupling of every cell, the whole `signoff
-run`, which judges the buffer drives' logic, Liberty and arcs and every bench, and the project's
-own checks. .ci/run stops at the first stage that fails.
+A clean clone runs .ci/run, package installation included, in 3,248 s with `taskset -c 0,1`
+(run of 2026-12-24 at commit 426e11b, alone on the machine), with the delay tables on five input
+transitions by six loads, the divider's table runs walked as sign-off walks, and `make between`
+among the own checks. At 61c37cb, with five by five tables and without `make between`, it took
+2,378 s the same way. The stages run in the order that the plan asks for: the central cells and
+the routed block, judged by `signoff run --only drawn` (the drawn group, the routed check
+included, which covers every row cell since the block holds them all); then characterisation,
+whose central and sequential cells are judged by `signoff run signoff/escml_stage.toml --only
+logic,liberty,arcs` on their stage Liberty; then the unit tests, the pair coupling of every
+cell, the whole `signoff run`, which judges the buffer drives' logic, Liberty and arcs and every
+bench, and the project's own checks. .ci/run stops at the first stage that fails.
 
-| Stage | `taskset -c 0,1`, 61c37cb, seven cells | `taskset -c 0,1`, 998ab76, seven cells | `taskset -c 0,1`, 93d0682, five cells | Budget line, 12 cells, 2 cores |
-|---|---|---|---|---|
-| install, cells, extract | 25 s | 29 s | 29 s | 2 min |
-| block (landings, place and route, sweep, two OpenSTA runs) | 43 s | 63 s | 28 s | 2 min |
-| verdict: central cells and block (`--only drawn`) | 59 s | 52 s | 42 s | 2 min |
-| char (rate finder, sensitivity, reference, Liberty with its searches, models, datasheet, plots) | 1,411 s | 1,342 s | 1,158 s | 20 min |
-| verdict: sequential cells (stage configuration, `--only logic,liberty,arcs`) | 26 s | 26 s | 26 s | 2 min |
-| unit tests | 141 s | 136 s | 119 s | 3 min |
-| `signoff run` | 515 s | 485 s | 380 s | 14 min |
-| own checks (coupling, emitter, followers, libcheck, crosscheck, stacheck) | 158 s | 149 s | 95 s | 4 min |
-| total | 2,378 s | 2,282 s | 1,878 s | 49 min |
+| Stage | `taskset -c 0,1`, 426e11b, seven cells | `taskset -c 0,1`, 61c37cb, seven cells | Budget line, 12 cells, 2 cores |
+|---|---|---|---|
+| install, cells, extract | 27 s | 25 s | 2 min |
+| block (landings, place and route, sweep, two OpenSTA runs) | 45 s | 43 s | 2 min |
+| verdict: central cells and block (`--only drawn`) | 65 s | 59 s | 2 min |
+| char (rate finder, sensitivity, reference, Liberty with its searches, models, datasheet, plots) | 1,611 s | 1,411 s | 20 min |
+| verdict: sequential cells (stage configuration, `--only logic,liberty,arcs`) | 34 s | 26 s | 2 min |
+| unit tests | 173 s | 141 s | 3 min |
+| `signoff run` | 579 s | 515 s | 14 min |
+| own checks (coupling, emitter, followers, libcheck, crosscheck, stacheck, between) | 714 s | 158 s | 4 min |
+| total | 3,248 s | 2,378 s | 49 min |
 
-The char stage is over its line of 20 minutes (plan:budget:char), and every other stage is inside
-its own. `make char` ends with its cost table, here from the run at 61c37cb:
+The char stage and the own checks are over their lines (plan:budget:char, plan:budget:checks),
+and every other stage is inside its own. Of the own checks, `make between` took 485 s and `make
+libcheck` 214 s, whose second run of the divider's rise now walks as the table's runs do. `make
+char` ends with its cost table, here from the run at 426e11b:
 
 | Kind of job | Jobs | Core-seconds | Mean (s) | Jobs for twelve cells | Projected (core-s) |
 |---|---|---|---|---|---|
-| table point | 250 | 695.1 | 2.78 | 550 | 1,529.2 |
-| CK table point | 100 | 380.8 | 3.81 | 150 | 571.2 |
-| search run | 84 | 404.5 | 4.82 | 168 | 809.1 |
-| limits and pins | 26 | 225.7 | 8.68 | 38 | 329.9 |
-| rate and datasheet | 51 | 1,104.1 | 21.65 | 61 | 1,320.6 |
-| sum | 511 | 2,810.2 | | 967 | 4,559.9 |
+| table point | 300 | 666.5 | 2.22 | 660 | 1,466.4 |
+| CK table point | 120 | 709.6 | 5.91 | 180 | 1,064.3 |
+| search run | 84 | 439.2 | 5.23 | 168 | 878.4 |
+| limits and pins | 26 | 224.7 | 8.64 | 38 | 328.3 |
+| rate and datasheet | 51 | 1,171.8 | 22.98 | 61 | 1,401.5 |
+| sum | 581 | 3,211.7 | | 1,107 | 5,138.9 |
 
 The twelve cells' job counts are written in char/cost.tcl: eleven drives with 30-point tables at
 each corner (the XOR's two inputs counted once for each state of the other input), the CK tables
 of the latch, the divider and the flip-flop, the setup and hold searches of the latch and the
 flip-flop and the pulse searches of the divider and the flip-flop, and one datasheet job for each
-cell and corner. At today's mean costs the twelve cells would need 4,560 core-seconds against the
-2,400 of the line, 38 minutes on two cores (4,307 core-seconds from the run at 998ab76, whose
-jobs were the same: the means move by some 5 % from run to run). The datasheet jobs cost the most for their number:
-cml_buf_4's took 38 s (tt) and 53 s (ss) of one core, for its runs with a driver and loads of
-its own kind. The buffer drives added 100 table points, 8 limits and pins jobs and 4 datasheet
-jobs, 591 core-seconds in all, and the block stage grew by 15 s to 35 s with the landing currents
-of the two drives.
+cell and corner. At the mean costs of that run the twelve cells would need 5,139 core-seconds
+against the 2,400 of the line, 43 minutes on two cores (4,560 core-seconds from the run at
+61c37cb, with 25-point tables and the divider's table runs three CK edges long instead of five).
+The CK table points cost the most among the tables: the divider's run toggles it once before
+each measured rise, and the latch's waits sign-off's 2 ns between vectors. The datasheet jobs
+cost the most for their number: cml_buf_4's took 38 s (tt) and 53 s (ss) of one core at
+61c37cb, for its runs with a driver and loads of its own kind.
 
 The benches' own wall times in the `taskset -c 0,1` run of 93d0682 (from each bench folder of its
 `signoff run`, two benches at a time):
