@@ -188,7 +188,7 @@ proc arcs::stimulus {cell drive slew load {kind ""}} {
             set moves [list [list $drive 0 $slew [list $first $second]] [list CK 1 $slew [list $close]]]
         }
         latch {
-            # as sign-off walks there from a power-up state: CK falls, D moves a vector later
+            # as sign-off walks there from its start state: CK falls, D moves a vector later
             # and CK rises a vector after that, for the data pair's emitter node drifts while
             # CK is low. Each level of D has its own copy of the cell, started at its own
             # operating point, and both copies are clocked at once

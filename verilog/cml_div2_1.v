@@ -1,6 +1,6 @@
 `timescale 1ps / 1fs
-// cml_div2_1: static divide-by-2, Q toggles at every rising CK. It has no reset: it powers up
-// with Q low, the state given to sign-off by the start key of the configuration.
+// cml_div2_1: static divide-by-2, Q toggles at every rising CK. It has no reset, so its state at
+// power-up is not defined. The model starts with Q low, the start key given to sign-off.
 module cml_div2_1 (CK, CK_N, Q, Q_N, VB);
   input CK;
   input CK_N;

@@ -48,12 +48,13 @@ cml_buf_4, more than the 4.99 um of a block's rail span between via stacks, so n
 of them wherever the cell is placed.
 
 The divider cml_div2_1 is the loop of the same paper's Fig. 1, drawn from a schematic of two
-cml_latch_1 instances. The slave takes CK and CK_N in the opposite order, and its outputs drive
-the master's data pair crossed, so Q toggles at every rising CK. It has no reset and powers up
-with Q low, the state that its Verilog model and the configuration's start key give. Q and Q_N
-are the master's own collectors and close the loop, so every divider bench and the committed
-rate use one stated load on them: the CK input of a second cml_div2_1 and 20 fF of wire on each
-of Q and Q_N. The datasheet, doc/datasheet.rst, states it.
+cml_latch_1 instances. The slave takes CK and CK_N in the opposite order, and its outputs drive the
+master's data pair crossed, so Q toggles at every rising CK. It has no reset, and either state can
+occur at power-up. With CK held high while the supply ramps up it can come up with Q high. Q low is
+only the start state that its Verilog model and the configuration's start key give to simulation. Q
+and Q_N are the master's own collectors and close the loop, so every divider bench and the
+committed rate use one stated load on them: the CK input of a second cml_div2_1 and 20 fF of wire
+on each of Q and Q_N. The datasheet, doc/datasheet.rst, states it.
 
 The two wires of every pair are drawn apart (doc/template.rst, Shields). A port's track is as long
 as pin access needs, and where the tracks of a net and its complement overlap, a VCC or VEE track
@@ -123,8 +124,8 @@ following its load.
 cml_latch_1 is a latch group (enable CK, data_in D, Q = IQ, Q_N = IQN). Its outputs have
 combinational arcs from D and D_N and rising_edge arcs from CK (falling_edge from CK_N), and D has
 setup_falling and hold_falling against CK, 3 by 3 by the CK and D transitions. cml_div2_1 is an
-ff group (clocked_on CK, next_state IQN) that powers up with Q low, as the configuration's start
-key states. Its outputs have rising_edge arcs from CK and falling_edge arcs from CK_N, its
+ff group (clocked_on CK, next_state IQN) whose simulation starts with Q low, the configuration's
+start key. Its outputs have rising_edge arcs from CK and falling_edge arcs from CK_N, its
 max_capacitance on Q and Q_N is its stated load (the CK of a second divider and 20 fF), and CK
 has min_pulse_width groups, high and low, by the CK transition.
 
@@ -146,7 +147,7 @@ The characteriser runs one ngspice job a table point (char/arcs.tcl), with both 
 alike and straight ramps between the level-0 levels. A buffer or follower's job has a rise and a
 fall of its input pair; the latch's D jobs do the same with CK held high. The latch's CK jobs and
 the divider's follow the way that sign-off walks to the state before the edge, a vector every
-2 ns from a power-up state: CK falls, D moves and CK rises, or, for the divider, CK rises and
+2 ns from its start state: CK falls, D moves and CK rises, or, for the divider, CK rises and
 falls before each measured rise. The wait matters: the emitter node of the latch's data pair
 floats while CK is low, and its CK to Q delay at 40 ps and 134 fF grew from 15.7 ps after 0.3 ns of CK low to
 16.8 ps after 2 ns and 17.5 ps after 4 ns (probe of 2026-12-23). Each level of D therefore has its
